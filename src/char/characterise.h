@@ -1,0 +1,61 @@
+#pragma once
+
+#include "char/simulate.h"
+#include "kit/liberty_header.h"
+
+#include <nlohmann/json.hpp>
+
+#include <string>
+#include <vector>
+
+namespace unripple {
+
+struct CharOptions {
+    std::string corner = "tt_025C_1v80";
+    std::string netlist_kind = "plain";
+    int workers = 2;
+    std::string build = "build";
+    std::string cache;                 // empty: build/cache or UNRIPPLE_CACHE
+    bool use_cache = true;
+    SpiceOptions spice;
+    std::string report;                // markdown report of counts and times, when set
+};
+
+// names from a cell list, one a line, # starts a comment; throws on an empty list
+std::vector<std::string> read_cell_list(const std::string& path);
+
+// characterises every cell; returns the exit status. Bad input throws before anything runs;
+// a cell whose runs fail keeps its earlier results and gets a failed status beside them
+int run_char(const std::vector<std::string>& cells, const CharOptions& options);
+
+// the refinement bound is this share of the sign-off bound (5 percent or 2 ps, 5 percent or 2 fJ),
+// leaving room for the sign-off's own simulator settings
+constexpr double refine_share = 0.6;
+constexpr int refine_rounds = 4;
+constexpr size_t max_index_points = 16;
+// Runs last this many output transition times past the ramp, and never less than the floor or
+// a number of ramps. The node between series transistors creeps to its rail with a current that
+// falls as 1/t, and a slower input leaves a smaller peak to settle against, so the tail grows
+// with the ramp. A hidden event has the smallest peaks and needs the most ramps.
+constexpr double settle_transitions = 10;
+constexpr double switching_ramps = 4;
+constexpr double hidden_ramps = 30;
+constexpr double switching_floor = 2e-9;
+constexpr double hidden_floor = 5e-9;
+constexpr double probe_length = 40e-9;
+
+std::string database_path(const std::string& build, const std::string& corner, const std::string& netlist,
+                          const std::string& cell);
+std::string status_path(const std::string& build, const std::string& corner, const std::string& netlist,
+                        const std::string& cell);
+
+// the cell's own setup for decks, from the kit or from files given instead
+CellSetup make_setup(const std::string& cell, const Corner& corner, const LibertyHeader& header,
+                     const std::string& netlist_path, const std::string& model_lines);
+Thresholds thresholds_from(const LibertyHeader& header);
+
+// estimate of error in the middle of an interval from the second divided difference of
+// three neighbouring points
+double midpoint_error_estimate(const std::vector<double>& x, const std::vector<double>& y, size_t interval);
+
+}

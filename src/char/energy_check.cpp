@@ -1,0 +1,259 @@
+#include "char/energy_check.h"
+#include "char/boolexpr.h"
+#include "char/characterise.h"
+#include "char/logic.h"
+#include "char/simulate.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "kit/corner.h"
+#include "kit/kit.h"
+#include "kit/liberty_header.h"
+#include "views/nldm.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <iostream>
+#include <sstream>
+
+namespace unripple {
+
+std::vector<UnseenPoint> read_unseen_points(const std::string& path, const std::string& cell)
+{
+    std::vector<UnseenPoint> points;
+    int line_number = 0;
+    for (const std::string& raw : split_lines(read_file(path))) {
+        ++line_number;
+        std::string line = trim(raw.substr(0, raw.find('#')));
+        if (line.empty())
+            continue;
+        std::vector<std::string> words = split_words(line);
+        if (words.size() != 3)
+            throw Error(path + ":" + std::to_string(line_number) + ": expected CELL TRANSITION LOAD");
+        if (words[0] != cell)
+            continue;
+        UnseenPoint point;
+        try {
+            point.transition = parse_spice_number(words[1]);
+            point.load = parse_spice_number(words[2]);
+        } catch (const Error& error) {
+            throw Error(path + ":" + std::to_string(line_number) + ": " + error.what());
+        }
+        if (!(point.transition > 0) || !(point.load > 0))
+            throw Error(path + ":" + std::to_string(line_number) + ": transition and load must be positive");
+        points.push_back(point);
+    }
+    if (points.empty())
+        throw Error(path + ": no unseen point for " + cell);
+    return points;
+}
+
+double energy_error_pct(double model, double direct)
+{
+    double scale = std::max(std::fabs(direct), energy_floor_joules * 100 / energy_bound_pct);
+    return 100 * std::fabs(model - direct) / scale;
+}
+
+namespace {
+
+std::vector<double> joined_numbers(const LibAttr& attr)
+{
+    std::string text;
+    for (const std::string& value : attr.values)
+        text += (text.empty() ? "" : ", ") + value;
+    return parse_number_list(text);
+}
+
+double table_lookup(const LibGroup& group, double transition, double load)
+{
+    const LibAttr* index_1 = group.find("index_1");
+    const LibAttr* values = group.find("values");
+    if (!index_1 || !values)
+        throw Error(group.type + " table at line " + std::to_string(group.line) + " lacks index_1 or values");
+    const LibAttr* index_2 = group.find("index_2");
+    if (!index_2) {
+        Table1 table{joined_numbers(*index_1), joined_numbers(*values)};
+        check_table(table);
+        return table.lookup(transition);
+    }
+    Table2 table{joined_numbers(*index_1), joined_numbers(*index_2), {}};
+    for (const std::string& row : values->values)
+        table.values.push_back(parse_number_list(row));
+    check_table(table);
+    return table.lookup(transition, load);
+}
+
+bool applies(const LibGroup& group, const std::map<std::string, int>& state)
+{
+    const LibAttr* when = group.find("when");
+    return !when || eval_bool(when->values.at(0), state);
+}
+
+const LibGroup& table_of(const LibGroup& power, const std::string& kind)
+{
+    auto tables = power.children(kind);
+    if (tables.size() != 1)
+        throw Error("internal_power group at line " + std::to_string(power.line) + " has " +
+                    std::to_string(tables.size()) + " " + kind + " tables");
+    return *tables.front();
+}
+
+}
+
+ModelEnergy library_energy(const LibGroup& cell, const std::string& pin, bool pin_rises,
+                           const std::map<std::string, int>& state, const std::map<std::string, std::string>& switching,
+                           double transition, double load, double time_unit, double energy_unit)
+{
+    ModelEnergy energy;
+    double t = transition / time_unit;
+    if (switching.empty()) {
+        const LibGroup* input = cell.child("pin", pin);
+        if (!input)
+            throw Error("cell has no pin " + pin);
+        for (const LibGroup* power : input->children("internal_power")) {
+            if (power->has("related_pin") || !applies(*power, state))
+                continue;
+            energy.joules += table_lookup(table_of(*power, pin_rises ? "rise_power" : "fall_power"), t, 0) * energy_unit;
+            ++energy.groups;
+        }
+        return energy;
+    }
+    for (const auto& [output, edge] : switching) {
+        const LibGroup* group = cell.child("pin", output);
+        if (!group)
+            throw Error("cell has no pin " + output);
+        for (const LibGroup* power : group->children("internal_power")) {
+            if (!power->has("related_pin") || power->value("related_pin") != pin || !applies(*power, state))
+                continue;
+            energy.joules +=
+                table_lookup(table_of(*power, edge == "rise" ? "rise_power" : "fall_power"), t, load) * energy_unit;
+            ++energy.groups;
+        }
+    }
+    return energy;
+}
+
+// output transition the library gives, to size the run
+static double library_transition(const LibGroup& cell, const Event& event, double transition, double load,
+                                 double time_unit)
+{
+    double longest = 0;
+    for (const auto& [output, edge] : event.switching) {
+        const LibGroup* group = cell.child("pin", output);
+        if (!group)
+            continue;
+        for (const LibGroup* timing : group->children("timing")) {
+            if (!timing->has("related_pin") || timing->value("related_pin") != event.pin)
+                continue;
+            for (const LibGroup* table : timing->children(edge == Edge::rise ? "rise_transition" : "fall_transition"))
+                longest = std::max(longest, table_lookup(*table, transition / time_unit, load) * time_unit);
+        }
+    }
+    return longest;
+}
+
+int run_energy_check(const EnergyCheckOptions& options)
+{
+    LibGroup library = parse_liberty_file(options.liberty);
+    LibertyHeader header = read_header(library);
+    const LibGroup* cell = library.child("cell", options.cell);
+    if (!cell)
+        throw Error(options.liberty + " has no cell " + options.cell);
+    Corner corner = parse_corner(header.operating.name);
+    std::vector<UnseenPoint> unseen = read_unseen_points(options.points, options.cell);
+
+    // the circuit and models: the kit's, or the files a sign-off run gives
+    Kit kit = kit_for_cell(options.cell);
+    std::string netlist = options.netlist;
+    if (netlist.empty()) {
+        netlist = options.workdir + "/netlists/" + options.cell + ".spice";
+        Subckt subckt = read_subckt(kit.netlist(), options.cell);
+        write_atomic(netlist, subckt.text);
+    }
+    std::string models = options.header.empty() ? kit_model_lines(kit.models(), corner) : header_model_lines(options.header);
+    CellSetup setup = make_setup(options.cell, corner, header, netlist, models);
+
+    Cache cache(options.cache.empty() ? default_cache_folder() : options.cache, options.use_cache);
+    Simulator simulator(options.workdir + "/runs", cache, options.spice, options.workers);
+    Simulator::DcResult dc = simulator.run_dc(setup);
+    std::vector<Event> events = enumerate_events(dc.table);
+
+    double time_unit = header.time_scale();
+    double cap_unit = header.capacitance_scale();
+    double energy_unit = cap_unit * header.voltage_scale() * header.voltage_scale();
+
+    std::vector<std::pair<const CellSetup*, PointSpec>> points;
+    std::vector<std::pair<size_t, size_t>> owners;   // event, unseen point
+    for (size_t e = 0; e < events.size(); ++e)
+        for (size_t u = 0; u < unseen.size(); ++u) {
+            PointSpec spec;
+            spec.event = events[e];
+            spec.transition = unseen[u].transition * time_unit;
+            for (const std::string& output : setup.subckt.outputs)
+                spec.loads[output] = unseen[u].load * cap_unit;
+            double ramp = ramp_time(spec.transition, setup.thresholds, spec.event.edge);
+            double output_transition = library_transition(*cell, spec.event, spec.transition, unseen[u].load, time_unit);
+            spec.stop_after_ramp =
+                spec.event.hidden()
+                    ? std::max(hidden_floor, hidden_ramps * ramp)
+                    : std::max({switching_floor, switching_ramps * ramp, settle_transitions * output_transition});
+            spec.max_step = std::max(0.1e-12, std::max(ramp, output_transition) / 10);
+            points.push_back({&setup, spec});
+            owners.push_back({e, u});
+        }
+    std::vector<PointOutcome> outcomes = simulator.run_points(points, "energy");
+
+    double worst = 0;
+    int uncovered = 0;
+    std::string worst_text = "none";
+    std::ostringstream table;
+    table << "| event | transition (ns) | load (pF) | library (fJ) | ngspice (fJ) | error (%) |\n"
+          << "| --- | --- | --- | --- | --- | --- |\n";
+    for (size_t i = 0; i < points.size(); ++i) {
+        const Event& event = events[owners[i].first];
+        const UnseenPoint& point = unseen[owners[i].second];
+        std::string name = event.pin + " " + edge_name(event.edge) + (event.side.empty() ? "" : " ") +
+                           state_condition(setup.subckt.inputs, event.side) + (event.hidden() ? " hidden" : "");
+        if (!outcomes[i].ok)
+            throw Error(options.cell + " " + name + ": " + outcomes[i].error);
+        double direct = event.hidden() ? outcomes[i].result.event_energy : outcomes[i].result.internal_energy;
+
+        std::map<std::string, int> state = event.side;
+        state[event.pin] = event.edge == Edge::rise ? 0 : 1;
+        std::map<std::string, std::string> switching;
+        for (const auto& [output, edge] : event.switching)
+            switching[output] = edge_name(edge);
+        ModelEnergy model = library_energy(*cell, event.pin, event.edge == Edge::rise, state, switching,
+                                           points[i].second.transition, point.load, time_unit, energy_unit);
+        double error = energy_error_pct(model.joules, direct);
+        if (model.groups == 0) {
+            ++uncovered;
+            std::cout << "energy: " << options.cell << " " << name << " is covered by no internal_power group"
+                      << std::endl;
+        } else if (worst_text == "none" || error > worst) {
+            worst = error;
+            std::ostringstream where;
+            where << name << " at " << point.transition << " ns, " << point.load << " pF";
+            worst_text = where.str();
+        }
+        table << "| " << name << " | " << point.transition << " | " << point.load << " | " << std::setprecision(4)
+              << model.joules * 1e15 << " | " << direct * 1e15 << " | " << error
+              << (model.groups == 0 ? " (no group)" : "") << " |\n";
+    }
+
+    bool pass = worst <= energy_bound_pct && uncovered == 0;
+    std::cout << "energy: " << options.cell << ": " << points.size() << " direct runs, worst at " << worst_text
+              << std::endl;
+    std::cout << "worst_error_pct = " << std::setprecision(6) << worst << std::endl;
+    std::cout << "uncovered_events = " << uncovered << std::endl;
+    std::cout << "energy check " << (pass ? "passed" : "failed") << ": worst error " << std::setprecision(4) << worst
+              << " % against the bound of " << energy_bound_pct << " % or 2 fJ, " << uncovered
+              << " events with no group" << std::endl;
+    if (!options.report.empty())
+        write_atomic(options.report, table.str());
+    if (options.report_only)
+        return 0;
+    return pass ? 0 : 1;
+}
+
+}

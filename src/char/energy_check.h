@@ -1,0 +1,57 @@
+#pragma once
+
+#include "kit/liberty_parse.h"
+#include "spice/ngspice.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace unripple {
+
+struct EnergyCheckOptions {
+    std::string cell;
+    std::string liberty;
+    std::string points;                 // the fixed list of unseen points
+    std::string header;                 // model header to include instead of the kit's models
+    std::string netlist;                // netlist to include instead of the kit's
+    std::string workdir = "build/check/energy";
+    std::string cache;
+    bool use_cache = true;
+    int workers = 2;
+    SpiceOptions spice;
+    std::string report;
+    bool report_only = false;           // leave the verdict to the caller, as a signoff bench does
+};
+
+// Within 5 percent or 2 fJ, whichever is larger, is the specification's bound; the printed
+// error divides by the larger of the direct energy and 40 fJ, so that bound reads as 5 percent.
+constexpr double energy_bound_pct = 5.0;
+constexpr double energy_floor_joules = 2e-15;
+
+struct UnseenPoint {
+    double transition = 0;   // library time unit
+    double load = 0;         // library capacitance unit
+};
+
+// "CELL TRANSITION LOAD" lines in library units; throws on a garbled line or no point for the cell
+std::vector<UnseenPoint> read_unseen_points(const std::string& path, const std::string& cell);
+
+// the error figure of one comparison
+double energy_error_pct(double model, double direct);
+
+// the energy a library gives for one event: every internal_power group that the event
+// triggers, each chosen by related pin and by evaluating its when on the event's state.
+// groups counts the groups found; zero means no group covers the event
+struct ModelEnergy {
+    double joules = 0;
+    int groups = 0;
+};
+ModelEnergy library_energy(const LibGroup& cell, const std::string& pin, bool pin_rises,
+                           const std::map<std::string, int>& state, const std::map<std::string, std::string>& switching,
+                           double transition, double load, double time_unit, double energy_unit);
+
+// returns the exit status: 0 within the bound, 1 outside it, and throws when a run fails
+int run_energy_check(const EnergyCheckOptions& options);
+
+}

@@ -1,0 +1,544 @@
+#include "char/simulate.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "spice/deck.h"
+#include "spice/pool.h"
+#include "spice/wrdata.h"
+
+#include "measure_hash.h"
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cmath>
+#include <condition_variable>
+#include <filesystem>
+#include <iostream>
+#include <mutex>
+#include <set>
+#include <thread>
+
+namespace fs = std::filesystem;
+
+namespace unripple {
+
+std::string kit_model_lines(const std::string& models_path, const Corner& corner)
+{
+    if (!file_exists(models_path))
+        throw Error("missing kit file: " + models_path);
+    return ".lib " + models_path + " " + corner.process + "\n.temp " + format_number(corner.temperature) +
+           "\n.param vdd=" + format_number(corner.vdd);
+}
+
+std::string header_model_lines(const std::string& header_path)
+{
+    if (!file_exists(header_path))
+        throw Error("missing model header: " + header_path);
+    return ".include \"" + fs::absolute(header_path).string() + "\"";
+}
+
+static std::string unquote(std::string text)
+{
+    if (text.size() >= 2 && (text.front() == '"' || text.front() == '\'') && text.back() == text.front())
+        return text.substr(1, text.size() - 2);
+    return text;
+}
+
+// files read by .include and .lib lines, in order, each once
+static void collect_model_files(const std::string& text, const std::string& folder, const std::string& section,
+                                std::vector<std::string>& files, std::set<std::string>& seen, int depth)
+{
+    if (depth > 20)
+        throw Error("model files include each other too deeply under " + folder);
+    bool inside = section.empty();
+    for (const std::string& raw : split_lines(text)) {
+        std::vector<std::string> words = split_words(raw);
+        if (words.empty())
+            continue;
+        std::string keyword = lower(words[0]);
+        if (!section.empty()) {
+            if (keyword == ".lib" && words.size() == 2 && lower(words[1]) == lower(section)) {
+                inside = true;
+                continue;
+            }
+            if (keyword == ".endl" && inside)
+                break;
+        }
+        if (!inside)
+            continue;
+        std::string target, target_section;
+        if (keyword == ".include" && words.size() >= 2)
+            target = unquote(words[1]);
+        else if (keyword == ".lib" && words.size() >= 3) {
+            target = unquote(words[1]);
+            target_section = words[2];
+        } else
+            continue;
+        fs::path path = fs::path(target).is_absolute() ? fs::path(target) : fs::path(folder) / target;
+        std::string name = path.lexically_normal().string();
+        std::string tag = name + "#" + target_section;
+        if (seen.count(tag))
+            continue;
+        seen.insert(tag);
+        if (!file_exists(name))
+            throw Error("missing model file: " + name);
+        files.push_back(tag);
+        collect_model_files(read_file(name), path.parent_path().string(), target_section, files, seen, depth + 1);
+    }
+}
+
+std::string model_digest(const std::string& lines)
+{
+    static std::mutex lock;
+    static std::map<std::string, std::string> known;
+    std::lock_guard<std::mutex> guard(lock);
+    auto found = known.find(lines);
+    if (found != known.end())
+        return found->second;
+
+    std::vector<std::string> files;
+    std::set<std::string> seen;
+    collect_model_files(lines, fs::current_path().string(), "", files, seen, 0);
+    std::string text = lines + "\n";
+    for (const std::string& tag : files) {
+        std::string path = tag.substr(0, tag.rfind('#'));
+        text += fs::path(path).filename().string() + tag.substr(tag.rfind('#')) + " " + sha256_file(path) + "\n";
+    }
+    // the digest stands for the content, not where the kit lies
+    for (const std::string& tag : files) {
+        std::string path = tag.substr(0, tag.rfind('#'));
+        size_t at;
+        while ((at = text.find(path)) != std::string::npos)
+            text.replace(at, path.size(), fs::path(path).filename().string());
+    }
+    std::string digest = sha256_hex(text);
+    known[lines] = digest;
+    return digest;
+}
+
+nlohmann::json to_json(const PointResult& result)
+{
+    return {{"delay", result.delay},
+            {"slew", result.slew},
+            {"event_energy", result.event_energy},
+            {"internal_energy", result.internal_energy},
+            {"input_charge", result.input_charge},
+            {"window", {result.window_start, result.window_end}},
+            {"pg_charge", result.pg_charge},
+            {"pg_peak", result.pg_peak}};
+}
+
+PointResult point_result_from_json(const nlohmann::json& value)
+{
+    PointResult result;
+    result.delay = value.at("delay").get<std::map<std::string, double>>();
+    result.slew = value.at("slew").get<std::map<std::string, double>>();
+    result.event_energy = value.at("event_energy").get<double>();
+    result.internal_energy = value.at("internal_energy").get<double>();
+    result.input_charge = value.at("input_charge").get<double>();
+    result.window_start = value.at("window").at(0).get<double>();
+    result.window_end = value.at("window").at(1).get<double>();
+    result.pg_charge = value.at("pg_charge").get<std::map<std::string, double>>();
+    result.pg_peak = value.at("pg_peak").get<std::map<std::string, double>>();
+    return result;
+}
+
+static std::string node(const std::string& port)
+{
+    return lower(port);
+}
+
+static std::string level_parameters(const CellSetup& setup)
+{
+    std::string text;
+    for (const std::string& pin : setup.subckt.inputs)
+        text += node(pin) + "_from=0 " + node(pin) + "_to=0 ";
+    for (const std::string& pin : setup.subckt.outputs)
+        text += "cl_" + node(pin) + "=1f ";
+    return trim(text);
+}
+
+static std::vector<std::string> saved_vectors(const CellSetup& setup)
+{
+    std::vector<std::string> names;
+    for (const std::string& pin : setup.subckt.inputs)
+        names.push_back("v(" + node(pin) + ")");
+    for (const std::string& pin : setup.subckt.outputs)
+        names.push_back("v(" + node(pin) + ")");
+    for (const std::string& pin : setup.subckt.inputs)
+        names.push_back("i(v" + node(pin) + ")");
+    for (const char* pin : pg_pins)
+        names.push_back("i(v" + node(pin) + ")");
+    return names;
+}
+
+static std::string joined(const std::vector<std::string>& words)
+{
+    std::string text;
+    for (const std::string& word : words)
+        text += (text.empty() ? "" : " ") + word;
+    return text;
+}
+
+std::string transient_deck(const CellSetup& setup, const std::string& points_text, bool for_key)
+{
+    std::string inputs, loads;
+    for (const std::string& pin : setup.subckt.inputs) {
+        std::string n = node(pin);
+        inputs += "v" + n + " " + n + " 0 pwl(0 {" + n + "_from} {tstart} {" + n + "_from} {tstart+tramp} {" + n +
+                  "_to})\n";
+    }
+    for (const std::string& pin : setup.subckt.outputs)
+        loads += "cl_" + node(pin) + " " + node(pin) + " 0 {cl_" + node(pin) + "}\n";
+    std::map<std::string, std::string> fields = {
+        {"cell", setup.cell},
+        {"corner", setup.corner.name},
+        {"models", for_key ? "models " + setup.model_digest : setup.models},
+        {"netlist", for_key ? "netlist " + setup.netlist_digest : fs::absolute(setup.netlist_path).string()},
+        {"levels", level_parameters(setup)},
+        {"instance", instance_line(setup.subckt, "xdut")},
+        {"inputs", trim(inputs)},
+        {"loads", trim(loads)},
+        {"saved", joined(saved_vectors(setup))},
+        {"points", points_text}};
+    return render_template(deck_template("tran"), fields, "decks/tran.sp");
+}
+
+static double level(int value, double vdd)
+{
+    return value ? vdd : 0.0;
+}
+
+std::string point_control(const CellSetup& setup, const PointSpec& point, const std::string& wrdata_file)
+{
+    const Event& event = point.event;
+    double vdd = setup.corner.vdd;
+    double ramp = ramp_time(point.transition, setup.thresholds, event.edge);
+    std::string text = "alterparam tramp=" + format_number(ramp) + "\n";
+    for (const std::string& pin : setup.subckt.inputs) {
+        double from, to;
+        if (pin == event.pin) {
+            from = level(event.edge == Edge::fall, vdd);
+            to = level(event.edge == Edge::rise, vdd);
+        } else {
+            auto side = event.side.find(pin);
+            if (side == event.side.end())
+                throw Error("event on " + event.pin + " gives no level for " + pin);
+            from = to = level(side->second, vdd);
+        }
+        text += "alterparam " + node(pin) + "_from=" + format_number(from) + "\n";
+        text += "alterparam " + node(pin) + "_to=" + format_number(to) + "\n";
+    }
+    for (const std::string& pin : setup.subckt.outputs) {
+        auto load = point.loads.find(pin);
+        if (load == point.loads.end())
+            throw Error("no load given for output " + pin);
+        text += "alterparam cl_" + node(pin) + "=" + format_number(load->second) + "\n";
+    }
+    double stop = ramp_start + ramp + point.stop_after_ramp;
+    text += "reset\n";
+    text += "tran " + format_number(point.max_step) + " " + format_number(stop) + " 0 " +
+            format_number(point.max_step) + "\n";
+    text += "wrdata " + wrdata_file + " " + joined(saved_vectors(setup)) + "\n";
+    text += "destroy all\n";
+    return text;
+}
+
+PointSetup point_setup(const CellSetup& setup, const PointSpec& point)
+{
+    PointSetup result;
+    result.vdd = setup.corner.vdd;
+    result.start = ramp_start;
+    result.ramp = ramp_time(point.transition, setup.thresholds, point.event.edge);
+    result.stop = ramp_start + result.ramp + point.stop_after_ramp;
+    result.input_column = "v(" + node(point.event.pin) + ")";
+    result.input_current = "i(v" + node(point.event.pin) + ")";
+    result.input_edge = point.event.edge;
+    for (const auto& [pin, edge] : point.event.switching)
+        result.switching["v(" + node(pin) + ")"] = edge;
+    for (const auto& [pin, load] : point.loads)
+        result.loads["v(" + node(pin) + ")"] = load;
+    for (const char* pin : pg_pins) {
+        std::string name(pin);
+        double voltage = (name == "VPWR" || name == "VPB") ? setup.corner.vdd : 0.0;
+        result.supplies.push_back({name, "i(v" + node(name) + ")", voltage});
+    }
+    return result;
+}
+
+static std::string thresholds_text(const Thresholds& t)
+{
+    return format_number(t.input_rise) + " " + format_number(t.input_fall) + " " + format_number(t.output_rise) +
+           " " + format_number(t.output_fall) + " " + format_number(t.slew_lower_rise) + " " +
+           format_number(t.slew_lower_fall) + " " + format_number(t.slew_upper_rise) + " " +
+           format_number(t.slew_upper_fall) + " " + format_number(t.derate);
+}
+
+std::string point_key(const CellSetup& setup, const PointSpec& point)
+{
+    PointSetup measure = point_setup(setup, point);
+    std::string text = transient_deck(setup, point_control(setup, point, "point.txt"), true);
+    text += "\nngspice " + ngspice_version();
+    text += "\nmeasure " + std::string(UNRIPPLE_MEASURE_HASH);
+    text += "\nthresholds " + thresholds_text(setup.thresholds);
+    text += "\nsettle " + format_number(settle_fraction);
+    text += "\nvdd " + format_number(measure.vdd);
+    for (const auto& [column, edge] : measure.switching)
+        text += "\nswitching " + column + " " + edge_name(edge);
+    return sha256_hex(text);
+}
+
+Simulator::Simulator(std::string run_root, Cache cache, SpiceOptions spice, int workers)
+    : run_root_(std::move(run_root)), cache_(std::move(cache)), spice_(std::move(spice)), workers_(std::max(1, workers))
+{
+}
+
+static std::string worker_folder(const std::string& root, int worker)
+{
+    std::string folder = root + "/w" + std::to_string(worker);
+    fs::create_directories(folder);
+    return folder;
+}
+
+Simulator::DcResult Simulator::run_dc(const CellSetup& setup, int worker)
+{
+    const std::vector<std::string>& inputs = setup.subckt.inputs;
+    const std::vector<std::string>& outputs = setup.subckt.outputs;
+    double vdd = setup.corner.vdd;
+    int rows = 1 << inputs.size();
+
+    std::vector<std::string> printed;
+    for (const std::string& pin : outputs)
+        printed.push_back("v(" + node(pin) + ")");
+    for (const char* pin : pg_pins)
+        printed.push_back("i(v" + node(pin) + ")");
+    for (const std::string& pin : inputs)
+        printed.push_back("i(v" + node(pin) + ")");
+
+    std::string rows_text, sources;
+    for (int row = 0; row < rows; ++row) {
+        for (size_t i = 0; i < inputs.size(); ++i) {
+            int value = (row >> (inputs.size() - 1 - i)) & 1;
+            rows_text += "alterparam " + node(inputs[i]) + "_from=" + format_number(level(value, vdd)) + "\n";
+        }
+        rows_text += "reset\nop\necho \"unripple row " + std::to_string(row) + "\"\nprint " + joined(printed) + "\n";
+    }
+    std::string levels;
+    for (const std::string& pin : inputs) {
+        levels += node(pin) + "_from=0 ";
+        sources += "v" + node(pin) + " " + node(pin) + " 0 {" + node(pin) + "_from}\n";
+    }
+    auto deck = [&](bool for_key) {
+        std::map<std::string, std::string> fields = {
+            {"cell", setup.cell},
+            {"corner", setup.corner.name},
+            {"models", for_key ? "models " + setup.model_digest : setup.models},
+            {"netlist", for_key ? "netlist " + setup.netlist_digest : fs::absolute(setup.netlist_path).string()},
+            {"levels", trim(levels)},
+            {"instance", instance_line(setup.subckt, "xdut")},
+            {"inputs", trim(sources)},
+            {"rows", rows_text}};
+        return render_template(deck_template("dc"), fields, "decks/dc.sp");
+    };
+    std::string key = sha256_hex(deck(true) + "\nngspice " + ngspice_version() + "\ndc 1");
+
+    nlohmann::json values;
+    if (auto cached = cache_.get(key)) {
+        values = *cached;
+        ++points_cached_;
+    } else {
+        std::string folder = worker_folder(run_root_, worker);
+        std::string name = "dc_" + setup.cell + ".sp";
+        write_atomic(folder + "/" + name, deck(false));
+        run_ngspice(folder, name, spice_);
+        ++decks_run_;
+        ++points_simulated_;
+
+        std::string log = read_file(folder + "/dc_" + setup.cell + ".log");
+        int current = -1;
+        values = nlohmann::json::array();
+        for (const std::string& line : split_lines(log)) {
+            std::string text = trim(line);
+            if (text.rfind("unripple row ", 0) == 0) {
+                current = std::stoi(text.substr(13));
+                if (current != int(values.size()))
+                    throw Error("dc deck of " + setup.cell + " printed row " + std::to_string(current) + " out of order");
+                values.push_back(nlohmann::json::object());
+                continue;
+            }
+            size_t equals = text.find(" = ");
+            if (current < 0 || equals == std::string::npos)
+                continue;
+            std::string name = trim(text.substr(0, equals));
+            if (std::find(printed.begin(), printed.end(), name) == printed.end())
+                continue;
+            values[current][name] = parse_spice_number(text.substr(equals + 3));
+        }
+        if (int(values.size()) != rows)
+            throw Error("dc deck of " + setup.cell + " printed " + std::to_string(values.size()) + " of " +
+                        std::to_string(rows) + " rows");
+        for (int row = 0; row < rows; ++row)
+            for (const std::string& name : printed)
+                if (!values[row].contains(name))
+                    throw Error("dc deck of " + setup.cell + " lacks " + name + " at row " + std::to_string(row));
+        cache_.put(key, values);
+    }
+
+    DcResult result;
+    result.table.inputs = inputs;
+    result.table.outputs = outputs;
+    for (int row = 0; row < rows; ++row) {
+        std::vector<int> bits;
+        for (const std::string& pin : outputs) {
+            double v = values[row].at("v(" + node(pin) + ")").get<double>();
+            if (v >= 0.9 * vdd)
+                bits.push_back(1);
+            else if (v <= 0.1 * vdd)
+                bits.push_back(0);
+            else
+                throw Error(setup.cell + ": output " + pin + " is " + format_number(v) + " V, neither high nor low, at " +
+                            state_condition(inputs, result.table.state(row)));
+        }
+        result.table.values.push_back(bits);
+
+        double power = 0;
+        power -= vdd * values[row].at("i(vvpwr)").get<double>();
+        power -= vdd * values[row].at("i(vvpb)").get<double>();
+        for (size_t i = 0; i < inputs.size(); ++i) {
+            int value = (row >> (inputs.size() - 1 - i)) & 1;
+            power -= level(value, vdd) * values[row].at("i(v" + node(inputs[i]) + ")").get<double>();
+        }
+        result.leakage.push_back(power);
+    }
+    return result;
+}
+
+std::vector<PointOutcome> Simulator::run_points(const std::vector<std::pair<const CellSetup*, PointSpec>>& points,
+                                                const std::string& label)
+{
+    std::vector<PointOutcome> outcomes(points.size());
+    std::map<std::string, size_t> first_of_key;
+    std::map<const CellSetup*, std::vector<size_t>> to_run;
+    for (size_t i = 0; i < points.size(); ++i) {
+        outcomes[i].key = point_key(*points[i].first, points[i].second);
+        if (first_of_key.count(outcomes[i].key))
+            continue;
+        first_of_key[outcomes[i].key] = i;
+        if (auto cached = cache_.get(outcomes[i].key)) {
+            try {
+                outcomes[i].result = point_result_from_json(*cached);
+                outcomes[i].ok = true;
+                outcomes[i].cached = true;
+                ++points_cached_;
+                continue;
+            } catch (const std::exception&) {
+            }
+        }
+        to_run[points[i].first].push_back(i);
+    }
+
+    // one deck a cell and worker share
+    struct Deck {
+        const CellSetup* setup;
+        std::vector<size_t> members;
+        std::string name;
+    };
+    std::vector<Deck> decks;
+    size_t total = 0;
+    for (auto& [setup, members] : to_run) {
+        size_t shares = std::min<size_t>(size_t(workers_), members.size());
+        size_t base = decks.size();
+        for (size_t share = 0; share < shares; ++share)
+            decks.push_back({setup, {}, label + "_" + setup->cell + "_" + std::to_string(share)});
+        for (size_t i = 0; i < members.size(); ++i)
+            decks[base + i % shares].members.push_back(members[i]);
+        total += members.size();
+    }
+    std::cerr << "char: " << label << ": " << decks.size() << " decks, " << total << " points to simulate, "
+              << (first_of_key.size() - total) << " from the cache" << std::endl;
+
+    // a progress line at each tenth of the points
+    size_t done = 0, printed_tenth = 0;
+    std::mutex print_lock;
+    auto report = [&](size_t more) {
+        done += more;
+        size_t tenth = total ? done * 10 / total : 10;
+        if (tenth > printed_tenth) {
+            printed_tenth = tenth;
+            std::cerr << "char: " << label << ": " << done << "/" << total << " points done" << std::endl;
+        }
+    };
+    std::vector<std::function<void(int)>> jobs;
+    for (const Deck& deck : decks) {
+        jobs.push_back([&, deck](int worker) {
+            std::string folder = worker_folder(run_root_, worker);
+            std::string control;
+            for (size_t n = 0; n < deck.members.size(); ++n)
+                control += point_control(*deck.setup, points[deck.members[n]].second,
+                                         deck.name + "_p" + std::to_string(n) + ".txt");
+            write_atomic(folder + "/" + deck.name + ".sp", transient_deck(*deck.setup, trim(control), false));
+            std::string failure;
+            std::atomic<bool> finished{false};
+            std::thread runner([&] {
+                try {
+                    run_ngspice(folder, deck.name + ".sp", spice_);
+                } catch (const std::exception& error) {
+                    failure = error.what();
+                }
+                finished = true;
+            });
+
+            // progress from the wrdata files that have appeared so far
+            size_t seen = 0;
+            while (!finished) {
+                std::this_thread::sleep_for(std::chrono::milliseconds(500));
+                size_t count = 0;
+                for (size_t n = 0; n < deck.members.size(); ++n)
+                    count += file_exists(folder + "/" + deck.name + "_p" + std::to_string(n) + ".txt");
+                if (count > seen) {
+                    std::lock_guard<std::mutex> guard(print_lock);
+                    report(count - seen);
+                    seen = count;
+                }
+            }
+            runner.join();
+            std::vector<std::string> names = saved_vectors(*deck.setup);
+            for (size_t n = 0; n < deck.members.size(); ++n) {
+                size_t index = deck.members[n];
+                const PointSpec& spec = points[index].second;
+                std::string file = folder + "/" + deck.name + "_p" + std::to_string(n) + ".txt";
+                PointOutcome& outcome = outcomes[index];
+                try {
+                    if (!failure.empty())
+                        throw Error(failure);
+                    Waveforms waves = read_wrdata(file, names);
+                    fs::remove(file);
+                    outcome.result = measure_point(waves, point_setup(*deck.setup, spec), deck.setup->thresholds);
+                    outcome.ok = true;
+                    cache_.put(outcome.key, to_json(outcome.result));
+                } catch (const std::exception& error) {
+                    outcome.error = error.what();
+                    std::error_code ignored;
+                    fs::remove(file, ignored);
+                }
+            }
+            std::lock_guard<std::mutex> guard(print_lock);
+            report(deck.members.size() - seen);
+        });
+    }
+    run_pool(jobs, workers_);
+    decks_run_ += int(decks.size());
+    points_simulated_ += int(total);
+
+    for (size_t i = 0; i < points.size(); ++i) {
+        size_t first = first_of_key[outcomes[i].key];
+        if (first != i) {
+            std::string key = outcomes[i].key;
+            outcomes[i] = outcomes[first];
+            outcomes[i].key = key;
+        }
+    }
+    return outcomes;
+}
+
+}

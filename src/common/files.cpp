@@ -1,0 +1,165 @@
+#include "common/files.h"
+#include "common/error.h"
+
+#include <openssl/evp.h>
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <sstream>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+
+namespace unripple {
+
+std::string read_file(const std::string& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    if (!in)
+        throw Error("missing file: " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    if (in.bad())
+        throw Error("cannot read " + path);
+    return text.str();
+}
+
+bool file_exists(const std::string& path)
+{
+    std::error_code error;
+    return fs::is_regular_file(path, error);
+}
+
+void write_atomic(const std::string& path, const std::string& text)
+{
+    fs::path target(path);
+    if (target.has_parent_path())
+        fs::create_directories(target.parent_path());
+    std::string temporary = path + ".tmp." + std::to_string(::getpid());
+    {
+        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+        if (!out)
+            throw Error("cannot write " + temporary + ": " + std::strerror(errno));
+        out << text;
+        out.flush();
+        if (!out)
+            throw Error("cannot write " + temporary);
+    }
+    std::error_code error;
+    fs::rename(temporary, target, error);
+    if (error) {
+        fs::remove(temporary);
+        throw Error("cannot rename " + temporary + " to " + path + ": " + error.message());
+    }
+}
+
+static std::string hex(const unsigned char* data, unsigned size)
+{
+    std::ostringstream text;
+    for (unsigned i = 0; i < size; ++i)
+        text << std::hex << std::setw(2) << std::setfill('0') << int(data[i]);
+    return text.str();
+}
+
+std::string sha256_hex(const std::string& data)
+{
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned size = 0;
+    if (!EVP_Digest(data.data(), data.size(), digest, &size, EVP_sha256(), nullptr))
+        throw Error("SHA-256 failed");
+    return hex(digest, size);
+}
+
+std::string sha256_file(const std::string& path)
+{
+    return sha256_hex(read_file(path));
+}
+
+std::vector<std::string> split_lines(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::string line;
+    std::istringstream in(text);
+    while (std::getline(in, line)) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        lines.push_back(line);
+    }
+    return lines;
+}
+
+std::string trim(const std::string& text)
+{
+    size_t first = text.find_first_not_of(" \t\r\n");
+    if (first == std::string::npos)
+        return "";
+    size_t last = text.find_last_not_of(" \t\r\n");
+    return text.substr(first, last - first + 1);
+}
+
+std::vector<std::string> split_words(const std::string& text)
+{
+    std::vector<std::string> words;
+    std::istringstream in(text);
+    std::string word;
+    while (in >> word)
+        words.push_back(word);
+    return words;
+}
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = char(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+double parse_spice_number(const std::string& text)
+{
+    std::string t = lower(trim(text));
+    if (t.empty())
+        throw Error("empty number");
+    char* end = nullptr;
+    errno = 0;
+    double value = std::strtod(t.c_str(), &end);
+    if (end == t.c_str() || errno == ERANGE || !std::isfinite(value))
+        throw Error("not a number: '" + text + "'");
+    std::string suffix(end);
+    static const std::pair<const char*, double> scales[] = {
+        {"meg", 1e6}, {"mil", 25.4e-6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+        {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
+    if (suffix.empty())
+        return value;
+    for (const auto& [name, scale] : scales) {
+        size_t n = std::strlen(name);
+        if (suffix.compare(0, n, name) == 0) {
+            // a unit may follow the scale (10pf, 1ns); anything else is garbled
+            for (size_t i = n; i < suffix.size(); ++i)
+                if (!std::isalpha(static_cast<unsigned char>(suffix[i])))
+                    throw Error("not a number: '" + text + "'");
+            return value * scale;
+        }
+    }
+    for (char c : suffix)
+        if (!std::isalpha(static_cast<unsigned char>(c)))
+            throw Error("not a number: '" + text + "'");
+    return value;
+}
+
+std::string format_number(double value)
+{
+    char buffer[64];
+    for (int precision = 6; precision <= 17; ++precision) {
+        std::snprintf(buffer, sizeof buffer, "%.*g", precision, value);
+        if (std::strtod(buffer, nullptr) == value)
+            break;
+    }
+    return buffer;
+}
+
+}

@@ -1,0 +1,27 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace unripple {
+
+std::string read_file(const std::string& path);
+bool file_exists(const std::string& path);
+
+// written to a temporary name beside the target and renamed, so a reader never sees half a file
+void write_atomic(const std::string& path, const std::string& text);
+
+std::string sha256_hex(const std::string& data);
+std::string sha256_file(const std::string& path);
+
+std::vector<std::string> split_lines(const std::string& text);
+std::string trim(const std::string& text);
+std::vector<std::string> split_words(const std::string& text);
+std::string lower(std::string text);
+
+// numbers written with SPICE suffixes (10p, 1.5n, 20f, 1meg)
+double parse_spice_number(const std::string& text);
+// shortest text that reads back to the same double
+std::string format_number(double value);
+
+}

@@ -1,0 +1,130 @@
+#include "char/characterise.h"
+#include "char/energy_check.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "views/library.h"
+
+#include <CLI/CLI.hpp>
+
+#include <array>
+#include <cstdio>
+#include <iostream>
+
+using namespace unripple;
+
+namespace {
+
+std::string commit()
+{
+    FILE* pipe = popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
+    if (!pipe)
+        return "unknown";
+    std::array<char, 128> buffer{};
+    std::string text;
+    while (fgets(buffer.data(), int(buffer.size()), pipe))
+        text += buffer.data();
+    pclose(pipe);
+    text = trim(text);
+    return text.empty() ? "unknown" : text;
+}
+
+std::string command_line(int argc, char** argv)
+{
+    std::string text = "unripple";
+    for (int i = 1; i < argc; ++i)
+        text += std::string(" ") + argv[i];
+    return text;
+}
+
+// a report names the command and commit that made it
+void stamp_report(const std::string& path, const std::string& title, const std::string& command)
+{
+    if (path.empty() || !file_exists(path))
+        return;
+    std::string body = read_file(path);
+    write_atomic(path, "# " + title + "\n\nMade by `" + command + "` at commit " + commit() + ".\n\n" + body);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"unripple: supply-current macro models and Liberty views of sky130_fd_sc_hd cells"};
+    app.require_subcommand(1);
+
+    CharOptions char_options;
+    std::string cell_list;
+    auto* char_command = app.add_subcommand("char", "characterise cells with ngspice");
+    char_command->add_option("--cells", cell_list, "cell list, one a line")->required();
+    char_command->add_option("--corner", char_options.corner, "kit corner, such as tt_025C_1v80");
+    char_command->add_option("--netlist", char_options.netlist_kind, "netlist kind (plain)");
+    char_command->add_option("-j,--jobs", char_options.workers, "ngspice processes at once")->check(CLI::Range(1, 256));
+    char_command->add_option("--build", char_options.build, "build folder");
+    char_command->add_option("--cache", char_options.cache, "result cache folder");
+    char_command->add_flag("--no-cache", [&](int64_t) { char_options.use_cache = false; }, "simulate every point afresh");
+    char_command->add_option("--launcher", char_options.spice.launcher, "prefix for each ngspice run");
+    char_command->add_option("--report", char_options.report, "markdown report of counts and times");
+
+    LibOptions lib_options;
+    std::string lib_cells;
+    auto* lib_command = app.add_subcommand("lib", "write Liberty from the characterisation database");
+    lib_command->add_option("-o,--output", lib_options.output, "merged library; per-cell files go beside it");
+    lib_command->add_option("--corner", lib_options.corner, "kit corner");
+    lib_command->add_option("--netlist", lib_options.netlist_kind, "netlist kind (plain)");
+    lib_command->add_option("--cells", lib_cells, "cell list; default every characterised cell");
+    lib_command->add_option("--build", lib_options.build, "build folder");
+
+    EnergyCheckOptions energy;
+    auto* check_command = app.add_subcommand("check", "the project's own checks against direct ngspice runs");
+    check_command->require_subcommand(1);
+    auto* energy_command = check_command->add_subcommand("energy", "switching and hidden energy at unseen points");
+    energy_command->add_option("--cell", energy.cell, "cell")->required();
+    energy_command->add_option("--lib", energy.liberty, "Liberty to judge")->required();
+    energy_command->add_option("--points", energy.points, "unseen points, CELL TRANSITION LOAD in library units")
+        ->required();
+    energy_command->add_option("--header", energy.header, "model header to include in place of the kit's models");
+    energy_command->add_option("--netlist-file", energy.netlist, "netlist to include in place of the kit's");
+    energy_command->add_option("--workdir", energy.workdir, "run folder");
+    energy_command->add_option("--cache", energy.cache, "result cache folder");
+    energy_command->add_flag("--no-cache", [&](int64_t) { energy.use_cache = false; }, "simulate every point afresh");
+    energy_command->add_option("-j,--jobs", energy.workers, "ngspice processes at once")->check(CLI::Range(1, 256));
+    energy_command->add_option("--report", energy.report, "markdown table of every comparison");
+    energy_command->add_flag("--report-only", energy.report_only, "exit 0 whatever the figures, for a signoff bench");
+
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::CallForHelp& help) {
+        return app.exit(help);
+    } catch (const CLI::ParseError& error) {
+        std::cerr << "unripple: " << error.what() << std::endl;
+        return 2;
+    }
+
+    std::string command = command_line(argc, argv);
+    try {
+        if (*char_command) {
+            int status = run_char(read_cell_list(cell_list), char_options);
+            stamp_report(char_options.report, "Characterisation at " + char_options.corner + ", " +
+                                                  char_options.netlist_kind + " netlists", command);
+            return status;
+        }
+        if (*lib_command) {
+            if (!lib_cells.empty())
+                lib_options.cells = read_cell_list(lib_cells);
+            LibOutcome outcome = write_library(lib_options);
+            for (const std::string& cell : outcome.left_out)
+                std::cout << "lib: left out " << cell << std::endl;
+            std::cout << "lib: " << outcome.written.size() << " cells written to " << lib_options.output << std::endl;
+            return 0;
+        }
+        if (*energy_command) {
+            int status = run_energy_check(energy);
+            stamp_report(energy.report, "Energy at unseen points, " + energy.cell, command);
+            return status;
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "unripple: " << error.what() << std::endl;
+        return 2;
+    }
+    return 2;
+}

@@ -1,0 +1,80 @@
+#include "spice/ngspice.h"
+#include "common/error.h"
+#include "common/files.h"
+
+#include <array>
+#include <cstdio>
+#include <mutex>
+#include <sys/wait.h>
+
+namespace unripple {
+
+static std::string shell_quote(const std::string& text)
+{
+    std::string quoted = "'";
+    for (char c : text) {
+        if (c == '\'')
+            quoted += "'\\''";
+        else
+            quoted += c;
+    }
+    return quoted + "'";
+}
+
+// lines of an ngspice log that mean the run cannot be trusted
+static std::string first_error(const std::string& log)
+{
+    static const char* const marks[] = {
+        "Error:", "error:", "ERROR", "Timestep too small", "simulation(s) aborted",
+        "doAnalyses:", "singular matrix", "could not find", "Unknown model", "unknown subckt",
+        "run simulation(s) aborted", "no such vector", "gmin stepping failed", "source stepping failed"};
+    for (const std::string& line : split_lines(log))
+        for (const char* mark : marks)
+            if (line.find(mark) != std::string::npos)
+                return trim(line);
+    return "";
+}
+
+void run_ngspice(const std::string& folder, const std::string& deck, const SpiceOptions& options)
+{
+    std::string log_name = deck.substr(0, deck.rfind('.')) + ".log";
+    std::string command = "cd " + shell_quote(folder) + " && OMP_NUM_THREADS=1 " +
+                          (options.launcher.empty() ? "" : options.launcher + " ") +
+                          "ngspice -b " + shell_quote(deck) + " > " + shell_quote(log_name) + " 2>&1";
+    int status = std::system(command.c_str());
+    std::string log_path = folder + "/" + log_name;
+    std::string log = file_exists(log_path) ? read_file(log_path) : "";
+    std::string error = first_error(log);
+    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw Error("ngspice failed on " + folder + "/" + deck + " (exit " +
+                    std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) + ")" +
+                    (error.empty() ? "" : ": " + error));
+    if (!error.empty())
+        throw Error("ngspice reported an error on " + folder + "/" + deck + ": " + error);
+}
+
+const std::string& ngspice_version()
+{
+    static std::once_flag once;
+    static std::string version;
+    std::call_once(once, [] {
+        FILE* pipe = popen("ngspice --version 2>&1", "r");
+        if (!pipe)
+            throw Error("cannot start ngspice");
+        std::array<char, 512> buffer{};
+        std::string text;
+        while (fgets(buffer.data(), int(buffer.size()), pipe))
+            text += buffer.data();
+        int status = pclose(pipe);
+        for (const std::string& line : split_lines(text))
+            if (line.find("ngspice-") != std::string::npos) {
+                version = trim(line);
+                break;
+            }
+        if (status != 0 || version.empty())
+            throw Error("ngspice is missing or gave no version");
+    });
+    return version;
+}
+
+}

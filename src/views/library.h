@@ -1,0 +1,25 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace unripple {
+
+struct LibOptions {
+    std::string corner = "tt_025C_1v80";
+    std::string netlist_kind = "plain";
+    std::string build = "build";
+    std::string output = "lib/unripple_tt.lib";   // per-cell files go to its folder/CORNER/
+    std::vector<std::string> cells;               // empty: every cell in the database
+};
+
+struct LibOutcome {
+    std::vector<std::string> written;
+    std::vector<std::string> left_out;            // "CELL: reason"
+};
+
+// A cell is left out when its latest char run failed, or when its results were made from other
+// inputs than the latest run used, so a failed run never leaves older figures in the library.
+LibOutcome write_library(const LibOptions& options);
+
+}

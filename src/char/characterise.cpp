@@ -288,7 +288,7 @@ void CharRun::probe()
             request(run, spec, e);
         }
     }
-    run_requests("probe");
+    run_requests("char: probe");
 
     for (CellRun& run : runs_) {
         if (!run.failure.empty())
@@ -487,7 +487,7 @@ void CharRun::refine()
                     for (double t : with_midpoints(grid.transition))
                         request(run, make_point(run, e, t, output, load), e);
         }
-        run_requests(round == 0 ? "grid" : "refine" + std::to_string(round));
+        run_requests(round == 0 ? "char: grid" : "char: refine " + std::to_string(round));
 
         bool changed = false;
         for (CellRun& run : runs_) {

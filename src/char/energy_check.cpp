@@ -212,8 +212,9 @@ int run_energy_check(const EnergyCheckOptions& options)
     for (size_t i = 0; i < points.size(); ++i) {
         const Event& event = events[owners[i].first];
         const UnseenPoint& point = unseen[owners[i].second];
-        std::string name = event.pin + " " + edge_name(event.edge) + (event.side.empty() ? "" : " ") +
-                           state_condition(setup.subckt.inputs, event.side) + (event.hidden() ? " hidden" : "");
+        std::string name = event.pin + " " + edge_name(event.edge) +
+                           (event.side.empty() ? "" : " " + state_condition(setup.subckt.inputs, event.side)) +
+                           (event.hidden() ? " hidden" : "");
         if (!outcomes[i].ok)
             throw Error(options.cell + " " + name + ": " + outcomes[i].error);
         double direct = event.hidden() ? outcomes[i].result.event_energy : outcomes[i].result.internal_energy;

@@ -443,18 +443,22 @@ std::vector<PointOutcome> Simulator::run_points(const std::vector<std::pair<cons
         std::vector<size_t> members;
         std::string name;
     };
+    std::string tag;
+    for (char c : label)
+        if (std::isalnum(static_cast<unsigned char>(c)))
+            tag += c;
     std::vector<Deck> decks;
     size_t total = 0;
     for (auto& [setup, members] : to_run) {
         size_t shares = std::min<size_t>(size_t(workers_), members.size());
         size_t base = decks.size();
         for (size_t share = 0; share < shares; ++share)
-            decks.push_back({setup, {}, label + "_" + setup->cell + "_" + std::to_string(share)});
+            decks.push_back({setup, {}, tag + "_" + setup->cell + "_" + std::to_string(share)});
         for (size_t i = 0; i < members.size(); ++i)
             decks[base + i % shares].members.push_back(members[i]);
         total += members.size();
     }
-    std::cerr << "char: " << label << ": " << decks.size() << " decks, " << total << " points to simulate, "
+    std::cerr << label << ": " << decks.size() << " decks, " << total << " points to simulate, "
               << (first_of_key.size() - total) << " from the cache" << std::endl;
 
     // a progress line at each tenth of the points
@@ -465,7 +469,7 @@ std::vector<PointOutcome> Simulator::run_points(const std::vector<std::pair<cons
         size_t tenth = total ? done * 10 / total : 10;
         if (tenth > printed_tenth) {
             printed_tenth = tenth;
-            std::cerr << "char: " << label << ": " << done << "/" << total << " points done" << std::endl;
+            std::cerr << label << ": " << done << "/" << total << " points done" << std::endl;
         }
     };
     std::vector<std::function<void(int)>> jobs;

@@ -1,0 +1,22 @@
+BUILD ?= build
+JOBS ?= 2
+CORNER ?= tt_025C_1v80
+
+.PHONY: all deps build lib test
+
+all: deps lib
+
+deps:
+	scripts/install_deps.sh
+
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+lib: build
+	$(BUILD)/unripple char --cells lib/cells.txt --corner $(CORNER) --netlist plain -j $(JOBS) \
+	  --report reports/$(CORNER)/char_plain.md
+	$(BUILD)/unripple lib --cells lib/cells.txt --corner $(CORNER) -o lib/unripple_tt.lib
+
+test:
+	JOBS=$(JOBS) scripts/test.sh

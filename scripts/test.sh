@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# The project's test command: unit tests, the CI sample characterised afresh, every Liberty read
+# by OpenSTA and Yosys, the own energy checks, and the whole sign-off with its pending list.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+jobs=${JOBS:-2}
+corner=tt_025C_1v80
+
+cmake -S . -B build -DCMAKE_BUILD_TYPE=Release > /dev/null
+cmake --build build -j "$jobs"
+(cd build && ctest -j "$jobs" --output-on-failure)
+
+# characterised afresh: no cache, database, library or report of an earlier run is kept
+rm -rf build/cache build/char build/lib build/runs build/reports build/check
+build/unripple char --cells tests/cases/ci_cells.txt --corner $corner --netlist plain -j "$jobs" \
+  --report build/reports/$corner/char_plain.md
+build/unripple lib --cells tests/cases/ci_cells.txt --corner $corner -o build/lib/unripple_tt.lib
+scripts/read_views.sh build/lib/unripple_tt.lib build/lib/$corner/*.lib
+
+for cell in $(grep -v '^#' tests/cases/ci_cells.txt); do
+  build/unripple check energy --cell "$cell" --lib build/lib/unripple_tt.lib --points tests/cases/energy_unseen.txt \
+    -j "$jobs" --report "build/reports/$corner/energy_$cell.md"
+done
+
+set +e
+signoff run signoff/unripple.toml | tee build/signoff.txt
+set -e
+verdict=$(tail -n 1 build/signoff.txt)
+pending_status=0
+scripts/check_pending.sh signoff/pending || pending_status=1
+case "$verdict" in
+  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+  *) echo "test: signoff did not pass: $verdict"; exit 1;;
+esac
+[ $pending_status -eq 0 ] || { echo "test: the pending list excuses a check it may not"; exit 1; }
+echo "test: passed; $verdict"

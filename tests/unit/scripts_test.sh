@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# cases for the shell checks of scripts/: each must pass good input and fail bad or missing input
+set -u
+cd "$(dirname "$0")/../.."
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+failures=0
+expect() {
+  local want=$1 name=$2; shift 2
+  "$@" > "$work/out" 2>&1
+  local got=$?
+  if { [ "$want" = pass ] && [ $got -ne 0 ]; } || { [ "$want" = fail ] && [ $got -eq 0 ]; }; then
+    echo "FAIL $name (exit $got)"; cat "$work/out"; failures=$((failures + 1))
+  else
+    echo "ok   $name"
+  fi
+}
+
+# pending list
+printf 'unripple:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present  not characterised yet\nplan:ro  the ro command is not built yet\n' > "$work/good"
+expect pass "pending: missing cells and plan rows" scripts/check_pending.sh "$work/good"
+printf 'unripple:arcs:sky130_fd_sc_hd__inv_8/tt_025C_1v80/delay/A-Y/rise  tool: signoff reads the wrong table\n' > "$work/tool"
+expect pass "pending: a tool row" scripts/check_pending.sh "$work/tool"
+printf 'unripple:spec:energy_inv_8  the energy is off by 6 percent\n' > "$work/spec"
+expect fail "pending: an accuracy row" scripts/check_pending.sh "$work/spec"
+printf 'unripple:reference  the median is 26 percent\n' > "$work/reference"
+expect fail "pending: the kit median" scripts/check_pending.sh "$work/reference"
+printf 'unripple:liberty:sky130_fd_sc_hd__inv_8/tt_025C_1v80/pins  pins disagree here\n' > "$work/pins"
+expect fail "pending: a liberty item other than present" scripts/check_pending.sh "$work/pins"
+printf 'plan:ro\n' > "$work/bare"
+expect fail "pending: a row without its reason" scripts/check_pending.sh "$work/bare"
+expect fail "pending: a missing file" scripts/check_pending.sh "$work/absent"
+
+# Liberty reads
+printf 'library (good) {\n  cell (x) {\n    area : 1;\n    pin (A) {\n      direction : input;\n      capacitance : 0.001;\n    }\n  }\n}\n' > "$work/good.lib"
+expect pass "read_views: a clean library" scripts/read_views.sh "$work/good.lib"
+printf 'library (bad) {\n  cell (x) {\n    area : 1;\n    pin (A) {\n      direction : sideways;\n    }\n  }\n}\n' > "$work/bad.lib"
+expect fail "read_views: an unknown direction" scripts/read_views.sh "$work/bad.lib"
+printf 'library (cut) {\n  cell (x) {\n' > "$work/cut.lib"
+expect fail "read_views: a cut-short library" scripts/read_views.sh "$work/cut.lib"
+expect fail "read_views: a missing file" scripts/read_views.sh "$work/absent.lib"
+
+[ $failures -eq 0 ]

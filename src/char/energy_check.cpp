@@ -30,8 +30,6 @@ std::vector<UnseenPoint> read_unseen_points(const std::string& path, const std::
         std::vector<std::string> words = split_words(line);
         if (words.size() != 3)
             throw Error(path + ":" + std::to_string(line_number) + ": expected CELL TRANSITION LOAD");
-        if (words[0] != cell)
-            continue;
         UnseenPoint point;
         try {
             point.transition = parse_spice_number(words[1]);
@@ -41,7 +39,8 @@ std::vector<UnseenPoint> read_unseen_points(const std::string& path, const std::
         }
         if (!(point.transition > 0) || !(point.load > 0))
             throw Error(path + ":" + std::to_string(line_number) + ": transition and load must be positive");
-        points.push_back(point);
+        if (words[0] == cell)
+            points.push_back(point);
     }
     if (points.empty())
         throw Error(path + ": no unseen point for " + cell);

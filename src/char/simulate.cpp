@@ -469,7 +469,7 @@ std::vector<PointOutcome> Simulator::run_points(const std::vector<std::pair<cons
         size_t tenth = total ? done * 10 / total : 10;
         if (tenth > printed_tenth) {
             printed_tenth = tenth;
-            std::cerr << label << ": " << done << "/" << total << " points done" << std::endl;
+            std::cerr << label << ": " << done << "/" << total << " points run" << std::endl;
         }
     };
     std::vector<std::function<void(int)>> jobs;

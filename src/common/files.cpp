@@ -11,6 +11,7 @@
 #include <fstream>
 #include <iomanip>
 #include <sstream>
+#include <thread>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -40,7 +41,9 @@ void write_atomic(const std::string& path, const std::string& text)
     fs::path target(path);
     if (target.has_parent_path())
         fs::create_directories(target.parent_path());
-    std::string temporary = path + ".tmp." + std::to_string(::getpid());
+    std::ostringstream suffix;
+    suffix << ::getpid() << "." << std::this_thread::get_id();
+    std::string temporary = path + ".tmp." + suffix.str();
     {
         std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
         if (!out)

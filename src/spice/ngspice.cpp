@@ -21,18 +21,24 @@ static std::string shell_quote(const std::string& text)
     return quoted + "'";
 }
 
-// lines of an ngspice log that mean the run cannot be trusted
-static std::string first_error(const std::string& log)
+// lines of an ngspice log that mean the run cannot be trusted; ngspice's own closing
+// "fatal error" line says nothing of the cause, so it is quoted only when nothing else is found
+static std::string first_error(const std::string& log, bool failed)
 {
     static const char* const marks[] = {
         "Error:", "error:", "ERROR", "Timestep too small", "simulation(s) aborted",
         "doAnalyses:", "singular matrix", "could not find", "Unknown model", "unknown subckt",
         "run simulation(s) aborted", "no such vector", "gmin stepping failed", "source stepping failed"};
+    std::string generic;
     for (const std::string& line : split_lines(log))
         for (const char* mark : marks)
-            if (line.find(mark) != std::string::npos)
-                return trim(line);
-    return "";
+            if (line.find(mark) != std::string::npos || (failed && line.find("not found") != std::string::npos)) {
+                if (line.find("fatal error in ngspice") == std::string::npos)
+                    return trim(line);
+                if (generic.empty())
+                    generic = trim(line);
+            }
+    return generic;
 }
 
 void run_ngspice(const std::string& folder, const std::string& deck, const SpiceOptions& options)
@@ -44,8 +50,9 @@ void run_ngspice(const std::string& folder, const std::string& deck, const Spice
     int status = std::system(command.c_str());
     std::string log_path = folder + "/" + log_name;
     std::string log = file_exists(log_path) ? read_file(log_path) : "";
-    std::string error = first_error(log);
-    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+    bool failed = status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0;
+    std::string error = first_error(log, failed);
+    if (failed)
         throw Error("ngspice failed on " + folder + "/" + deck + " (exit " +
                     std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) + ")" +
                     (error.empty() ? "" : ": " + error));

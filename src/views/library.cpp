@@ -76,8 +76,12 @@ LibOutcome write_library(const LibOptions& options)
             fs::remove(cell_file, ignored);
         }
     }
-    if (texts.empty())
+    if (texts.empty()) {
+        // an earlier merged library would still carry the figures of the cells left out
+        std::error_code ignored;
+        fs::remove(options.output, ignored);
         throw Error("no cell could be written; left out: " + outcome.left_out.front());
+    }
     write_atomic(options.output, merge_libraries(texts, origins));
     return outcome;
 }

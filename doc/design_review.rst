@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - OpenSTA cuts a closed 13-stage mux2i_1 ring itself, only a three-stage path reaches stage 0, and input slews read 0
+     - serious
+     - OpenSTA times chain.v, the ring opened at stage 0 with ports, set_load and set_input_transition
+     - not built yet; the ring check of the fifth step (OpenSTA period within 10 percent of ngspice on two cells)
+   * - 2
+     - an Icarus ring of structural instances stays at x, and ngspice starts from a mid-rail operating point
+     - serious
+     - stage 0 forced low for longer than one stage delay, .ic in ngspice, periods counted from the first full-swing edge, no edge an error
+     - not built yet; the fifth step (edge counter unit test on a ring that never starts, and a ring that starts)
+   * - 3
+     - fa_1 A rising with B high and CIN low switches SUM and COUT, and writing the event under both groups counts 87 fJ against 55 fJ
+     - serious
+     - two-output events split by superposition so the groups sum to the event; the energy check adds every group an event triggers
+     - the energy check already sums every triggered group; fa_1 comes with the fourth step
+   * - 4
+     - width as charge over peak is near zero or negative for bipolar pg currents (nand3_2 hidden I(VGND), a switching VPWR width of -37 ns)
+     - serious
+     - width is the integral of the magnitude over the peak magnitude, one factor per event from the strongest pg pin
+     - not built yet; the second step (unit cases with both bipolar waveforms)
+   * - 5
+     - the scaling factor falls below zero at 10 ps with the reference at 53 ps
+     - serious
+     - the reference is the smallest index transition; training 0.01, 0.0531, 0.1225 ns; unseen 0.0231, 0.2823, 0.6507, 1.5 ns
+     - not built yet; the second step (scaling report at every unseen transition, the upside-down fault)
+   * - 6
+     - a load returned to the cell's VGND puts the output's charge in VGND at the rise, the reverse of a ring
+     - serious
+     - the load goes to global ground, outside the measured VGND source
+     - built in decks/tran.sp; the VGND charge hand check comes with the waveforms of the second step and the ring replay with the sixth
+   * - 7
+     - slew derate inverted: driver time divided and recorded slew multiplied
+     - minor today (derate 1.0)
+     - driver threshold time is the index times the derate, recorded slew is the threshold time divided by the derate
+     - covered: ramp_time and measure_point unit cases with derate 0.5, and a kit header read with derate 0.5
+   * - 8
+     - an event window capped by the output delay misses inv_8 at 1.5 ns and 0.5 fF, whose fall delay is negative, and hidden events, which have none
+     - serious
+     - the window starts with the ramp and ends when every pg current has settled; the run is sized from the ramp end; an unsettled current is an error
+     - covered: event window cases at inv_8 (1.5 ns, 0.5 fF) and a nand3_2 hidden event; rows 20 and 21 changed the rule
+   * - 9
+     - Magic writes fa_1's ports in another order, so a positional deck drives VPB with the ramp, and Magic writes .ext beside what it loads
+     - serious
+     - ports mapped by name from each netlist's own .subckt line (built); Magic runs in its own run folder
+     - name mapping covered by a unit case on a reordered fixture; the extraction and the truth-table agreement come with the third step
+   * - 10
+     - ss and ff would take the tt header, while ss_100C_1v60 has 1.6 V, 100 C and a transition index to 5 ns
+     - serious at ss
+     - each corner reads its own kit Liberty for header and grids (built); the reference transition per corner
+     - signoff liberty at each corner once characterised, the seventh step
+   * - 11
+     - a replay that only shifts written currents leaves the period unchanged, so the shift fault is not caught
+     - minor
+     - the next input crossing taken from the placed event's output crossing; the fault patch goes into the placement
+     - not built yet; the replay fault of the sixth step
+   * - 12
+     - the six-cell library costs 2,930 to 3,660 s of CPU with one deck per event, 24 to 30 minutes on two workers
+     - serious
+     - one deck a cell and worker share; unseen transitions from unused grid values; counts printed before and during the run
+     - covered for inv_8 and nand3_2 by the counted budget in reports/tt_025C_1v80/char_plain.md; the six-cell timing comes with the fourth step
+   * - 13
+     - the rebuilt check holds a six-cell committed file against a two-cell CI build
+     - serious
+     - one whole library a cell and a deterministic merge; rebuilt names the CI sample's per-cell files
+     - covered: merge unit cases (order, headers, duplicates, templates) and signoff rebuilt in CI
+   * - 14
+     - own benches run at all three locked corners, so CI would characterise ss and ff or report tt figures as theirs
+     - serious
+     - own spec rows carry ``corners = ["tt_025C_1v80"]`` with a reason; ss and ff stay pending
+     - covered: signoff spec in CI
+   * - 15
+     - a fault rebuilt in the copied CMake build folder compiled the original tree and exited 0
+     - serious
+     - the fault build configures a fresh tree inside the copy (``cmake -S . -B build/fault``)
+     - covered: the nand3_hidden_when fault fails the energy check in CI's signoff run; see row 22
+   * - 16
+     - the scaling-rule gate cannot fail, because failing events are left out before it judges, so an upside-down factor passes on an empty set
+     - serious
+     - the gate judges a fixed list of every event and excuses only events that signoff/pending names with their measured error; a missing event or an empty set fails
+     - not built yet; the rule stands in the plan:scaling_rule pending row and comes with the second step
+   * - 17
+     - the replay's only gate is its period, a sum of recorded delays, so doubled or reversed currents pass
+     - serious
+     - a gated row compares each replayed pg pin's charge and pulse time per event with the transistor ring; the fault shifts only the currents
+     - not built yet; the rule stands in the plan:replay and plan:fault_replay_shift pending rows
+   * - 18
+     - the cache key lacks the measurement code, so a corrected energy integral would return old results from the cache
+     - serious
+     - every key carries the SHA-256 of the measurement and reduction sources (generated at build time) and the thresholds and window settings
+     - covered: a unit case recomputes that digest from the sources and checks that keys follow the thresholds and corner
+   * - 19
+     - after a failed re-characterisation, lib writes the cell from its older database
+     - serious
+     - char writes each cell's latest status and inputs hash even on failure; lib leaves out a cell whose latest run failed or whose database hash differs
+     - covered: a command-line case with a broken deck (status failed, database unchanged, cell left out by lib) and unit cases of both reasons
+   * - 20
+     - each pg current held to 0.1 percent of its own peak never settles for nand3_2 B falling with A and C high (VNB still 10 nA at 2.5 ns against a peak of a few microamperes), because the node between the A and B transistors creeps towards its rail
+     - serious
+     - every pin is held to 0.1 percent of the event's largest pg peak
+     - char of nand3_2 at tt; measure_point unit cases at the limit
+   * - 21
+     - a fixed 200 ps run past the ramp leaves slow-input and hidden events unsettled (nand3_2 A rising with B high and C low settles 35 ns after a 2.5 ns ramp, 14 ramps)
+     - serious
+     - the run lasts the largest of a floor (2 ns switching, 5 ns hidden), a number of ramps (4 switching, 30 hidden) and ten output transition times
+     - char of nand3_2 at tt over every grid point and centre
+   * - 22
+     - signoff runs a fault's command on the clean copy without its build step, so a command that names the fresh tree's binary fails there
+     - serious
+     - the build step rewrites the copy's library with the fresh tree's binary, and the command is the copy's own energy check
+     - covered: the nand3_hidden_when fault in CI's signoff run
+   * - 23
+     - once every own spec row names tt, signoff fails no item for the ss and ff corners without a lib and asks that their pending rows be removed
+     - minor
+     - the two corners stand on the pending list as plan rows, so the list still holds every corner not built
+     - signoff run in CI

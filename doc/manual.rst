@@ -1,0 +1,93 @@
+unripple reference manual
+=========================
+
+unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` at tt_025C_1v80 on plain netlists, and the energy check.
+
+Characterisation
+----------------
+
+Cell and corner
+~~~~~~~~~~~~~~~
+
+A cell is named by its kit name, and the prefix selects the library (sky130_fd_sc_hd in sky130A under ``$PDK_ROOT``). A corner name such as tt_025C_1v80 gives the process section of libs.tech/combined/sky130.lib.spice, the temperature and the supply. The corner's own kit Liberty gives the header values and each cell's index grids. Signal ports are read from the cell's ``.subckt`` line, and a port that reaches a gate only is an input, while a port on a drain or source is an output.
+
+Truth table and events
+~~~~~~~~~~~~~~~~~~~~~~
+
+One dc deck (decks/dc.sp) steps every input vector through an operating point with gmin at 1e-15. An output above 90 percent of the supply reads 1, one below 10 percent reads 0, and anything between stops the cell with the vector named. The Liberty function is the minimal sum of products of that table. The same operating points give the leakage power of each state, summed over every source, supplies and inputs alike.
+
+An event is one input pin, one edge and one assignment of the other inputs. An event that switches no output is a hidden event. inv_8 has 2 switching events and nand3_2 has 6 switching and 18 hidden events.
+
+Decks and runs
+~~~~~~~~~~~~~~
+
+decks/tran.sp is the transient template. It includes the cell netlist, feeds VPWR, VGND, VPB and VNB from their own ideal sources, drives every input from a piecewise-linear source whose levels and ramp are parameters, and loads each output with a capacitor to global ground, outside the measured VGND source. The driver is a straight ramp whose time between the slew thresholds is the index transition times slew_derate_from_library. A deck holds one cell and one worker's share of its points, and a ``.control`` block steps them with ``alterparam`` and ``reset``, so the device models are parsed once a deck. Each point writes its waveforms with ``wrdata``, and they are reduced as soon as they are read and then deleted.
+
+One ngspice process runs one thread. ``-j N`` sets the number of workers, two by default, and each worker has its own run folder under build/runs. A run that ngspice reports as failed, or a point whose output is missing or garbled, is an error for its cell. The cell then keeps its earlier database, and its status file records the failure with its reason.
+
+Cache
+~~~~~
+
+Each point's reduced result is cached under the SHA-256 of the deck text, with the models and netlist replaced by digests of their content, the ngspice version, the thresholds and window rule, and the digest of the measurement sources (src/char/measure.cpp and .h, src/spice/wrdata.cpp and .h, hashed at build time). A change to any of these runs the point again. The cache lives in build/cache, or in ``UNRIPPLE_CACHE`` or ``--cache``, and holds no waveform.
+
+Measurements
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - input crossing of input_threshold_pct to the output's last crossing of output_threshold_pct
+   * - slew
+     - output time between slew_lower and slew_upper thresholds, divided by slew_derate_from_library
+   * - event energy
+     - sum over pg pins of the pin voltage times the charge its source delivers over the event window, less leakage over the window
+   * - internal energy
+     - event energy less C_load times VDD squared for each output that rises
+   * - pin capacitance
+     - charge delivered by the input source over the event window, divided by VDD, at the smallest transition and load, per edge, averaged over side states
+   * - leakage
+     - power of every source at the operating point of each state
+
+The event window starts with the input ramp. It ends at the first sample after which every pg current stays within 0.1 percent of the event's largest pg peak. A current that is still above that share at the end of the run is an error for the event, never a truncated figure. The run length past the end of the ramp is the largest of a floor, a number of ramps and ten output transition times (estimated from a probe run at the largest load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - floor
+     - ramps
+   * - switching
+     - 2 ns
+     - 4
+   * - hidden
+     - 5 ns
+     - 30
+
+The node between two series transistors creeps towards its rail in subthreshold with a current that falls as 1/t, and a slower input leaves a smaller peak to settle against, so the needed run grows with the ramp. A hidden event has the smallest peaks and needs the longest run (nand3_2, A rising with B high and C low, settles 35 ns after a 2.5 ns ramp).
+
+Grids and refinement
+~~~~~~~~~~~~~~~~~~~~
+
+Each arc (input pin to output) starts on the kit's index_1 and index_2 for the cell, and each hidden group on the kit's input-pin power index. Every grid point and the centre of every grid cell are simulated. Where bilinear interpolation of the slowest side state's delay or slew, or of an event's internal energy, misses the centre by more than 60 percent of the sign-off bound (3 percent or 1.2 ps, 3 percent or 1.2 fJ), the interval is split in the axis whose curvature explains the miss. Up to four rounds run, and an axis holds at most 16 points. A miss that remains is written in the database and the report.
+
+Library views
+-------------
+
+``lib`` writes one whole library a cell, CORNER/CELL.lib beside the merged library, and the merged library itself as their deterministic merge. The header carries the kit's units, thresholds, derate, operating conditions and voltage map for that corner. Each cell has its area from the kit's LEF, pg_pin groups, pin capacitances, the function, leakage_power per state with its when and cell_leakage_power as their mean.
+
+Each timing group covers one related pin and output, split by sense with a when where the arc is not unate. A table entry is the slowest side state that the group allows at that point, with that state's slew. Switching power is internal_power under the output with related_pin, one group per sensitising side state (with when) where there are several. Hidden power is internal_power under the input pin, one group per side state that leaves the outputs still.
+
+``lib`` leaves a cell out when its latest ``char`` run failed, or when its database was made from other inputs than that run used, and prints the cell with its reason. The committed samples in lib/ are rebuilt by ``make lib``, and signoff's rebuilt check holds the per-cell files of the CI sample to the ones CI builds.
+
+Energy check
+------------
+
+``unripple check energy`` judges a written library against direct ngspice runs at the unseen points of tests/cases/energy_unseen.txt. These lie off the kit's grids and off every added point, and each cell has one point in the last interval of both axes. Every event of the cell is run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and ``uncovered_events`` (events that no group covers), and exits 1 when either misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
+
+Sign-off
+--------
+
+signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, the energy benches with their spec rows, the nand3_hidden_when fault and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. The fault patch inverts the when of the nand3_2 hidden-power group of pin A with B and C low. Its build configures a fresh tree in the copy and rewrites the copy's library, and the energy check then reports about 19 percent and eight uncovered events.

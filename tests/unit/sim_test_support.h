@@ -1,0 +1,143 @@
+#pragma once
+
+#include "char/characterise.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "kit/corner.h"
+#include "kit/kit.h"
+#include "kit/liberty_header.h"
+#include "kit/liberty_parse.h"
+#include "spice/netlist.h"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <string>
+#include <sys/wait.h>
+#include <vector>
+
+namespace unripple_test {
+
+namespace fs = std::filesystem;
+
+// fresh temporary folder, kept when the test has failed
+class TempFolder {
+public:
+    TempFolder()
+    {
+        std::string pattern = (fs::temp_directory_path() / "unripple_test_XXXXXX").string();
+        std::vector<char> name(pattern.begin(), pattern.end());
+        name.push_back('\0');
+        if (!mkdtemp(name.data()))
+            throw std::runtime_error("cannot make a temporary folder from " + pattern);
+        path_ = name.data();
+    }
+    ~TempFolder()
+    {
+        if (::testing::Test::HasFailure()) {
+            std::cerr << "kept " << path_ << std::endl;
+            return;
+        }
+        std::error_code ignored;
+        fs::remove_all(path_, ignored);
+    }
+    TempFolder(const TempFolder&) = delete;
+    TempFolder& operator=(const TempFolder&) = delete;
+
+    const std::string& path() const { return path_; }
+    std::string operator/(const std::string& name) const { return path_ + "/" + name; }
+
+private:
+    std::string path_;
+};
+
+inline std::string shell_quote(const std::string& text)
+{
+    std::string quoted = "'";
+    for (char c : text)
+        quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return quoted + "'";
+}
+
+struct CommandResult {
+    int status = -1;
+    std::string out, err;
+};
+
+// the built binary, run from the repository root
+inline CommandResult run_unripple(const std::vector<std::string>& arguments, const std::string& scratch,
+                                  const std::map<std::string, std::string>& environment = {})
+{
+    std::string command = "cd " + shell_quote(UNRIPPLE_SOURCE_DIR) + " && env";
+    for (const auto& [name, value] : environment)
+        command += " " + name + "=" + shell_quote(value);
+    command += " " + shell_quote(UNRIPPLE_BINARY);
+    for (const std::string& argument : arguments)
+        command += " " + shell_quote(argument);
+    std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";
+    command += " >" + shell_quote(out) + " 2>" + shell_quote(err);
+
+    CommandResult result;
+    int status = std::system(command.c_str());
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    result.out = unripple::file_exists(out) ? unripple::read_file(out) : "";
+    result.err = unripple::file_exists(err) ? unripple::read_file(err) : "";
+    return result;
+}
+
+inline std::vector<std::string> text_lines(const std::string& text)
+{
+    std::vector<std::string> lines;
+    for (const std::string& line : unripple::split_lines(text))
+        if (!unripple::trim(line).empty())
+            lines.push_back(line);
+    return lines;
+}
+
+// deck setup of a kit cell
+struct KitCell {
+    unripple::CellSetup setup;
+    unripple::CellGrids grids;   // in seconds and farads
+};
+
+inline KitCell kit_cell(const std::string& cell, const std::string& corner_name, const std::string& folder)
+{
+    unripple::Corner corner = unripple::parse_corner(corner_name);
+    unripple::Kit kit = unripple::kit_for_cell(cell);
+    unripple::LibGroup library = unripple::parse_liberty_file_cells(kit.liberty(corner.name), {cell});
+    unripple::LibertyHeader header = unripple::read_header(library);
+
+    std::string netlist = folder + "/netlists/" + cell + ".spice";
+    unripple::write_atomic(netlist, unripple::read_subckt(kit.netlist(), cell).text);
+
+    KitCell result;
+    result.setup = unripple::make_setup(cell, corner, header, netlist, unripple::kit_model_lines(kit.models(), corner));
+    result.grids = unripple::read_cell_grids(library, cell);
+    for (double& value : result.grids.transition)
+        value *= header.time_scale();
+    for (double& value : result.grids.hidden_transition)
+        value *= header.time_scale();
+    for (double& value : result.grids.load)
+        value *= header.capacitance_scale();
+    return result;
+}
+
+// wrdata columns in deck order
+inline std::vector<std::string> written_vectors(const unripple::CellSetup& setup)
+{
+    std::vector<std::string> names;
+    for (const std::string& pin : setup.subckt.inputs)
+        names.push_back("v(" + unripple::lower(pin) + ")");
+    for (const std::string& pin : setup.subckt.outputs)
+        names.push_back("v(" + unripple::lower(pin) + ")");
+    for (const std::string& pin : setup.subckt.inputs)
+        names.push_back("i(v" + unripple::lower(pin) + ")");
+    for (const char* pin : unripple::pg_pins)
+        names.push_back("i(v" + unripple::lower(pin) + ")");
+    return names;
+}
+
+}

@@ -1,0 +1,147 @@
+#include "sim_test_support.h"
+
+#include "char/characterise.h"
+#include "common/files.h"
+#include "views/library.h"
+
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <filesystem>
+
+using namespace unripple;
+using unripple_test::TempFolder;
+
+namespace {
+
+const std::string corner = "tt_025C_1v80";
+const std::string good_cell = "sky130_fd_sc_hd__inv_8";
+
+// 2x2 inv_8 database
+nlohmann::json good_database()
+{
+    return nlohmann::json::parse(read_file("tests/fixtures/inv_8_database.json"));
+}
+
+void write_status(const std::string& build, const std::string& cell, const std::string& status,
+                  const std::string& inputs_hash, const std::string& reason = "")
+{
+    nlohmann::json value = {{"cell", cell}, {"inputs_hash", inputs_hash}, {"status", status}};
+    if (!reason.empty())
+        value["reason"] = reason;
+    write_atomic(status_path(build, corner, "plain", cell), value.dump(2) + "\n");
+}
+
+void write_database(const std::string& build, const std::string& cell, const nlohmann::json& db)
+{
+    write_atomic(database_path(build, corner, "plain", cell), db.dump(1) + "\n");
+}
+
+// last hex digit changed
+std::string one_digit_off(std::string hash)
+{
+    hash.back() = hash.back() == '0' ? '1' : '0';
+    return hash;
+}
+
+const std::string* reason_for(const LibOutcome& outcome, const std::string& cell)
+{
+    for (const std::string& entry : outcome.left_out)
+        if (entry.rfind(cell + ": ", 0) == 0)
+            return &entry;
+    return nullptr;
+}
+
+}
+
+TEST(LibStatus, LeavesOutStaleAndFailedCells)
+{
+    TempFolder folder;
+    std::string build = folder / "build";
+    nlohmann::json good = good_database();
+    std::string hash = good.at("inputs_hash");
+
+    // the good cell
+    write_database(build, good_cell, good);
+    write_status(build, good_cell, "ok", hash);
+
+    // ok, database from other inputs
+    const std::string stale_cell = "sky130_fd_sc_hd__nand3_2";
+    nlohmann::json stale = good;
+    stale["cell"] = stale_cell;
+    stale["inputs_hash"] = one_digit_off(hash);
+    write_database(build, stale_cell, stale);
+    write_status(build, stale_cell, "ok", hash);
+
+    // failed over a matching database
+    const std::string failed_cell = "sky130_fd_sc_hd__nand2_1";
+    nlohmann::json older = good;
+    older["cell"] = failed_cell;
+    write_database(build, failed_cell, older);
+    write_status(build, failed_cell, "failed", hash, "A rise at 0.01 ns, Y 0.0005 pF: ngspice failed");
+
+    // garbled status
+    const std::string garbled_cell = "sky130_fd_sc_hd__inv_1";
+    write_database(build, garbled_cell, older);
+    write_atomic(status_path(build, corner, "plain", garbled_cell), "{\"status\": \"ok\", \"inputs_");
+
+    // per-cell files of an earlier lib
+    LibOptions options;
+    options.build = build;
+    options.corner = corner;
+    options.output = folder / "lib/unripple_tt.lib";
+    std::string cell_folder = folder / ("lib/" + corner);
+    for (const std::string& cell : {stale_cell, failed_cell, garbled_cell})
+        write_atomic(cell_folder + "/" + cell + ".lib", "earlier figures\n");
+
+    LibOutcome outcome = write_library(options);
+    EXPECT_EQ(outcome.written, std::vector<std::string>{good_cell});
+    ASSERT_EQ(outcome.left_out.size(), 3u);
+
+    const std::string* stale_reason = reason_for(outcome, stale_cell);
+    ASSERT_NE(stale_reason, nullptr);
+    EXPECT_NE(stale_reason->find("other inputs"), std::string::npos) << *stale_reason;
+    const std::string* failed_reason = reason_for(outcome, failed_cell);
+    ASSERT_NE(failed_reason, nullptr);
+    EXPECT_NE(failed_reason->find("failed"), std::string::npos) << *failed_reason;
+    EXPECT_NE(failed_reason->find("ngspice failed"), std::string::npos) << *failed_reason;
+    const std::string* garbled_reason = reason_for(outcome, garbled_cell);
+    ASSERT_NE(garbled_reason, nullptr);
+    EXPECT_NE(garbled_reason->find("unreadable"), std::string::npos) << *garbled_reason;
+
+    std::string library = read_file(options.output);
+    EXPECT_NE(library.find("cell (\"" + good_cell + "\")"), std::string::npos);
+    EXPECT_TRUE(file_exists(cell_folder + "/" + good_cell + ".lib"));
+    for (const std::string& cell : {stale_cell, failed_cell, garbled_cell}) {
+        EXPECT_EQ(library.find(cell), std::string::npos) << cell;
+        EXPECT_FALSE(file_exists(cell_folder + "/" + cell + ".lib")) << cell;
+    }
+}
+
+TEST(LibStatus, MatchingHashIsWritten)
+{
+    TempFolder folder;
+    std::string build = folder / "build";
+    nlohmann::json good = good_database();
+    write_database(build, good_cell, good);
+    write_status(build, good_cell, "ok", good.at("inputs_hash"));
+
+    LibOptions options;
+    options.build = build;
+    options.corner = corner;
+    options.output = folder / "lib/unripple_tt.lib";
+    options.cells = {good_cell};
+    LibOutcome outcome = write_library(options);
+    EXPECT_EQ(outcome.written, std::vector<std::string>{good_cell});
+    EXPECT_TRUE(outcome.left_out.empty());
+
+    EXPECT_NE(read_file(options.output).find(good_cell), std::string::npos);
+
+    // stale hash and no other cell, so neither the merged library nor the cell's own
+    // file may keep the earlier figures
+    write_status(build, good_cell, "ok", one_digit_off(good.at("inputs_hash")));
+    EXPECT_THROW(write_library(options), Error);
+    EXPECT_FALSE(file_exists(folder / ("lib/" + corner + "/" + good_cell + ".lib")));
+    EXPECT_TRUE(!file_exists(options.output) || read_file(options.output).find(good_cell) == std::string::npos);
+}

@@ -1,0 +1,284 @@
+#include "common/error.h"
+#include "common/files.h"
+#include "kit/liberty_parse.h"
+#include "views/liberty_writer.h"
+
+#include <gtest/gtest.h>
+
+using namespace unripple;
+using nlohmann::json;
+
+namespace {
+
+const std::string header = "library (\"demo_tt\") {\n"
+                           "  time_unit : \"1ns\";\n"
+                           "  capacitive_load_unit (1, \"pf\");\n";
+
+std::string delay_template(const std::string& index)
+{
+    return "  lu_table_template (\"unripple_delay_2x2\") {\n"
+           "    variable_1 : input_net_transition;\n"
+           "    variable_2 : total_output_net_capacitance;\n"
+           "    index_1 (\"" + index + "\");\n"
+           "    index_2 (\"1, 2\");\n"
+           "  }\n";
+}
+
+const std::string power_template = "  power_lut_template (\"unripple_power_2x2\") {\n"
+                                   "    variable_1 : input_transition_time;\n"
+                                   "    index_1 (\"1, 2\");\n"
+                                   "  }\n";
+
+std::string cell(const std::string& name, double area)
+{
+    return "  cell (\"" + name + "\") {\n"
+           "    area : " + format_number(area) + ";\n"
+           "    pin (\"Y\") {\n"
+           "      direction : output;\n"
+           "    }\n"
+           "  }\n";
+}
+
+const std::string inverter = header + delay_template("1, 2") + cell("sky130_fd_sc_hd__inv_1", 3.75) + "}\n";
+const std::string nand = header + delay_template("1, 2") + power_template + cell("sky130_fd_sc_hd__nand2_1", 3.75) + "}\n";
+
+LibertyHeader typical_header()
+{
+    LibertyHeader h;
+    h.library_name = "demo_tt";
+    h.delay_model = "table_lookup";
+    h.time_unit = "1ns";
+    h.voltage_unit = "1V";
+    h.current_unit = "1mA";
+    h.leakage_power_unit = "1nW";
+    h.pulling_resistance_unit = "1kohm";
+    h.capacitive_load_value = 1;
+    h.capacitive_load_unit = "pf";
+    h.input_threshold_pct_rise = h.input_threshold_pct_fall = 50;
+    h.output_threshold_pct_rise = h.output_threshold_pct_fall = 50;
+    h.slew_lower_threshold_pct_rise = h.slew_lower_threshold_pct_fall = 20;
+    h.slew_upper_threshold_pct_rise = h.slew_upper_threshold_pct_fall = 80;
+    h.nom_process = 1;
+    h.nom_temperature = 25;
+    h.nom_voltage = 1.8;
+    h.default_operating_conditions = "tt_025C_1v80";
+    h.operating = {"tt_025C_1v80", 1, 25, 1.8, "balanced_tree"};
+    h.voltage_map = {{"VPWR", 1.8}, {"VGND", 0}, {"VPB", 1.8}, {"VNB", 0}};
+    return h;
+}
+
+const std::vector<double> transitions = {10e-12, 100e-12};
+const std::vector<double> loads = {0.5e-15, 10e-15};
+
+// a point whose figures are base + i + 2 j picoseconds and femtojoules
+json point(size_t i, size_t j, double delay_ps, double slew_ps, double energy_fj, bool probe = false)
+{
+    double step = double(i) + 2.0 * double(j);
+    return {{"transition", transitions[i]},
+            {"loads", {{"Y", loads[j]}}},
+            {"probe", probe},
+            {"delay", {{"v(y)", (delay_ps + step) * 1e-12}}},
+            {"slew", {{"v(y)", (slew_ps + step) * 1e-12}}},
+            {"event_energy", (energy_fj + step) * 1e-15},
+            {"internal_energy", (energy_fj + step) * 1e-15}};
+}
+
+json event(const std::string& edge, const std::string& output_edge, const json& side, double delay_ps,
+           double slew_ps, double energy_fj)
+{
+    json points = json::array();
+    for (size_t i = 0; i < 2; ++i)
+        for (size_t j = 0; j < 2; ++j)
+            points.push_back(point(i, j, delay_ps, slew_ps, energy_fj));
+    return {{"pin", "A"}, {"edge", edge}, {"side", side}, {"switching", {{"Y", output_edge}}}, {"points", points}};
+}
+
+json inverter_database()
+{
+    json events = json::array();
+    events.push_back(event("rise", "fall", json::object(), 10, 30, 1));
+    events.push_back(event("fall", "rise", json::object(), 15, 40, 3));
+
+    // a probe run far slower than the grid points, which the tables must not see
+    events[0]["points"].push_back(point(0, 0, 900, 900, 900, true));
+
+    return {{"cell", "sky130_fd_sc_hd__inv_1"},
+            {"inputs", {"A"}},
+            {"outputs", {"Y"}},
+            {"functions", {{"Y", "(!A)"}}},
+            {"leakage", {{{"row", 0}, {"when", "!A"}, {"power", 2e-12}}, {{"row", 1}, {"when", "A"}, {"power", 4e-12}}}},
+            {"capacitance", {{"A", {{"rise", 2.0e-15}, {"fall", 2.4e-15}}}}},
+            {"reference_load", {{"Y", loads[0]}}},
+            {"events", events},
+            {"arcs", {{{"pin", "A"}, {"output", "Y"}, {"transition", transitions}, {"load", loads}, {"events", {0, 1}}}}},
+            {"hidden", json::array()}};
+}
+
+std::vector<std::vector<double>> table_values(const LibGroup& table)
+{
+    std::vector<std::vector<double>> rows;
+    for (const std::string& row : table.find("values")->values)
+        rows.push_back(parse_number_list(row));
+    return rows;
+}
+
+// base + i + 2 j in thousandths of the library unit
+void expect_table(const LibGroup* table, double base)
+{
+    ASSERT_NE(table, nullptr);
+    EXPECT_EQ(parse_number_list(table->value("index_1")), (std::vector<double>{0.01, 0.1}));
+    EXPECT_EQ(parse_number_list(table->value("index_2")), (std::vector<double>{0.0005, 0.01}));
+    std::vector<std::vector<double>> values = table_values(*table);
+    ASSERT_EQ(values.size(), 2u);
+    for (size_t i = 0; i < 2; ++i) {
+        ASSERT_EQ(values[i].size(), 2u);
+        for (size_t j = 0; j < 2; ++j)
+            EXPECT_NEAR(values[i][j], (base + double(i) + 2.0 * double(j)) * 1e-3, 1e-12) << i << ", " << j;
+    }
+}
+
+LibGroup written_cell(const json& db)
+{
+    LibraryParts parts = cell_library(typical_header(), "demo_tt", db, 1.25);
+    LibGroup library = parse_liberty(render_library(parts), "written.lib");
+    const LibGroup* found = library.child("cell", db.at("cell").get<std::string>());
+    if (!found)
+        throw Error("the written library lacks its cell");
+    return *found;
+}
+
+}
+
+TEST(LibertyWriter, SplitAndRenderRoundTrip)
+{
+    LibraryParts parts = split_library(nand, "nand.lib");
+    EXPECT_EQ(parts.header, header);
+    ASSERT_EQ(parts.templates.size(), 2u);
+    EXPECT_EQ(parts.templates.at("unripple_power_2x2"), power_template);
+    ASSERT_EQ(parts.cells.size(), 1u);
+    EXPECT_EQ(parts.cells.at("sky130_fd_sc_hd__nand2_1"), cell("sky130_fd_sc_hd__nand2_1", 3.75));
+    EXPECT_EQ(render_library(parts), nand);
+}
+
+TEST(LibertyWriter, MergeIsTheSameInEitherOrder)
+{
+    std::string forward = merge_libraries({inverter, nand}, {"inv.lib", "nand.lib"});
+    std::string backward = merge_libraries({nand, inverter}, {"nand.lib", "inv.lib"});
+    EXPECT_EQ(forward, backward);
+    EXPECT_EQ(forward, header + delay_template("1, 2") + power_template + cell("sky130_fd_sc_hd__inv_1", 3.75) +
+                           cell("sky130_fd_sc_hd__nand2_1", 3.75) + "}\n");
+    EXPECT_NO_THROW(parse_liberty(forward, "merged.lib"));
+}
+
+TEST(LibertyWriter, MergeRejectsDifferingHeaders)
+{
+    std::string other = inverter;
+    other.replace(other.find("1ns"), 3, "1ps");
+    EXPECT_THROW(merge_libraries({nand, other}, {"nand.lib", "inv.lib"}), Error);
+    EXPECT_THROW(merge_libraries({other, nand}, {"inv.lib", "nand.lib"}), Error);
+}
+
+TEST(LibertyWriter, MergeRejectsACellInTwoFiles)
+{
+    std::string again = header + cell("sky130_fd_sc_hd__inv_1", 4.0) + "}\n";
+    EXPECT_THROW(merge_libraries({inverter, again}, {"inv.lib", "again.lib"}), Error);
+    EXPECT_THROW(merge_libraries({again, inverter}, {"again.lib", "inv.lib"}), Error);
+    EXPECT_THROW(merge_libraries({inverter, inverter}, {"inv.lib", "inv.lib"}), Error);
+}
+
+TEST(LibertyWriter, MergeRejectsTemplatesThatDiffer)
+{
+    std::string other = header + delay_template("1, 3") + cell("sky130_fd_sc_hd__nand2_1", 3.75) + "}\n";
+    EXPECT_THROW(merge_libraries({inverter, other}, {"inv.lib", "nand.lib"}), Error);
+    EXPECT_THROW(merge_libraries({other, inverter}, {"nand.lib", "inv.lib"}), Error);
+    EXPECT_THROW(merge_libraries({}, {}), Error);
+}
+
+TEST(LibertyWriter, CutShortLibraryThrows)
+{
+    // no closing brace of the library
+    EXPECT_THROW(split_library(inverter.substr(0, inverter.size() - 2), "cut.lib"), Error);
+
+    // cut inside the cell
+    EXPECT_THROW(split_library(inverter.substr(0, inverter.find("    pin (")), "cut.lib"), Error);
+    EXPECT_THROW(merge_libraries({nand, inverter.substr(0, inverter.size() - 2)}, {"nand.lib", "cut.lib"}), Error);
+
+    // header text after a cell, a missing library group and text after the end
+    EXPECT_THROW(split_library(header + cell("x", 1) + "  time_unit : \"1ps\";\n}\n", "mixed.lib"), Error);
+    EXPECT_THROW(split_library(cell("x", 1) + "}\n", "headless.lib"), Error);
+    EXPECT_THROW(split_library(inverter + "cell (y) {}\n", "trailing.lib"), Error);
+}
+
+TEST(LibertyWriter, CellInLibraryUnits)
+{
+    LibGroup written = written_cell(inverter_database());
+    EXPECT_DOUBLE_EQ(written.number("area"), 1.25);
+
+    // leakage 2 nW and 4 nW, their mean 3 nW
+    EXPECT_NEAR(written.number("cell_leakage_power"), 0.003, 1e-12);
+    std::vector<const LibGroup*> leakage = written.children("leakage_power");
+    ASSERT_EQ(leakage.size(), 2u);
+    EXPECT_EQ(leakage[0]->value("when"), "!A");
+    EXPECT_NEAR(leakage[0]->number("value"), 0.002, 1e-12);
+
+    // input capacitance in pF
+    const LibGroup* input = written.child("pin", "A");
+    ASSERT_NE(input, nullptr);
+    EXPECT_NEAR(input->number("rise_capacitance"), 0.002, 1e-12);
+    EXPECT_NEAR(input->number("fall_capacitance"), 0.0024, 1e-12);
+    EXPECT_NEAR(input->number("capacitance"), 0.0022, 1e-12);
+    EXPECT_TRUE(input->children("internal_power").empty());
+
+    // delays and slews in ns, energies in pJ
+    const LibGroup* output = written.child("pin", "Y");
+    ASSERT_NE(output, nullptr);
+    EXPECT_EQ(output->value("function"), "(!A)");
+    std::vector<const LibGroup*> timing = output->children("timing");
+    ASSERT_EQ(timing.size(), 1u);
+    EXPECT_EQ(timing[0]->value("related_pin"), "A");
+    EXPECT_EQ(timing[0]->value("timing_sense"), "negative_unate");
+    expect_table(timing[0]->child("cell_fall", "unripple_delay_2x2"), 10);
+    expect_table(timing[0]->child("fall_transition", "unripple_delay_2x2"), 30);
+    expect_table(timing[0]->child("cell_rise", "unripple_delay_2x2"), 15);
+    expect_table(timing[0]->child("rise_transition", "unripple_delay_2x2"), 40);
+
+    std::vector<const LibGroup*> power = output->children("internal_power");
+    ASSERT_EQ(power.size(), 1u);
+    EXPECT_EQ(power[0]->value("related_pin"), "A");
+    EXPECT_FALSE(power[0]->has("when"));
+    expect_table(power[0]->child("fall_power", "unripple_power_2x2"), 1);
+    expect_table(power[0]->child("rise_power", "unripple_power_2x2"), 3);
+}
+
+TEST(LibertyWriter, TableTakesTheSlowestSideState)
+{
+    // Side input B leaves the function alone but changes the delay. The slower state is
+    // given the sharper edge, so a table of the larger slews would not match.
+    json db = inverter_database();
+    db["inputs"] = {"A", "B"};
+    db["capacitance"]["B"] = {{"rise", 1e-15}, {"fall", 1e-15}};
+    db["leakage"] = json::array();
+    for (int row = 0; row < 4; ++row)
+        db["leakage"].push_back({{"row", row}, {"when", "1"}, {"power", 1e-12}});
+
+    for (bool slower_first : {true, false}) {
+        json quick = event("rise", "fall", {{"B", slower_first ? 1 : 0}}, 10, 50, 1);
+        json slow = event("rise", "fall", {{"B", slower_first ? 0 : 1}}, 25, 20, 2);
+        db["events"] = slower_first ? json{slow, quick} : json{quick, slow};
+        db["arcs"][0]["events"] = {0, 1};
+
+        LibGroup written = written_cell(db);
+        std::vector<const LibGroup*> timing = written.child("pin", "Y")->children("timing");
+        ASSERT_EQ(timing.size(), 1u);
+        expect_table(timing[0]->child("cell_fall", "unripple_delay_2x2"), 25);
+        expect_table(timing[0]->child("fall_transition", "unripple_delay_2x2"), 20);
+        EXPECT_EQ(timing[0]->child("cell_rise", "unripple_delay_2x2"), nullptr);
+
+        // switching power keeps a group per side state
+        std::string slow_when = slower_first ? "!B" : "B";
+        std::vector<const LibGroup*> power = written.child("pin", "Y")->children("internal_power");
+        ASSERT_EQ(power.size(), 2u);
+        for (const LibGroup* group : power)
+            expect_table(group->child("fall_power", "unripple_power_2x2"), group->value("when") == slow_when ? 2 : 1);
+    }
+}

@@ -1,0 +1,32 @@
+# unripple
+
+unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. The supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 to 4) and the ring-oscillator predictions follow in later steps of the plan.
+
+This release characterises sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__nand3_2 at tt_025C_1v80 on the kit's plain netlists. What is not built yet is listed, row by row, in signoff/pending.
+
+## Set-up and test
+
+Two commands do all the set-up on a fresh Debian machine that has the EDA tools of the chip image (ngspice 45, OpenSTA, Yosys, Magic, Icarus Verilog, the sky130A PDK in $PDK_ROOT and the `signoff` command):
+
+    make          # installs the Debian packages, builds, characterises lib/cells.txt and writes lib/
+    make test     # unit tests, the CI sample characterised afresh, views read, own checks, signoff run
+
+`make` needs root, or sudo, for its apt-get step. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
+
+## Sign-off
+
+The project is signed off by the machine's `signoff` command, which the project needs and does not ship. `make test` runs `signoff run signoff/unripple.toml` whole on what it has just built. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints, and a release is never cut while that list holds a row. CI fails when signoff fails, or when a pending row would excuse an accuracy check (an arc, the kit median or an own spec row).
+
+## Commands
+
+    unripple char --cells FILE --corner tt_025C_1v80 --netlist plain [-j 2]
+    unripple lib -o lib/unripple_tt.lib [--cells FILE]
+    unripple check energy --cell CELL --lib LIB --points tests/cases/energy_unseen.txt
+
+| command | reads | writes |
+| --- | --- | --- |
+| char | cell list, kit netlist and device models, the corner's kit Liberty header and index grids | build/char/CORNER/NETLIST/CELL.json and CELL.status.json, build/cache |
+| lib | characterisation database, kit LEF for area | the merged library and one whole library a cell in CORNER/ beside it |
+| check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error, events with no group, an optional markdown table |
+
+Every command exits non-zero with a one-line reason on bad input and leaves earlier results untouched. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst.

@@ -180,6 +180,16 @@ static std::string joined(const std::vector<std::string>& words)
     return text;
 }
 
+// a key stands for the content of the models and netlist, not for where they lie
+static std::map<std::string, std::string> common_fields(const CellSetup& setup, bool for_key)
+{
+    return {{"cell", setup.cell},
+            {"corner", setup.corner.name},
+            {"models", for_key ? "models " + setup.model_digest : setup.models},
+            {"netlist", for_key ? "netlist " + setup.netlist_digest : fs::absolute(setup.netlist_path).string()},
+            {"instance", instance_line(setup.subckt, "xdut")}};
+}
+
 std::string transient_deck(const CellSetup& setup, const std::string& points_text, bool for_key)
 {
     std::string inputs, loads;
@@ -190,17 +200,12 @@ std::string transient_deck(const CellSetup& setup, const std::string& points_tex
     }
     for (const std::string& pin : setup.subckt.outputs)
         loads += "cl_" + node(pin) + " " + node(pin) + " 0 {cl_" + node(pin) + "}\n";
-    std::map<std::string, std::string> fields = {
-        {"cell", setup.cell},
-        {"corner", setup.corner.name},
-        {"models", for_key ? "models " + setup.model_digest : setup.models},
-        {"netlist", for_key ? "netlist " + setup.netlist_digest : fs::absolute(setup.netlist_path).string()},
-        {"levels", level_parameters(setup)},
-        {"instance", instance_line(setup.subckt, "xdut")},
-        {"inputs", trim(inputs)},
-        {"loads", trim(loads)},
-        {"saved", joined(saved_vectors(setup))},
-        {"points", points_text}};
+    std::map<std::string, std::string> fields = common_fields(setup, for_key);
+    fields["levels"] = level_parameters(setup);
+    fields["inputs"] = trim(inputs);
+    fields["loads"] = trim(loads);
+    fields["saved"] = joined(saved_vectors(setup));
+    fields["points"] = points_text;
     return render_template(deck_template("tran"), fields, "decks/tran.sp");
 }
 
@@ -329,15 +334,10 @@ Simulator::DcResult Simulator::run_dc(const CellSetup& setup, int worker)
         sources += "v" + node(pin) + " " + node(pin) + " 0 {" + node(pin) + "_from}\n";
     }
     auto deck = [&](bool for_key) {
-        std::map<std::string, std::string> fields = {
-            {"cell", setup.cell},
-            {"corner", setup.corner.name},
-            {"models", for_key ? "models " + setup.model_digest : setup.models},
-            {"netlist", for_key ? "netlist " + setup.netlist_digest : fs::absolute(setup.netlist_path).string()},
-            {"levels", trim(levels)},
-            {"instance", instance_line(setup.subckt, "xdut")},
-            {"inputs", trim(sources)},
-            {"rows", rows_text}};
+        std::map<std::string, std::string> fields = common_fields(setup, for_key);
+        fields["levels"] = trim(levels);
+        fields["inputs"] = trim(sources);
+        fields["rows"] = rows_text;
         return render_template(deck_template("dc"), fields, "decks/dc.sp");
     };
     std::string key = sha256_hex(deck(true) + "\nngspice " + ngspice_version() + "\ndc 1");

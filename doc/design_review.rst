@@ -108,12 +108,12 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - char writes each cell's latest status and inputs hash even on failure; lib leaves out a cell whose latest run failed or whose database hash differs
      - covered: a command-line case with a broken deck (status failed, database unchanged, cell left out by lib) and unit cases of both reasons
    * - 20
-     - each pg current held to 0.1 percent of its own peak never settles for nand3_2 B falling with A and C high (VNB still 10 nA at 2.5 ns against a peak of a few microamperes), because the node between the A and B transistors creeps towards its rail
+     - each pg current held to 0.1 percent of its own peak does not settle for nand3_2 B falling with A and C high, because the node between the A and B transistors creeps towards its rail and VNB, whose own peak is small, carries that tail (``unripple char --cells tests/cases/ci_cells.txt`` before commit 9621d01 stopped on I(VNB) unsettled at 2.5 ns, 0.282 ns input, 32 fF)
      - serious
      - every pin is held to 0.1 percent of the event's largest pg peak
      - char of nand3_2 at tt; measure_point unit cases at the limit
    * - 21
-     - a fixed 200 ps run past the ramp leaves slow-input and hidden events unsettled (nand3_2 A rising with B high and C low settles 35 ns after a 2.5 ns ramp, 14 ramps)
+     - a fixed 200 ps run past the ramp leaves slow-input and hidden events unsettled (the same command before commit 9621d01 stopped on nand3_2 B falling at 10 ps and 0.5 fF, and later on hidden events of A at 0.28 and 0.65 ns, as each longer floor was tried)
      - serious
      - the run lasts the largest of a floor (2 ns switching, 5 ns hidden), a number of ramps (4 switching, 30 hidden) and ten output transition times
      - char of nand3_2 at tt over every grid point and centre

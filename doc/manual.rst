@@ -66,7 +66,7 @@ The event window starts with the input ramp. It ends at the first sample after w
      - 5 ns
      - 30
 
-The node between two series transistors creeps towards its rail in subthreshold with a current that falls as 1/t, and a slower input leaves a smaller peak to settle against, so the needed run grows with the ramp. A hidden event has the smallest peaks and needs the longest run (nand3_2, A rising with B high and C low, settles 35 ns after a 2.5 ns ramp).
+The node between two series transistors creeps towards its rail in subthreshold with a current that falls as 1/t, and a slower input leaves a smaller peak to settle against, so the needed run grows with the ramp. A hidden event has the smallest peaks and needs the longest run (rows 20 and 21 of the design review).
 
 Grids and refinement
 ~~~~~~~~~~~~~~~~~~~~
@@ -90,4 +90,4 @@ Energy check
 Sign-off
 --------
 
-signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, the energy benches with their spec rows, the nand3_hidden_when fault and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. The fault patch inverts the when of the nand3_2 hidden-power group of pin A with B and C low. Its build configures a fresh tree in the copy and rewrites the copy's library, and the energy check then reports about 19 percent and eight uncovered events.
+signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, the energy benches with their spec rows, the nand3_hidden_when fault and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. The fault patch inverts the when of the nand3_2 hidden-power group of pin A with B and C low. Its build configures a fresh tree in the copy and rewrites the copy's library, and the energy check then fails on both of its figures.

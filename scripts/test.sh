@@ -19,7 +19,7 @@ scripts/read_views.sh build/lib/unripple_tt.lib build/lib/$corner/*.lib
 
 for cell in $(grep -v '^#' tests/cases/ci_cells.txt); do
   build/unripple check energy --cell "$cell" --lib build/lib/unripple_tt.lib --points tests/cases/energy_unseen.txt \
-    -j "$jobs" --report "build/reports/$corner/energy_$cell.md"
+    -j "$jobs" --report "build/reports/$corner/energy_$cell.md" | tee "build/reports/$corner/energy_$cell.txt"
 done
 
 set +e

@@ -105,8 +105,8 @@ The plan had one round of review, which hunted failures in ordinary operation, i
    * - 19
      - after a failed re-characterisation, lib writes the cell from its older database
      - serious
-     - char writes each cell's latest status and inputs hash even on failure; lib leaves out a cell whose latest run failed or whose database hash differs
-     - covered: a command-line case with a broken deck (status failed, database unchanged, cell left out by lib) and unit cases of both reasons
+     - char writes each cell's latest status and inputs hash even on failure; lib leaves out a cell whose latest run failed, whose database hash differs from that status, or whose hash differs from the inputs char would use now (code, decks, models, netlist, grids), which also catches a cell that was never characterised again after a change
+     - covered: a command-line case with a broken deck (status failed, database unchanged, cell left out by lib) and unit cases of each reason
    * - 20
      - each pg current held to 0.1 percent of its own peak does not settle for nand3_2 B falling with A and C high, because the node between the A and B transistors creeps towards its rail and VNB, whose own peak is small, carries that tail (``unripple char --cells tests/cases/ci_cells.txt`` before commit 9621d01 stopped on I(VNB) unsettled at 2.5 ns, 0.282 ns input, 32 fF)
      - serious

@@ -80,7 +80,7 @@ Library views
 
 Each timing group covers one related pin and output, split by sense with a when where the arc is not unate. A table entry is the slowest side state that the group allows at that point, with that state's slew. Switching power is internal_power under the output with related_pin, one group per sensitising side state (with when) where there are several. Hidden power is internal_power under the input pin, one group per side state that leaves the outputs still.
 
-``lib`` leaves a cell out when its latest ``char`` run failed, or when its database was made from other inputs than that run used, and prints the cell with its reason. The committed samples in lib/ are rebuilt by ``make lib``, and signoff's rebuilt check holds the per-cell files of the CI sample to the ones CI builds.
+``lib`` leaves a cell out when its latest ``char`` run failed, when its database was made from other inputs than that run used, or when those inputs differ from what ``char`` would use now (its code, decks, models, netlist and grids), and prints the cell with its reason. The committed samples in lib/ are rebuilt by ``make lib``, and signoff's rebuilt check holds the per-cell files of the CI sample to the ones CI builds.
 
 Energy check
 ------------

@@ -593,6 +593,30 @@ nlohmann::json database(const CellRun& run, const CharOptions& options)
 
 }
 
+CellInputs cell_inputs(const std::string& cell, const Corner& corner, const LibertyHeader& header,
+                       const LibGroup& kit_library, const std::string& build, const std::string& netlist_kind)
+{
+    if (netlist_kind != "plain")
+        throw Error("netlist kind '" + netlist_kind + "' is not built yet; only plain is");
+    Kit kit = kit_for_cell(cell);
+    CellInputs inputs;
+    inputs.grids = read_cell_grids(kit_library, cell);
+    for (double& value : inputs.grids.transition)
+        value *= header.time_scale();
+    for (double& value : inputs.grids.hidden_transition)
+        value *= header.time_scale();
+    for (double& value : inputs.grids.load)
+        value *= header.capacitance_scale();
+
+    Subckt subckt = read_subckt(kit.netlist(), cell);
+    std::string netlist = build + "/netlists/" + netlist_kind + "/" + cell + ".spice";
+    if (!file_exists(netlist) || read_file(netlist) != subckt.text)
+        write_atomic(netlist, subckt.text);
+    inputs.setup = make_setup(cell, corner, header, netlist, kit_model_lines(kit.models(), corner));
+    inputs.hash = inputs_hash(inputs.setup, inputs.grids, netlist_kind);
+    return inputs;
+}
+
 int run_char(const std::vector<std::string>& cells, const CharOptions& options)
 {
     auto started = std::chrono::steady_clock::now();
@@ -611,23 +635,13 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
     check_corner_in_kit(kit, corner.name);
     LibGroup kit_library = parse_liberty_file_cells(kit.liberty(corner.name), names);
     LibertyHeader header = read_header(kit_library);
-    std::string models = kit_model_lines(kit.models(), corner);
     for (const std::string& cell : cells) {
+        CellInputs inputs = cell_inputs(cell, corner, header, kit_library, options.build, options.netlist_kind);
         CellRun run;
         run.cell = cell;
-        run.kit_grids = read_cell_grids(kit_library, cell);
-        for (double& value : run.kit_grids.transition)
-            value *= header.time_scale();
-        for (double& value : run.kit_grids.hidden_transition)
-            value *= header.time_scale();
-        for (double& value : run.kit_grids.load)
-            value *= header.capacitance_scale();
-        Subckt subckt = read_subckt(kit.netlist(), cell);
-        std::string netlist = options.build + "/netlists/plain/" + cell + ".spice";
-        if (!file_exists(netlist) || read_file(netlist) != subckt.text)
-            write_atomic(netlist, subckt.text);
-        run.setup = make_setup(cell, corner, header, netlist, models);
-        run.inputs_hash = inputs_hash(run.setup, run.kit_grids, options.netlist_kind);
+        run.kit_grids = inputs.grids;
+        run.setup = inputs.setup;
+        run.inputs_hash = inputs.hash;
         runs.push_back(std::move(run));
     }
 

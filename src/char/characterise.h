@@ -2,6 +2,7 @@
 
 #include "char/simulate.h"
 #include "kit/liberty_header.h"
+#include "kit/liberty_parse.h"
 
 #include <nlohmann/json.hpp>
 
@@ -48,6 +49,16 @@ std::string database_path(const std::string& build, const std::string& corner, c
                           const std::string& cell);
 std::string status_path(const std::string& build, const std::string& corner, const std::string& netlist,
                         const std::string& cell);
+
+// what a cell's results depend on: its setup for decks, its grids in SI units and the hash of
+// all of it with the code and decks, which lib compares with the database's
+struct CellInputs {
+    CellSetup setup;
+    CellGrids grids;
+    std::string hash;
+};
+CellInputs cell_inputs(const std::string& cell, const Corner& corner, const LibertyHeader& header,
+                       const LibGroup& kit_library, const std::string& build, const std::string& netlist_kind);
 
 // the cell's own setup for decks, from the kit or from files given instead
 CellSetup make_setup(const std::string& cell, const Corner& corner, const LibertyHeader& header,

@@ -2,6 +2,7 @@
 #include "char/characterise.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "kit/corner.h"
 #include "kit/kit.h"
 #include "kit/lef.h"
 #include "kit/liberty_header.h"
@@ -35,7 +36,10 @@ LibOutcome write_library(const LibOptions& options)
 
     Kit kit = kit_for_cell(cells.front());
     check_corner_in_kit(kit, options.corner);
-    LibertyHeader header = read_header(parse_liberty_file_cells(kit.liberty(options.corner), {}));
+    Corner corner = parse_corner(options.corner);
+    LibGroup kit_library =
+        parse_liberty_file_cells(kit.liberty(options.corner), std::set<std::string>(cells.begin(), cells.end()));
+    LibertyHeader header = read_header(kit_library);
     std::string library_name = "unripple_" + kit.library + "__" + options.corner;
 
     fs::path output(options.output);
@@ -57,6 +61,10 @@ LibOutcome write_library(const LibOptions& options)
                 db = nlohmann::json::parse(read_file(db_file));
                 if (db.at("inputs_hash") != status.at("inputs_hash"))
                     reason = "its results were made from other inputs than its latest char run";
+                else if (db.at("inputs_hash") !=
+                         cell_inputs(cell, corner, header, kit_library, options.build, options.netlist_kind).hash)
+                    reason = "its results were made from other code, decks, models, netlist or grids than "
+                             "the current ones; run char again";
             }
         } catch (const Error& error) {
             reason = error.what();

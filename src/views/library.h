@@ -19,7 +19,8 @@ struct LibOutcome {
 };
 
 // A cell is left out when its latest char run failed, or when its results were made from other
-// inputs than the latest run used, so a failed run never leaves older figures in the library.
+// inputs than the latest run used or than char would use now, so neither a failed run nor a
+// change since the last run leaves older figures in the library.
 LibOutcome write_library(const LibOptions& options);
 
 }

@@ -1,6 +1,9 @@
 #include "sim_test_support.h"
 
 #include "char/characterise.h"
+#include "kit/corner.h"
+#include "kit/kit.h"
+#include "kit/liberty_header.h"
 #include "common/files.h"
 #include "views/library.h"
 
@@ -18,10 +21,20 @@ namespace {
 const std::string corner = "tt_025C_1v80";
 const std::string good_cell = "sky130_fd_sc_hd__inv_8";
 
-// 2x2 inv_8 database
-nlohmann::json good_database()
+// hash of the inputs that char would use now for the good cell
+std::string current_hash(const std::string& build)
 {
-    return nlohmann::json::parse(read_file("tests/fixtures/inv_8_database.json"));
+    Kit kit = kit_for_cell(good_cell);
+    LibGroup library = parse_liberty_file_cells(kit.liberty(corner), {good_cell});
+    return cell_inputs(good_cell, parse_corner(corner), read_header(library), library, build, "plain").hash;
+}
+
+// 2x2 inv_8 database, stamped with the current inputs so that it reads as fresh
+nlohmann::json good_database(const std::string& build)
+{
+    nlohmann::json db = nlohmann::json::parse(read_file("tests/fixtures/inv_8_database.json"));
+    db["inputs_hash"] = current_hash(build);
+    return db;
 }
 
 void write_status(const std::string& build, const std::string& cell, const std::string& status,
@@ -59,7 +72,7 @@ TEST(LibStatus, LeavesOutStaleAndFailedCells)
 {
     TempFolder folder;
     std::string build = folder / "build";
-    nlohmann::json good = good_database();
+    nlohmann::json good = good_database(build);
     std::string hash = good.at("inputs_hash");
 
     // the good cell
@@ -123,7 +136,7 @@ TEST(LibStatus, MatchingHashIsWritten)
 {
     TempFolder folder;
     std::string build = folder / "build";
-    nlohmann::json good = good_database();
+    nlohmann::json good = good_database(build);
     write_database(build, good_cell, good);
     write_status(build, good_cell, "ok", good.at("inputs_hash"));
 
@@ -144,4 +157,29 @@ TEST(LibStatus, MatchingHashIsWritten)
     EXPECT_THROW(write_library(options), Error);
     EXPECT_FALSE(file_exists(folder / ("lib/" + corner + "/" + good_cell + ".lib")));
     EXPECT_TRUE(!file_exists(options.output) || read_file(options.output).find(good_cell) == std::string::npos);
+}
+
+TEST(LibStatus, ResultsOfOlderInputsAreLeftOut)
+{
+    TempFolder folder;
+    std::string build = folder / "build";
+
+    // database and status agree, but on inputs that char would not use now (older code, say)
+    nlohmann::json older = good_database(build);
+    older["inputs_hash"] = one_digit_off(older.at("inputs_hash"));
+    write_database(build, good_cell, older);
+    write_status(build, good_cell, "ok", older.at("inputs_hash"));
+
+    LibOptions options;
+    options.build = build;
+    options.corner = corner;
+    options.output = folder / "lib/unripple_tt.lib";
+    options.cells = {good_cell};
+    try {
+        write_library(options);
+        FAIL() << "a library was written from results of older inputs";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("run char again"), std::string::npos) << error.what();
+    }
+    EXPECT_FALSE(file_exists(options.output));
 }

@@ -282,3 +282,30 @@ TEST(LibertyWriter, TableTakesTheSlowestSideState)
             expect_table(group->child("fall_power", "unripple_power_2x2"), group->value("when") == slow_when ? 2 : 1);
     }
 }
+
+TEST(LibertyWriter, NonUnateArcSplitsBySense)
+{
+    // xnor-like: A to Y follows A when B is high and inverts it when B is low
+    json db = inverter_database();
+    db["inputs"] = {"A", "B"};
+    db["functions"]["Y"] = "(A&B) | (!A&!B)";
+    db["capacitance"]["B"] = {{"rise", 1e-15}, {"fall", 1e-15}};
+    db["leakage"] = json::array();
+    for (int row = 0; row < 4; ++row)
+        db["leakage"].push_back({{"row", row}, {"when", "1"}, {"power", 1e-12}});
+    db["events"] = json{event("rise", "rise", {{"B", 1}}, 20, 30, 1), event("fall", "fall", {{"B", 1}}, 21, 31, 2),
+                        event("rise", "fall", {{"B", 0}}, 10, 40, 3), event("fall", "rise", {{"B", 0}}, 11, 41, 4)};
+    db["arcs"][0]["events"] = {0, 1, 2, 3};
+
+    LibGroup written = written_cell(db);
+    std::vector<const LibGroup*> timing = written.child("pin", "Y")->children("timing");
+    ASSERT_EQ(timing.size(), 2u);
+    for (const LibGroup* group : timing) {
+        bool positive = group->value("timing_sense") == "positive_unate";
+        EXPECT_EQ(group->value("when"), positive ? "(B)" : "(!B)");
+        expect_table(group->child("cell_rise", "unripple_delay_2x2"), positive ? 20 : 11);
+        expect_table(group->child("cell_fall", "unripple_delay_2x2"), positive ? 21 : 10);
+        expect_table(group->child("rise_transition", "unripple_delay_2x2"), positive ? 30 : 41);
+    }
+    EXPECT_NE(timing[0]->value("timing_sense"), timing[1]->value("timing_sense"));
+}

@@ -158,7 +158,7 @@ static std::string level_parameters(const CellSetup& setup)
     return trim(text);
 }
 
-static std::vector<std::string> saved_vectors(const CellSetup& setup)
+std::vector<std::string> saved_vectors(const CellSetup& setup)
 {
     std::vector<std::string> names;
     for (const std::string& pin : setup.subckt.inputs)

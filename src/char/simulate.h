@@ -88,6 +88,9 @@ private:
     std::atomic<int> points_cached_{0};
 };
 
+// the vectors a transient deck saves and writes, in wrdata column order
+std::vector<std::string> saved_vectors(const CellSetup& setup);
+
 // the parts of a transient deck that depend on the point, and the measurement setup
 std::string point_control(const CellSetup& setup, const PointSpec& point, const std::string& wrdata_file);
 PointSetup point_setup(const CellSetup& setup, const PointSpec& point);

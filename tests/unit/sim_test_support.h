@@ -108,36 +108,15 @@ inline KitCell kit_cell(const std::string& cell, const std::string& corner_name,
     unripple::Corner corner = unripple::parse_corner(corner_name);
     unripple::Kit kit = unripple::kit_for_cell(cell);
     unripple::LibGroup library = unripple::parse_liberty_file_cells(kit.liberty(corner.name), {cell});
-    unripple::LibertyHeader header = unripple::read_header(library);
-
-    std::string netlist = folder + "/netlists/" + cell + ".spice";
-    unripple::write_atomic(netlist, unripple::read_subckt(kit.netlist(), cell).text);
-
-    KitCell result;
-    result.setup = unripple::make_setup(cell, corner, header, netlist, unripple::kit_model_lines(kit.models(), corner));
-    result.grids = unripple::read_cell_grids(library, cell);
-    for (double& value : result.grids.transition)
-        value *= header.time_scale();
-    for (double& value : result.grids.hidden_transition)
-        value *= header.time_scale();
-    for (double& value : result.grids.load)
-        value *= header.capacitance_scale();
-    return result;
+    unripple::CellInputs inputs =
+        unripple::cell_inputs(cell, corner, unripple::read_header(library), library, folder, "plain");
+    return {inputs.setup, inputs.grids};
 }
 
 // wrdata columns in deck order
 inline std::vector<std::string> written_vectors(const unripple::CellSetup& setup)
 {
-    std::vector<std::string> names;
-    for (const std::string& pin : setup.subckt.inputs)
-        names.push_back("v(" + unripple::lower(pin) + ")");
-    for (const std::string& pin : setup.subckt.outputs)
-        names.push_back("v(" + unripple::lower(pin) + ")");
-    for (const std::string& pin : setup.subckt.inputs)
-        names.push_back("i(v" + unripple::lower(pin) + ")");
-    for (const char* pin : unripple::pg_pins)
-        names.push_back("i(v" + unripple::lower(pin) + ")");
-    return names;
+    return unripple::saved_vectors(setup);
 }
 
 }

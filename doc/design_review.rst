@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised.
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 of the plan's review (side-input currents in a ring) is not taken into this table yet. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,43 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - minor
      - the two corners stand on the pending list as plan rows, so the list still holds every corner not built
      - signoff run in CI
+   * - 25
+     - two ``char`` runs at once on one build folder shared build/runs/w0 with decks and waveforms named without the corner, so runs at tt_025C_1v80 and tt_100C_1v80 read each other's waveforms and put 148 wrong results into the cache under the right keys
+     - serious
+     - every run makes a fresh run folder of its own (mkdtemp under build/runs) and removes a point's waveform file before its deck runs; one ``char`` at a time holds a lock on a corner's database folder, and a second run on that corner is refused in one line naming the holder
+     - covered: RunControl.SimulatorsSharingARunRootReadTheirOwnWaveforms (two simulators on one run root at two corners, in both orders of start, each equal to its run alone) and RunControl.SecondCharOnTheSameCornerIsRefused
+   * - 26
+     - ``kill -INT`` on ``char`` was ignored while ngspice ran, because ngspice was started through std::system
+     - serious
+     - ngspice is started by fork and exec in a process group of its own; one thread takes SIGINT and SIGTERM and ends every child
+     - covered: RunControl.SignalEndsCharAndItsNgspiceRuns (SIGINT to the process)
+   * - 27
+     - Ctrl-C marked the cell failed with a reason that blamed ngspice, and ``lib`` then refused a database that was still valid
+     - serious
+     - a stop is checked after every run of decks and before anything is written; an interrupted run writes no status or database and exits 130 (143 for SIGTERM)
+     - covered: RunControl.SignalEndsCharAndItsNgspiceRuns (SIGINT to the process group, then ``lib`` takes the earlier database)
+   * - 28
+     - ``kill -TERM`` left two ngspice processes running and writing into build/runs
+     - serious
+     - a stop sends SIGTERM to every child's process group and SIGKILL after a grace of 40 polls; a child is also killed when the thread that started it dies (PR_SET_PDEATHSIG)
+     - covered: RunControl.SignalEndsCharAndItsNgspiceRuns (SIGTERM; no process left with its working folder under the run folder)
+   * - 29
+     - ``lib`` deleted the earlier merged library when no cell could be written
+     - serious
+     - every cell's text and the merge are made before any file is touched, and a failed ``lib`` writes and removes nothing
+     - covered: LibStatus.FailedLibKeepsEveryEarlierFile, LibStatus.GarbledDatabaseKeepsEveryEarlierFile and LibStatus.CellThatCannotBeRenderedWritesNothing
+   * - 30
+     - ``lib`` with no ``-o`` overwrote the committed lib/unripple_tt.lib with inv_8 alone, so it no longer matched the per-cell files beside it
+     - serious
+     - the default output is build/lib/unripple_CORNER.lib, and only ``-o`` writes elsewhere (``make lib`` names lib/unripple_tt.lib)
+     - covered: LibStatus.DefaultOutputIsUnderTheBuildFolder
+   * - 31
+     - the energy check's points reader took SPICE suffixes (``0.09ns 0.016pF``) and then read the numbers as library units, so it ran far off the tables and blamed the library with 18 percent
+     - serious
+     - a point is two plain numbers in library units, and a suffix, or a point outside index_1 or index_2 of any table the check looks up, is an error naming the line
+     - covered: EnergyModel.SuffixedUnseenPointThrowsNamingTheLine and EnergyModel.UnseenPointOffTheTablesThrowsNamingTheLine
+   * - 32
+     - a dc cache entry of valid JSON but the wrong shape (``"result":[]``) failed the cell with a JSON type error
+     - minor
+     - a dc entry is used only when it holds a number for every printed value of every row, and is run again otherwise, as a point entry is
+     - covered: RunControl.WrongShapeDcEntryIsRunAgain

@@ -23,7 +23,11 @@ Decks and runs
 
 decks/tran.sp is the transient template. It includes the cell netlist, feeds VPWR, VGND, VPB and VNB from their own ideal sources, drives every input from a piecewise-linear source whose levels and ramp are parameters, and loads each output with a capacitor to global ground, outside the measured VGND source. The driver is a straight ramp whose time between the slew thresholds is the index transition times slew_derate_from_library. A deck holds one cell and one worker's share of its points, and a ``.control`` block steps them with ``alterparam`` and ``reset``, so the device models are parsed once a deck. Each point writes its waveforms with ``wrdata``, and they are reduced as soon as they are read and then deleted.
 
-One ngspice process runs one thread. ``-j N`` sets the number of workers, two by default, and each worker has its own run folder under build/runs. A run that ngspice reports as failed, or a point whose output is missing or garbled, is an error for its cell. The cell then keeps its earlier database, and its status file records the failure with its reason.
+One ngspice process runs one thread. ``-j N`` sets the number of workers, two by default. Each ``char`` or energy check run makes a fresh folder of its own under build/runs (build/runs/run-XXXXXX), with a subfolder for each worker, so runs that share a build folder never read each other's decks or waveforms. The folder is removed when the run ends, and kept only when a deck failed, so that its log can be read. A run that ngspice reports as failed, or a point whose output is missing or garbled, is an error for its cell. The cell then keeps its earlier database, and its status file records the failure with its reason.
+
+Only one ``char`` run at a time may write a corner's database in a build folder. It holds a lock on build/char/CORNER/NETLIST, and a second run on the same corner and netlist kind stops before it simulates anything, naming the process that holds the lock. Runs at other corners can share the build folder and the cache.
+
+ngspice is started by fork and exec in a process group of its own, so a terminal's Ctrl-C reaches ``char`` alone. On SIGINT or SIGTERM, ``char`` and the energy check end every ngspice process they started (SIGTERM, then SIGKILL after 40 polls of 50 ms), write nothing more, and exit with 128 plus the signal number (130 for SIGINT, 143 for SIGTERM). Every status file and database is left as it was, and the points finished before the stop stay in the cache. An ngspice process is also killed when ``char`` itself is killed outright.
 
 Cache
 ~~~~~
@@ -76,16 +80,16 @@ Each arc (input pin to output) starts on the kit's index_1 and index_2 for the c
 Library views
 -------------
 
-``lib`` writes one whole library a cell, CORNER/CELL.lib beside the merged library, and the merged library itself as their deterministic merge. The header carries the kit's units, thresholds, derate, operating conditions and voltage map for that corner. Each cell has its area from the kit's LEF, pg_pin groups, pin capacitances, the function, leakage_power per state with its when and cell_leakage_power as their mean.
+``lib`` writes one whole library a cell, CORNER/CELL.lib beside the merged library, and the merged library itself as their deterministic merge. The merged library is BUILD/lib/unripple_CORNER.lib in the ``--build`` folder unless ``-o`` names another file. The header carries the kit's units, thresholds, derate, operating conditions and voltage map for that corner. Each cell has its area from the kit's LEF, pg_pin groups, pin capacitances, the function, leakage_power per state with its when and cell_leakage_power as their mean.
 
 Each timing group covers one related pin and output, split by sense with a when where the arc is not unate. A table entry is the slowest side state that the group allows at that point, with that state's slew. Switching power is internal_power under the output with related_pin, one group per sensitising side state (with when) where there are several. Hidden power is internal_power under the input pin, one group per side state that leaves the outputs still.
 
-``lib`` leaves a cell out when its latest ``char`` run failed, when its database was made from other inputs than that run used, or when those inputs differ from what ``char`` would use now (its code, decks, models, netlist and grids), and prints the cell with its reason. The committed samples in lib/ are rebuilt by ``make lib``, and signoff's rebuilt check holds the per-cell files of the CI sample to the ones CI builds.
+``lib`` leaves a cell out when its latest ``char`` run failed, when its database was made from other inputs than that run used, or when those inputs differ from what ``char`` would use now (its code, decks, models, netlist and grids), and prints the cell with its reason. The per-cell file of a cell left out is removed, so that no older figures remain beside the merged library. When no cell can be written, or a cell's database cannot be rendered, ``lib`` exits with status 2 and leaves the merged library and every per-cell file as they were. The committed samples in lib/ are rebuilt by ``make lib``, which passes ``-o lib/unripple_tt.lib``, and signoff's rebuilt check holds the per-cell files of the CI sample to the ones CI builds.
 
 Energy check
 ------------
 
-``unripple check energy`` judges a written library against direct ngspice runs at the unseen points of tests/cases/energy_unseen.txt. These lie off the kit's grids and off every added point, and each cell has one point in the last interval of both axes. Every event of the cell is run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and ``uncovered_events`` (events that no group covers), and exits 1 when either misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
+``unripple check energy`` judges a written library against direct ngspice runs at the unseen points of tests/cases/energy_unseen.txt. These lie off the kit's grids and off every added point, and each cell has one point in the last interval of both axes. A line holds the cell, the input transition and the load as plain numbers in the library's time and capacitance units (ns and pF for sky130). A number with a suffix or unit is an error on any line, and so is a point of the checked cell outside the index range of any of its rise_transition, fall_transition, rise_power or fall_power tables. Both are reported with the file and line before ngspice runs. Every event of the cell is run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and ``uncovered_events`` (events that no group covers), and exits 1 when either misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
 
 Sign-off
 --------

@@ -2,6 +2,7 @@
 #include "char/energy_check.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "spice/process.h"
 #include "views/library.h"
 
 #include <CLI/CLI.hpp>
@@ -68,11 +69,14 @@ int main(int argc, char** argv)
     LibOptions lib_options;
     std::string lib_cells;
     auto* lib_command = app.add_subcommand("lib", "write Liberty from the characterisation database");
-    lib_command->add_option("-o,--output", lib_options.output, "merged library; per-cell files go beside it");
+    lib_command->add_option("-o,--output", lib_options.output,
+                            "merged library, BUILD/lib/unripple_CORNER.lib by default; per-cell files go in CORNER/ "
+                            "beside it");
     lib_command->add_option("--corner", lib_options.corner, "kit corner");
     lib_command->add_option("--netlist", lib_options.netlist_kind, "netlist kind (plain)");
     lib_command->add_option("--cells", lib_cells, "cell list; default every characterised cell");
     lib_command->add_option("--build", lib_options.build, "build folder");
+    lib_command->final_callback([&] { lib_options.output = library_path(lib_options); });
 
     EnergyCheckOptions energy;
     auto* check_command = app.add_subcommand("check", "the project's own checks against direct ngspice runs");
@@ -101,6 +105,8 @@ int main(int argc, char** argv)
     }
 
     std::string command = command_line(argc, argv);
+    if (*char_command || *energy_command)
+        catch_stop_signals();
     try {
         if (*char_command) {
             int status = run_char(read_cell_list(cell_list), char_options);
@@ -122,6 +128,10 @@ int main(int argc, char** argv)
             stamp_report(energy.report, "Energy at unseen points, " + energy.cell, command);
             return status;
         }
+    } catch (const Stopped& stop) {
+        std::cerr << "unripple: " << stop.what() << "; every earlier database, status and report is left as it was"
+                  << std::endl;
+        return 128 + stop.signal();
     } catch (const std::exception& error) {
         std::cerr << "unripple: " << error.what() << std::endl;
         return 2;

@@ -6,6 +6,7 @@
 #include "kit/liberty_parse.h"
 #include "spice/deck.h"
 #include "spice/pool.h"
+#include "spice/process.h"
 #include "views/nldm.h"
 
 #include "measure_hash.h"
@@ -645,6 +646,10 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
         runs.push_back(std::move(run));
     }
 
+    // one char run at a time writes a corner's database in one build folder
+    FolderLock lock(options.build + "/char/" + corner.name + "/" + options.netlist_kind,
+                    "char at " + corner.name);
+
     Cache cache(options.cache.empty() ? default_cache_folder() : options.cache, options.use_cache);
     Simulator simulator(options.build + "/runs", cache, options.spice, options.workers);
 
@@ -661,6 +666,7 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
     std::cerr << "char: " << runs.size() << " cells at " << corner.name << " on " << options.netlist_kind
               << " netlists, " << simulator.workers() << " workers" << std::endl;
     run_pool(dc_jobs, options.workers);
+    throw_if_stopped();
 
     size_t switching_count = 0, hidden_count = 0;
     for (CellRun& run : runs) {
@@ -700,6 +706,7 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
     CharRun characterisation(runs, simulator, header.time_scale(), header.capacitance_scale());
     characterisation.probe();
     characterisation.refine();
+    throw_if_stopped();
 
     // pin capacitance from the fastest point of every event of the pin, per edge
     int exit_status = 0;

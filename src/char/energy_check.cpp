@@ -15,43 +15,10 @@
 #include <iomanip>
 #include <iostream>
 #include <sstream>
+#include <tuple>
+#include <utility>
 
 namespace unripple {
-
-std::vector<UnseenPoint> read_unseen_points(const std::string& path, const std::string& cell)
-{
-    std::vector<UnseenPoint> points;
-    int line_number = 0;
-    for (const std::string& raw : split_lines(read_file(path))) {
-        ++line_number;
-        std::string line = trim(raw.substr(0, raw.find('#')));
-        if (line.empty())
-            continue;
-        std::vector<std::string> words = split_words(line);
-        if (words.size() != 3)
-            throw Error(path + ":" + std::to_string(line_number) + ": expected CELL TRANSITION LOAD");
-        UnseenPoint point;
-        try {
-            point.transition = parse_spice_number(words[1]);
-            point.load = parse_spice_number(words[2]);
-        } catch (const Error& error) {
-            throw Error(path + ":" + std::to_string(line_number) + ": " + error.what());
-        }
-        if (!(point.transition > 0) || !(point.load > 0))
-            throw Error(path + ":" + std::to_string(line_number) + ": transition and load must be positive");
-        if (words[0] == cell)
-            points.push_back(point);
-    }
-    if (points.empty())
-        throw Error(path + ": no unseen point for " + cell);
-    return points;
-}
-
-double energy_error_pct(double model, double direct)
-{
-    double scale = std::max(std::fabs(direct), energy_floor_joules * 100 / energy_bound_pct);
-    return 100 * std::fabs(model - direct) / scale;
-}
 
 namespace {
 
@@ -62,6 +29,119 @@ std::vector<double> joined_numbers(const LibAttr& attr)
         text += (text.empty() ? "" : ", ") + value;
     return parse_number_list(text);
 }
+
+// index ends of one table
+struct TableSpan {
+    std::string table;
+    double transition_low = 0, transition_high = 0;
+    bool has_load = false;
+    double load_low = 0, load_high = 0;
+};
+
+std::pair<double, double> index_ends(const LibAttr& index, const std::string& table)
+{
+    std::vector<double> numbers;
+    try {
+        numbers = joined_numbers(index);
+    } catch (const Error& error) {
+        throw Error(table + ": " + error.what());
+    }
+    if (numbers.empty())
+        throw Error(table + " has an empty " + index.name);
+    auto [low, high] = std::minmax_element(numbers.begin(), numbers.end());
+    return {*low, *high};
+}
+
+TableSpan table_span(const LibGroup& table, const std::string& cell)
+{
+    TableSpan span;
+    span.table = table.type + " table of " + cell + " at Liberty line " + std::to_string(table.line);
+    const LibAttr* index_1 = table.find("index_1");
+    if (!index_1)
+        throw Error(span.table + " lacks index_1");
+    std::tie(span.transition_low, span.transition_high) = index_ends(*index_1, span.table);
+    if (const LibAttr* index_2 = table.find("index_2")) {
+        span.has_load = true;
+        std::tie(span.load_low, span.load_high) = index_ends(*index_2, span.table);
+    }
+    return span;
+}
+
+// every table the check looks up: output transitions to size the runs, and the energies
+std::vector<TableSpan> table_spans(const LibGroup& cell, const std::string& name)
+{
+    std::vector<TableSpan> spans;
+    for (const LibGroup* pin : cell.children("pin")) {
+        for (const LibGroup* timing : pin->children("timing"))
+            for (const char* kind : {"rise_transition", "fall_transition"})
+                for (const LibGroup* table : timing->children(kind))
+                    spans.push_back(table_span(*table, name));
+        for (const LibGroup* power : pin->children("internal_power"))
+            for (const char* kind : {"rise_power", "fall_power"})
+                for (const LibGroup* table : power->children(kind))
+                    spans.push_back(table_span(*table, name));
+    }
+    return spans;
+}
+
+}
+
+std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGroup& cell)
+{
+    const std::string name = cell.args.empty() ? std::string() : cell.args.front();
+    std::vector<TableSpan> spans = table_spans(cell, name);
+
+    std::vector<UnseenPoint> points;
+    int line_number = 0;
+    for (const std::string& raw : split_lines(read_file(path))) {
+        ++line_number;
+        std::string line = trim(raw.substr(0, raw.find('#')));
+        if (line.empty())
+            continue;
+        std::string where = path + ":" + std::to_string(line_number) + ": ";
+        std::vector<std::string> words = split_words(line);
+        if (words.size() != 3)
+            throw Error(where + "expected CELL TRANSITION LOAD");
+
+        // no SPICE suffix, because the numbers are taken in the library's units
+        auto plain = [&](const std::string& word, const std::string& what) {
+            double value = 0;
+            if (!read_double(word, value))
+                throw Error(where + what + " '" + word + "' is not a plain number in library units");
+            return value;
+        };
+        UnseenPoint point;
+        point.transition = plain(words[1], "transition");
+        point.load = plain(words[2], "load");
+        if (!(point.transition > 0) || !(point.load > 0))
+            throw Error(where + "transition and load must be positive");
+        if (words[0] != name)
+            continue;
+
+        // off a table, the check would judge extrapolated figures
+        for (const TableSpan& span : spans) {
+            if (point.transition < span.transition_low || point.transition > span.transition_high)
+                throw Error(where + "transition " + words[1] + " lies outside index_1 (" +
+                            format_number(span.transition_low) + " to " + format_number(span.transition_high) +
+                            ") of the " + span.table);
+            if (span.has_load && (point.load < span.load_low || point.load > span.load_high))
+                throw Error(where + "load " + words[2] + " lies outside index_2 (" + format_number(span.load_low) +
+                            " to " + format_number(span.load_high) + ") of the " + span.table);
+        }
+        points.push_back(point);
+    }
+    if (points.empty())
+        throw Error(path + ": no unseen point for " + name);
+    return points;
+}
+
+double energy_error_pct(double model, double direct)
+{
+    double scale = std::max(std::fabs(direct), energy_floor_joules * 100 / energy_bound_pct);
+    return 100 * std::fabs(model - direct) / scale;
+}
+
+namespace {
 
 double table_lookup(const LibGroup& group, double transition, double load)
 {
@@ -159,7 +239,7 @@ int run_energy_check(const EnergyCheckOptions& options)
     if (!cell)
         throw Error(options.liberty + " has no cell " + options.cell);
     Corner corner = parse_corner(header.operating.name);
-    std::vector<UnseenPoint> unseen = read_unseen_points(options.points, options.cell);
+    std::vector<UnseenPoint> unseen = read_unseen_points(options.points, *cell);
 
     // the circuit and models: the kit's, or the files a sign-off run gives
     Kit kit = kit_for_cell(options.cell);

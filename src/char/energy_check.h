@@ -34,8 +34,10 @@ struct UnseenPoint {
     double load = 0;         // library capacitance unit
 };
 
-// "CELL TRANSITION LOAD" lines in library units; throws on a garbled line or no point for the cell
-std::vector<UnseenPoint> read_unseen_points(const std::string& path, const std::string& cell);
+// the cell's "CELL TRANSITION LOAD" lines, plain numbers in library units; throws naming the line
+// on a garbled number or a suffix on any line, and on a point of the cell off any of its
+// rise_transition, fall_transition, rise_power or fall_power tables
+std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGroup& cell);
 
 // the error figure of one comparison
 double energy_error_pct(double model, double direct);

@@ -3,6 +3,7 @@
 #include "common/files.h"
 #include "spice/deck.h"
 #include "spice/pool.h"
+#include "spice/process.h"
 #include "spice/wrdata.h"
 
 #include "measure_hash.h"
@@ -11,10 +12,13 @@
 #include <atomic>
 #include <chrono>
 #include <cmath>
+#include <cerrno>
 #include <condition_variable>
+#include <cstring>
 #include <filesystem>
 #include <iostream>
 #include <mutex>
+#include <optional>
 #include <set>
 #include <thread>
 
@@ -294,8 +298,23 @@ std::string point_key(const CellSetup& setup, const PointSpec& point)
 }
 
 Simulator::Simulator(std::string run_root, Cache cache, SpiceOptions spice, int workers)
-    : run_root_(std::move(run_root)), cache_(std::move(cache)), spice_(std::move(spice)), workers_(std::max(1, workers))
+    : cache_(std::move(cache)), spice_(std::move(spice)), workers_(std::max(1, workers))
 {
+    fs::create_directories(run_root);
+    std::string pattern = run_root + "/run-XXXXXX";
+    std::vector<char> name(pattern.begin(), pattern.end());
+    name.push_back('\0');
+    if (!mkdtemp(name.data()))
+        throw Error("cannot make a run folder under " + run_root + ": " + std::strerror(errno));
+    run_folder_ = name.data();
+}
+
+Simulator::~Simulator()
+{
+    if (keep_folder_ && !stop_signal())
+        return;
+    std::error_code ignored;
+    fs::remove_all(run_folder_, ignored);
 }
 
 static std::string worker_folder(const std::string& root, int worker)
@@ -303,6 +322,21 @@ static std::string worker_folder(const std::string& root, int worker)
     std::string folder = root + "/w" + std::to_string(worker);
     fs::create_directories(folder);
     return folder;
+}
+
+// a dc entry must hold every printed value of every row, as a point entry must read back whole
+static bool dc_values_whole(const nlohmann::json& values, int rows, const std::vector<std::string>& printed)
+{
+    if (!values.is_array() || int(values.size()) != rows)
+        return false;
+    for (const nlohmann::json& row : values) {
+        if (!row.is_object())
+            return false;
+        for (const std::string& name : printed)
+            if (!row.contains(name) || !row.at(name).is_number())
+                return false;
+    }
+    return true;
 }
 
 Simulator::DcResult Simulator::run_dc(const CellSetup& setup, int worker)
@@ -343,14 +377,22 @@ Simulator::DcResult Simulator::run_dc(const CellSetup& setup, int worker)
     std::string key = sha256_hex(deck(true) + "\nngspice " + ngspice_version() + "\ndc 1");
 
     nlohmann::json values;
-    if (auto cached = cache_.get(key)) {
+    std::optional<nlohmann::json> cached = cache_.get(key);
+    if (cached && dc_values_whole(*cached, rows, printed)) {
         values = *cached;
         ++points_cached_;
     } else {
-        std::string folder = worker_folder(run_root_, worker);
+        std::string folder = worker_folder(run_folder_, worker);
         std::string name = "dc_" + setup.cell + ".sp";
         write_atomic(folder + "/" + name, deck(false));
-        run_ngspice(folder, name, spice_);
+        try {
+            run_ngspice(folder, name, spice_);
+        } catch (const Stopped&) {
+            throw;
+        } catch (const std::exception&) {
+            keep_folder_ = true;
+            throw;
+        }
         ++decks_run_;
         ++points_simulated_;
 
@@ -475,19 +517,24 @@ std::vector<PointOutcome> Simulator::run_points(const std::vector<std::pair<cons
     std::vector<std::function<void(int)>> jobs;
     for (const Deck& deck : decks) {
         jobs.push_back([&, deck](int worker) {
-            std::string folder = worker_folder(run_root_, worker);
+            std::string folder = worker_folder(run_folder_, worker);
             std::string control;
             for (size_t n = 0; n < deck.members.size(); ++n)
                 control += point_control(*deck.setup, points[deck.members[n]].second,
                                          deck.name + "_p" + std::to_string(n) + ".txt");
+            for (size_t n = 0; n < deck.members.size(); ++n)
+                fs::remove(folder + "/" + deck.name + "_p" + std::to_string(n) + ".txt");
             write_atomic(folder + "/" + deck.name + ".sp", transient_deck(*deck.setup, trim(control), false));
             std::string failure;
             std::atomic<bool> finished{false};
             std::thread runner([&] {
                 try {
                     run_ngspice(folder, deck.name + ".sp", spice_);
+                } catch (const Stopped& error) {
+                    failure = error.what();
                 } catch (const std::exception& error) {
                     failure = error.what();
+                    keep_folder_ = true;
                 }
                 finished = true;
             });
@@ -531,6 +578,7 @@ std::vector<PointOutcome> Simulator::run_points(const std::vector<std::pair<cons
         });
     }
     run_pool(jobs, workers_);
+    throw_if_stopped();
     decks_run_ += int(decks.size());
     points_simulated_ += int(total);
 

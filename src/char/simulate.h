@@ -57,9 +57,15 @@ PointResult point_result_from_json(const nlohmann::json& value);
 
 constexpr double ramp_start = 50e-12;
 
+// Decks run in a folder of their own under run_root, made fresh for each simulator, so runs
+// that share a build folder never read each other's waveforms. The folder is removed at the
+// end unless a deck failed, whose log is then kept there.
 class Simulator {
 public:
     Simulator(std::string run_root, Cache cache, SpiceOptions spice, int workers);
+    ~Simulator();
+    Simulator(const Simulator&) = delete;
+    Simulator& operator=(const Simulator&) = delete;
 
     // truth table and leakage power per row (watts, every source counted) from one dc deck
     struct DcResult {
@@ -77,9 +83,11 @@ public:
     int points_simulated() const { return points_simulated_; }
     int points_cached() const { return points_cached_; }
     int workers() const { return workers_; }
+    const std::string& run_folder() const { return run_folder_; }
 
 private:
-    std::string run_root_;
+    std::string run_folder_;
+    std::atomic<bool> keep_folder_{false};
     Cache cache_;
     SpiceOptions spice_;
     int workers_;

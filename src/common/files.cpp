@@ -12,6 +12,8 @@
 #include <iomanip>
 #include <sstream>
 #include <thread>
+#include <fcntl.h>
+#include <sys/file.h>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -67,6 +69,38 @@ static std::string hex(const unsigned char* data, unsigned size)
     for (unsigned i = 0; i < size; ++i)
         text << std::hex << std::setw(2) << std::setfill('0') << int(data[i]);
     return text.str();
+}
+
+FolderLock::FolderLock(const std::string& folder, const std::string& holder)
+{
+    fs::create_directories(folder);
+    std::string path = folder + "/.lock";
+    descriptor_ = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (descriptor_ < 0)
+        throw Error("cannot open " + path + ": " + std::strerror(errno));
+    if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+        int error = errno;
+        std::string owner = trim(read_file(path));
+        ::close(descriptor_);
+        descriptor_ = -1;
+        if (error == EWOULDBLOCK)
+            throw Error(folder + " is in use by " + (owner.empty() ? "another run" : owner) +
+                        "; wait for it to end or use another build folder");
+        throw Error("cannot lock " + path + ": " + std::strerror(error));
+    }
+    std::string text = holder + " (pid " + std::to_string(::getpid()) + ")\n";
+    if (::ftruncate(descriptor_, 0) != 0 || ::pwrite(descriptor_, text.data(), text.size(), 0) != ssize_t(text.size())) {
+        int error = errno;
+        ::close(descriptor_);
+        descriptor_ = -1;
+        throw Error("cannot write " + path + ": " + std::strerror(error));
+    }
+}
+
+FolderLock::~FolderLock()
+{
+    if (descriptor_ >= 0)
+        ::close(descriptor_);
 }
 
 std::string sha256_hex(const std::string& data)

@@ -11,6 +11,20 @@ bool file_exists(const std::string& path);
 // written to a temporary name beside the target and renamed, so a reader never sees half a file
 void write_atomic(const std::string& path, const std::string& text);
 
+// An exclusive lock on a folder for the life of the object, held through a file in it. A second
+// holder, in this process or another, is refused with an Error that names the folder and the
+// process that holds it. The lock goes with the process, so a killed run leaves none behind.
+class FolderLock {
+public:
+    FolderLock(const std::string& folder, const std::string& holder);
+    ~FolderLock();
+    FolderLock(const FolderLock&) = delete;
+    FolderLock& operator=(const FolderLock&) = delete;
+
+private:
+    int descriptor_ = -1;
+};
+
 std::string sha256_hex(const std::string& data);
 std::string sha256_file(const std::string& path);
 

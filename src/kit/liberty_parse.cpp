@@ -36,7 +36,7 @@ std::string LibGroup::value(const std::string& name) const
     return attr->values.front();
 }
 
-static bool read_double(const std::string& text, double& value)
+bool read_double(const std::string& text, double& value)
 {
     if (text.empty())
         return false;

@@ -39,6 +39,9 @@ LibGroup parse_liberty_file(const std::string& path);
 // hundreds of cells, and skipping the others keeps a read under a second
 LibGroup parse_liberty_file_cells(const std::string& path, const std::set<std::string>& cells);
 
+// false unless the whole text is one finite number, with no suffix or unit
+bool read_double(const std::string& text, double& value);
+
 // "0.01, 0.023, 0.05" -> numbers; throws on a garbled entry
 std::vector<double> parse_number_list(const std::string& text);
 

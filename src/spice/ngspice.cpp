@@ -1,6 +1,7 @@
 #include "spice/ngspice.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "spice/process.h"
 
 #include <array>
 #include <cstdio>
@@ -8,18 +9,6 @@
 #include <sys/wait.h>
 
 namespace unripple {
-
-static std::string shell_quote(const std::string& text)
-{
-    std::string quoted = "'";
-    for (char c : text) {
-        if (c == '\'')
-            quoted += "'\\''";
-        else
-            quoted += c;
-    }
-    return quoted + "'";
-}
 
 // lines of an ngspice log that mean the run cannot be trusted; ngspice's own closing
 // "fatal error" line says nothing of the cause, so it is quoted only when nothing else is found
@@ -44,18 +33,27 @@ static std::string first_error(const std::string& log, bool failed)
 void run_ngspice(const std::string& folder, const std::string& deck, const SpiceOptions& options)
 {
     std::string log_name = deck.substr(0, deck.rfind('.')) + ".log";
-    std::string command = "cd " + shell_quote(folder) + " && OMP_NUM_THREADS=1 " +
-                          (options.launcher.empty() ? "" : options.launcher + " ") +
-                          "ngspice -b " + shell_quote(deck) + " > " + shell_quote(log_name) + " 2>&1";
-    int status = std::system(command.c_str());
+    ChildCommand command;
+    command.arguments = split_words(options.launcher);
+    command.arguments.insert(command.arguments.end(), {"ngspice", "-b", deck});
+    command.folder = folder;
+    command.output = log_name;
+    command.environment = {"OMP_NUM_THREADS=1"};
+    int status = wait_child(start_child(command));
+
+    // a run ended by a stop says nothing of the deck
+    throw_if_stopped();
+
     std::string log_path = folder + "/" + log_name;
     std::string log = file_exists(log_path) ? read_file(log_path) : "";
-    bool failed = status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0;
+    bool failed = !WIFEXITED(status) || WEXITSTATUS(status) != 0;
     std::string error = first_error(log, failed);
-    if (failed)
-        throw Error("ngspice failed on " + folder + "/" + deck + " (exit " +
-                    std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) + ")" +
+    if (failed) {
+        std::string how = WIFEXITED(status) ? "exit " + std::to_string(WEXITSTATUS(status))
+                                            : "signal " + std::to_string(WTERMSIG(status));
+        throw Error("ngspice failed on " + folder + "/" + deck + " (" + how + ")" +
                     (error.empty() ? "" : ": " + error));
+    }
     if (!error.empty())
         throw Error("ngspice reported an error on " + folder + "/" + deck + ": " + error);
 }

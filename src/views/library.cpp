@@ -16,6 +16,13 @@ namespace fs = std::filesystem;
 
 namespace unripple {
 
+std::string library_path(const LibOptions& options)
+{
+    if (!options.output.empty())
+        return options.output;
+    return options.build + "/lib/unripple_" + options.corner + ".lib";
+}
+
 LibOutcome write_library(const LibOptions& options)
 {
     std::string folder = options.build + "/char/" + options.corner + "/" + options.netlist_kind;
@@ -42,11 +49,12 @@ LibOutcome write_library(const LibOptions& options)
     LibertyHeader header = read_header(kit_library);
     std::string library_name = "unripple_" + kit.library + "__" + options.corner;
 
-    fs::path output(options.output);
+    fs::path output(library_path(options));
     std::string cell_folder = (output.has_parent_path() ? output.parent_path().string() + "/" : "") + options.corner;
 
+    // every cell's text before any file is touched
     LibOutcome outcome;
-    std::vector<std::string> texts, origins;
+    std::vector<std::string> texts, origins, stale_files;
     for (const std::string& cell : cells) {
         std::string status_file = status_path(options.build, options.corner, options.netlist_kind, cell);
         std::string db_file = database_path(options.build, options.corner, options.netlist_kind, cell);
@@ -71,26 +79,35 @@ LibOutcome write_library(const LibOptions& options)
         } catch (const std::exception& error) {
             reason = std::string("unreadable database: ") + error.what();
         }
-        if (reason.empty()) {
-            LibraryParts parts = cell_library(header, library_name, db, lef_cell_area(kit.lef(), cell));
-            std::string text = render_library(parts);
-            texts.push_back(text);
-            origins.push_back(cell_file);
-            outcome.written.push_back(cell);
-            write_atomic(cell_file, text);
-        } else {
+        if (!reason.empty()) {
             outcome.left_out.push_back(cell + ": " + reason);
-            std::error_code ignored;
-            fs::remove(cell_file, ignored);
+            stale_files.push_back(cell_file);
+            continue;
         }
+        double area = lef_cell_area(kit.lef(), cell);
+        try {
+            texts.push_back(render_library(cell_library(header, library_name, db, area)));
+        } catch (const std::exception& error) {
+            throw Error("cannot make the library of " + cell + " from " + db_file + ": " + error.what());
+        }
+        origins.push_back(cell_file);
+        outcome.written.push_back(cell);
     }
-    if (texts.empty()) {
-        // an earlier merged library would still carry the figures of the cells left out
+    if (texts.empty())
+        throw Error("no cell could be written, so " + output.string() + " is kept as it was; left out: " +
+                    outcome.left_out.front());
+    std::string merged = merge_libraries(texts, origins);
+
+    // files, now that every text is made
+    for (size_t i = 0; i < texts.size(); ++i)
+        write_atomic(origins[i], texts[i]);
+
+    // a left-out cell's own file would still carry its older figures
+    for (const std::string& file : stale_files) {
         std::error_code ignored;
-        fs::remove(options.output, ignored);
-        throw Error("no cell could be written; left out: " + outcome.left_out.front());
+        fs::remove(file, ignored);
     }
-    write_atomic(options.output, merge_libraries(texts, origins));
+    write_atomic(output.string(), merged);
     return outcome;
 }
 

@@ -97,6 +97,18 @@ inline std::vector<std::string> text_lines(const std::string& text)
     return lines;
 }
 
+// files under a folder and their bytes
+inline std::map<std::string, std::string> snapshot(const std::string& folder)
+{
+    std::map<std::string, std::string> files;
+    if (!fs::is_directory(folder))
+        return files;
+    for (const auto& entry : fs::recursive_directory_iterator(folder))
+        if (entry.is_regular_file())
+            files[entry.path().string()] = unripple::read_file(entry.path().string());
+    return files;
+}
+
 // deck setup of a kit cell
 struct KitCell {
     unripple::CellSetup setup;

@@ -17,6 +17,7 @@
 
 using namespace unripple;
 using unripple_test::CommandResult;
+using unripple_test::snapshot;
 using unripple_test::TempFolder;
 using unripple_test::text_lines;
 
@@ -27,18 +28,6 @@ namespace {
 const std::string corner = "tt_025C_1v80";
 const std::string inv8 = "sky130_fd_sc_hd__inv_8";
 const std::string nand3 = "sky130_fd_sc_hd__nand3_2";
-
-// files and their bytes
-std::map<std::string, std::string> snapshot(const std::string& folder)
-{
-    std::map<std::string, std::string> files;
-    if (!fs::is_directory(folder))
-        return files;
-    for (const auto& entry : fs::recursive_directory_iterator(folder))
-        if (entry.is_regular_file())
-            files[entry.path().string()] = read_file(entry.path().string());
-    return files;
-}
 
 // build folder with earlier results
 struct EarlierRun {

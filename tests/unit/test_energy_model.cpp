@@ -127,6 +127,79 @@ struct PointsFile {
 
 const std::string inv_8 = "sky130_fd_sc_hd__inv_8";
 
+// inv_8 whose tables end at different values: transition 0.015 to 1.3 and load 0.0008 to 0.55
+// hold in every table, while the timing tables alone reach 0.01 to 1.5 and 0.0005 to 0.7
+const char* points_library = R"(library (points) {
+  cell (sky130_fd_sc_hd__inv_8) {
+    pin (A) {
+      direction : input;
+      internal_power () {
+        rise_power (p1) {
+          index_1 ("0.015, 0.5, 1.5");
+          values ("1, 2, 3");
+        }
+        fall_power (p1) {
+          index_1 ("0.015, 0.5, 1.5");
+          values ("1, 2, 3");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      internal_power () {
+        related_pin : "A";
+        rise_power (p2) {
+          index_1 ("0.01, 0.5, 1.3");
+          index_2 ("0.0008, 0.1, 0.6");
+          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");
+        }
+        fall_power (p2) {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.0005, 0.1, 0.55");
+          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        rise_transition (d2) {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.0005, 0.1, 0.7");
+          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");
+        }
+        fall_transition (d2) {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.0005, 0.1, 0.7");
+          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");
+        }
+      }
+    }
+  }
+}
+)";
+
+const LibGroup& points_cell()
+{
+    static const LibGroup library = parse_liberty(points_library, "points.lib");
+    return *library.child("cell", inv_8);
+}
+
+std::vector<UnseenPoint> read_points(const PointsFile& file)
+{
+    return read_unseen_points(file.path, points_cell());
+}
+
+// the message of the error, or empty when the file reads
+std::string read_error(const PointsFile& file)
+{
+    try {
+        read_points(file);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
 }
 
 TEST(EnergyModel, BoundForALargeEnergy)
@@ -217,7 +290,7 @@ TEST(EnergyModel, UnseenPointsForOneCell)
                     inv_8 + "  0.017  0.0011\n" +
                     "sky130_fd_sc_hd__nand3_2  0.09 0.006  # another cell\n" +
                     inv_8 + "  1.2  0.5\n");
-    std::vector<UnseenPoint> points = read_unseen_points(file.path, inv_8);
+    std::vector<UnseenPoint> points = read_points(file);
     ASSERT_EQ(points.size(), 2u);
     EXPECT_DOUBLE_EQ(points[0].transition, 0.017);
     EXPECT_DOUBLE_EQ(points[0].load, 0.0011);
@@ -228,40 +301,98 @@ TEST(EnergyModel, UnseenPointsForOneCell)
 TEST(EnergyModel, GarbledUnseenPointThrows)
 {
     PointsFile file(inv_8 + "  0.017  0.0011\n" + inv_8 + "  fast  0.0011\n");
-    EXPECT_THROW(read_unseen_points(file.path, inv_8), Error);
+    EXPECT_THROW(read_points(file), Error);
 
     PointsFile dotted(inv_8 + "  0.017  0.0.011\n");
-    EXPECT_THROW(read_unseen_points(dotted.path, inv_8), Error);
+    EXPECT_THROW(read_points(dotted), Error);
 
     // a garbled line of another cell is still an error
     PointsFile other(inv_8 + "  0.017  0.0011\nsky130_fd_sc_hd__nand3_2  0.09  slow\n");
-    EXPECT_THROW(read_unseen_points(other.path, inv_8), Error);
+    EXPECT_THROW(read_points(other), Error);
 }
 
 TEST(EnergyModel, WrongColumnCountThrows)
 {
     PointsFile short_line(inv_8 + "  0.017\n");
-    EXPECT_THROW(read_unseen_points(short_line.path, inv_8), Error);
+    EXPECT_THROW(read_points(short_line), Error);
 
     PointsFile long_line(inv_8 + "  0.017  0.0011  0.2\n");
-    EXPECT_THROW(read_unseen_points(long_line.path, inv_8), Error);
+    EXPECT_THROW(read_points(long_line), Error);
 }
 
 TEST(EnergyModel, NoPointForTheCellThrows)
 {
     PointsFile file("sky130_fd_sc_hd__nand3_2  0.09  0.006\n");
-    EXPECT_THROW(read_unseen_points(file.path, inv_8), Error);
+    EXPECT_THROW(read_points(file), Error);
 
     PointsFile empty("# nothing here\n\n");
-    EXPECT_THROW(read_unseen_points(empty.path, inv_8), Error);
+    EXPECT_THROW(read_points(empty), Error);
 
-    EXPECT_THROW(read_unseen_points("tests/fixtures/no_such_points.txt", inv_8), Error);
+    EXPECT_THROW(read_unseen_points("tests/fixtures/no_such_points.txt", points_cell()), Error);
 }
 
 TEST(EnergyModel, NonPositiveValueThrows)
 {
     for (const char* row : {"0  0.0011", "0.017  0", "-0.017  0.0011", "0.017  -1e-4"}) {
         PointsFile file(inv_8 + "  " + row + "\n");
-        EXPECT_THROW(read_unseen_points(file.path, inv_8), Error) << row;
+        EXPECT_THROW(read_points(file), Error) << row;
+    }
+}
+
+TEST(EnergyModel, SuffixedUnseenPointThrowsNamingTheLine)
+{
+    for (const char* row : {"0.09ns 0.016pF", "0.09n 0.016", "0.09 0.016p"}) {
+        PointsFile file(inv_8 + "  0.017  0.0011\n" + inv_8 + "  " + row + "\n");
+        std::string message = read_error(file);
+        EXPECT_EQ(message.rfind(file.path + ":2: ", 0), 0u) << row << ": " << message;
+        EXPECT_NE(message.find("plain number"), std::string::npos) << message;
+    }
+
+    // another cell's line is not judged on this cell's tables, but its numbers must be plain
+    PointsFile other(inv_8 + "  0.017  0.0011\nsky130_fd_sc_hd__nand3_2  0.09n  0.006\n");
+    EXPECT_EQ(read_error(other).rfind(other.path + ":2: ", 0), 0u) << read_error(other);
+}
+
+TEST(EnergyModel, GarbledUnseenPointNamesTheLine)
+{
+    PointsFile file("# cell, transition, load\n" + inv_8 + "  0.017  0.0011\n" + inv_8 + "  0.09  0.0.016\n");
+    EXPECT_EQ(read_error(file).rfind(file.path + ":3: ", 0), 0u) << read_error(file);
+}
+
+TEST(EnergyModel, UnseenPointOffTheTablesThrowsNamingTheLine)
+{
+    struct Case {
+        const char* row;
+        const char* axis;
+    };
+    // past the largest index_1 of the library and of the narrowest table, under the smallest
+    // index_2 of each, and under the one-axis input power table
+    for (const Case& off : {Case{"1.5001  0.01", "transition"}, Case{"1.3001  0.01", "transition"},
+                            Case{"0.09  0.00049", "load"}, Case{"0.09  0.00079", "load"},
+                            Case{"0.09  0.5501", "load"}, Case{"0.0149  0.01", "transition"}}) {
+        PointsFile file(inv_8 + "  0.017  0.0011\n" + inv_8 + "  " + off.row + "\n");
+        std::string message = read_error(file);
+        EXPECT_EQ(message.rfind(file.path + ":2: " + off.axis, 0), 0u) << off.row << ": " << message;
+        EXPECT_NE(message.find(" table of " + inv_8), std::string::npos) << message;
+    }
+}
+
+TEST(EnergyModel, UnseenPointJustInsideTheTablesReads)
+{
+    PointsFile file(inv_8 + "  1.2999  0.00081\n" + inv_8 + "  1.3  0.0008\n" + inv_8 + "  0.015  0.55\n" +
+                    "sky130_fd_sc_hd__nand3_2  5  5\n");
+    std::vector<UnseenPoint> points = read_points(file);
+    ASSERT_EQ(points.size(), 3u);
+    EXPECT_DOUBLE_EQ(points[0].transition, 1.2999);
+    EXPECT_DOUBLE_EQ(points[0].load, 0.00081);
+    EXPECT_DOUBLE_EQ(points[2].load, 0.55);
+}
+
+TEST(EnergyModel, CommittedPointsLieInsideTheCommittedLibrary)
+{
+    LibGroup library = parse_liberty_file("lib/unripple_tt.lib");
+    for (const LibGroup* cell : library.children("cell")) {
+        SCOPED_TRACE(cell->args.front());
+        EXPECT_FALSE(read_unseen_points("tests/cases/energy_unseen.txt", *cell).empty());
     }
 }

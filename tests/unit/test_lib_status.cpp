@@ -14,19 +14,24 @@
 #include <filesystem>
 
 using namespace unripple;
+using unripple_test::CommandResult;
+using unripple_test::snapshot;
 using unripple_test::TempFolder;
+using unripple_test::text_lines;
+
+namespace fs = std::filesystem;
 
 namespace {
 
 const std::string corner = "tt_025C_1v80";
 const std::string good_cell = "sky130_fd_sc_hd__inv_8";
 
-// hash of the inputs that char would use now for the good cell
-std::string current_hash(const std::string& build)
+// hash of the inputs that char would use now for the cell
+std::string current_hash(const std::string& build, const std::string& cell = good_cell)
 {
-    Kit kit = kit_for_cell(good_cell);
-    LibGroup library = parse_liberty_file_cells(kit.liberty(corner), {good_cell});
-    return cell_inputs(good_cell, parse_corner(corner), read_header(library), library, build, "plain").hash;
+    Kit kit = kit_for_cell(cell);
+    LibGroup library = parse_liberty_file_cells(kit.liberty(corner), {cell});
+    return cell_inputs(cell, parse_corner(corner), read_header(library), library, build, "plain").hash;
 }
 
 // 2x2 inv_8 database, stamped with the current inputs so that it reads as fresh
@@ -64,6 +69,27 @@ const std::string* reason_for(const LibOutcome& outcome, const std::string& cell
         if (entry.rfind(cell + ": ", 0) == 0)
             return &entry;
     return nullptr;
+}
+
+// merged library and per-cell files of an earlier lib, each with its own text
+void write_earlier_library(const std::string& output, const std::vector<std::string>& cells)
+{
+    write_atomic(output, "earlier merged library\n");
+    std::string cell_folder = fs::path(output).parent_path().string() + "/" + corner;
+    for (const std::string& cell : cells)
+        write_atomic(cell_folder + "/" + cell + ".lib", "earlier figures of " + cell + "\n");
+}
+
+// the one-line message of a failed lib
+std::string failed_lib(const LibOptions& options)
+{
+    try {
+        write_library(options);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "lib wrote " << library_path(options);
+    return "";
 }
 
 }
@@ -151,12 +177,12 @@ TEST(LibStatus, MatchingHashIsWritten)
 
     EXPECT_NE(read_file(options.output).find(good_cell), std::string::npos);
 
-    // stale hash and no other cell, so neither the merged library nor the cell's own
-    // file may keep the earlier figures
+    // stale hash and no other cell, so lib fails and leaves both files as they were
+    std::map<std::string, std::string> before = snapshot(folder / "lib");
+    ASSERT_EQ(before.size(), 2u);
     write_status(build, good_cell, "ok", one_digit_off(good.at("inputs_hash")));
     EXPECT_THROW(write_library(options), Error);
-    EXPECT_FALSE(file_exists(folder / ("lib/" + corner + "/" + good_cell + ".lib")));
-    EXPECT_TRUE(!file_exists(options.output) || read_file(options.output).find(good_cell) == std::string::npos);
+    EXPECT_EQ(snapshot(folder / "lib"), before);
 }
 
 TEST(LibStatus, ResultsOfOlderInputsAreLeftOut)
@@ -182,4 +208,116 @@ TEST(LibStatus, ResultsOfOlderInputsAreLeftOut)
         EXPECT_NE(std::string(error.what()).find("run char again"), std::string::npos) << error.what();
     }
     EXPECT_FALSE(file_exists(options.output));
+}
+
+TEST(LibStatus, FailedLibKeepsEveryEarlierFile)
+{
+    TempFolder folder;
+    std::string build = folder / "build";
+    const std::string other_cell = "sky130_fd_sc_hd__nand3_2";
+    for (const std::string& cell : {good_cell, other_cell}) {
+        write_database(build, cell, nlohmann::json{{"cell", cell}});
+        write_status(build, cell, "failed", "earlier", "A rise at 0.01 ns, Y 0.0005 pF: ngspice failed");
+    }
+
+    // with -o, and by default under the build folder
+    std::string output = folder / "lib/unripple_tt.lib";
+    std::string default_output = build + "/lib/unripple_" + corner + ".lib";
+    write_earlier_library(output, {good_cell, other_cell});
+    write_earlier_library(default_output, {good_cell, other_cell});
+    auto earlier_files = [&] {
+        std::map<std::string, std::string> files = snapshot(folder / "lib");
+        files.merge(snapshot(build));
+        return files;
+    };
+    std::map<std::string, std::string> before = earlier_files();
+    ASSERT_EQ(before.size(), 10u);
+
+    for (const std::vector<std::string>& extra : {std::vector<std::string>{"-o", output}, std::vector<std::string>{}}) {
+        std::vector<std::string> arguments = {"lib", "--build", build};
+        arguments.insert(arguments.end(), extra.begin(), extra.end());
+        CommandResult result = unripple_test::run_unripple(arguments, folder.path());
+        EXPECT_EQ(result.status, 2) << result.out << result.err;
+        std::vector<std::string> lines = text_lines(result.err);
+        ASSERT_EQ(lines.size(), 1u) << result.err;
+        EXPECT_NE(lines.front().find("no cell could be written"), std::string::npos) << lines.front();
+        EXPECT_NE(lines.front().find(extra.empty() ? default_output : output), std::string::npos) << lines.front();
+        EXPECT_EQ(earlier_files(), before);
+    }
+}
+
+TEST(LibStatus, GarbledDatabaseKeepsEveryEarlierFile)
+{
+    TempFolder folder;
+    std::string build = folder / "build";
+    nlohmann::json good = good_database(build);
+    write_status(build, good_cell, "ok", good.at("inputs_hash"));
+    write_atomic(database_path(build, corner, "plain", good_cell), "{\"cell\": \"sky130_fd_sc_hd__inv_8\", \"arcs\": [");
+
+    LibOptions options;
+    options.build = build;
+    options.corner = corner;
+    options.output = folder / "lib/unripple_tt.lib";
+    options.cells = {good_cell};
+    write_earlier_library(options.output, {good_cell});
+    std::map<std::string, std::string> before = snapshot(folder / "lib");
+
+    std::string message = failed_lib(options);
+    EXPECT_NE(message.find("unreadable database"), std::string::npos) << message;
+    EXPECT_EQ(message.find('\n'), std::string::npos) << message;
+    EXPECT_EQ(snapshot(folder / "lib"), before);
+}
+
+TEST(LibStatus, CellThatCannotBeRenderedWritesNothing)
+{
+    TempFolder folder;
+    std::string build = folder / "build";
+    nlohmann::json good = good_database(build);
+    write_database(build, good_cell, good);
+    write_status(build, good_cell, "ok", good.at("inputs_hash"));
+
+    // fresh by its hash, but without its events; it comes after the good cell, whose own
+    // file would be written first if lib wrote as it went
+    const std::string broken_cell = "sky130_fd_sc_hd__nand3_2";
+    nlohmann::json broken = good;
+    broken["cell"] = broken_cell;
+    broken["inputs_hash"] = current_hash(build, broken_cell);
+    broken.erase("events");
+    write_database(build, broken_cell, broken);
+    write_status(build, broken_cell, "ok", broken.at("inputs_hash"));
+
+    LibOptions options;
+    options.build = build;
+    options.corner = corner;
+    options.output = folder / "lib/unripple_tt.lib";
+    options.cells = {good_cell, broken_cell};
+    write_earlier_library(options.output, {good_cell, broken_cell});
+    std::map<std::string, std::string> before = snapshot(folder / "lib");
+
+    std::string message = failed_lib(options);
+    EXPECT_NE(message.find(broken_cell), std::string::npos) << message;
+    EXPECT_EQ(message.find('\n'), std::string::npos) << message;
+    EXPECT_EQ(snapshot(folder / "lib"), before);
+}
+
+TEST(LibStatus, DefaultOutputIsUnderTheBuildFolder)
+{
+    TempFolder folder;
+    std::string build = folder / "build";
+    nlohmann::json good = good_database(build);
+    write_database(build, good_cell, good);
+    write_status(build, good_cell, "ok", good.at("inputs_hash"));
+
+    // run from the source root, which holds the committed lib/
+    std::string committed = std::string(UNRIPPLE_SOURCE_DIR) + "/lib";
+    std::map<std::string, std::string> before = snapshot(committed);
+    CommandResult result = unripple_test::run_unripple({"lib", "--build", build}, folder.path());
+    EXPECT_EQ(result.status, 0) << result.err;
+
+    std::string output = build + "/lib/unripple_" + corner + ".lib";
+    EXPECT_NE(result.out.find("1 cells written to " + output), std::string::npos) << result.out;
+    ASSERT_TRUE(file_exists(output));
+    EXPECT_NE(read_file(output).find("cell (\"" + good_cell + "\")"), std::string::npos);
+    EXPECT_TRUE(file_exists(build + "/lib/" + corner + "/" + good_cell + ".lib"));
+    EXPECT_EQ(snapshot(committed), before);
 }

@@ -20,13 +20,13 @@ The project is signed off by the machine's `signoff` command, which the project 
 ## Commands
 
     unripple char --cells FILE --corner tt_025C_1v80 --netlist plain [-j 2]
-    unripple lib -o lib/unripple_tt.lib [--cells FILE]
+    unripple lib [-o FILE] [--cells FILE]
     unripple check energy --cell CELL --lib LIB --points tests/cases/energy_unseen.txt
 
 | command | reads | writes |
 | --- | --- | --- |
 | char | cell list, kit netlist and device models, the corner's kit Liberty header and index grids | build/char/CORNER/NETLIST/CELL.json and CELL.status.json, build/cache |
-| lib | characterisation database, kit LEF for area | the merged library and one whole library a cell in CORNER/ beside it |
+| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file) and one whole library a cell in CORNER/ beside it |
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error, events with no group, an optional markdown table |
 
-Every command exits non-zero with a one-line reason on bad input and leaves earlier results untouched. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst.
+Every command exits non-zero with a one-line reason on bad input and leaves earlier results untouched. A `char` run stopped by SIGINT or SIGTERM ends its ngspice processes, writes no status or database, and exits 130 or 143. One `char` run at a time may work on a corner in a build folder, and a second one on that corner is refused. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst.

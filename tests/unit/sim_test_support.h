@@ -113,6 +113,7 @@ inline std::map<std::string, std::string> snapshot(const std::string& folder)
 struct KitCell {
     unripple::CellSetup setup;
     unripple::CellGrids grids;   // in seconds and farads
+    std::string inputs_hash;     // what lib compares with a database's
 };
 
 inline KitCell kit_cell(const std::string& cell, const std::string& corner_name, const std::string& folder)
@@ -122,7 +123,7 @@ inline KitCell kit_cell(const std::string& cell, const std::string& corner_name,
     unripple::LibGroup library = unripple::parse_liberty_file_cells(kit.liberty(corner.name), {cell});
     unripple::CellInputs inputs =
         unripple::cell_inputs(cell, corner, unripple::read_header(library), library, folder, "plain");
-    return {inputs.setup, inputs.grids};
+    return {inputs.setup, inputs.grids, inputs.hash};
 }
 
 // wrdata columns in deck order

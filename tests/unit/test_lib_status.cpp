@@ -29,9 +29,7 @@ const std::string good_cell = "sky130_fd_sc_hd__inv_8";
 // hash of the inputs that char would use now for the cell
 std::string current_hash(const std::string& build, const std::string& cell = good_cell)
 {
-    Kit kit = kit_for_cell(cell);
-    LibGroup library = parse_liberty_file_cells(kit.liberty(corner), {cell});
-    return cell_inputs(cell, parse_corner(corner), read_header(library), library, build, "plain").hash;
+    return unripple_test::kit_cell(cell, corner, build).inputs_hash;
 }
 
 // 2x2 inv_8 database, stamped with the current inputs so that it reads as fresh

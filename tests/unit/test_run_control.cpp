@@ -116,9 +116,7 @@ struct EarlierBuild {
     EarlierBuild()
     {
         write_atomic(cells, inv8 + "\n");
-        Kit kit_files = kit_for_cell(inv8);
-        LibGroup library = parse_liberty_file_cells(kit_files.liberty(corner), {inv8});
-        std::string hash = cell_inputs(inv8, parse_corner(corner), read_header(library), library, build, "plain").hash;
+        std::string hash = unripple_test::kit_cell(inv8, corner, build).inputs_hash;
         nlohmann::json db = nlohmann::json::parse(read_file("tests/fixtures/inv_8_database.json"));
         db["inputs_hash"] = hash;
         write_atomic(database_path(build, corner, "plain", inv8), db.dump(1) + "\n");

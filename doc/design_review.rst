@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 of the plan's review (side-input currents in a ring) is not taken into this table yet. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report.
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 came from a held-out run at a later review of the plan. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - fa_1 A rising with B high and CIN low switches SUM and COUT, and writing the event under both groups counts 87 fJ against 55 fJ
      - serious
      - two-output events split by superposition so the groups sum to the event; the energy check adds every group an event triggers
-     - the energy check already sums every triggered group; fa_1 comes with the fourth step
+     - the energy check already sums every triggered group; fa_1 is characterised after the other seven cells and is on the pending list until then
    * - 4
      - width as charge over peak is near zero or negative for bipolar pg currents (nand3_2 hidden I(VGND), a switching VPWR width of -37 ns)
      - serious
@@ -71,12 +71,12 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - the six-cell library costs 2,930 to 3,660 s of CPU with one deck per event, 24 to 30 minutes on two workers
      - serious
      - one deck a cell and worker share; unseen transitions from unused grid values; counts printed before and during the run
-     - covered for inv_8 and nand3_2 by the counted budget in reports/tt_025C_1v80/char_plain.md; the six-cell timing comes with the fourth step
+     - each cell's decks, points and wall time on two workers from an empty cache in reports/tt_025C_1v80/char_plain.md (``make lib``, seven cells); the timed run of the whole first release waits for fa_1
    * - 13
      - the rebuilt check holds a six-cell committed file against a two-cell CI build
      - serious
      - one whole library a cell and a deterministic merge; rebuilt names the CI sample's per-cell files
-     - covered: merge unit cases (order, headers, duplicates, templates) and signoff rebuilt in CI
+     - covered: merge unit cases (order, headers, duplicates, templates), LibStatus.ReleaseTakesFreshCellsAndCommittedFilesOfTheRest, LibStatus.ReleaseCellInNeitherSourceFails and LibStatus.ReleaseRefusesALeftOutOrForeignSampleCell, and signoff rebuilt in CI
    * - 14
      - own benches run at all three locked corners, so CI would characterise ss and ff or report tt figures as theirs
      - serious
@@ -127,6 +127,11 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - minor
      - the two corners stand on the pending list as plan rows, so the list still holds every corner not built
      - signoff run in CI
+   * - 24
+     - nand3_2 C falling with A and B tied high: side inputs on the rails give 7.5 fJ where the library's convention (side inputs on their own sources) gives -1.1 fJ, so a replay built from pg currents alone misplaces about 4.7 fC of VPWR charge per such event
+     - serious for the replay
+     - ``char`` keeps the charge of each side input's own source over the event window; the replay adds it to the rail the pin ties to; Liberty keeps the usual convention
+     - the charge ``char`` keeps: SecondSimulation.Nand3SideInputChargeMatchesASeparateDeck (A and B against a separate deck over the same window). The replay's per-pin charge gate on the ring is not built yet and stands in the plan:replay pending row
    * - 25
      - two ``char`` runs at once on one build folder shared build/runs/w0 with decks and waveforms named without the corner, so runs at tt_025C_1v80 and tt_100C_1v80 read each other's waveforms and put 148 wrong results into the cache under the right keys
      - serious
@@ -167,3 +172,18 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - minor
      - a dc entry is used only when it holds a number for every printed value of every row, and is run again otherwise, as a point entry is
      - covered: RunControl.WrongShapeDcEntryIsRunAgain
+   * - 33
+     - the refinement judged one table of the slowest side state per output edge over both senses of a non-unate arc, while the writer tables each sense apart; where the slower state changed sense its slew stepped by about 150 ps (xnor2_1 B to Y near 1.4 ns and 50 fF), so every allowed point went to a step that no written table holds and 12 misses remained for xnor2_1 and 14 for mux2i_1
+     - serious
+     - the refinement judges the writer's groups, one table pair for each sense and output edge
+     - covered: CharHelpers.SlowestBySenseKeepsEachSenseApart, CharHelpers.SlowestBySenseTakesTheSlowerSideStateInEitherOrder and LibertyWriter.NonUnateSenseTakesItsSlowestSideState; char of xnor2_1 and mux2i_1 ends with no miss (reports/tt_025C_1v80/char_plain.md)
+   * - 34
+     - a netlist whose output sits between the rails at some vector failed only that cell and wrote a failed status, so ``lib`` dropped the cell's earlier database for what is bad input
+     - minor
+     - a level between 10 and 90 percent of the supply stops ``char`` after the dc runs, with one line naming the cell, output, level and vector, and nothing is written for any cell
+     - covered: CommandLine.OutputNeitherHighNorLowStopsChar (a made-up netlist, tests/cases/undefined_output.spice, in a copy of the kit)
+   * - 35
+     - CI signed off only the cells it characterised, so a change to the writer or the header could break a committed cell with no check failing
+     - serious
+     - ``lib --release`` merges the fresh sample with the committed per-cell files of every other release cell, and signoff judges that library on each landing; a sample cell that fails never falls back to its committed file
+     - covered: the LibStatus.Release cases of row 13 and CI's signoff run over the seven cells

@@ -1,7 +1,7 @@
 unripple reference manual
 =========================
 
-unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` at tt_025C_1v80 on plain netlists, and the energy check.
+unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` for seven cells at tt_025C_1v80 on plain netlists, the energy check, and the mapping of a small design with Yosys.
 
 Characterisation
 ----------------
@@ -14,9 +14,45 @@ A cell is named by its kit name, and the prefix selects the library (sky130_fd_s
 Truth table and events
 ~~~~~~~~~~~~~~~~~~~~~~
 
-One dc deck (decks/dc.sp) steps every input vector through an operating point with gmin at 1e-15. An output above 90 percent of the supply reads 1, one below 10 percent reads 0, and anything between stops the cell with the vector named. The Liberty function is the minimal sum of products of that table. The same operating points give the leakage power of each state, summed over every source, supplies and inputs alike.
+One dc deck (decks/dc.sp) steps every input vector through an operating point with gmin at 1e-15. An output above 90 percent of the supply reads 1, one below 10 percent reads 0. A level between the two is bad input, because such a netlist is not a logic cell. ``char`` then stops before any transient runs, with one line naming the cell, the output, its level and the vector, and writes no status, database or report for any cell. The Liberty function is the minimal sum of products of that table. The same operating points give the leakage power of each state, summed over every source, supplies and inputs alike.
 
-An event is one input pin, one edge and one assignment of the other inputs. An event that switches no output is a hidden event. inv_8 has 2 switching events and nand3_2 has 6 switching and 18 hidden events.
+An event is one input pin, one edge and one assignment of the other inputs. An event that switches no output is a hidden event. In a cell with an inner stage (a2bb2o_1, buf_1) the output moves only after an inner node, and some hidden events of a2bb2o_1 and mux2i_1 move an inner node alone, so the event window is set by the pg currents and never by the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - switching events
+     - hidden events
+     - arcs
+   * - inv_8
+     - 2
+     - 0
+     - A to Y, negative unate
+   * - nand3_2
+     - 6
+     - 18
+     - A, B, C to Y, negative unate
+   * - a2bb2o_1
+     - 24
+     - 40
+     - A1_N, A2_N to X negative unate, B1, B2 to X positive unate
+   * - mux2i_1
+     - 12
+     - 12
+     - A0, A1 to Y negative unate, S to Y in both senses
+   * - xnor2_1
+     - 8
+     - 0
+     - A, B to Y in both senses
+   * - nand2_1
+     - 4
+     - 4
+     - A, B to Y, negative unate
+   * - buf_1
+     - 2
+     - 0
+     - A to X, positive unate
 
 Decks and runs
 ~~~~~~~~~~~~~~
@@ -54,6 +90,8 @@ Measurements
      - charge delivered by the input source over the event window, divided by VDD, at the smallest transition and load, per edge, averaged over side states
    * - leakage
      - power of every source at the operating point of each state
+   * - side-input charge
+     - charge delivered by each static input's own source over the event window, kept in the database for the ring replay and never written into Liberty
 
 The event window starts with the input ramp. It ends at the first sample after which every pg current stays within 0.1 percent of the event's largest pg peak. A current that is still above that share at the end of the run is an error for the event, never a truncated figure. The run length past the end of the ramp is the largest of a floor, a number of ramps and ten output transition times (estimated from a probe run at the largest load):
 
@@ -75,7 +113,11 @@ The node between two series transistors creeps towards its rail in subthreshold 
 Grids and refinement
 ~~~~~~~~~~~~~~~~~~~~
 
-Each arc (input pin to output) starts on the kit's index_1 and index_2 for the cell, and each hidden group on the kit's input-pin power index. Every grid point and the centre of every grid cell are simulated. Where bilinear interpolation of the slowest side state's delay or slew, or of an event's internal energy, misses the centre by more than 60 percent of the sign-off bound (3 percent or 1.2 ps, 3 percent or 1.2 fJ), the interval is split in the axis whose curvature explains the miss. Up to four rounds run, and an axis holds at most 16 points. A miss that remains is written in the database and the report.
+Each arc (input pin to output) starts on the kit's index_1 and index_2 for the cell, and each hidden group on the kit's input-pin power index. Every grid point and the centre of every grid cell are simulated. The delay and slew tables are judged as the Liberty writer groups them, one pair for each sense and output edge with the slowest side state of that sense. Where bilinear interpolation of such a table, or of an event's internal energy, misses the centre by more than 60 percent of the sign-off bound (3 percent or 1.2 ps, 3 percent or 1.2 fJ), the interval is split in the axis whose curvature explains the miss. Up to four rounds run, and an axis holds at most 16 points. A miss that remains is written in the database and the report.
+
+A non-unate arc must be judged by sense. In xnor2_1 B rising with A low and B falling with A high both make Y fall, one through each sense, and their delays cross near 1.4 ns. The slower of the two changes there, and its slew drops by about 150 ps. A single table of the slowest state carried that step, and the refinement used every allowed point on it without meeting the bound (12 misses for xnor2_1, 14 for mux2i_1), although the written tables, one per sense, are smooth.
+
+``char`` runs the truth tables of every cell as one batch and then characterises the cells one after another, so that the decks, points and wall time that the report gives for a cell are its own.
 
 Library views
 -------------
@@ -84,14 +126,21 @@ Library views
 
 Each timing group covers one related pin and output, split by sense with a when where the arc is not unate. A table entry is the slowest side state that the group allows at that point, with that state's slew. Switching power is internal_power under the output with related_pin, one group per sensitising side state (with when) where there are several. Hidden power is internal_power under the input pin, one group per side state that leaves the outputs still.
 
-``lib`` leaves a cell out when its latest ``char`` run failed, when its database was made from other inputs than that run used, or when those inputs differ from what ``char`` would use now (its code, decks, models, netlist and grids), and prints the cell with its reason. The per-cell file of a cell left out is removed, so that no older figures remain beside the merged library. When no cell can be written, or a cell's database cannot be rendered, ``lib`` exits with status 2 and leaves the merged library and every per-cell file as they were. The committed samples in lib/ are rebuilt by ``make lib``, which passes ``-o lib/unripple_tt.lib``, and signoff's rebuilt check holds the per-cell files of the CI sample to the ones CI builds.
+``lib`` leaves a cell out when its latest ``char`` run failed, when its database was made from other inputs than that run used, or when those inputs differ from what ``char`` would use now (its code, decks, models, netlist and grids), and prints the cell with its reason. The per-cell file of a cell left out is removed, so that no older figures remain beside the merged library. When no cell can be written, or a cell's database cannot be rendered, ``lib`` exits with status 2 and leaves the merged library and every per-cell file as they were. The committed samples in lib/ are rebuilt by ``make lib``, which characterises every cell of lib/cells.txt and passes ``-o lib/unripple_tt.lib``.
+
+CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and xnor2_1). ``lib --release lib/cells.txt --committed lib/unripple_tt.lib`` then writes the library of the whole release: each sample cell from its fresh database, and each other release cell as its committed per-cell file (lib/CORNER/CELL.lib), copied unchanged beside the merge. A release cell with neither source, a sample cell outside the release, and a sample cell that ``lib`` would leave out are errors, so a failed run never falls back to committed figures. signoff therefore simulates every cell of the release on each landing, and its rebuilt check holds the committed per-cell files of the sample to the fresh ones.
 
 Energy check
 ------------
 
 ``unripple check energy`` judges a written library against direct ngspice runs at the unseen points of tests/cases/energy_unseen.txt. These lie off the kit's grids and off every added point, and each cell has one point in the last interval of both axes. A line holds the cell, the input transition and the load as plain numbers in the library's time and capacitance units (ns and pF for sky130). A number with a suffix or unit is an error on any line, and so is a point of the checked cell outside the index range of any of its rise_transition, fall_transition, rise_power or fall_power tables. Both are reported with the file and line before ngspice runs. Every event of the cell is run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and ``uncovered_events`` (events that no group covers), and exits 1 when either misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
 
+Mapping
+-------
+
+``scripts/map_design.py DESIGN LIBERTY REPORT`` maps a Verilog design with Yosys (``synth -auto-top -flatten``, then ``abc -liberty`` with ABC's default script) and writes the cell counts and areas by kind. It fails with one line, and keeps an earlier report as it was, when Yosys errs or prints a warning, when the mapped netlist holds a cell that the library lacks, when logic is left unmapped (any internal cell such as ``$_DFF_P_``), or when the areas of the counted cells do not sum to the chip area of Yosys's own ``stat``. ABC's own notes reach the log with an ``ABC:`` prefix and are not Yosys warnings; its default script notes that a network without flip-flops needs no retiming. CI maps tests/cases/small_design.v, a 4-bit adder whose output select chooses between the sum and the bitwise xnor, on the library it has just built. ABC maps only with a two-input NAND and a buffer in the library, which is why nand2_1 and buf_1 are part of the release.
+
 Sign-off
 --------
 
-signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, the energy benches with their spec rows, the nand3_hidden_when fault and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. The fault patch inverts the when of the nand3_2 hidden-power group of pin A with B and C low. Its build configures a fresh tree in the copy and rewrites the copy's library, and the energy check then fails on both of its figures.
+signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, one energy bench a characterised cell with its two spec rows, the nand3_hidden_when fault and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. The fault patch inverts the when of the nand3_2 hidden-power group of pin A with B and C low. Its build configures a fresh tree in the copy and rewrites the copy's library, and the energy check then fails on both of its figures.

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# The project's test command: unit tests, the CI sample characterised afresh, every Liberty read
-# by OpenSTA and Yosys, the own energy checks, and the whole sign-off with its pending list.
+# The project's test command: unit tests, the CI sample characterised afresh and merged with the
+# committed files of the other cells, every Liberty read by OpenSTA and Yosys, the small design
+# mapped, the own energy checks, and the whole sign-off with its pending list.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-2}
@@ -13,9 +14,11 @@ cmake --build build -j "$jobs"
 # characterised afresh: no cache, database, library or report of an earlier run is kept
 rm -rf build/cache build/char build/lib build/runs build/reports build/check
 build/unripple char --cells tests/cases/ci_cells.txt --corner $corner --netlist plain -j "$jobs" \
-  --report build/reports/$corner/char_plain.md
-build/unripple lib --cells tests/cases/ci_cells.txt --corner $corner -o build/lib/unripple_tt.lib
+  --report build/reports/$corner/char_ci_sample.md
+build/unripple lib --cells tests/cases/ci_cells.txt --release lib/cells.txt --committed lib/unripple_tt.lib \
+  --corner $corner -o build/lib/unripple_tt.lib
 scripts/read_views.sh build/lib/unripple_tt.lib build/lib/$corner/*.lib
+scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt.lib build/reports/$corner/mapping.md
 
 for cell in $(grep -v '^#' tests/cases/ci_cells.txt); do
   build/unripple check energy --cell "$cell" --lib build/lib/unripple_tt.lib --points tests/cases/energy_unseen.txt \

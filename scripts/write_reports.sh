@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # Copies the short reports of a test run (build/reports) into reports/, with a summary of the
 # energy checks and of signoff's kit median. Run it after make test, in the tree that ran it.
+# reports/CORNER/char_plain.md is written by make lib and is left alone.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 corner=${CORNER:-tt_025C_1v80}
 source_folder=build/reports/$corner
 report_json=build/signoff/unripple/report.json
-for file in "$source_folder/char_plain.md" "$report_json"; do
+for file in "$source_folder/char_ci_sample.md" "$source_folder/mapping.md" "$report_json"; do
   [ -f "$file" ] || { echo "write_reports: missing $file; run make test first"; exit 1; }
 done
 mkdir -p "reports/$corner"
@@ -22,11 +23,16 @@ verdict=$(python3 -c "import json,sys; print(json.load(open(sys.argv[1]))['verdi
   echo
   echo "| figure | value | bound |"
   echo "| --- | --- | --- |"
-  for report in "$source_folder"/energy_*.md; do
-    cell=$(basename "$report" .md); cell=${cell#energy_}
-    worst=$(grep -h "^worst_error_pct" "build/reports/$corner/energy_$cell.txt" | awk '{print $3}')
-    echo "| energy at unseen points, $cell | $worst % | 5 % or 2 fJ |"
-  done
+  # every cell's energy check as signoff's bench ran it, on signoff's own netlist and models
+  python3 - "$report_json" <<'END'
+import json, sys
+figures = json.load(open(sys.argv[1]))["figures"]
+for key in sorted(figures):
+    if key.startswith("spec.energy_") and not key.endswith("_covered"):
+        cell = key[len("spec.energy_"):]
+        covered = figures.get(key + "_covered")
+        print(f"| energy at unseen points, {cell} | {figures[key]:.3g} %, {covered:.0f} events uncovered | 5 % or 2 fJ, none uncovered |")
+END
   echo "| median against the kit's tables (signoff reference) | $median % | 25 % |"
   echo "| signoff verdict | $verdict | PASS, or OPEN with pending rows only |"
 } > "reports/$corner/summary.md"

@@ -76,6 +76,12 @@ int main(int argc, char** argv)
     lib_command->add_option("--netlist", lib_options.netlist_kind, "netlist kind (plain)");
     lib_command->add_option("--cells", lib_cells, "cell list; default every characterised cell");
     lib_command->add_option("--build", lib_options.build, "build folder");
+    std::string release_cells;
+    lib_command->add_option("--release", release_cells,
+                            "cell list of the whole release; cells that --cells leaves out come from the committed "
+                            "per-cell files");
+    lib_command->add_option("--committed", lib_options.committed,
+                            "committed library whose CORNER/ folder holds the per-cell files for --release");
     lib_command->final_callback([&] { lib_options.output = library_path(lib_options); });
 
     EnergyCheckOptions energy;
@@ -117,10 +123,15 @@ int main(int argc, char** argv)
         if (*lib_command) {
             if (!lib_cells.empty())
                 lib_options.cells = read_cell_list(lib_cells);
+            if (!release_cells.empty())
+                lib_options.release = read_cell_list(release_cells);
             LibOutcome outcome = write_library(lib_options);
             for (const std::string& cell : outcome.left_out)
                 std::cout << "lib: left out " << cell << std::endl;
-            std::cout << "lib: " << outcome.written.size() << " cells written to " << lib_options.output << std::endl;
+            for (const std::string& cell : outcome.kept)
+                std::cout << "lib: " << cell << " taken from its committed file" << std::endl;
+            std::cout << "lib: " << outcome.written.size() + outcome.kept.size() << " cells written to "
+                      << lib_options.output << std::endl;
             return 0;
         }
         if (*energy_command) {

@@ -85,6 +85,28 @@ CellSetup make_setup(const std::string& cell, const Corner& corner, const Libert
     return setup;
 }
 
+std::map<std::pair<Sense, Edge>, ArcWorst> slowest_by_sense(const std::vector<const Event*>& events,
+                                                           const std::vector<const PointResult*>& results,
+                                                           const std::string& output)
+{
+    if (events.size() != results.size())
+        throw Error("slowest_by_sense: " + std::to_string(events.size()) + " events against " +
+                    std::to_string(results.size()) + " results");
+    std::string column = "v(" + lower(output) + ")";
+    std::map<std::pair<Sense, Edge>, ArcWorst> worst;
+    for (size_t k = 0; k < events.size(); ++k) {
+        auto edge = events[k]->switching.find(output);
+        if (edge == events[k]->switching.end())
+            continue;
+        std::pair<Sense, Edge> group{arc_sense(*events[k], output), edge->second};
+        double delay = results[k]->delay.at(column);
+        auto found = worst.find(group);
+        if (found == worst.end() || delay > found->second.delay)
+            worst[group] = {delay, results[k]->slew.at(column)};
+    }
+    return worst;
+}
+
 double midpoint_error_estimate(const std::vector<double>& x, const std::vector<double>& y, size_t interval)
 {
     if (x.size() < 3 || interval + 1 >= x.size())
@@ -134,6 +156,9 @@ struct CellRun {
     std::map<std::string, std::pair<size_t, PointSpec>> specs;
     std::vector<std::string> misses;                       // refinement left over
     std::string failure;
+    int decks = 0, points = 0, points_cached = 0;
+    double seconds = 0;
+    std::string undefined_level;
 };
 
 std::string describe(const Event& event)
@@ -195,15 +220,9 @@ std::string inputs_hash(const CellSetup& setup, const CellGrids& grids, const st
     return sha256_hex(text.str());
 }
 
-// the worst side state at one point of an arc, by delay; its slew goes with it
-struct Worst {
-    double delay = -1e300, slew = 0;
-    bool found = false;
-};
-
 class CharRun {
 public:
-    CharRun(std::vector<CellRun>& runs, Simulator& simulator, double time_scale, double cap_scale)
+    CharRun(std::vector<CellRun*> runs, Simulator& simulator, double time_scale, double cap_scale)
         : runs_(runs), simulator_(simulator), time_scale_(time_scale), cap_scale_(cap_scale)
     {
     }
@@ -219,7 +238,7 @@ private:
     bool judge_arc(CellRun& run, ArcGrid& arc, bool last_round);
     bool judge_hidden(CellRun& run, HiddenGrid& grid, bool last_round);
 
-    std::vector<CellRun>& runs_;
+    std::vector<CellRun*> runs_;
     Simulator& simulator_;
     double time_scale_, cap_scale_;
     std::vector<std::pair<const CellSetup*, PointSpec>> pending_;
@@ -272,7 +291,8 @@ const PointResult* CharRun::result(const CellRun& run, size_t event_index, doubl
 
 void CharRun::probe()
 {
-    for (CellRun& run : runs_) {
+    for (CellRun* cell_run : runs_) {
+        CellRun& run = *cell_run;
         if (!run.failure.empty())
             continue;
         for (size_t e = 0; e < run.events.size(); ++e) {
@@ -291,7 +311,8 @@ void CharRun::probe()
     }
     run_requests("char: probe");
 
-    for (CellRun& run : runs_) {
+    for (CellRun* cell_run : runs_) {
+        CellRun& run = *cell_run;
         if (!run.failure.empty())
             continue;
         for (const auto& [key, entry] : run.specs) {
@@ -315,41 +336,32 @@ static std::vector<double> with_midpoints(const std::vector<double>& axis)
 
 bool CharRun::judge_arc(CellRun& run, ArcGrid& arc, bool last_round)
 {
-    const std::string column = "v(" + lower(arc.output) + ")";
     size_t n1 = arc.transition.size(), n2 = arc.load.size();
 
-    // tables of the worst side state, one per output edge, and each event's own energy
-    std::map<Edge, Table2> delay, slew;
+    // tables of the slowest side state per sense and output edge, and each event's own energy
+    using Group = std::pair<Sense, Edge>;
+    std::map<Group, Table2> delay, slew;
     std::map<size_t, Table2> energy;
-    for (Edge edge : {Edge::rise, Edge::fall}) {
-        delay[edge] = {arc.transition, arc.load, std::vector<std::vector<double>>(n1, std::vector<double>(n2))};
-        slew[edge] = delay[edge];
-    }
-    std::set<Edge> edges;
+    std::vector<const Event*> members;
     for (size_t e : arc.events) {
         energy[e] = {arc.transition, arc.load, std::vector<std::vector<double>>(n1, std::vector<double>(n2))};
-        edges.insert(run.events[e].switching.at(arc.output));
+        members.push_back(&run.events[e]);
     }
-    auto worst_at = [&](Edge edge, double transition, double load) {
-        Worst worst;
-        for (size_t e : arc.events) {
-            if (run.events[e].switching.at(arc.output) != edge)
-                continue;
-            const PointResult* point = result(run, e, transition, arc.output, load);
-            if (point->delay.at(column) > worst.delay) {
-                worst.delay = point->delay.at(column);
-                worst.slew = point->slew.at(column);
-                worst.found = true;
-            }
-        }
-        return worst;
+    auto worst_at = [&](double transition, double load) {
+        std::vector<const PointResult*> results;
+        for (size_t e : arc.events)
+            results.push_back(result(run, e, transition, arc.output, load));
+        return slowest_by_sense(members, results, arc.output);
     };
     for (size_t i = 0; i < n1; ++i)
         for (size_t j = 0; j < n2; ++j) {
-            for (Edge edge : edges) {
-                Worst worst = worst_at(edge, arc.transition[i], arc.load[j]);
-                delay[edge].values[i][j] = worst.delay;
-                slew[edge].values[i][j] = worst.slew;
+            for (const auto& [group, worst] : worst_at(arc.transition[i], arc.load[j])) {
+                for (auto* tables : {&delay, &slew})
+                    if (!tables->count(group))
+                        (*tables)[group] = {arc.transition, arc.load,
+                                            std::vector<std::vector<double>>(n1, std::vector<double>(n2))};
+                delay[group].values[i][j] = worst.delay;
+                slew[group].values[i][j] = worst.slew;
             }
             for (size_t e : arc.events)
                 energy[e].values[i][j] = result(run, e, arc.transition[i], arc.output, arc.load[j])->internal_energy;
@@ -361,19 +373,23 @@ bool CharRun::judge_arc(CellRun& run, ArcGrid& arc, bool last_round)
         for (size_t j = 0; j + 1 < n2; ++j) {
             double t = midpoint(arc.transition[i], arc.transition[i + 1]);
             double c = midpoint(arc.load[j], arc.load[j + 1]);
-            std::vector<std::pair<const Table2*, double>> checks;   // table, simulated, bound
+            std::vector<std::pair<const Table2*, double>> checks;   // table, simulated
             std::vector<double> bounds;
-            for (Edge edge : edges) {
-                Worst worst = worst_at(edge, t, c);
-                checks.push_back({&delay[edge], worst.delay});
+            std::vector<std::string> names;
+            for (const auto& [group, worst] : worst_at(t, c)) {
+                std::string name = std::string(sense_name(group.first)) + " " + edge_name(group.second);
+                checks.push_back({&delay.at(group), worst.delay});
                 bounds.push_back(std::max(refine_share * 0.05 * std::fabs(worst.delay), refine_share * 2e-12));
-                checks.push_back({&slew[edge], worst.slew});
+                names.push_back(name + " delay");
+                checks.push_back({&slew.at(group), worst.slew});
                 bounds.push_back(std::max(refine_share * 0.05 * std::fabs(worst.slew), refine_share * 2e-12));
+                names.push_back(name + " slew");
             }
             for (size_t e : arc.events) {
                 double value = result(run, e, t, arc.output, c)->internal_energy;
                 checks.push_back({&energy[e], value});
                 bounds.push_back(std::max(refine_share * 0.05 * std::fabs(value), refine_share * 2e-15));
+                names.push_back(describe(run.events[e]) + " energy");
             }
             for (size_t k = 0; k < checks.size(); ++k) {
                 const Table2& table = *checks[k].first;
@@ -400,8 +416,9 @@ bool CharRun::judge_arc(CellRun& run, ArcGrid& arc, bool last_round)
                     split_load.insert(j);
                 if (last_round) {
                     std::ostringstream text;
-                    text << arc.pin << "-" << arc.output << " between points at " << t / time_scale_ << " ns, "
-                         << c / cap_scale_ << " pF: interpolation off by " << error << " (bound " << bounds[k] << ")";
+                    text << arc.pin << "-" << arc.output << " " << names[k] << " between points at " << t / time_scale_
+                         << " ns, " << c / cap_scale_ << " pF: interpolation off by " << error << " (bound "
+                         << bounds[k] << ")";
                     run.misses.push_back(text.str());
                 }
             }
@@ -466,7 +483,8 @@ void CharRun::refine()
 {
     for (int round = 0; round <= refine_rounds; ++round) {
         bool last_round = round == refine_rounds;
-        for (CellRun& run : runs_) {
+        for (CellRun* cell_run : runs_) {
+            CellRun& run = *cell_run;
             if (!run.failure.empty())
                 continue;
             for (const ArcGrid& arc : run.arcs)
@@ -491,7 +509,8 @@ void CharRun::refine()
         run_requests(round == 0 ? "char: grid" : "char: refine " + std::to_string(round));
 
         bool changed = false;
-        for (CellRun& run : runs_) {
+        for (CellRun* cell_run : runs_) {
+            CellRun& run = *cell_run;
             if (!run.failure.empty())
                 continue;
             try {
@@ -659,14 +678,24 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
         dc_jobs.push_back([&run, &simulator](int worker) {
             try {
                 run.dc = simulator.run_dc(run.setup, worker);
+            } catch (const UndefinedLevel& error) {
+                run.undefined_level = error.what();
             } catch (const std::exception& error) {
                 run.failure = error.what();
             }
         });
     std::cerr << "char: " << runs.size() << " cells at " << corner.name << " on " << options.netlist_kind
               << " netlists, " << simulator.workers() << " workers" << std::endl;
+    auto dc_started = std::chrono::steady_clock::now();
     run_pool(dc_jobs, options.workers);
     throw_if_stopped();
+    double dc_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - dc_started).count();
+    int dc_decks = simulator.decks_run();
+
+    // a netlist that is not logic is bad input, so nothing is written for any cell
+    for (const CellRun& run : runs)
+        if (!run.undefined_level.empty())
+            throw Error(run.undefined_level + "; no cell is characterised and every earlier result is kept");
 
     size_t switching_count = 0, hidden_count = 0;
     for (CellRun& run : runs) {
@@ -703,10 +732,22 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
     std::cerr << "char: " << switching_count << " switching events and " << hidden_count << " hidden events"
               << std::endl;
 
-    CharRun characterisation(runs, simulator, header.time_scale(), header.capacitance_scale());
-    characterisation.probe();
-    characterisation.refine();
-    throw_if_stopped();
+    // a cell at a time, so that each cell's runs and time are its own
+    for (CellRun& run : runs) {
+        if (!run.failure.empty())
+            continue;
+        auto cell_started = std::chrono::steady_clock::now();
+        int decks = simulator.decks_run(), points = simulator.points_simulated(), cached = simulator.points_cached();
+        std::cerr << "char: " << run.cell << std::endl;
+        CharRun characterisation({&run}, simulator, header.time_scale(), header.capacitance_scale());
+        characterisation.probe();
+        characterisation.refine();
+        throw_if_stopped();
+        run.decks = simulator.decks_run() - decks;
+        run.points = simulator.points_simulated() - points;
+        run.points_cached = simulator.points_cached() - cached;
+        run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - cell_started).count();
+    }
 
     // pin capacitance from the fastest point of every event of the pin, per edge
     int exit_status = 0;
@@ -758,8 +799,9 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
               << std::setprecision(1) << seconds << " s" << std::endl;
 
     if (!options.report.empty()) {
-        report << "| cell | switching events | hidden events | arcs | grid points and centres | refinement misses |\n"
-               << "| --- | --- | --- | --- | --- | --- |\n";
+        report << "| cell | switching events | hidden events | arcs | grid, transition x load | decks | points "
+                  "simulated | points from the cache | wall time | refinement misses |\n"
+               << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
         for (const CellRun& run : runs) {
             size_t switching = 0, hidden = 0;
             for (const Event& event : run.events)
@@ -769,11 +811,14 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
                 grids += (grids.empty() ? "" : ", ") + arc.pin + "-" + arc.output + " " +
                          std::to_string(arc.transition.size()) + "x" + std::to_string(arc.load.size());
             report << "| " << run.cell << " | " << switching << " | " << hidden << " | " << run.arcs.size() << " | "
-                   << (grids.empty() ? "none" : grids) << " | "
+                   << (grids.empty() ? "none" : grids) << " | " << run.decks << " | " << run.points << " | "
+                   << run.points_cached << " | " << std::fixed << std::setprecision(0) << run.seconds << " s | "
                    << (run.failure.empty() ? std::to_string(run.misses.size()) : "failed: " + run.failure) << " |\n";
         }
         report << "\n| figure | value |\n| --- | --- |\n"
                << "| workers | " << simulator.workers() << " |\n"
+               << "| truth tables and leakage, every cell | " << dc_decks << " decks, " << std::fixed
+               << std::setprecision(0) << dc_seconds << " s |\n"
                << "| decks run | " << simulator.decks_run() << " |\n"
                << "| points simulated | " << simulator.points_simulated() << " |\n"
                << "| points from the cache | " << simulator.points_cached() << " |\n"

@@ -6,6 +6,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -64,6 +65,15 @@ CellInputs cell_inputs(const std::string& cell, const Corner& corner, const Libe
 CellSetup make_setup(const std::string& cell, const Corner& corner, const LibertyHeader& header,
                      const std::string& netlist_path, const std::string& model_lines);
 Thresholds thresholds_from(const LibertyHeader& header);
+
+// The slowest side state's delay, with its slew, for each sense and output edge of an arc at one
+// point. The Liberty writer tables an arc in these groups, so the refinement judges the same ones.
+struct ArcWorst {
+    double delay = 0, slew = 0;
+};
+std::map<std::pair<Sense, Edge>, ArcWorst> slowest_by_sense(const std::vector<const Event*>& events,
+                                                           const std::vector<const PointResult*>& results,
+                                                           const std::string& output);
 
 // estimate of error in the middle of an interval from the second divided difference of
 // three neighbouring points

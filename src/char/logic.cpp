@@ -254,6 +254,19 @@ const char* edge_name(Edge edge)
     return edge == Edge::rise ? "rise" : "fall";
 }
 
+Sense arc_sense(const Event& event, const std::string& output)
+{
+    auto found = event.switching.find(output);
+    if (found == event.switching.end())
+        throw Error("event on " + event.pin + " does not switch " + output);
+    return found->second == event.edge ? Sense::positive : Sense::negative;
+}
+
+const char* sense_name(Sense sense)
+{
+    return sense == Sense::positive ? "positive_unate" : "negative_unate";
+}
+
 std::vector<Event> enumerate_events(const TruthTable& table)
 {
     int rows = table.rows();

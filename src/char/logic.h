@@ -37,6 +37,11 @@ struct Event {
     bool hidden() const { return switching.empty(); }
 };
 
+// an output that moves with its input is a positive_unate arc, against it a negative_unate one
+enum class Sense { positive, negative };
+Sense arc_sense(const Event& event, const std::string& output);
+const char* sense_name(Sense sense);
+
 // every pin, edge and side state, in input order, rise before fall, side states in row order
 std::vector<Event> enumerate_events(const TruthTable& table);
 

@@ -151,6 +151,11 @@ PointResult measure_point(const Waveforms& waves, const PointSetup& setup, const
         }
 
     result.input_charge = std::fabs(integrate(time, waves.column(setup.input_current), setup.start, end));
+
+    // Side inputs couple charge through their gates. A ring ties them to a rail, where this
+    // charge flows, so it is kept for the replay and never enters the energies above.
+    for (const auto& [pin, column] : setup.side_currents)
+        result.side_charge[pin] = -integrate(time, waves.column(column), setup.start, end);
     return result;
 }
 

@@ -38,6 +38,7 @@ struct PointSetup {
     std::map<std::string, Edge> switching;  // output column -> edge
     std::map<std::string, double> loads;    // output column -> farads
     std::vector<PgSupply> supplies;
+    std::map<std::string, std::string> side_currents;   // static input pin -> i(vb)
 };
 
 struct PointResult {
@@ -49,6 +50,7 @@ struct PointResult {
     double window_start = 0, window_end = 0;
     std::map<std::string, double> pg_charge;     // coulombs delivered by each pg source
     std::map<std::string, double> pg_peak;       // amperes, largest magnitude
+    std::map<std::string, double> side_charge;   // coulombs delivered by each static input's source
 };
 
 // A pg current has settled when its magnitude stays within this share of the largest pg peak.

@@ -129,7 +129,8 @@ nlohmann::json to_json(const PointResult& result)
             {"input_charge", result.input_charge},
             {"window", {result.window_start, result.window_end}},
             {"pg_charge", result.pg_charge},
-            {"pg_peak", result.pg_peak}};
+            {"pg_peak", result.pg_peak},
+            {"side_charge", result.side_charge}};
 }
 
 PointResult point_result_from_json(const nlohmann::json& value)
@@ -144,6 +145,7 @@ PointResult point_result_from_json(const nlohmann::json& value)
     result.window_end = value.at("window").at(1).get<double>();
     result.pg_charge = value.at("pg_charge").get<std::map<std::string, double>>();
     result.pg_peak = value.at("pg_peak").get<std::map<std::string, double>>();
+    result.side_charge = value.at("side_charge").get<std::map<std::string, double>>();
     return result;
 }
 
@@ -263,6 +265,9 @@ PointSetup point_setup(const CellSetup& setup, const PointSpec& point)
     result.input_column = "v(" + node(point.event.pin) + ")";
     result.input_current = "i(v" + node(point.event.pin) + ")";
     result.input_edge = point.event.edge;
+    for (const std::string& pin : setup.subckt.inputs)
+        if (pin != point.event.pin)
+            result.side_currents[pin] = "i(v" + node(pin) + ")";
     for (const auto& [pin, edge] : point.event.switching)
         result.switching["v(" + node(pin) + ")"] = edge;
     for (const auto& [pin, load] : point.loads)
@@ -438,7 +443,7 @@ Simulator::DcResult Simulator::run_dc(const CellSetup& setup, int worker)
             else if (v <= 0.1 * vdd)
                 bits.push_back(0);
             else
-                throw Error(setup.cell + ": output " + pin + " is " + format_number(v) + " V, neither high nor low, at " +
+                throw UndefinedLevel(setup.cell + ": output " + pin + " is " + format_number(v) + " V, neither high nor low, at " +
                             state_condition(inputs, result.table.state(row)));
         }
         result.table.values.push_back(bits);

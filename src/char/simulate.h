@@ -2,6 +2,7 @@
 
 #include "char/logic.h"
 #include "char/measure.h"
+#include "common/error.h"
 #include "kit/corner.h"
 #include "spice/cache.h"
 #include "spice/netlist.h"
@@ -16,6 +17,12 @@
 #include <vector>
 
 namespace unripple {
+
+// a netlist whose output sits between the rails at some input vector, which no logic cell does
+class UndefinedLevel : public Error {
+public:
+    using Error::Error;
+};
 
 // what every deck of one cell shares
 struct CellSetup {

@@ -96,7 +96,36 @@ LibOutcome write_library(const LibOptions& options)
     if (texts.empty())
         throw Error("no cell could be written, so " + output.string() + " is kept as it was; left out: " +
                     outcome.left_out.front());
-    std::string merged = merge_libraries(texts, origins);
+
+    // the rest of the release from its committed per-cell files
+    std::vector<std::string> kept_cells, sources = origins;
+    if (!options.release.empty()) {
+        if (!outcome.left_out.empty())
+            throw Error("release library not written: " + outcome.left_out.front());
+        std::set<std::string> release(options.release.begin(), options.release.end());
+        for (const std::string& cell : cells)
+            if (!release.count(cell))
+                throw Error(cell + " is characterised but not in the release list, so " + output.string() +
+                            " is kept as it was");
+        if (options.committed.empty())
+            throw Error("a release list needs the committed library whose per-cell files it takes");
+        fs::path committed(options.committed);
+        std::string committed_folder =
+            (committed.has_parent_path() ? committed.parent_path().string() + "/" : "") + options.corner;
+        for (const std::string& cell : options.release) {
+            if (std::find(cells.begin(), cells.end(), cell) != cells.end())
+                continue;
+            std::string file = committed_folder + "/" + cell + ".lib";
+            if (!file_exists(file))
+                throw Error(cell + " is in the release but neither characterised here nor committed as " + file);
+            texts.push_back(read_file(file));
+            origins.push_back(cell_folder + "/" + cell + ".lib");
+            sources.push_back(file);
+            kept_cells.push_back(cell);
+        }
+    }
+    std::string merged = merge_libraries(texts, sources);
+    outcome.kept = kept_cells;
 
     // files, now that every text is made
     for (size_t i = 0; i < texts.size(); ++i)

@@ -11,6 +11,10 @@ struct LibOptions {
     std::string build = "build";
     std::string output;                           // empty: BUILD/lib/unripple_CORNER.lib
     std::vector<std::string> cells;               // empty: every cell in the database
+    // With a release list, the merge holds every release cell: those in cells from the database,
+    // the others as their committed per-cell files (committed's folder/CORNER/CELL.lib) unchanged.
+    std::vector<std::string> release;
+    std::string committed;
 };
 
 // the merged library that lib writes; per-cell files go to its folder/CORNER/
@@ -19,12 +23,14 @@ std::string library_path(const LibOptions& options);
 struct LibOutcome {
     std::vector<std::string> written;
     std::vector<std::string> left_out;            // "CELL: reason"
+    std::vector<std::string> kept;                // release cells taken from their committed files
 };
 
 // A cell is left out when its latest char run failed, or when its results were made from other
 // inputs than the latest run used or than char would use now, so neither a failed run nor a
 // change since the last run leaves older figures in the library. Nothing is written or removed
-// unless at least one cell can be written.
+// unless at least one cell can be written. With a release list, a cell left out, a cell outside
+// the release or a release cell with no file from either source is an error.
 LibOutcome write_library(const LibOptions& options);
 
 }

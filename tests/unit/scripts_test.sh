@@ -40,4 +40,25 @@ printf 'library (cut) {\n  cell (x) {\n' > "$work/cut.lib"
 expect fail "read_views: a cut-short library" scripts/read_views.sh "$work/cut.lib"
 expect fail "read_views: a missing file" scripts/read_views.sh "$work/absent.lib"
 
+# Yosys mapping on the committed library
+library=lib/unripple_tt.lib
+expect pass "map_design: the small design" scripts/map_design.py tests/cases/small_design.v $library "$work/map.md"
+grep -q '^| total | ' "$work/map.md" || { echo "FAIL map_design: the report lacks its total"; failures=$((failures + 1)); }
+printf 'earlier report\n' > "$work/earlier.md"
+printf 'module broken (input a, output y);\n  assign y = ~a\nendmodule\n' > "$work/broken.v"
+expect fail "map_design: a design Yosys cannot read" scripts/map_design.py "$work/broken.v" $library "$work/earlier.md"
+[ "$(grep -c . "$work/out")" -eq 1 ] || { echo "FAIL map_design: not one line for an unreadable design"; cat "$work/out"; failures=$((failures + 1)); }
+[ "$(cat "$work/earlier.md")" = "earlier report" ] || { echo "FAIL map_design: the earlier report changed"; failures=$((failures + 1)); }
+printf 'module driven (input a, input b, output y);\n  wire x;\n  assign x = a;\n  assign x = b;\n  assign y = ~x;\nendmodule\n' > "$work/warns.v"
+expect fail "map_design: a design over which Yosys warns" scripts/map_design.py "$work/warns.v" $library "$work/earlier.md"
+printf '(* blackbox *)\nmodule foreign_cell (input a, output y);\nendmodule\nmodule uses (input a, output y);\n  foreign_cell u (.a(a), .y(y));\nendmodule\n' > "$work/foreign.v"
+expect fail "map_design: a cell not in the library" scripts/map_design.py "$work/foreign.v" $library "$work/earlier.md"
+printf 'module flop (input clk, input d, output reg q);\n  always @(posedge clk) q <= d;\nendmodule\n' > "$work/flop.v"
+expect fail "map_design: a flip-flop left unmapped" scripts/map_design.py "$work/flop.v" $library "$work/earlier.md"
+expect fail "map_design: a missing design" scripts/map_design.py "$work/absent.v" $library "$work/earlier.md"
+expect fail "map_design: a missing library" scripts/map_design.py tests/cases/small_design.v "$work/absent.lib" "$work/earlier.md"
+printf 'library (empty) {\n}\n' > "$work/empty.lib"
+expect fail "map_design: a library with no cell" scripts/map_design.py tests/cases/small_design.v "$work/empty.lib" "$work/earlier.md"
+[ "$(cat "$work/earlier.md")" = "earlier report" ] || { echo "FAIL map_design: a failed mapping changed the report"; failures=$((failures + 1)); }
+
 [ $failures -eq 0 ]

@@ -141,3 +141,68 @@ TEST(CharHelpers, ThresholdsFromPercentages)
     // the derate is a ratio already
     EXPECT_DOUBLE_EQ(thresholds.derate, 0.5);
 }
+
+namespace {
+
+Event xnor_event(Edge input, int side, Edge output)
+{
+    Event event;
+    event.pin = "A";
+    event.edge = input;
+    event.side = {{"B", side}};
+    event.switching["Y"] = output;
+    return event;
+}
+
+PointResult timed(double delay, double slew)
+{
+    PointResult result;
+    result.delay["v(y)"] = delay;
+    result.slew["v(y)"] = slew;
+    return result;
+}
+
+}
+
+// xnor2_1 B: both side states make Y fall, one through each sense, and their delays cross over
+// the grid. A table of the slower of the two would carry a jump in slew where they cross.
+TEST(CharHelpers, SlowestBySenseKeepsEachSenseApart)
+{
+    Event against = xnor_event(Edge::rise, 0, Edge::fall);
+    Event along = xnor_event(Edge::fall, 1, Edge::fall);
+    PointResult slow = timed(500e-12, 540e-12), quick = timed(490e-12, 390e-12);
+    auto worst = slowest_by_sense({&against, &along}, {&quick, &slow}, "Y");
+    ASSERT_EQ(worst.size(), 2u);
+    EXPECT_DOUBLE_EQ(worst.at({Sense::negative, Edge::fall}).delay, 490e-12);
+    EXPECT_DOUBLE_EQ(worst.at({Sense::negative, Edge::fall}).slew, 390e-12);
+    EXPECT_DOUBLE_EQ(worst.at({Sense::positive, Edge::fall}).delay, 500e-12);
+    EXPECT_DOUBLE_EQ(worst.at({Sense::positive, Edge::fall}).slew, 540e-12);
+    EXPECT_STREQ(sense_name(arc_sense(against, "Y")), "negative_unate");
+    EXPECT_STREQ(sense_name(arc_sense(along, "Y")), "positive_unate");
+}
+
+TEST(CharHelpers, SlowestBySenseTakesTheSlowerSideStateInEitherOrder)
+{
+    // two side states of one sense; the slower has the sharper edge, so its slew must go with it
+    Event first = xnor_event(Edge::rise, 0, Edge::fall), second = xnor_event(Edge::rise, 1, Edge::fall);
+    second.side["C"] = 1;
+    first.side["C"] = 0;
+    PointResult slow = timed(30e-12, 20e-12), quick = timed(12e-12, 50e-12);
+    for (bool slow_first : {true, false}) {
+        SCOPED_TRACE(slow_first ? "slow first" : "quick first");
+        auto worst = slow_first ? slowest_by_sense({&first, &second}, {&slow, &quick}, "Y")
+                                : slowest_by_sense({&first, &second}, {&quick, &slow}, "Y");
+        ASSERT_EQ(worst.size(), 1u);
+        EXPECT_DOUBLE_EQ(worst.at({Sense::negative, Edge::fall}).delay, 30e-12);
+        EXPECT_DOUBLE_EQ(worst.at({Sense::negative, Edge::fall}).slew, 20e-12);
+    }
+}
+
+TEST(CharHelpers, SlowestBySenseRefusesMismatchedInputs)
+{
+    Event event = xnor_event(Edge::rise, 0, Edge::fall);
+    PointResult result = timed(1e-12, 1e-12), untimed;
+    EXPECT_THROW(slowest_by_sense({&event}, {}, "Y"), Error);
+    EXPECT_THROW(slowest_by_sense({&event}, {&untimed}, "Y"), std::out_of_range);
+    EXPECT_TRUE(slowest_by_sense({&event}, {&result}, "X").empty());
+}

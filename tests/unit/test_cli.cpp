@@ -163,6 +163,66 @@ TEST(CommandLine, KitWithoutModels)
     expect_refused(earlier, cells, {}, {{"PDK_ROOT", root}}, {"missing kit file", "sky130.lib.spice"});
 }
 
+TEST(CommandLine, CellListedTwice)
+{
+    EarlierRun earlier;
+    std::string cells = earlier.cell_list(inv8 + "\n" + nand3 + "\n" + inv8 + "\n");
+    expect_refused(earlier, cells, {}, {}, {"listed twice", inv8, cells});
+}
+
+TEST(CommandLine, LibCellListedTwice)
+{
+    EarlierRun earlier;
+    std::string library = earlier.folder / "lib/unripple_tt.lib";
+    write_atomic(library, "earlier library\n");
+    std::string cells = earlier.cell_list(nand3 + "\n" + nand3 + "\n");
+    std::map<std::string, std::string> before = snapshot(earlier.folder / "lib");
+    CommandResult result =
+        unripple_test::run_unripple({"lib", "--build", earlier.build, "--cells", cells, "-o", library},
+                                    earlier.folder.path());
+    EXPECT_NE(result.status, 0);
+    std::vector<std::string> lines = text_lines(result.err);
+    ASSERT_EQ(lines.size(), 1u) << result.err;
+    EXPECT_NE(lines.front().find("listed twice"), std::string::npos) << lines.front();
+    EXPECT_EQ(snapshot(earlier.folder / "lib"), before);
+}
+
+// A made-up netlist stands in the kit for nand2_1, beside the kit's models, Liberty and LEF. Its
+// output sits at 0.39 V when A is low and B high, which stops char before any transient.
+TEST(CommandLine, OutputNeitherHighNorLowStopsChar)
+{
+    EarlierRun earlier;
+    std::string kit_root = kit_for_cell(inv8).pdk_root;
+    std::string root = earlier.folder / "pdk";
+    std::string library = root + "/sky130A/libs.ref/sky130_fd_sc_hd";
+    fs::create_directories(library + "/spice");
+    fs::create_directory_symlink(kit_root + "/sky130A/libs.tech", root + "/sky130A/libs.tech");
+    for (const auto& entry : fs::directory_iterator(kit_root + "/sky130A/libs.ref"))
+        if (entry.path().filename() != "sky130_fd_sc_hd")
+            fs::create_directory_symlink(entry.path(), root + "/sky130A/libs.ref/" + entry.path().filename().string());
+    for (const std::string folder : {"lib", "lef"})
+        fs::create_directory_symlink(kit_root + "/sky130A/libs.ref/sky130_fd_sc_hd/" + folder, library + "/" + folder);
+    fs::copy_file("tests/cases/undefined_output.spice", library + "/spice/sky130_fd_sc_hd.spice");
+
+    const std::string nand2 = "sky130_fd_sc_hd__nand2_1";
+    std::string cells = earlier.cell_list(nand2 + "\n");
+    std::map<std::string, std::string> before = snapshot(earlier.build + "/char");
+    CommandResult result = earlier.char_run(cells, {}, {{"PDK_ROOT", root}});
+    EXPECT_EQ(result.status, 2) << result.err;
+    std::vector<std::string> reasons;
+    for (const std::string& line : text_lines(result.err))
+        if (line.rfind("unripple: ", 0) == 0)
+            reasons.push_back(line);
+    ASSERT_EQ(reasons.size(), 1u) << result.err;
+    for (const std::string& word : std::vector<std::string>{nand2, "output Y", "neither high nor low", "!A&B"})
+        EXPECT_NE(reasons.front().find(word), std::string::npos) << "'" << word << "' not in: " << reasons.front();
+    // the lock file stays, as after every char run
+    std::map<std::string, std::string> after = snapshot(earlier.build + "/char");
+    after.erase(earlier.build + "/char/" + corner + "/plain/.lock");
+    EXPECT_EQ(after, before);
+    EXPECT_FALSE(file_exists(status_path(earlier.build, corner, "plain", nand2)));
+}
+
 // one test and one cache for every breakage, so the dc deck runs once
 TEST(CommandLine, BrokenTranDeckFailsTheCell)
 {
@@ -171,6 +231,7 @@ TEST(CommandLine, BrokenTranDeckFailsTheCell)
 
     // good inv_8 from an earlier run
     nlohmann::json good = nlohmann::json::parse(read_file("tests/fixtures/inv_8_database.json"));
+    good["inputs_hash"] = unripple_test::kit_cell(inv8, corner, earlier.build).inputs_hash;
     write_atomic(database_path(earlier.build, corner, "plain", inv8), good.dump(1) + "\n");
     write_atomic(status_path(earlier.build, corner, "plain", inv8),
                  nlohmann::json({{"cell", inv8}, {"inputs_hash", good.at("inputs_hash")}, {"status", "ok"}}).dump(2));

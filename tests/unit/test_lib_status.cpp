@@ -12,6 +12,7 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <memory>
 
 using namespace unripple;
 using unripple_test::CommandResult;
@@ -318,4 +319,111 @@ TEST(LibStatus, DefaultOutputIsUnderTheBuildFolder)
     EXPECT_NE(read_file(output).find("cell (\"" + good_cell + "\")"), std::string::npos);
     EXPECT_TRUE(file_exists(build + "/lib/" + corner + "/" + good_cell + ".lib"));
     EXPECT_EQ(snapshot(committed), before);
+}
+
+namespace {
+
+const std::string nand3 = "sky130_fd_sc_hd__nand3_2";
+
+// a committed library folder: nand3_2 as inv_8's fresh file renamed, and an inv_8 file that
+// a fresh inv_8 must replace
+struct Committed {
+    std::string library, folder, nand3_text;
+
+    Committed(const TempFolder& scratch, const std::string& build)
+    {
+        LibOptions fresh;
+        fresh.build = build;
+        fresh.output = scratch / "fresh/unripple_tt.lib";
+        write_library(fresh);
+        std::string text = read_file(scratch / ("fresh/" + corner + "/" + good_cell + ".lib"));
+        size_t at;
+        while ((at = text.find(good_cell)) != std::string::npos)
+            text.replace(at, good_cell.size(), nand3);
+        nand3_text = text;
+
+        library = scratch / "committed/unripple_tt.lib";
+        folder = scratch / ("committed/" + corner);
+        write_atomic(library, "committed merge, never read\n");
+        write_atomic(folder + "/" + nand3 + ".lib", nand3_text);
+        write_atomic(folder + "/" + good_cell + ".lib", "committed inv_8, older than the fresh one\n");
+    }
+};
+
+// a fresh inv_8 database beside a committed library, and the release output with an earlier lib
+struct ReleaseSetup {
+    TempFolder folder;
+    std::string build = folder / "build";
+    nlohmann::json good = good_database(build);
+    std::string output = folder / "release/unripple_tt.lib";
+    std::unique_ptr<Committed> committed;
+
+    ReleaseSetup()
+    {
+        write_database(build, good_cell, good);
+        write_status(build, good_cell, "ok", good.at("inputs_hash"));
+        committed = std::make_unique<Committed>(folder, build);
+    }
+
+    LibOptions options(std::vector<std::string> release) const
+    {
+        LibOptions options;
+        options.build = build;
+        options.output = output;
+        options.cells = {good_cell};
+        options.release = std::move(release);
+        options.committed = committed->library;
+        return options;
+    }
+};
+
+}
+
+TEST(LibStatus, ReleaseTakesFreshCellsAndCommittedFilesOfTheRest)
+{
+    ReleaseSetup release;
+    const TempFolder& folder = release.folder;
+    std::map<std::string, std::string> committed_before = snapshot(folder / "committed");
+    LibOutcome outcome = write_library(release.options({nand3, good_cell}));
+    EXPECT_EQ(outcome.written, std::vector<std::string>{good_cell});
+    EXPECT_EQ(outcome.kept, std::vector<std::string>{nand3});
+
+    // the fresh file wins; the committed file of a cell outside the sample is copied unchanged
+    std::string fresh_file = read_file(folder / ("release/" + corner + "/" + good_cell + ".lib"));
+    EXPECT_EQ(fresh_file, read_file(folder / ("fresh/" + corner + "/" + good_cell + ".lib")));
+    EXPECT_EQ(read_file(folder / ("release/" + corner + "/" + nand3 + ".lib")), release.committed->nand3_text);
+    std::string merged = read_file(release.output);
+    EXPECT_NE(merged.find("cell (\"" + good_cell + "\")"), std::string::npos);
+    EXPECT_NE(merged.find("cell (\"" + nand3 + "\")"), std::string::npos);
+    EXPECT_EQ(merged.find("older than the fresh one"), std::string::npos);
+    EXPECT_EQ(snapshot(folder / "committed"), committed_before);
+}
+
+TEST(LibStatus, ReleaseCellInNeitherSourceFails)
+{
+    ReleaseSetup release;
+    write_earlier_library(release.output, {good_cell});
+    std::map<std::string, std::string> before = snapshot(release.folder / "release");
+    std::string message = failed_lib(release.options({good_cell, nand3, "sky130_fd_sc_hd__xnor2_1"}));
+    EXPECT_NE(message.find("sky130_fd_sc_hd__xnor2_1 is in the release but neither"), std::string::npos) << message;
+    EXPECT_EQ(snapshot(release.folder / "release"), before);
+}
+
+TEST(LibStatus, ReleaseRefusesALeftOutOrForeignSampleCell)
+{
+    ReleaseSetup release;
+    write_earlier_library(release.output, {good_cell});
+    std::map<std::string, std::string> before = snapshot(release.folder / "release");
+
+    // a sample cell outside the release list
+    std::string message = failed_lib(release.options({nand3}));
+    EXPECT_NE(message.find(good_cell + " is characterised but not in the release list"), std::string::npos)
+        << message;
+    EXPECT_EQ(snapshot(release.folder / "release"), before);
+
+    // a sample cell whose char run failed never falls back to its committed file
+    write_status(release.build, good_cell, "failed", release.good.at("inputs_hash"), "ngspice failed");
+    message = failed_lib(release.options({good_cell, nand3}));
+    EXPECT_NE(message.find("its latest char run failed"), std::string::npos) << message;
+    EXPECT_EQ(snapshot(release.folder / "release"), before);
 }

@@ -114,6 +114,33 @@ json inverter_database()
             {"hidden", json::array()}};
 }
 
+// the inverter's database with more inputs and the function of an xnor of A and B
+json xnor_database(const std::vector<std::string>& inputs)
+{
+    json db = inverter_database();
+    db["inputs"] = inputs;
+    db["functions"]["Y"] = "(A&B) | (!A&!B)";
+    db["leakage"] = json::array();
+    for (size_t i = 1; i < inputs.size(); ++i)
+        db["capacitance"][inputs[i]] = {{"rise", 1e-15}, {"fall", 1e-15}};
+    for (size_t row = 0; row < (size_t(1) << inputs.size()); ++row)
+        db["leakage"].push_back({{"row", row}, {"when", "1"}, {"power", 1e-12}});
+    return db;
+}
+
+// the timing groups of Y by sense; each must carry the when of its state of B
+std::map<std::string, const LibGroup*> groups_by_sense(const LibGroup& written)
+{
+    std::map<std::string, const LibGroup*> groups;
+    for (const LibGroup* group : written.child("pin", "Y")->children("timing")) {
+        std::string sense = group->value("timing_sense");
+        EXPECT_EQ(group->value("when"), sense == "positive_unate" ? "(B)" : "(!B)");
+        EXPECT_EQ(groups.count(sense), 0u) << sense;
+        groups[sense] = group;
+    }
+    return groups;
+}
+
 std::vector<std::vector<double>> table_values(const LibGroup& table)
 {
     std::vector<std::vector<double>> rows;
@@ -286,26 +313,48 @@ TEST(LibertyWriter, TableTakesTheSlowestSideState)
 TEST(LibertyWriter, NonUnateArcSplitsBySense)
 {
     // xnor-like: A to Y follows A when B is high and inverts it when B is low
-    json db = inverter_database();
-    db["inputs"] = {"A", "B"};
-    db["functions"]["Y"] = "(A&B) | (!A&!B)";
-    db["capacitance"]["B"] = {{"rise", 1e-15}, {"fall", 1e-15}};
-    db["leakage"] = json::array();
-    for (int row = 0; row < 4; ++row)
-        db["leakage"].push_back({{"row", row}, {"when", "1"}, {"power", 1e-12}});
+    json db = xnor_database({"A", "B"});
     db["events"] = json{event("rise", "rise", {{"B", 1}}, 20, 30, 1), event("fall", "fall", {{"B", 1}}, 21, 31, 2),
                         event("rise", "fall", {{"B", 0}}, 10, 40, 3), event("fall", "rise", {{"B", 0}}, 11, 41, 4)};
     db["arcs"][0]["events"] = {0, 1, 2, 3};
 
     LibGroup written = written_cell(db);
-    std::vector<const LibGroup*> timing = written.child("pin", "Y")->children("timing");
-    ASSERT_EQ(timing.size(), 2u);
-    for (const LibGroup* group : timing) {
-        bool positive = group->value("timing_sense") == "positive_unate";
-        EXPECT_EQ(group->value("when"), positive ? "(B)" : "(!B)");
+    std::map<std::string, const LibGroup*> groups = groups_by_sense(written);
+    ASSERT_EQ(groups.size(), 2u);
+    for (const auto& [sense, group] : groups) {
+        bool positive = sense == "positive_unate";
         expect_table(group->child("cell_rise", "unripple_delay_2x2"), positive ? 20 : 11);
         expect_table(group->child("cell_fall", "unripple_delay_2x2"), positive ? 21 : 10);
         expect_table(group->child("rise_transition", "unripple_delay_2x2"), positive ? 30 : 41);
     }
-    EXPECT_NE(timing[0]->value("timing_sense"), timing[1]->value("timing_sense"));
+}
+
+TEST(LibertyWriter, NonUnateSenseTakesItsSlowestSideState)
+{
+    // xnor of A and B, with C changing only the delay; within each sense the slower state of C
+    // is given the sharper edge, so a table of the larger slews would not match
+    json db = xnor_database({"A", "B", "C"});
+
+    for (bool slower_first : {true, false}) {
+        SCOPED_TRACE(slower_first ? "slower first" : "quicker first");
+        json along_quick = event("rise", "rise", {{"B", 1}, {"C", 0}}, 20, 40, 1);
+        json along_slow = event("rise", "rise", {{"B", 1}, {"C", 1}}, 26, 30, 2);
+        json against_quick = event("rise", "fall", {{"B", 0}, {"C", 1}}, 10, 36, 3);
+        json against_slow = event("rise", "fall", {{"B", 0}, {"C", 0}}, 14, 33, 4);
+        db["events"] = slower_first ? json{along_slow, along_quick, against_slow, against_quick}
+                                    : json{along_quick, along_slow, against_quick, against_slow};
+        db["arcs"][0]["events"] = {0, 1, 2, 3};
+
+        LibGroup written = written_cell(db);
+        std::map<std::string, const LibGroup*> groups = groups_by_sense(written);
+        ASSERT_EQ(groups.size(), 2u);
+        for (const auto& [sense, group] : groups) {
+            bool positive = sense == "positive_unate";
+            std::string edge = positive ? "rise" : "fall";
+            std::string other = positive ? "fall" : "rise";
+            expect_table(group->child("cell_" + edge, "unripple_delay_2x2"), positive ? 26 : 14);
+            expect_table(group->child(edge + "_transition", "unripple_delay_2x2"), positive ? 30 : 33);
+            EXPECT_EQ(group->child("cell_" + other, "unripple_delay_2x2"), nullptr);
+        }
+    }
 }

@@ -36,7 +36,7 @@ bool agrees(double value, double reference, double share, double floor)
 // .meas results from the log
 std::map<std::string, double> measurements(const std::string& log)
 {
-    static const std::regex line(R"(^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\b.*$)");
+    static const std::regex line(R"(^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b.*$)");
     std::map<std::string, double> values;
     std::smatch match;
     for (const std::string& text : split_lines(log))
@@ -76,7 +76,7 @@ DirectFigures direct_figures(const std::map<std::string, double>& values, const 
 
 void report(const std::string& what, double unripple_value, double direct_value, double unit, const char* unit_name)
 {
-    std::printf("inv_8 %-26s unripple %10.5f %s, second simulation %10.5f %s\n", what.c_str(), unripple_value / unit,
+    std::printf("%-36s unripple %10.5f %s, second simulation %10.5f %s\n", what.c_str(), unripple_value / unit,
                 unit_name, direct_value / unit, unit_name);
 }
 
@@ -153,7 +153,7 @@ TEST(SecondSimulation, Inv8FiguresMatchAHandWrittenDeck)
         const DirectFigures& figures = direct[edge];
 
         // internal energy
-        report("A " + edge + " internal energy", result.internal_energy, figures.internal_energy, 1e-15, "fJ");
+        report("inv_8 A " + edge + " internal energy", result.internal_energy, figures.internal_energy, 1e-15, "fJ");
         EXPECT_TRUE(agrees(result.internal_energy, figures.internal_energy, 0.01, 0.2e-15));
         EXPECT_FALSE(agrees(2 * result.internal_energy, figures.internal_energy, 0.01, 0.2e-15));
         EXPECT_FALSE(agrees(-result.internal_energy, figures.internal_energy, 0.01, 0.2e-15));
@@ -161,15 +161,15 @@ TEST(SecondSimulation, Inv8FiguresMatchAHandWrittenDeck)
 
         // pin capacitance
         double capacitance = result.input_charge / vdd;
-        report("A " + edge + " pin capacitance", capacitance, figures.capacitance, 1e-15, "fF");
+        report("inv_8 A " + edge + " pin capacitance", capacitance, figures.capacitance, 1e-15, "fF");
         EXPECT_TRUE(agrees(capacitance, figures.capacitance, 0.01, 0));
         EXPECT_FALSE(agrees(2 * capacitance, figures.capacitance, 0.01, 0));
         EXPECT_FALSE(agrees(-capacitance, figures.capacitance, 0.01, 0));
 
         // delay and slew
         double delay = result.delay.at("v(y)"), slew = result.slew.at("v(y)");
-        report("A " + edge + " delay 50-50", delay, figures.delay, 1e-12, "ps");
-        report("A " + edge + " slew 20-80", slew, figures.slew, 1e-12, "ps");
+        report("inv_8 A " + edge + " delay 50-50", delay, figures.delay, 1e-12, "ps");
+        report("inv_8 A " + edge + " slew 20-80", slew, figures.slew, 1e-12, "ps");
         EXPECT_TRUE(agrees(delay, figures.delay, 0.005, 0.2e-12));
         EXPECT_TRUE(agrees(slew, figures.slew, 0.005, 0.2e-12));
         EXPECT_FALSE(agrees(2 * delay, figures.delay, 0.005, 0.2e-12));
@@ -178,4 +178,184 @@ TEST(SecondSimulation, Inv8FiguresMatchAHandWrittenDeck)
         EXPECT_FALSE(agrees(measured[other].delay.at("v(y)"), figures.delay, 0.005, 0.2e-12));
         EXPECT_FALSE(agrees(measured[other].slew.at("v(y)"), figures.slew, 0.005, 0.2e-12));
     }
+}
+
+namespace {
+
+// char's step at a point, so both runs differ by their measurement alone
+double char_step(const CellSetup& setup, double transition, Edge edge)
+{
+    return std::max(0.1e-12, ramp_time(transition, setup.thresholds, edge) / 10);
+}
+
+std::string rendered_deck(const std::string& path, const CellSetup& setup, double step,
+                          std::map<std::string, std::string> fields = {})
+{
+    fields["models"] = setup.models;
+    fields["netlist"] = std::filesystem::absolute(setup.netlist_path).string();
+    fields["step"] = format_number(step);
+    return render_template(read_file(path), fields, path);
+}
+
+}
+
+// row 24 of the design review: the charge that a switching input couples through the side inputs'
+// gates, which a ring's rails carry, against a deck that integrates each side source itself
+TEST(SecondSimulation, Nand3SideInputChargeMatchesASeparateDeck)
+{
+    const std::string nand3 = "sky130_fd_sc_hd__nand3_2";
+    TempFolder folder;
+    unripple_test::KitCell kit = unripple_test::kit_cell(nand3, "tt_025C_1v80", folder.path());
+    const CellSetup& setup = kit.setup;
+    ASSERT_DOUBLE_EQ(setup.corner.vdd, 1.8);
+    ASSERT_DOUBLE_EQ(setup.thresholds.derate, 1.0);
+    ASSERT_DOUBLE_EQ(setup.thresholds.slew_upper_fall - setup.thresholds.slew_lower_fall, 0.6);
+
+    constexpr double side_transition = 0.05e-9;
+    double step = char_step(setup, side_transition, Edge::fall);
+    PointSpec spec;
+    spec.event.pin = "C";
+    spec.event.edge = Edge::fall;
+    spec.event.side = {{"A", 1}, {"B", 1}};
+    spec.event.switching["Y"] = Edge::rise;
+    spec.transition = side_transition;
+    spec.loads["Y"] = 5e-15;
+    double ramp = ramp_time(side_transition, setup.thresholds, Edge::fall);
+    spec.stop_after_ramp = std::max(switching_floor, switching_ramps * ramp);
+    spec.max_step = step;
+    Simulator simulator(folder / "runs", Cache(folder / "cache"), SpiceOptions{}, 1);
+    std::vector<PointOutcome> outcomes = simulator.run_points({{&setup, spec}}, "side");
+    ASSERT_EQ(outcomes.size(), 1u);
+    ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    const PointResult& result = outcomes[0].result;
+    EXPECT_EQ(result.side_charge.size(), 2u);
+    EXPECT_EQ(result.side_charge.count("C"), 0u);
+
+    // The deck integrates over char's window, which ends when the pg currents settle. The side
+    // currents creep on past it as the stack's inner node drifts, about 2 percent more by 3 ns.
+    write_atomic(folder / "direct/side.sp", rendered_deck("tests/cases/nand3_side_charge.sp", setup, step,
+                                                          {{"window_end", format_number(result.window_end)}}));
+    run_ngspice(folder / "direct", "side.sp", {});
+
+    // the deck integrates the current into each source, so the delivered charge is its negative
+    std::map<std::string, double> values = measurements(read_file(folder / "direct/side.log"));
+    for (const std::string pin : {"A", "B"}) {
+        SCOPED_TRACE("side input " + pin);
+        ASSERT_TRUE(values.count("q_" + lower(pin)));
+        double direct = -values.at("q_" + lower(pin));
+        double kept = result.side_charge.at(pin);
+        std::printf("nand3_2 C fall, A=B=1, charge from side input %s: unripple %8.4f fC, separate deck %8.4f fC\n",
+                    pin.c_str(), kept * 1e15, direct * 1e15);
+        EXPECT_TRUE(agrees(kept, direct, 0.01, 0.01e-15));
+        EXPECT_FALSE(agrees(2 * kept, direct, 0.01, 0.01e-15));
+        EXPECT_FALSE(agrees(-kept, direct, 0.01, 0.01e-15));
+    }
+}
+
+// B's rise and fall capacitances in the committed library differ by more than this test's
+// tolerance, so a swapped edge or a factor of 2 in the Liberty writer shows here
+TEST(SecondSimulation, Nand3PinBCapacitanceMatchesASeparateDeck)
+{
+    const std::string nand3 = "sky130_fd_sc_hd__nand3_2";
+    TempFolder folder;
+    unripple_test::KitCell kit = unripple_test::kit_cell(nand3, "tt_025C_1v80", folder.path());
+    const CellSetup& setup = kit.setup;
+    double vdd = setup.corner.vdd;
+    ASSERT_DOUBLE_EQ(vdd, 1.8);
+    ASSERT_DOUBLE_EQ(kit.grids.transition.front(), 0.01e-9);
+    ASSERT_DOUBLE_EQ(kit.grids.load.front(), 0.0005e-12);
+
+    double step = char_step(setup, kit.grids.transition.front(), Edge::rise);
+    write_atomic(folder / "direct/pin_b.sp", rendered_deck("tests/cases/nand3_pin_b_capacitance.sp", setup, step));
+    run_ngspice(folder / "direct", "pin_b.sp", {});
+    std::map<std::string, double> values = measurements(read_file(folder / "direct/pin_b.log"));
+
+    // charge over the swing, averaged over the four side states, per edge
+    std::map<std::string, double> direct;
+    for (const std::string edge : {"rise", "fall"}) {
+        double sum = 0;
+        for (const std::string state : {"a0c0", "a0c1", "a1c0", "a1c1"}) {
+            std::string name = edge + "_" + state + "_q_b";
+            ASSERT_TRUE(values.count(name)) << name;
+            sum += std::fabs(values.at(name)) / vdd;
+        }
+        direct[edge] = sum / 4;
+    }
+    ASSERT_GT(std::fabs(direct["rise"] - direct["fall"]), 0.02 * direct["rise"]);
+
+    LibGroup library = parse_liberty_file("lib/tt_025C_1v80/" + nand3 + ".lib");
+    const LibGroup* cell_group = library.child("cell", nand3);
+    ASSERT_NE(cell_group, nullptr);
+    const LibGroup* pin = cell_group->child("pin", "B");
+    ASSERT_NE(pin, nullptr);
+    ASSERT_EQ(library.find("capacitive_load_unit")->values, (std::vector<std::string>{"1", "pf"}));
+    std::map<std::string, double> written = {{"rise", pin->number("rise_capacitance") * 1e-12},
+                                             {"fall", pin->number("fall_capacitance") * 1e-12}};
+    for (const std::string edge : {"rise", "fall"}) {
+        SCOPED_TRACE("B " + edge);
+        const std::string other = edge == "rise" ? "fall" : "rise";
+        report("nand3_2 B " + edge + " capacitance", written[edge], direct[edge], 1e-15, "fF");
+        EXPECT_TRUE(agrees(written[edge], direct[edge], 0.01, 0));
+        EXPECT_FALSE(agrees(written[other], direct[edge], 0.01, 0));
+        EXPECT_FALSE(agrees(2 * written[edge], direct[edge], 0.01, 0));
+    }
+}
+
+// a hidden event of a cell with an inner stage: X holds, and only the node between the A inputs'
+// NOR and the output stage moves, so the window and the energy must follow that node
+TEST(SecondSimulation, A2bb2oHiddenEventOnAnInnerNodeMatchesASeparateDeck)
+{
+    const std::string a2bb2o = "sky130_fd_sc_hd__a2bb2o_1";
+    TempFolder folder;
+    unripple_test::KitCell kit = unripple_test::kit_cell(a2bb2o, "tt_025C_1v80", folder.path());
+    const CellSetup& setup = kit.setup;
+    double vdd = setup.corner.vdd;
+    ASSERT_DOUBLE_EQ(vdd, 1.8);
+    ASSERT_EQ(setup.subckt.inputs, (std::vector<std::string>{"A1_N", "A2_N", "B1", "B2"}));
+
+    constexpr double hidden_transition = 0.05e-9;
+    double load = kit.grids.load.front();
+    double step = char_step(setup, hidden_transition, Edge::fall);
+    double ramp = ramp_time(hidden_transition, setup.thresholds, Edge::fall);
+    PointSpec spec;
+    spec.event.pin = "A1_N";
+    spec.event.edge = Edge::fall;
+    spec.event.side = {{"A2_N", 0}, {"B1", 1}, {"B2", 1}};
+    spec.transition = hidden_transition;
+    spec.loads["X"] = load;
+    spec.stop_after_ramp = std::max(hidden_floor, hidden_ramps * ramp);
+    spec.max_step = step;
+    Simulator simulator(folder / "runs", Cache(folder / "cache"), SpiceOptions{}, 1);
+    std::vector<PointOutcome> outcomes = simulator.run_points({{&setup, spec}}, "inner");
+    ASSERT_EQ(outcomes.size(), 1u);
+    ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    const PointResult& result = outcomes[0].result;
+    EXPECT_TRUE(result.delay.empty());
+
+    std::map<std::string, std::string> fields = {{"window_end", format_number(result.window_end)},
+                                                 {"stop", format_number(ramp_start + ramp + spec.stop_after_ramp)},
+                                                 {"load", format_number(load)}};
+    write_atomic(folder / "direct/inner.sp",
+                 rendered_deck("tests/cases/a2bb2o_hidden_internal.sp", setup, step, fields));
+    run_ngspice(folder / "direct", "inner.sp", {});
+    std::map<std::string, double> values = measurements(read_file(folder / "direct/inner.log"));
+    for (const std::string name : {"q_vpwr", "q_vpb", "i_vpwr_start", "i_vpb_start", "i_vpwr_stop", "i_vpb_stop",
+                                   "t_a", "t_inner", "x_low"})
+        ASSERT_TRUE(values.count(name)) << name;
+
+    // X never leaves its rail, and the window closes only after the inner node has risen
+    EXPECT_GT(values.at("x_low"), 0.9 * vdd);
+    EXPECT_GT(result.window_end, values.at("t_inner"));
+
+    // supply energy less leakage before and after the input crossing, as char counts it
+    double power_start = -vdd * (values.at("i_vpwr_start") + values.at("i_vpb_start"));
+    double power_stop = -vdd * (values.at("i_vpwr_stop") + values.at("i_vpb_stop"));
+    double energy = -vdd * (values.at("q_vpwr") + values.at("q_vpb")) -
+                    power_start * (values.at("t_a") - ramp_start) -
+                    power_stop * (result.window_end - values.at("t_a"));
+    report("a2bb2o_1 A1_N fall hidden energy", result.event_energy, energy, 1e-15, "fJ");
+    EXPECT_GT(energy, 1e-15);
+    EXPECT_TRUE(agrees(result.event_energy, energy, 0.01, 0.02e-15));
+    EXPECT_FALSE(agrees(2 * result.event_energy, energy, 0.01, 0.02e-15));
+    EXPECT_FALSE(agrees(-result.event_energy, energy, 0.01, 0.02e-15));
 }

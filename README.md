@@ -2,16 +2,16 @@
 
 unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. The supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 to 4) and the ring-oscillator predictions follow in later steps of the plan.
 
-This release characterises sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__nand3_2 at tt_025C_1v80 on the kit's plain netlists. What is not built yet is listed, row by row, in signoff/pending.
+This release characterises seven sky130_fd_sc_hd cells at tt_025C_1v80 on the kit's plain netlists: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 (lib/cells.txt). Yosys maps a small design with the written library. What is not built yet, fa_1 among it, is listed row by row in signoff/pending.
 
 ## Set-up and test
 
 Two commands do all the set-up on a fresh Debian machine that has the EDA tools of the chip image (ngspice 45, OpenSTA, Yosys, Magic, Icarus Verilog, the sky130A PDK in $PDK_ROOT and the `signoff` command):
 
     make          # installs the Debian packages, builds, characterises lib/cells.txt and writes lib/
-    make test     # unit tests, the CI sample characterised afresh, views read, own checks, signoff run
+    make test     # unit tests, the CI sample characterised afresh, views read, a design mapped, own checks, signoff run
 
-`make` needs root, or sudo, for its apt-get step. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
+`make` needs root, or sudo, for its apt-get step. CI characterises the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and the non-unate xnor2_1) and takes every other cell of lib/cells.txt from its committed per-cell file, so that each landing signs off the whole library within CI's time. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
 
 ## Sign-off
 
@@ -20,13 +20,16 @@ The project is signed off by the machine's `signoff` command, which the project 
 ## Commands
 
     unripple char --cells FILE --corner tt_025C_1v80 --netlist plain [-j 2]
-    unripple lib [-o FILE] [--cells FILE]
+    unripple lib [-o FILE] [--cells FILE] [--release FILE --committed LIB]
     unripple check energy --cell CELL --lib LIB --points tests/cases/energy_unseen.txt
+    scripts/map_design.py tests/cases/small_design.v LIB REPORT
 
 | command | reads | writes |
 | --- | --- | --- |
 | char | cell list, kit netlist and device models, the corner's kit Liberty header and index grids | build/char/CORNER/NETLIST/CELL.json and CELL.status.json, build/cache |
 | lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file) and one whole library a cell in CORNER/ beside it |
+| lib --release | as lib, and the committed per-cell files of release cells outside --cells | the library of the whole release, fresh cells and committed files merged |
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error, events with no group, an optional markdown table |
+| map_design.py | a Verilog design and a Liberty, through Yosys and ABC | cell counts and areas by kind; fails on a Yosys warning or error, a foreign cell or unmapped logic |
 
 Every command exits non-zero with a one-line reason on bad input and leaves earlier results untouched. A `char` run stopped by SIGINT or SIGTERM ends its ngspice processes, writes no status or database, and exits 130 or 143. One `char` run at a time may work on a corner in a build folder, and a second one on that corner is refused. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst.

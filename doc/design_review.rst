@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 came from a held-out run at a later review of the plan. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised.
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised.
 
 .. list-table::
    :header-rows: 1

@@ -13,13 +13,15 @@ done
 mkdir -p "reports/$corner"
 cp "$source_folder"/*.md "reports/$corner/"
 
-commit=$(git describe --always --dirty --abbrev=12)
-median=$(python3 -c "import json,sys; print(json.load(open(sys.argv[1]))['figures']['kit_median_error_${corner}_plain_pct'])" "$report_json")
+# the figures are those of the test run, so the summary names that run's commit
+commit=$(sed -n 's/^Made by .* at commit \([^ ]*\)\.$/\1/p' "$source_folder/char_ci_sample.md" | head -n 1)
+[ -n "$commit" ] || { echo "write_reports: $source_folder/char_ci_sample.md names no commit"; exit 1; }
+median=$(python3 -c "import json,sys; print(format(json.load(open(sys.argv[1]))['figures']['kit_median_error_${corner}_plain_pct'], '.3g'))" "$report_json")
 verdict=$(python3 -c "import json,sys; print(json.load(open(sys.argv[1]))['verdict'])" "$report_json")
 {
   echo "# Summary at $corner, plain netlists"
   echo
-  echo "Made by \`make test\` and \`scripts/write_reports.sh\` at commit $commit. The per-cell tables beside this file were written by the commands they name."
+  echo "Made by \`make test\` at commit $commit and \`scripts/write_reports.sh\`. The energy figures are those of signoff's benches in that run, on signoff's own netlists and models. The tables beside this file were written by the commands they name."
   echo
   echo "| figure | value | bound |"
   echo "| --- | --- | --- |"

@@ -37,13 +37,15 @@ std::string command_line(int argc, char** argv)
     return text;
 }
 
-// a report names the command and commit that made it
-void stamp_report(const std::string& path, const std::string& title, const std::string& command)
+// A report names the command and commit that made it. The commit is read before the run,
+// because a report written into the tree would itself mark the tree dirty.
+void stamp_report(const std::string& path, const std::string& title, const std::string& command,
+                  const std::string& made_at)
 {
     if (path.empty() || !file_exists(path))
         return;
     std::string body = read_file(path);
-    write_atomic(path, "# " + title + "\n\nMade by `" + command + "` at commit " + commit() + ".\n\n" + body);
+    write_atomic(path, "# " + title + "\n\nMade by `" + command + "` at commit " + made_at + ".\n\n" + body);
 }
 
 }
@@ -111,13 +113,14 @@ int main(int argc, char** argv)
     }
 
     std::string command = command_line(argc, argv);
+    std::string made_at = char_options.report.empty() && energy.report.empty() ? "" : commit();
     if (*char_command || *energy_command)
         catch_stop_signals();
     try {
         if (*char_command) {
             int status = run_char(read_cell_list(cell_list), char_options);
             stamp_report(char_options.report, "Characterisation at " + char_options.corner + ", " +
-                                                  char_options.netlist_kind + " netlists", command);
+                                                  char_options.netlist_kind + " netlists", command, made_at);
             return status;
         }
         if (*lib_command) {
@@ -136,7 +139,7 @@ int main(int argc, char** argv)
         }
         if (*energy_command) {
             int status = run_energy_check(energy);
-            stamp_report(energy.report, "Energy at unseen points, " + energy.cell, command);
+            stamp_report(energy.report, "Energy at unseen points, " + energy.cell, command, made_at);
             return status;
         }
     } catch (const Stopped& stop) {

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh Debian machine that has the EDA tools 
     make          # installs the Debian packages, builds, characterises lib/cells.txt and writes lib/
     make test     # unit tests, the CI sample characterised afresh, views read, a design mapped, own checks, signoff run
 
-`make` needs root, or sudo, for its apt-get step. CI characterises the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and the non-unate xnor2_1) and takes every other cell of lib/cells.txt from its committed per-cell file, so that each landing signs off the whole library within CI's time. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
+`make` needs root, or sudo, for its apt-get step. CI characterises the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and the non-unate xnor2_1) and takes every other cell of lib/cells.txt from its committed per-cell file, so that each landing signs off the whole library within CI's time. The sample was chosen from the per-cell wall times on two workers in reports/tt_025C_1v80/char_plain.md, and reports/tt_025C_1v80/char_ci_sample.md gives the CI run's own. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
 
 ## Sign-off
 
@@ -32,4 +32,4 @@ The project is signed off by the machine's `signoff` command, which the project 
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error, events with no group, an optional markdown table |
 | map_design.py | a Verilog design and a Liberty, through Yosys and ABC | cell counts and areas by kind; fails on a Yosys warning or error, a foreign cell or unmapped logic |
 
-Every command exits non-zero with a one-line reason on bad input and leaves earlier results untouched. A `char` run stopped by SIGINT or SIGTERM ends its ngspice processes, writes no status or database, and exits 130 or 143. One `char` run at a time may work on a corner in a build folder, and a second one on that corner is refused. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst.
+Every command exits non-zero with a one-line reason on bad input and leaves earlier results untouched. A `char` run stopped by SIGINT or SIGTERM ends its ngspice processes, writes no status or database, and exits 130 or 143. One `char` run at a time may work on a corner in a build folder, and a second one on that corner is refused. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst. reports/tt_025C_1v80/summary.md gives the energy error of every cell at its unseen points, the kit median and the verdict of the last recorded test run, and mapping.md beside it the mapped design's cells.

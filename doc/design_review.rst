@@ -26,7 +26,7 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - fa_1 A rising with B high and CIN low switches SUM and COUT, and writing the event under both groups counts 87 fJ against 55 fJ
      - serious
      - two-output events split by superposition so the groups sum to the event; the energy check adds every group an event triggers
-     - the energy check already sums every triggered group; fa_1 is characterised after the other seven cells and is on the pending list until then
+     - LibertyWriter.TwoOutputGroupsSumToTheEvent (a half adder whose groups sum to each event at the reference loads and off them, with a pair of loads in both orders), LibertyWriter.EventSwitchingBothOutputsInOppositeDirections, SecondSimulation.Fa1TwoOutputEnergyMatchesASeparateDeck (fa_1 A rising with B high and CIN low, 7 fF on SUM and 40 fF on COUT), EnergyModel.TwoOutputEventWithAGroupMissingFailsNamingTheEvent and EnergyModel.TwoOutputEventWithAGroupTwiceFailsNamingTheEvent, and the energy_fa_1 bench of signoff/unripple.toml, whose points load both outputs off their reference loads
    * - 4
      - width as charge over peak is near zero or negative for bipolar pg currents (nand3_2 hidden I(VGND), a switching VPWR width of -37 ns)
      - serious

@@ -1,7 +1,7 @@
 unripple reference manual
 =========================
 
-unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` for seven cells at tt_025C_1v80 on plain netlists, the energy check, and the mapping of a small design with Yosys.
+unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` for the eight cells of the first release at tt_025C_1v80 on plain netlists, the energy check, and the mapping of a small design with Yosys.
 
 Characterisation
 ----------------
@@ -53,6 +53,10 @@ An event is one input pin, one edge and one assignment of the other inputs. An e
      - 2
      - 0
      - A to X, positive unate
+   * - fa_1
+     - 24, of which 12 switch both outputs
+     - 0
+     - A, B, CIN to SUM in both senses, to COUT positive unate
 
 Decks and runs
 ~~~~~~~~~~~~~~
@@ -113,7 +117,7 @@ The node between two series transistors creeps towards its rail in subthreshold 
 Grids and refinement
 ~~~~~~~~~~~~~~~~~~~~
 
-Each arc (input pin to output) starts on the kit's index_1 and index_2 for the cell, and each hidden group on the kit's input-pin power index. Every grid point and the centre of every grid cell are simulated. The delay and slew tables are judged as the Liberty writer groups them, one pair for each sense and output edge with the slowest side state of that sense. Where bilinear interpolation of such a table, or of an event's internal energy, misses the centre by more than 60 percent of the sign-off bound (3 percent or 1.2 ps, 3 percent or 1.2 fJ), the interval is split in the axis whose curvature explains the miss. Up to four rounds run, and an axis holds at most 16 points. A miss that remains is written in the database and the report.
+Each arc (input pin to output) starts on the kit's index_1 and index_2 for the cell, and each hidden group on the kit's input-pin power index. In a cell with two outputs (fa_1) each arc sweeps the load of its own output and holds the other output at its reference load, the smallest value of the load index (0.0005 pF at tt). The char report names these loads, and so does a comment in the cell's Liberty. Every grid point and the centre of every grid cell are simulated. The delay and slew tables are judged as the Liberty writer groups them, one pair for each sense and output edge with the slowest side state of that sense. Where bilinear interpolation of such a table, or of an event's internal energy, misses the centre by more than 60 percent of the sign-off bound (3 percent or 1.2 ps, 3 percent or 1.2 fJ), the interval is split in the axis whose curvature explains the miss. Up to four rounds run, and an axis holds at most 16 points. A miss that remains is written in the database and the report.
 
 A non-unate arc must be judged by sense. In xnor2_1 B rising with A low and B falling with A high both make Y fall, one through each sense, and their delays cross near 1.4 ns. The slower of the two changes there, and its slew drops by about 150 ps. A single table of the slowest state carried that step, and the refinement used every allowed point on it without meeting the bound (12 misses for xnor2_1, 14 for mux2i_1), although the written tables, one per sense, are smooth.
 
@@ -126,6 +130,8 @@ Library views
 
 Each timing group covers one related pin and output, split by sense with a when where the arc is not unate. A table entry is the slowest side state that the group allows at that point, with that state's slew. Switching power is internal_power under the output with related_pin, one group per sensitising side state (with when) where there are several. Hidden power is internal_power under the input pin, one group per side state that leaves the outputs still.
 
+OpenSTA adds every internal_power group that an event triggers, so an event that switches two outputs must not carry its whole energy under both (row 3 of the design review). The output that the most events switch is the primary one (SUM in fa_1, which every input toggle switches). Its group holds the event's internal energy with the other output at its reference load. The other output's group holds only the change with its own load, E(t, C_SUM,ref, C_COUT) - E(t, C_SUM,ref, C_COUT,ref), which is zero at the reference load and may be negative. The two groups then add up to the event by superposition, E(t, C_SUM, C_COUT) = E(t, C_SUM, C_COUT,ref) + E(t, C_SUM,ref, C_COUT) - E(t, C_SUM,ref, C_COUT,ref). The error of that sum is the coupling between the two loads, which the energy check measures with both outputs loaded off their reference loads.
+
 ``lib`` leaves a cell out when its latest ``char`` run failed, when its database was made from other inputs than that run used, or when those inputs differ from what ``char`` would use now (its code, decks, models, netlist and grids), and prints the cell with its reason. The per-cell file of a cell left out is removed, so that no older figures remain beside the merged library. When no cell can be written, or a cell's database cannot be rendered, ``lib`` exits with status 2 and leaves the merged library and every per-cell file as they were. The committed samples in lib/ are rebuilt by ``make lib``, which characterises every cell of lib/cells.txt and passes ``-o lib/unripple_tt.lib``.
 
 CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and xnor2_1). ``lib --release lib/cells.txt --committed lib/unripple_tt.lib`` then writes the library of the whole release: each sample cell from its fresh database, and each other release cell as its committed per-cell file (lib/CORNER/CELL.lib), copied unchanged beside the merge. A release cell with neither source, a sample cell outside the release, and a sample cell that ``lib`` would leave out are errors, so a failed run never falls back to committed figures. signoff therefore simulates every cell of the release on each landing, and its rebuilt check holds the committed per-cell files of the sample to the fresh ones.
@@ -133,7 +139,9 @@ CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and
 Energy check
 ------------
 
-``unripple check energy`` judges a written library against direct ngspice runs at the unseen points of tests/cases/energy_unseen.txt. These lie off the kit's grids and off every added point, and each cell has one point in the last interval of both axes. A line holds the cell, the input transition and the load as plain numbers in the library's time and capacitance units (ns and pF for sky130). A number with a suffix or unit is an error on any line, and so is a point of the checked cell outside the index range of any of its rise_transition, fall_transition, rise_power or fall_power tables. Both are reported with the file and line before ngspice runs. Every event of the cell is run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and ``uncovered_events`` (events that no group covers), and exits 1 when either misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
+``unripple check energy`` judges a written library against direct ngspice runs at the unseen points of tests/cases/energy_unseen.txt. These lie off the kit's grids and off every added point, and each cell has one point in the last interval of both axes. A line holds the cell, the input transition and the load as plain numbers in the library's time and capacitance units (ns and pF for sky130). A cell with two outputs names each load (``sky130_fd_sc_hd__fa_1 0.42 SUM=0.015 COUT=0.04``), and its points load both outputs off their reference loads. A number with a suffix or unit is an error on any line, and so is an unknown output, a plain load for a cell with two outputs, and a point of the checked cell outside the index range of any of its rise_transition, fall_transition, rise_power or fall_power tables (a load is held to its own output's tables). These are reported with the file and line before ngspice runs.
+
+After the truth table is known, and before any transient, the check makes sure that every point loads each output that an event switches, and that each output an event switches (or, for a hidden event, its input pin) has exactly one internal_power group that the event triggers. A missing group or a second one would drop or double part of the event's energy. Either failure prints one line that starts with ``energy check failed:`` and names the event, and the check exits 1. Every event of the cell is then run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and exits 1 when it misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
 
 Mapping
 -------
@@ -143,4 +151,4 @@ Mapping
 Sign-off
 --------
 
-signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, one energy bench a characterised cell with its two spec rows, the nand3_hidden_when fault and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. The fault patch inverts the when of the nand3_2 hidden-power group of pin A with B and C low. Its build configures a fresh tree in the copy and rewrites the copy's library, and the energy check then fails on both of its figures.
+signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, one energy bench a characterised cell with its spec row, the nand3_hidden_when fault and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. The fault patch inverts the when of the nand3_2 hidden-power group of pin A with B and C low. Its build configures a fresh tree in the copy and rewrites the copy's library. The energy check then finds A rising with B and C low covered by no hidden-power group and fails before any transient runs.

@@ -823,6 +823,16 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
                << "| points simulated | " << simulator.points_simulated() << " |\n"
                << "| points from the cache | " << simulator.points_cached() << " |\n"
                << "| wall time | " << std::fixed << std::setprecision(0) << seconds << " s |\n";
+        for (const CellRun& run : runs) {
+            if (run.reference_load.size() < 2)
+                continue;
+            std::string held;
+            for (const auto& [output, load] : run.reference_load)
+                held += (held.empty() ? "" : ", ") + output + " " + format_number(load / 1e-12) + " pF";
+            report << "\nEach output of " << run.cell
+                   << " has its delay, slew and energy tables taken with the other outputs at their reference loads ("
+                   << held << ").\n";
+        }
         for (const CellRun& run : runs)
             for (const std::string& miss : run.misses)
                 report << "\nRefinement miss in " << run.cell << ": " << miss << "\n";

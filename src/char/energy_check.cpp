@@ -32,6 +32,7 @@ std::vector<double> joined_numbers(const LibAttr& attr)
 
 // index ends of one table
 struct TableSpan {
+    std::string pin;
     std::string table;
     double transition_low = 0, transition_high = 0;
     bool has_load = false;
@@ -52,9 +53,10 @@ std::pair<double, double> index_ends(const LibAttr& index, const std::string& ta
     return {*low, *high};
 }
 
-TableSpan table_span(const LibGroup& table, const std::string& cell)
+TableSpan table_span(const LibGroup& table, const std::string& cell, const std::string& pin)
 {
     TableSpan span;
+    span.pin = pin;
     span.table = table.type + " table of " + cell + " at Liberty line " + std::to_string(table.line);
     const LibAttr* index_1 = table.find("index_1");
     if (!index_1)
@@ -72,16 +74,34 @@ std::vector<TableSpan> table_spans(const LibGroup& cell, const std::string& name
 {
     std::vector<TableSpan> spans;
     for (const LibGroup* pin : cell.children("pin")) {
+        std::string pin_name = pin->args.empty() ? std::string() : pin->args.front();
         for (const LibGroup* timing : pin->children("timing"))
             for (const char* kind : {"rise_transition", "fall_transition"})
                 for (const LibGroup* table : timing->children(kind))
-                    spans.push_back(table_span(*table, name));
+                    spans.push_back(table_span(*table, name, pin_name));
         for (const LibGroup* power : pin->children("internal_power"))
             for (const char* kind : {"rise_power", "fall_power"})
                 for (const LibGroup* table : power->children(kind))
-                    spans.push_back(table_span(*table, name));
+                    spans.push_back(table_span(*table, name, pin_name));
     }
     return spans;
+}
+
+std::vector<std::string> output_pins(const LibGroup& cell)
+{
+    std::vector<std::string> outputs;
+    for (const LibGroup* pin : cell.children("pin"))
+        if (pin->has("direction") && pin->value("direction") == "output" && !pin->args.empty())
+            outputs.push_back(pin->args.front());
+    return outputs;
+}
+
+std::string joined(const std::vector<std::string>& names)
+{
+    std::string text;
+    for (const std::string& name : names)
+        text += (text.empty() ? "" : ", ") + name;
+    return text;
 }
 
 }
@@ -90,6 +110,7 @@ std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGr
 {
     const std::string name = cell.args.empty() ? std::string() : cell.args.front();
     std::vector<TableSpan> spans = table_spans(cell, name);
+    std::vector<std::string> outputs = output_pins(cell);
 
     std::vector<UnseenPoint> points;
     int line_number = 0;
@@ -98,41 +119,91 @@ std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGr
         std::string line = trim(raw.substr(0, raw.find('#')));
         if (line.empty())
             continue;
-        std::string where = path + ":" + std::to_string(line_number) + ": ";
+        std::string where = path + ":" + std::to_string(line_number);
         std::vector<std::string> words = split_words(line);
-        if (words.size() != 3)
-            throw Error(where + "expected CELL TRANSITION LOAD");
+        if (words.size() < 3)
+            throw Error(where + ": expected CELL TRANSITION LOAD, or CELL TRANSITION OUTPUT=LOAD for each output");
 
         // no SPICE suffix, because the numbers are taken in the library's units
         auto plain = [&](const std::string& word, const std::string& what) {
             double value = 0;
             if (!read_double(word, value))
-                throw Error(where + what + " '" + word + "' is not a plain number in library units");
+                throw Error(where + ": " + what + " '" + word + "' is not a plain number in library units");
+            if (!(value > 0))
+                throw Error(where + ": " + what + " must be positive");
             return value;
         };
         UnseenPoint point;
+        point.where = where;
         point.transition = plain(words[1], "transition");
-        point.load = plain(words[2], "load");
-        if (!(point.transition > 0) || !(point.load > 0))
-            throw Error(where + "transition and load must be positive");
+        bool named = words[2].find('=') != std::string::npos;
+        if (!named && words.size() != 3)
+            throw Error(where + ": expected one load, or OUTPUT=LOAD for each output");
+        for (size_t k = 2; k < words.size(); ++k) {
+            size_t equals = words[k].find('=');
+            if (!named) {
+                point.loads[""] = plain(words[k], "load");
+                continue;
+            }
+            if (equals == std::string::npos || equals == 0)
+                throw Error(where + ": '" + words[k] + "' is not OUTPUT=LOAD");
+            std::string output = words[k].substr(0, equals);
+            if (point.loads.count(output))
+                throw Error(where + ": output " + output + " is loaded twice");
+            point.loads[output] = plain(words[k].substr(equals + 1), "load of " + output);
+        }
         if (words[0] != name)
             continue;
+
+        if (!named) {
+            if (outputs.size() != 1)
+                throw Error(where + ": " + name + " has outputs " + joined(outputs) +
+                            ", so each load is written OUTPUT=LOAD");
+            point.loads = {{outputs.front(), point.loads.at("")}};
+        }
+        for (const auto& [output, load] : point.loads)
+            if (std::find(outputs.begin(), outputs.end(), output) == outputs.end())
+                throw Error(where + ": " + name + " has no output " + output);
 
         // off a table, the check would judge extrapolated figures
         for (const TableSpan& span : spans) {
             if (point.transition < span.transition_low || point.transition > span.transition_high)
-                throw Error(where + "transition " + words[1] + " lies outside index_1 (" +
+                throw Error(where + ": transition " + words[1] + " lies outside index_1 (" +
                             format_number(span.transition_low) + " to " + format_number(span.transition_high) +
                             ") of the " + span.table);
-            if (span.has_load && (point.load < span.load_low || point.load > span.load_high))
-                throw Error(where + "load " + words[2] + " lies outside index_2 (" + format_number(span.load_low) +
-                            " to " + format_number(span.load_high) + ") of the " + span.table);
+            auto load = point.loads.find(span.pin);
+            if (span.has_load && load != point.loads.end() &&
+                (load->second < span.load_low || load->second > span.load_high))
+                throw Error(where + ": load " + format_number(load->second) + " of " + span.pin +
+                            " lies outside index_2 (" + format_number(span.load_low) + " to " +
+                            format_number(span.load_high) + ") of the " + span.table);
         }
         points.push_back(point);
     }
     if (points.empty())
         throw Error(path + ": no unseen point for " + name);
     return points;
+}
+
+std::string event_name(const Event& event, const std::vector<std::string>& inputs)
+{
+    return event.pin + " " + edge_name(event.edge) +
+           (event.side.empty() ? "" : " " + state_condition(inputs, event.side)) + (event.hidden() ? " hidden" : "");
+}
+
+void check_point_loads(const std::vector<UnseenPoint>& points, const std::vector<Event>& events,
+                       const std::vector<std::string>& outputs, const std::vector<std::string>& inputs)
+{
+    for (const UnseenPoint& point : points) {
+        for (const Event& event : events)
+            for (const auto& [output, edge] : event.switching)
+                if (!point.loads.count(output))
+                    throw Error(point.where + ": " + event_name(event, inputs) + " switches " + output +
+                                ", which this point does not load");
+        for (const std::string& output : outputs)
+            if (!point.loads.count(output))
+                throw Error(point.where + ": the point does not load " + output);
+    }
 }
 
 double energy_error_pct(double model, double direct)
@@ -168,6 +239,29 @@ bool applies(const LibGroup& group, const std::map<std::string, int>& state)
     return !when || eval_bool(when->values.at(0), state);
 }
 
+// the internal_power groups that one event triggers under one pin
+std::vector<const LibGroup*> triggered_groups(const LibGroup& cell, const std::string& pin_name, const std::string& related,
+                                              const std::map<std::string, int>& state)
+{
+    const LibGroup* pin = cell.child("pin", pin_name);
+    if (!pin)
+        throw Error("cell has no pin " + pin_name);
+    std::vector<const LibGroup*> groups;
+    for (const LibGroup* power : pin->children("internal_power")) {
+        bool related_to = power->has("related_pin") && power->value("related_pin") == related;
+        if ((related.empty() ? !power->has("related_pin") : related_to) && applies(*power, state))
+            groups.push_back(power);
+    }
+    return groups;
+}
+
+std::map<std::string, int> state_before(const Event& event)
+{
+    std::map<std::string, int> state = event.side;
+    state[event.pin] = event.edge == Edge::rise ? 0 : 1;
+    return state;
+}
+
 const LibGroup& table_of(const LibGroup& power, const std::string& kind)
 {
     auto tables = power.children(kind);
@@ -179,33 +273,50 @@ const LibGroup& table_of(const LibGroup& power, const std::string& kind)
 
 }
 
+void check_group_cover(const LibGroup& cell, const std::vector<Event>& events, const std::vector<std::string>& inputs)
+{
+    const std::string name = cell.args.empty() ? std::string() : cell.args.front();
+    for (const Event& event : events) {
+        std::map<std::string, int> state = state_before(event);
+        std::vector<std::pair<std::string, std::string>> covers;   // pin, related pin
+        if (event.hidden())
+            covers.push_back({event.pin, ""});
+        for (const auto& [output, edge] : event.switching)
+            covers.push_back({output, event.pin});
+        for (const auto& [pin, related] : covers) {
+            size_t count = triggered_groups(cell, pin, related, state).size();
+            std::string what = name + " " + event_name(event, inputs) + ": ";
+            if (count == 0)
+                throw Error(what + "no internal_power group of pin " + pin + " covers it");
+            if (count > 1)
+                throw Error(what + std::to_string(count) + " internal_power groups of pin " + pin +
+                            " cover it, which would count its energy " + std::to_string(count) + " times");
+        }
+    }
+}
+
 ModelEnergy library_energy(const LibGroup& cell, const std::string& pin, bool pin_rises,
                            const std::map<std::string, int>& state, const std::map<std::string, std::string>& switching,
-                           double transition, double load, double time_unit, double energy_unit)
+                           double transition, const std::map<std::string, double>& loads, double time_unit,
+                           double energy_unit)
 {
     ModelEnergy energy;
     double t = transition / time_unit;
     if (switching.empty()) {
-        const LibGroup* input = cell.child("pin", pin);
-        if (!input)
-            throw Error("cell has no pin " + pin);
-        for (const LibGroup* power : input->children("internal_power")) {
-            if (power->has("related_pin") || !applies(*power, state))
-                continue;
+        for (const LibGroup* power : triggered_groups(cell, pin, "", state)) {
             energy.joules += table_lookup(table_of(*power, pin_rises ? "rise_power" : "fall_power"), t, 0) * energy_unit;
             ++energy.groups;
         }
         return energy;
     }
     for (const auto& [output, edge] : switching) {
-        const LibGroup* group = cell.child("pin", output);
-        if (!group)
-            throw Error("cell has no pin " + output);
-        for (const LibGroup* power : group->children("internal_power")) {
-            if (!power->has("related_pin") || power->value("related_pin") != pin || !applies(*power, state))
-                continue;
+        auto load = loads.find(output);
+        if (load == loads.end())
+            throw Error("no load given for output " + output);
+        for (const LibGroup* power : triggered_groups(cell, output, pin, state)) {
             energy.joules +=
-                table_lookup(table_of(*power, edge == "rise" ? "rise_power" : "fall_power"), t, load) * energy_unit;
+                table_lookup(table_of(*power, edge == "rise" ? "rise_power" : "fall_power"), t, load->second) *
+                energy_unit;
             ++energy.groups;
         }
     }
@@ -213,8 +324,8 @@ ModelEnergy library_energy(const LibGroup& cell, const std::string& pin, bool pi
 }
 
 // output transition the library gives, to size the run
-static double library_transition(const LibGroup& cell, const Event& event, double transition, double load,
-                                 double time_unit)
+static double library_transition(const LibGroup& cell, const Event& event, double transition,
+                                 const std::map<std::string, double>& loads, double time_unit)
 {
     double longest = 0;
     for (const auto& [output, edge] : event.switching) {
@@ -225,7 +336,7 @@ static double library_transition(const LibGroup& cell, const Event& event, doubl
             if (!timing->has("related_pin") || timing->value("related_pin") != event.pin)
                 continue;
             for (const LibGroup* table : timing->children(edge == Edge::rise ? "rise_transition" : "fall_transition"))
-                longest = std::max(longest, table_lookup(*table, transition / time_unit, load) * time_unit);
+                longest = std::max(longest, table_lookup(*table, transition / time_unit, loads.at(output)) * time_unit);
         }
     }
     return longest;
@@ -256,6 +367,13 @@ int run_energy_check(const EnergyCheckOptions& options)
     Simulator simulator(options.workdir + "/runs", cache, options.spice, options.workers);
     Simulator::DcResult dc = simulator.run_dc(setup);
     std::vector<Event> events = enumerate_events(dc.table);
+    try {
+        check_point_loads(unseen, events, setup.subckt.outputs, setup.subckt.inputs);
+        check_group_cover(*cell, events, setup.subckt.inputs);
+    } catch (const Error& error) {
+        std::cout << "energy check failed: " << error.what() << std::endl;
+        return 1;
+    }
 
     double time_unit = header.time_scale();
     double cap_unit = header.capacitance_scale();
@@ -269,9 +387,9 @@ int run_energy_check(const EnergyCheckOptions& options)
             spec.event = events[e];
             spec.transition = unseen[u].transition * time_unit;
             for (const std::string& output : setup.subckt.outputs)
-                spec.loads[output] = unseen[u].load * cap_unit;
+                spec.loads[output] = unseen[u].loads.at(output) * cap_unit;
             double ramp = ramp_time(spec.transition, setup.thresholds, spec.event.edge);
-            double output_transition = library_transition(*cell, spec.event, spec.transition, unseen[u].load, time_unit);
+            double output_transition = library_transition(*cell, spec.event, spec.transition, unseen[u].loads, time_unit);
             spec.stop_after_ramp =
                 spec.event.hidden()
                     ? std::max(hidden_floor, hidden_ramps * ramp)
@@ -282,53 +400,49 @@ int run_energy_check(const EnergyCheckOptions& options)
         }
     std::vector<PointOutcome> outcomes = simulator.run_points(points, "energy");
 
+    auto load_text = [&](const UnseenPoint& point) {
+        std::ostringstream text;
+        if (point.loads.size() == 1)
+            text << point.loads.begin()->second;
+        else
+            for (const auto& [output, load] : point.loads)
+                text << (output == point.loads.begin()->first ? "" : ", ") << output << " " << load;
+        return text.str();
+    };
     double worst = 0;
-    int uncovered = 0;
     std::string worst_text = "none";
     std::ostringstream table;
-    table << "| event | transition (ns) | load (pF) | library (fJ) | ngspice (fJ) | error (%) |\n"
-          << "| --- | --- | --- | --- | --- | --- |\n";
+    table << "| event | transition (ns) | load (pF) | groups | library (fJ) | ngspice (fJ) | error (%) |\n"
+          << "| --- | --- | --- | --- | --- | --- | --- |\n";
     for (size_t i = 0; i < points.size(); ++i) {
         const Event& event = events[owners[i].first];
         const UnseenPoint& point = unseen[owners[i].second];
-        std::string name = event.pin + " " + edge_name(event.edge) +
-                           (event.side.empty() ? "" : " " + state_condition(setup.subckt.inputs, event.side)) +
-                           (event.hidden() ? " hidden" : "");
+        std::string name = event_name(event, setup.subckt.inputs);
         if (!outcomes[i].ok)
             throw Error(options.cell + " " + name + ": " + outcomes[i].error);
         double direct = event.hidden() ? outcomes[i].result.event_energy : outcomes[i].result.internal_energy;
 
-        std::map<std::string, int> state = event.side;
-        state[event.pin] = event.edge == Edge::rise ? 0 : 1;
         std::map<std::string, std::string> switching;
         for (const auto& [output, edge] : event.switching)
             switching[output] = edge_name(edge);
-        ModelEnergy model = library_energy(*cell, event.pin, event.edge == Edge::rise, state, switching,
-                                           points[i].second.transition, point.load, time_unit, energy_unit);
+        ModelEnergy model = library_energy(*cell, event.pin, event.edge == Edge::rise, state_before(event), switching,
+                                           points[i].second.transition, point.loads, time_unit, energy_unit);
         double error = energy_error_pct(model.joules, direct);
-        if (model.groups == 0) {
-            ++uncovered;
-            std::cout << "energy: " << options.cell << " " << name << " is covered by no internal_power group"
-                      << std::endl;
-        } else if (worst_text == "none" || error > worst) {
+        if (worst_text == "none" || error > worst) {
             worst = error;
-            std::ostringstream where;
-            where << name << " at " << point.transition << " ns, " << point.load << " pF";
-            worst_text = where.str();
+            worst_text = name + " at " + format_number(point.transition) + " ns, " + load_text(point) + " pF";
         }
-        table << "| " << name << " | " << point.transition << " | " << point.load << " | " << std::setprecision(4)
-              << model.joules * 1e15 << " | " << direct * 1e15 << " | " << error
-              << (model.groups == 0 ? " (no group)" : "") << " |\n";
+        table << "| " << name << " | " << point.transition << " | " << load_text(point) << " | " << model.groups
+              << " | " << std::setprecision(4) << model.joules * 1e15 << " | " << direct * 1e15 << " | " << error
+              << " |\n";
     }
 
-    bool pass = worst <= energy_bound_pct && uncovered == 0;
+    bool pass = worst <= energy_bound_pct;
     std::cout << "energy: " << options.cell << ": " << points.size() << " direct runs, worst at " << worst_text
               << std::endl;
     std::cout << "worst_error_pct = " << std::setprecision(6) << worst << std::endl;
-    std::cout << "uncovered_events = " << uncovered << std::endl;
     std::cout << "energy check " << (pass ? "passed" : "failed") << ": worst error " << std::setprecision(4) << worst
-              << " % against the bound of " << energy_bound_pct << " % or 2 fJ, " << uncovered
-              << " events with no group" << std::endl;
+              << " % against the bound of " << energy_bound_pct << " % or 2 fJ" << std::endl;
     if (!options.report.empty())
         write_atomic(options.report, table.str());
     if (options.report_only)

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "char/logic.h"
 #include "kit/liberty_parse.h"
 #include "spice/ngspice.h"
 
@@ -30,14 +31,25 @@ constexpr double energy_bound_pct = 5.0;
 constexpr double energy_floor_joules = 2e-15;
 
 struct UnseenPoint {
-    double transition = 0;   // library time unit
-    double load = 0;         // library capacitance unit
+    double transition = 0;                  // library time unit
+    std::map<std::string, double> loads;    // output -> library capacitance unit
+    std::string where;                      // file and line
 };
 
-// the cell's "CELL TRANSITION LOAD" lines, plain numbers in library units; throws naming the line
-// on a garbled number or a suffix on any line, and on a point of the cell off any of its
-// rise_transition, fall_transition, rise_power or fall_power tables
+// The cell's lines, plain numbers in library units: "CELL TRANSITION LOAD" for a cell with one
+// output, "CELL TRANSITION SUM=LOAD COUT=LOAD" for several. Throws naming the line on a garbled
+// number, a suffix or an unknown output on any line, and on a point of the cell off any of its
+// rise_transition, fall_transition, rise_power or fall_power tables.
 std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGroup& cell);
+
+// throws naming the point and the first event that switches an output the point leaves unloaded
+void check_point_loads(const std::vector<UnseenPoint>& points, const std::vector<Event>& events,
+                       const std::vector<std::string>& outputs, const std::vector<std::string>& inputs);
+
+// Throws naming the first event that a switching output or, for a hidden event, its input pin
+// covers with no internal_power group or with more than one. The groups of one event must add up
+// to its energy, so a missing group or a second one is an error before anything runs.
+void check_group_cover(const LibGroup& cell, const std::vector<Event>& events, const std::vector<std::string>& inputs);
 
 // the error figure of one comparison
 double energy_error_pct(double model, double direct);
@@ -51,7 +63,11 @@ struct ModelEnergy {
 };
 ModelEnergy library_energy(const LibGroup& cell, const std::string& pin, bool pin_rises,
                            const std::map<std::string, int>& state, const std::map<std::string, std::string>& switching,
-                           double transition, double load, double time_unit, double energy_unit);
+                           double transition, const std::map<std::string, double>& loads, double time_unit,
+                           double energy_unit);
+
+// "A rise !B&CIN", with " hidden" for an event that switches no output
+std::string event_name(const Event& event, const std::vector<std::string>& inputs);
 
 // returns the exit status: 0 within the bound, 1 outside it, and throws when a run fails
 int run_energy_check(const EnergyCheckOptions& options);

@@ -267,6 +267,24 @@ const char* sense_name(Sense sense)
     return sense == Sense::positive ? "positive_unate" : "negative_unate";
 }
 
+std::string primary_output(const std::vector<Event>& events, const std::vector<std::string>& outputs)
+{
+    if (outputs.empty())
+        throw Error("a cell with no output has no primary output");
+    std::string best;
+    size_t best_count = 0;
+    for (const std::string& output : outputs) {
+        size_t count = 0;
+        for (const Event& event : events)
+            count += event.switching.count(output);
+        if (best.empty() || count > best_count) {
+            best = output;
+            best_count = count;
+        }
+    }
+    return best;
+}
+
 std::vector<Event> enumerate_events(const TruthTable& table)
 {
     int rows = table.rows();

@@ -42,6 +42,10 @@ enum class Sense { positive, negative };
 Sense arc_sense(const Event& event, const std::string& output);
 const char* sense_name(Sense sense);
 
+// The output that the most events switch, ties to the earlier in outputs. An event that switches
+// two outputs keeps its energy at the other output's reference load under this one's group.
+std::string primary_output(const std::vector<Event>& events, const std::vector<std::string>& outputs);
+
 // every pin, edge and side state, in input order, rise before fall, side states in row order
 std::vector<Event> enumerate_events(const TruthTable& table);
 

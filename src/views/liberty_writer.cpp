@@ -310,8 +310,32 @@ LibraryParts cell_library(const LibertyHeader& header, const std::string& librar
         parts.templates[name] = text.str();
     };
 
+    std::vector<Event> switching_events;
+    for (const nlohmann::json& event : events) {
+        Event parsed;
+        parsed.pin = event.at("pin");
+        parsed.edge = edge_of(event.at("edge"));
+        for (const auto& [output, edge] : event.at("switching").items())
+            parsed.switching[output] = edge_of(edge);
+        switching_events.push_back(parsed);
+    }
+    std::string primary = primary_output(switching_events, outputs);
+
     std::ostringstream text;
     text << "  cell (" << quoted(cell) << ") {\n";
+    if (outputs.size() > 1) {
+        std::string held, others;
+        for (const std::string& output : outputs) {
+            held += (held.empty() ? "" : ", ") + output + " " +
+                    number(reference.at(output).get<double>() / units.capacitance) + " " +
+                    header.capacitive_load_unit;
+            if (output != primary)
+                others += (others.empty() ? "" : ", ") + output;
+        }
+        text << "    /* Each output's tables hold the other outputs at their reference loads (" << held
+             << "). An event that switches more than one output keeps its internal energy under " << primary
+             << " and only the change with the other output's load under " << others << ". */\n";
+    }
     text << "    area : " << number(area) << ";\n";
 
     // leakage per state, and their mean
@@ -406,11 +430,19 @@ LibraryParts cell_library(const LibertyHeader& header, const std::string& librar
                         if (event.at("side").get<std::map<std::string, int>>() != side ||
                             edge_of(event.at("switching").at(output)) != edge)
                             continue;
+                        // superposition: the primary output's group carries the event at the reference
+                        // loads, so the other output's group adds only what its own load changes
+                        bool change_only = switching_events.at(e).switching.size() > 1 && output != primary;
                         std::vector<std::vector<double>> values(transition.size());
-                        for (size_t i = 0; i < transition.size(); ++i)
+                        for (size_t i = 0; i < transition.size(); ++i) {
+                            double base = change_only
+                                              ? index.at(e, transition[i], reference, cell).at("internal_energy").get<double>()
+                                              : 0.0;
                             for (double c : load)
                                 values[i].push_back(
-                                    index.at(e, transition[i], loads_with(output, c), cell).at("internal_energy"));
+                                    index.at(e, transition[i], loads_with(output, c), cell).at("internal_energy").get<double>() -
+                                    base);
+                        }
                         text << table(edge == Edge::rise ? "rise_power" : "fall_power", power_name, transition, &load,
                                       values, units.time, units.capacitance, units.energy, "        ");
                     }

@@ -223,6 +223,64 @@ TEST(CommandLine, OutputNeitherHighNorLowStopsChar)
     EXPECT_FALSE(file_exists(status_path(earlier.build, corner, "plain", nand2)));
 }
 
+// The energy check on fa_1 stops after its dc run, before any transient, with one line that names
+// the event, both for a point that loads SUM alone and for a Liberty that lacks COUT's group of one
+// two-output event.
+CommandResult fa_1_energy_check(EarlierRun& earlier, const std::string& library_text, const std::string& points_text)
+{
+    std::string library = earlier.folder / "fa_1.lib";
+    std::string points = earlier.folder / "points.txt";
+    write_atomic(library, library_text);
+    write_atomic(points, points_text);
+    return unripple_test::run_unripple({"check", "energy", "--cell", "sky130_fd_sc_hd__fa_1", "--lib", library,
+                                        "--points", points, "--workdir", earlier.folder / "check", "--cache",
+                                        earlier.cache, "-j", "1"},
+                                       earlier.folder.path());
+}
+
+void expect_one_failure_line(const CommandResult& result, const std::vector<std::string>& named)
+{
+    EXPECT_EQ(result.status, 1) << result.err;
+    std::vector<std::string> lines = text_lines(result.out);
+    ASSERT_EQ(lines.size(), 1u) << result.out;
+    EXPECT_EQ(lines.front().rfind("energy check failed: ", 0), 0u) << lines.front();
+    for (const std::string& word : named)
+        EXPECT_NE(lines.front().find(word), std::string::npos) << "'" << word << "' not in: " << lines.front();
+}
+
+TEST(CommandLine, EnergyCheckRefusesAPointThatLoadsOneOutput)
+{
+    EarlierRun earlier;
+    std::string library = read_file("lib/tt_025C_1v80/sky130_fd_sc_hd__fa_1.lib");
+    CommandResult result = fa_1_energy_check(earlier, library, "sky130_fd_sc_hd__fa_1  0.09  SUM=0.006\n");
+    expect_one_failure_line(result, {"points.txt:1", "A rise !B&CIN", "switches COUT", "does not load"});
+    EXPECT_EQ(result.err.find("points to simulate"), std::string::npos) << result.err;
+}
+
+TEST(CommandLine, EnergyCheckRefusesALibertyMissingOneGroupOfATwoOutputEvent)
+{
+    EarlierRun earlier;
+    std::string library = read_file("lib/tt_025C_1v80/sky130_fd_sc_hd__fa_1.lib");
+
+    // drop COUT's internal_power group for A with B high and CIN low
+    std::string marker = "        related_pin : \"A\";\n        when : \"B&!CIN\";\n";
+    size_t cout_pin = library.find("    pin (\"COUT\")");
+    ASSERT_NE(cout_pin, std::string::npos);
+    size_t at = library.find(marker, cout_pin);
+    ASSERT_NE(at, std::string::npos);
+    size_t begin = library.rfind("      internal_power () {\n", at);
+    size_t end = library.find("\n      }\n", at) + std::string("\n      }\n").size();
+    size_t sum_pin = library.find("    pin (\"SUM\")");
+    ASSERT_GT(sum_pin, cout_pin);
+    ASSERT_LT(end, sum_pin);
+    library.erase(begin, end - begin);
+
+    CommandResult result =
+        fa_1_energy_check(earlier, library, "sky130_fd_sc_hd__fa_1  0.09  SUM=0.006  COUT=0.004\n");
+    expect_one_failure_line(result, {"sky130_fd_sc_hd__fa_1 A rise B&!CIN", "pin COUT"});
+    EXPECT_EQ(result.err.find("points to simulate"), std::string::npos) << result.err;
+}
+
 // one test and one cache for every breakage, so the dc deck runs once
 TEST(CommandLine, BrokenTranDeckFailsTheCell)
 {

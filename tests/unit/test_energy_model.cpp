@@ -1,3 +1,4 @@
+#include "char/boolexpr.h"
 #include "char/energy_check.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -105,7 +106,7 @@ const LibGroup& demo_cell()
 ModelEnergy energy(const std::string& pin, bool pin_rises, const std::map<std::string, int>& state,
                    const std::map<std::string, std::string>& switching, double transition, double load)
 {
-    return library_energy(demo_cell(), pin, pin_rises, state, switching, transition, load, ns, pJ);
+    return library_energy(demo_cell(), pin, pin_rises, state, switching, transition, {{"Y", load}}, ns, pJ);
 }
 
 // a file in a fresh folder, removed with it
@@ -293,9 +294,9 @@ TEST(EnergyModel, UnseenPointsForOneCell)
     std::vector<UnseenPoint> points = read_points(file);
     ASSERT_EQ(points.size(), 2u);
     EXPECT_DOUBLE_EQ(points[0].transition, 0.017);
-    EXPECT_DOUBLE_EQ(points[0].load, 0.0011);
+    EXPECT_DOUBLE_EQ(points[0].loads.at("Y"), 0.0011);
     EXPECT_DOUBLE_EQ(points[1].transition, 1.2);
-    EXPECT_DOUBLE_EQ(points[1].load, 0.5);
+    EXPECT_DOUBLE_EQ(points[1].loads.at("Y"), 0.5);
 }
 
 TEST(EnergyModel, GarbledUnseenPointThrows)
@@ -384,8 +385,8 @@ TEST(EnergyModel, UnseenPointJustInsideTheTablesReads)
     std::vector<UnseenPoint> points = read_points(file);
     ASSERT_EQ(points.size(), 3u);
     EXPECT_DOUBLE_EQ(points[0].transition, 1.2999);
-    EXPECT_DOUBLE_EQ(points[0].load, 0.00081);
-    EXPECT_DOUBLE_EQ(points[2].load, 0.55);
+    EXPECT_DOUBLE_EQ(points[0].loads.at("Y"), 0.00081);
+    EXPECT_DOUBLE_EQ(points[2].loads.at("Y"), 0.55);
 }
 
 TEST(EnergyModel, CommittedPointsLieInsideTheCommittedLibrary)
@@ -395,4 +396,215 @@ TEST(EnergyModel, CommittedPointsLieInsideTheCommittedLibrary)
         SCOPED_TRACE(cell->args.front());
         EXPECT_FALSE(read_unseen_points("tests/cases/energy_unseen.txt", *cell).empty());
     }
+}
+
+namespace {
+
+// a two-output cell whose COUT tables end at 0.1 pF and SUM tables at 0.2 pF
+const char* adder_library = R"(library (adder) {
+  cell (demo_adder) {
+    pin (A) {
+      direction : input;
+    }
+    pin (COUT) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        rise_transition (d2) {
+          index_1 ("0.01, 1.5");
+          index_2 ("0.0005, 0.1");
+          values ("1, 2", "3, 4");
+        }
+      }
+    }
+    pin (SUM) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        fall_transition (d2) {
+          index_1 ("0.01, 1.5");
+          index_2 ("0.0005, 0.2");
+          values ("1, 2", "3, 4");
+        }
+      }
+    }
+  }
+}
+)";
+
+std::vector<UnseenPoint> read_adder_points(const PointsFile& file)
+{
+    static const LibGroup library = parse_liberty(adder_library, "adder.lib");
+    return read_unseen_points(file.path, *library.child("cell", "demo_adder"));
+}
+
+std::string adder_error(const std::string& text)
+{
+    PointsFile file(text);
+    try {
+        read_adder_points(file);
+    } catch (const Error& error) {
+        std::string message = error.what();
+        return message.substr(message.find(':') == std::string::npos ? 0 : message.rfind(".txt:") + 4);
+    }
+    return "";
+}
+
+// the truth table of a written cell from its functions, and its events
+std::vector<Event> events_of(const LibGroup& cell, std::vector<std::string>& inputs)
+{
+    TruthTable table;
+    for (const LibGroup* pin : cell.children("pin"))
+        (pin->value("direction") == "input" ? table.inputs : table.outputs).push_back(pin->args.front());
+    for (int row = 0; row < table.rows(); ++row) {
+        std::vector<int> values;
+        for (const std::string& output : table.outputs)
+            values.push_back(eval_bool(cell.child("pin", output)->value("function"), table.state(row)) ? 1 : 0);
+        table.values.push_back(values);
+    }
+    inputs = table.inputs;
+    return enumerate_events(table);
+}
+
+const std::string fa_1 = "sky130_fd_sc_hd__fa_1";
+const std::string fa_1_lib = "lib/tt_025C_1v80/sky130_fd_sc_hd__fa_1.lib";
+
+std::string cover_error(const LibGroup& cell)
+{
+    std::vector<std::string> inputs;
+    std::vector<Event> events = events_of(cell, inputs);
+    try {
+        check_group_cover(cell, events, inputs);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// COUT's group for A with B high and CIN low, or its index among the pin's groups
+LibGroup* cout_group_of_a(LibGroup& cell, size_t* index = nullptr)
+{
+    LibGroup* cout = nullptr;
+    for (LibGroup& pin : cell.groups)
+        if (pin.type == "pin" && pin.args.front() == "COUT")
+            cout = &pin;
+    for (size_t k = 0; cout && k < cout->groups.size(); ++k) {
+        LibGroup& group = cout->groups[k];
+        if (group.type == "internal_power" && group.value("related_pin") == "A" && group.value("when") == "B&!CIN") {
+            if (index)
+                *index = k;
+            return &group;
+        }
+    }
+    return nullptr;
+}
+
+LibGroup committed_fa_1()
+{
+    LibGroup library = parse_liberty_file(fa_1_lib);
+    return *library.child("cell", fa_1);
+}
+
+}
+
+TEST(EnergyModel, NamedLoadsOfATwoOutputCell)
+{
+    PointsFile file("demo_adder  0.05  SUM=0.15  COUT=0.05\ndemo_adder  0.3  COUT=0.1  SUM=0.0005\n");
+    std::vector<UnseenPoint> points = read_adder_points(file);
+    ASSERT_EQ(points.size(), 2u);
+    EXPECT_DOUBLE_EQ(points[0].loads.at("SUM"), 0.15);
+    EXPECT_DOUBLE_EQ(points[0].loads.at("COUT"), 0.05);
+    EXPECT_DOUBLE_EQ(points[1].loads.at("COUT"), 0.1);
+    EXPECT_EQ(points[1].where, file.path + ":2");
+
+    // each load is held to its own output's tables
+    EXPECT_EQ(adder_error("demo_adder  0.05  SUM=0.05  COUT=0.15\n").rfind(":1: load 0.15 of COUT lies outside", 0),
+              0u);
+    EXPECT_EQ(adder_error("demo_adder  0.05  SUM=0.2001  COUT=0.05\n").rfind(":1: load 0.2001 of SUM lies outside", 0),
+              0u);
+}
+
+TEST(EnergyModel, TwoOutputCellRefusesAPlainOrMisnamedLoad)
+{
+    EXPECT_EQ(adder_error("demo_adder  0.05  0.01\n"),
+              ":1: demo_adder has outputs COUT, SUM, so each load is written OUTPUT=LOAD");
+    EXPECT_EQ(adder_error("demo_adder  0.05  SUM=0.01  CARRY=0.01\n"), ":1: demo_adder has no output CARRY");
+    EXPECT_EQ(adder_error("demo_adder  0.05  SUM=0.01  SUM=0.02\n"), ":1: output SUM is loaded twice");
+    EXPECT_EQ(adder_error("demo_adder  0.05  SUM=0.01  0.02\n"), ":1: '0.02' is not OUTPUT=LOAD");
+    EXPECT_EQ(adder_error("demo_adder  0.05  =0.01\n"), ":1: '=0.01' is not OUTPUT=LOAD");
+    EXPECT_NE(adder_error("demo_adder  0.05  SUM=\n").find("not a plain number"), std::string::npos);
+    EXPECT_NE(adder_error("demo_adder  0.05  SUM=0.01p  COUT=0.01\n").find("not a plain number"), std::string::npos);
+    EXPECT_NE(adder_error("demo_adder  0.05  SUM=-0.01  COUT=0.01\n").find("must be positive"), std::string::npos);
+}
+
+TEST(EnergyModel, PointLoadingOneOutputFailsNamingTheEvent)
+{
+    TruthTable table;
+    table.inputs = {"A", "B", "CIN"};
+    table.outputs = {"COUT", "SUM"};
+    for (int row = 0; row < 8; ++row) {
+        int a = row >> 2, b = (row >> 1) & 1, c = row & 1;
+        table.values.push_back({(a & b) | (a & c) | (b & c), a ^ b ^ c});
+    }
+    std::vector<Event> events = enumerate_events(table);
+    auto message = [&](const std::map<std::string, double>& loads) {
+        UnseenPoint point;
+        point.transition = 0.05;
+        point.loads = loads;
+        point.where = "points.txt:7";
+        try {
+            check_point_loads({point}, events, table.outputs, table.inputs);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    EXPECT_EQ(message({{"SUM", 0.01}}), "points.txt:7: A rise !B&CIN switches COUT, which this point does not load");
+    EXPECT_EQ(message({{"COUT", 0.01}}), "points.txt:7: A rise !B&!CIN switches SUM, which this point does not load");
+    EXPECT_EQ(message({{"COUT", 0.01}, {"SUM", 0.02}}), "");
+
+    // an output that no event switches still needs its load for the run
+    std::vector<Event> sum_only;
+    for (const Event& event : events)
+        if (!event.switching.count("COUT"))
+            sum_only.push_back(event);
+    UnseenPoint point;
+    point.loads = {{"SUM", 0.01}};
+    point.where = "points.txt:3";
+    EXPECT_THROW(check_point_loads({point}, sum_only, table.outputs, table.inputs), Error);
+}
+
+TEST(EnergyModel, CommittedLibraryCoversEveryEventOnce)
+{
+    LibGroup library = parse_liberty_file("lib/unripple_tt.lib");
+    for (const LibGroup* cell : library.children("cell")) {
+        SCOPED_TRACE(cell->args.front());
+        EXPECT_EQ(cover_error(*cell), "");
+    }
+}
+
+TEST(EnergyModel, TwoOutputEventWithAGroupMissingFailsNamingTheEvent)
+{
+    LibGroup cell = committed_fa_1();
+    size_t index = 0;
+    ASSERT_NE(cout_group_of_a(cell, &index), nullptr);
+    for (LibGroup& pin : cell.groups)
+        if (pin.type == "pin" && pin.args.front() == "COUT")
+            pin.groups.erase(pin.groups.begin() + long(index));
+    EXPECT_EQ(cover_error(cell), fa_1 + " A rise B&!CIN: no internal_power group of pin COUT covers it");
+}
+
+TEST(EnergyModel, TwoOutputEventWithAGroupTwiceFailsNamingTheEvent)
+{
+    LibGroup cell = committed_fa_1();
+    LibGroup* group = cout_group_of_a(cell);
+    ASSERT_NE(group, nullptr);
+    LibGroup copy = *group;
+    for (LibGroup& pin : cell.groups)
+        if (pin.type == "pin" && pin.args.front() == "COUT")
+            pin.groups.push_back(copy);
+    EXPECT_EQ(cover_error(cell),
+              fa_1 + " A rise B&!CIN: 2 internal_power groups of pin COUT cover it, which would count its energy 2 times");
 }

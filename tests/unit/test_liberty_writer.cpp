@@ -1,3 +1,5 @@
+#include "char/energy_check.h"
+#include "char/logic.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "kit/liberty_parse.h"
@@ -357,4 +359,175 @@ TEST(LibertyWriter, NonUnateSenseTakesItsSlowestSideState)
             EXPECT_EQ(group->child("cell_" + other, "unripple_delay_2x2"), nullptr);
         }
     }
+}
+
+namespace {
+
+// A half adder (COUT = A&B, SUM = A^B) whose internal energy is a known function of transition and
+// the loads of the outputs that switch: linear in each load apart, bilinear with the transition,
+// so every table interpolates it exactly. Each event has its own terms, so a table taken from the
+// wrong event or edge shows.
+constexpr double reference_load = 0.0005e-12;
+
+std::vector<Event> adder_events();
+
+double adder_energy(size_t event, double transition, double sum_load, double cout_load)
+{
+    double t = transition / 1e-9, s = sum_load / 1e-12, c = cout_load / 1e-12;
+    double e = double(event);
+    bool cout_switches = adder_events().at(event).switching.count("COUT") == 1;
+    return (5 + e + 2 * t + (40 + e) * s + 3 * t * s + (cout_switches ? (70 + 10 * e) * c + 5 * t * c : 0)) * 1e-15;
+}
+
+std::vector<Event> adder_events()
+{
+    TruthTable table;
+    table.inputs = {"A", "B"};
+    table.outputs = {"COUT", "SUM"};
+    for (int row = 0; row < 4; ++row) {
+        int a = row >> 1, b = row & 1;
+        table.values.push_back({a & b, a ^ b});
+    }
+    return enumerate_events(table);
+}
+
+json adder_database()
+{
+    std::vector<Event> events = adder_events();
+    json event_list = json::array();
+    for (size_t e = 0; e < events.size(); ++e) {
+        const Event& event = events[e];
+        json switching = json::object();
+        for (const auto& [output, edge] : event.switching)
+            switching[output] = edge_name(edge);
+        json points = json::array();
+        for (const auto& [varied, edge] : event.switching)
+            for (double t : transitions)
+                for (double c : loads) {
+                    double sum_load = varied == "SUM" ? c : reference_load;
+                    double cout_load = varied == "COUT" ? c : reference_load;
+                    json delay = json::object(), slew = json::object();
+                    for (const auto& [output, output_edge] : event.switching) {
+                        delay["v(" + lower(output) + ")"] = 20e-12 + t;
+                        slew["v(" + lower(output) + ")"] = 30e-12 + t;
+                    }
+                    double energy = adder_energy(e, t, sum_load, cout_load);
+                    points.push_back({{"transition", t},
+                                      {"loads", {{"COUT", cout_load}, {"SUM", sum_load}}},
+                                      {"probe", false},
+                                      {"delay", delay},
+                                      {"slew", slew},
+                                      {"event_energy", energy},
+                                      {"internal_energy", energy}});
+                }
+        event_list.push_back({{"pin", event.pin},
+                              {"edge", edge_name(event.edge)},
+                              {"side", event.side},
+                              {"switching", switching},
+                              {"points", points}});
+    }
+
+    json arcs = json::array();
+    for (const std::string pin : {"A", "B"})
+        for (const std::string output : {"COUT", "SUM"}) {
+            std::vector<size_t> members;
+            for (size_t e = 0; e < events.size(); ++e)
+                if (events[e].pin == pin && events[e].switching.count(output))
+                    members.push_back(e);
+            arcs.push_back(
+                {{"pin", pin}, {"output", output}, {"transition", transitions}, {"load", loads}, {"events", members}});
+        }
+    json leakage = json::array();
+    for (int row = 0; row < 4; ++row)
+        leakage.push_back({{"row", row}, {"when", "1"}, {"power", 1e-12}});
+    return {{"cell", "demo_half_adder"},
+            {"inputs", {"A", "B"}},
+            {"outputs", {"COUT", "SUM"}},
+            {"functions", {{"COUT", "(A&B)"}, {"SUM", "(A&!B) | (!A&B)"}}},
+            {"leakage", leakage},
+            {"capacitance",
+             {{"A", {{"rise", 1e-15}, {"fall", 1e-15}}}, {"B", {{"rise", 1e-15}, {"fall", 1e-15}}}}},
+            {"reference_load", {{"COUT", reference_load}, {"SUM", reference_load}}},
+            {"events", event_list},
+            {"arcs", arcs},
+            {"hidden", json::array()}};
+}
+
+// every group the event triggers, added, at library units of ns, pF and pJ
+ModelEnergy adder_model(const LibGroup& cell, const Event& event, double transition, double sum_load,
+                        double cout_load)
+{
+    std::map<std::string, int> state = event.side;
+    state[event.pin] = event.edge == Edge::rise ? 0 : 1;
+    std::map<std::string, std::string> switching;
+    for (const auto& [output, edge] : event.switching)
+        switching[output] = edge_name(edge);
+    return library_energy(cell, event.pin, event.edge == Edge::rise, state, switching, transition,
+                          {{"SUM", sum_load / 1e-12}, {"COUT", cout_load / 1e-12}}, 1e-9, 1e-12);
+}
+
+}
+
+TEST(LibertyWriter, TwoOutputGroupsSumToTheEvent)
+{
+    LibGroup written = written_cell(adder_database());
+    std::vector<Event> events = adder_events();
+    check_group_cover(written, events, {"A", "B"});
+
+    // at the reference loads, off them, and with a pair of loads in both orders
+    struct Loads {
+        double sum, cout;
+    };
+    const double t = 0.037e-9;
+    for (const Loads& loads : {Loads{reference_load, reference_load}, Loads{4e-15, 7e-15}, Loads{7e-15, 4e-15},
+                               Loads{reference_load, 9e-15}, Loads{9e-15, reference_load}}) {
+        for (size_t e = 0; e < events.size(); ++e) {
+            SCOPED_TRACE(event_name(events[e], {"A", "B"}) + " at SUM " + std::to_string(loads.sum * 1e15) +
+                         " fF, COUT " + std::to_string(loads.cout * 1e15) + " fF");
+            ModelEnergy model = adder_model(written, events[e], t, loads.sum, loads.cout);
+            EXPECT_EQ(model.groups, int(events[e].switching.size()));
+            double direct = adder_energy(e, t, loads.sum, loads.cout);
+            EXPECT_NEAR(model.joules, direct, 1e-9 * direct);
+        }
+    }
+}
+
+TEST(LibertyWriter, EventSwitchingBothOutputsInOppositeDirections)
+{
+    LibGroup written = written_cell(adder_database());
+    std::vector<Event> events = adder_events();
+
+    // A rising with B high: SUM falls while COUT rises
+    size_t rising = 0;
+    while (!(events[rising].pin == "A" && events[rising].edge == Edge::rise && events[rising].side.at("B") == 1))
+        ++rising;
+    ASSERT_EQ(events[rising].switching.at("SUM"), Edge::fall);
+    ASSERT_EQ(events[rising].switching.at("COUT"), Edge::rise);
+
+    // SUM's group holds the whole event with COUT at its reference load, COUT's group the change
+    // alone; COUT switches from A only while B is high, so its group needs no when
+    auto group = [&](const std::string& pin) -> const LibGroup* {
+        for (const LibGroup* power : written.child("pin", pin)->children("internal_power"))
+            if (power->value("related_pin") == "A" && (!power->has("when") || power->value("when") == "B"))
+                return power;
+        return nullptr;
+    };
+    ASSERT_NE(group("SUM"), nullptr);
+    ASSERT_NE(group("COUT"), nullptr);
+    std::vector<std::vector<double>> sum_fall = table_values(*group("SUM")->child("fall_power", "unripple_power_2x2"));
+    std::vector<std::vector<double>> cout_rise = table_values(*group("COUT")->child("rise_power", "unripple_power_2x2"));
+    for (size_t i = 0; i < 2; ++i)
+        for (size_t j = 0; j < 2; ++j) {
+            double whole = adder_energy(rising, transitions[i], loads[j], reference_load);
+            double change = adder_energy(rising, transitions[i], reference_load, loads[j]) -
+                            adder_energy(rising, transitions[i], reference_load, reference_load);
+            EXPECT_NEAR(sum_fall[i][j] * 1e-12, whole, 1e-9 * whole) << i << ", " << j;
+            EXPECT_NEAR(cout_rise[i][j] * 1e-12, change, 1e-21) << i << ", " << j;
+        }
+    EXPECT_DOUBLE_EQ(cout_rise[0][0], 0);
+    EXPECT_GT(cout_rise[0][1], 0);
+
+    // the comment names the reference loads that the tables hold
+    std::string text = render_library(cell_library(typical_header(), "demo_tt", adder_database(), 1.25));
+    EXPECT_NE(text.find("(COUT 0.0005 pf, SUM 0.0005 pf)"), std::string::npos);
 }

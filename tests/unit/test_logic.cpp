@@ -284,6 +284,28 @@ TEST(Events, FullAdder)
     EXPECT_EQ(both, 12);
 }
 
+TEST(PrimaryOutput, FullAdderSumSwitchesInEveryEvent)
+{
+    TruthTable table = table_of({"A", "B", "CIN"}, {"COUT", "SUM"}, {full_adder_carry, full_adder_sum});
+    std::vector<Event> events = enumerate_events(table);
+    EXPECT_EQ(primary_output(events, {"COUT", "SUM"}), "SUM");
+    EXPECT_EQ(primary_output(events, {"SUM", "COUT"}), "SUM");
+}
+
+TEST(PrimaryOutput, MoreEventsWinInEitherOrderAndTiesGoFirst)
+{
+    Event x_only, y_only, both;
+    x_only.switching["X"] = Edge::rise;
+    y_only.switching["Y"] = Edge::fall;
+    both.switching = {{"X", Edge::fall}, {"Y", Edge::rise}};
+    EXPECT_EQ(primary_output({x_only, both, y_only, y_only}, {"X", "Y"}), "Y");
+    EXPECT_EQ(primary_output({x_only, both, y_only, y_only}, {"Y", "X"}), "Y");
+    EXPECT_EQ(primary_output({x_only, x_only, both, y_only}, {"Y", "X"}), "X");
+    EXPECT_EQ(primary_output({x_only, both, y_only}, {"X", "Y"}), "X");
+    EXPECT_EQ(primary_output({x_only, both, y_only}, {"Y", "X"}), "Y");
+    EXPECT_THROW(primary_output({x_only}, {}), Error);
+}
+
 // conditions
 
 TEST(StateCondition, InputOrder)

@@ -1,8 +1,10 @@
 #include "sim_test_support.h"
 
 #include "char/characterise.h"
+#include "char/energy_check.h"
 #include "char/simulate.h"
 #include "common/files.h"
+#include "kit/liberty_parse.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 
@@ -358,4 +360,68 @@ TEST(SecondSimulation, A2bb2oHiddenEventOnAnInnerNodeMatchesASeparateDeck)
     EXPECT_TRUE(agrees(result.event_energy, energy, 0.01, 0.02e-15));
     EXPECT_FALSE(agrees(2 * result.event_energy, energy, 0.01, 0.02e-15));
     EXPECT_FALSE(agrees(-result.event_energy, energy, 0.01, 0.02e-15));
+}
+
+// An event that switches both outputs of fa_1, with both loads off their reference loads: the two
+// groups that OpenSTA adds for it against the supply energy of a separate deck, less leakage and
+// the C V squared of COUT's load, which rises. COUT's group is larger than the tolerance, so a
+// group left out fails, and so does the event counted twice. The internal energy is a tenth of
+// the supply energy here, so the 0.1 percent by which two ngspice runs of the same point differ
+// in supply charge moves it by about 1.4 percent, and the tolerance is 3 percent.
+TEST(SecondSimulation, Fa1TwoOutputEnergyMatchesASeparateDeck)
+{
+    const std::string fa_1 = "sky130_fd_sc_hd__fa_1";
+    TempFolder folder;
+    unripple_test::KitCell kit = unripple_test::kit_cell(fa_1, "tt_025C_1v80", folder.path());
+    const CellSetup& setup = kit.setup;
+    double vdd = setup.corner.vdd;
+    ASSERT_DOUBLE_EQ(vdd, 1.8);
+    ASSERT_DOUBLE_EQ(setup.thresholds.derate, 1.0);
+    ASSERT_EQ(setup.subckt.inputs, (std::vector<std::string>{"A", "B", "CIN"}));
+    ASSERT_EQ(setup.subckt.outputs, (std::vector<std::string>{"COUT", "SUM"}));
+
+    // the deck's point, in the library's units of ns and pF
+    constexpr double point_transition = 0.09, sum_load = 0.007, cout_load = 0.04;
+    constexpr double direct_stop = 5e-9;
+    double step = char_step(setup, point_transition * 1e-9, Edge::rise);
+    write_atomic(folder / "direct/fa1.sp", rendered_deck("tests/cases/fa1_two_output_energy.sp", setup, step));
+    run_ngspice(folder / "direct", "fa1.sp", {});
+    std::map<std::string, double> values = measurements(read_file(folder / "direct/fa1.log"));
+    for (const std::string name : {"q_vpwr", "q_vpb", "i_vpwr_start", "i_vpb_start", "i_vpwr_stop", "i_vpb_stop",
+                                   "t_a", "t_sum", "t_cout"})
+        ASSERT_TRUE(values.count(name)) << name;
+
+    double power_start = -vdd * (values.at("i_vpwr_start") + values.at("i_vpb_start"));
+    double power_stop = -vdd * (values.at("i_vpwr_stop") + values.at("i_vpb_stop"));
+    double energy = -vdd * (values.at("q_vpwr") + values.at("q_vpb")) -
+                    power_start * (values.at("t_a") - ramp_start) - power_stop * (direct_stop - values.at("t_a"));
+    double internal = energy - cout_load * 1e-12 * vdd * vdd;
+
+    LibGroup library = parse_liberty_file("lib/tt_025C_1v80/" + fa_1 + ".lib");
+    const LibGroup* cell = library.child("cell", fa_1);
+    ASSERT_NE(cell, nullptr);
+    ASSERT_EQ(library.find("capacitive_load_unit")->values, (std::vector<std::string>{"1", "pf"}));
+    ASSERT_EQ(library.value("time_unit"), "1ns");
+    std::map<std::string, int> state = {{"A", 0}, {"B", 1}, {"CIN", 0}};
+    std::map<std::string, double> loads = {{"SUM", sum_load}, {"COUT", cout_load}};
+    auto model = [&](const std::map<std::string, std::string>& switching) {
+        return library_energy(*cell, "A", true, state, switching, point_transition * 1e-9, loads, 1e-9, 1e-12);
+    };
+    ModelEnergy sum_group = model({{"SUM", "fall"}});
+    ModelEnergy cout_group = model({{"COUT", "rise"}});
+    ModelEnergy both = model({{"SUM", "fall"}, {"COUT", "rise"}});
+    ASSERT_EQ(sum_group.groups, 1);
+    ASSERT_EQ(cout_group.groups, 1);
+    ASSERT_EQ(both.groups, 2);
+    EXPECT_DOUBLE_EQ(both.joules, sum_group.joules + cout_group.joules);
+
+    std::printf("fa_1 A rise B&!CIN: SUM's group %.4f fJ, COUT's group %.4f fJ\n", sum_group.joules * 1e15,
+                cout_group.joules * 1e15);
+    report("fa_1 A rise B&!CIN both groups", both.joules, internal, 1e-15, "fJ");
+    constexpr double share = 0.03, floor = 0.1e-15;
+    ASSERT_GT(std::fabs(cout_group.joules), std::max(share * std::fabs(internal), floor));
+    EXPECT_TRUE(agrees(both.joules, internal, share, floor));
+    EXPECT_FALSE(agrees(sum_group.joules, internal, share, floor));
+    EXPECT_FALSE(agrees(both.joules + sum_group.joules, internal, share, floor));
+    EXPECT_FALSE(agrees(both.joules + cout_group.joules, internal, share, floor));
 }

@@ -2,7 +2,7 @@
 
 unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. The supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 to 4) and the ring-oscillator predictions follow in later steps of the plan.
 
-This release characterises seven sky130_fd_sc_hd cells at tt_025C_1v80 on the kit's plain netlists: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 (lib/cells.txt). Yosys maps a small design with the written library. What is not built yet, fa_1 among it, is listed row by row in signoff/pending.
+This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80 on the kit's plain netlists: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the written library. What is not built yet is listed row by row in signoff/pending.
 
 ## Set-up and test
 
@@ -29,7 +29,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 | char | cell list, kit netlist and device models, the corner's kit Liberty header and index grids | build/char/CORNER/NETLIST/CELL.json and CELL.status.json, build/cache |
 | lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file) and one whole library a cell in CORNER/ beside it |
 | lib --release | as lib, and the committed per-cell files of release cells outside --cells | the library of the whole release, fresh cells and committed files merged |
-| check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error, events with no group, an optional markdown table |
+| check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | map_design.py | a Verilog design and a Liberty, through Yosys and ABC | cell counts and areas by kind; fails on a Yosys warning or error, a foreign cell or unmapped logic |
 
 Every command exits non-zero with a one-line reason on bad input and leaves earlier results untouched. A `char` run stopped by SIGINT or SIGTERM ends its ngspice processes, writes no status or database, and exits 130 or 143. One `char` run at a time may work on a corner in a build folder, and a second one on that corner is refused. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst. reports/tt_025C_1v80/summary.md gives the energy error of every cell at its unseen points, the kit median and the verdict of the last recorded test run, and mapping.md beside it the mapped design's cells.

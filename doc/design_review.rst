@@ -71,7 +71,7 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - the six-cell library costs 2,930 to 3,660 s of CPU with one deck per event, 24 to 30 minutes on two workers
      - serious
      - one deck a cell and worker share; unseen transitions from unused grid values; counts printed before and during the run
-     - each cell's decks, points and wall time on two workers from an empty cache in reports/tt_025C_1v80/char_plain.md (``make lib``, seven cells); the timed run of the whole first release waits for fa_1
+     - each cell's decks, points and wall time on two workers from an empty cache in reports/tt_025C_1v80/char_plain.md. ``make lib JOBS=2`` at e2fff1c, the whole first release of eight cells from an empty cache, took 2,141 s of char for 16,522 points, which misses the plan's 20 minutes by 941 s. fa_1 alone took 915 s for 4,352 points, because its transients cost about twice those of the other cells, and the centres of grid cells, which only the refinement judges, are 48 percent of all points
    * - 13
      - the rebuilt check holds a six-cell committed file against a two-cell CI build
      - serious

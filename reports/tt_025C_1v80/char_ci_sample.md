@@ -1,18 +1,18 @@
 # Characterisation at tt_025C_1v80, plain netlists
 
-Made by `unripple char --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --netlist plain -j 2 --report build/reports/tt_025C_1v80/char_ci_sample.md` at commit 93d14e1bd5da.
+Made by `unripple char --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --netlist plain -j 2 --report build/reports/tt_025C_1v80/char_ci_sample.md` at commit 034a2172a33a.
 
 | cell | switching events | hidden events | arcs | grid, transition x load | decks | points simulated | points from the cache | wall time | refinement misses |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_8 | 2 | 0 | 1 | A-Y 15x16 | 8 | 1030 | 0 | 138 s | 0 |
-| sky130_fd_sc_hd__nand3_2 | 6 | 18 | 3 | A-Y 12x12, B-Y 11x12, C-Y 13x12 | 10 | 2046 | 0 | 229 s | 0 |
-| sky130_fd_sc_hd__xnor2_1 | 8 | 0 | 2 | A-Y 9x10, B-Y 12x13 | 8 | 2048 | 0 | 184 s | 0 |
+| sky130_fd_sc_hd__inv_8 | 2 | 0 | 1 | A-Y 15x16 | 8 | 1030 | 0 | 141 s | 0 |
+| sky130_fd_sc_hd__nand3_2 | 6 | 18 | 3 | A-Y 12x12, B-Y 11x12, C-Y 13x12 | 10 | 2046 | 0 | 181 s | 0 |
+| sky130_fd_sc_hd__xnor2_1 | 8 | 0 | 2 | A-Y 9x10, B-Y 12x13 | 8 | 2048 | 0 | 144 s | 0 |
 
 | figure | value |
 | --- | --- |
 | workers | 2 |
-| truth tables and leakage, every cell | 3 decks, 18 s |
+| truth tables and leakage, every cell | 3 decks, 16 s |
 | decks run | 29 |
 | points simulated | 5127 |
 | points from the cache | 0 |
-| wall time | 570 s |
+| wall time | 483 s |

@@ -440,6 +440,7 @@ std::vector<UnseenPoint> read_adder_points(const PointsFile& file)
     return read_unseen_points(file.path, *library.child("cell", "demo_adder"));
 }
 
+// the message of the error without the file's path, or empty when the file reads
 std::string adder_error(const std::string& text)
 {
     PointsFile file(text);
@@ -447,7 +448,7 @@ std::string adder_error(const std::string& text)
         read_adder_points(file);
     } catch (const Error& error) {
         std::string message = error.what();
-        return message.substr(message.find(':') == std::string::npos ? 0 : message.rfind(".txt:") + 4);
+        return message.rfind(file.path, 0) == 0 ? message.substr(file.path.size()) : message;
     }
     return "";
 }

@@ -62,7 +62,7 @@ int main(int argc, char** argv)
     auto* char_command = app.add_subcommand("char", "characterise cells with ngspice");
     char_command->add_option("--cells", cell_list, "cell list, one a line")->required();
     char_command->add_option("--corner", char_options.corner, "kit corner, such as tt_025C_1v80");
-    char_command->add_option("--netlist", char_options.netlist_kind, "netlist kind (plain)");
+    char_command->add_option("--netlist", char_options.netlist_kind, "netlist kind: plain or extracted");
     char_command->add_option("-j,--jobs", char_options.workers, "ngspice processes at once")->check(CLI::Range(1, 256));
     char_command->add_option("--build", char_options.build, "build folder");
     char_command->add_option("--cache", char_options.cache, "result cache folder");
@@ -83,7 +83,7 @@ int main(int argc, char** argv)
                             "merged library, BUILD/lib/unripple_CORNER.lib by default; per-cell files go in CORNER/ "
                             "beside it");
     lib_command->add_option("--corner", lib_options.corner, "kit corner");
-    lib_command->add_option("--netlist", lib_options.netlist_kind, "netlist kind (plain)");
+    lib_command->add_option("--netlist", lib_options.netlist_kind, "netlist kind: plain or extracted");
     lib_command->add_option("--cells", lib_cells, "cell list; default every characterised cell");
     lib_command->add_option("--build", lib_options.build, "build folder");
     std::string release_cells;
@@ -127,7 +127,7 @@ int main(int argc, char** argv)
     plot_command->add_option("--cell", plot.cell, "cell")->required();
     plot_command->add_option("--arc", plot.pin, "input pin whose events are drawn")->required();
     plot_command->add_option("--corner", plot.corner, "kit corner");
-    plot_command->add_option("--netlist", plot.netlist_kind, "netlist kind (plain)");
+    plot_command->add_option("--netlist", plot.netlist_kind, "netlist kind: plain or extracted");
     plot_command->add_option("--build", plot.build, "build folder");
 
     ScalingCheckOptions scaling;

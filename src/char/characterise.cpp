@@ -7,6 +7,7 @@
 #include "kit/kit.h"
 #include "kit/liberty_parse.h"
 #include "spice/deck.h"
+#include "spice/extract.h"
 #include "spice/pool.h"
 #include "spice/process.h"
 #include "views/nldm.h"
@@ -18,11 +19,13 @@
 #include <atomic>
 #include <chrono>
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <iomanip>
 #include <iostream>
 #include <set>
 #include <sstream>
+#include <unistd.h>
 
 namespace fs = std::filesystem;
 
@@ -663,11 +666,28 @@ nlohmann::json database(const CellRun& run, const CharOptions& options)
 
 }
 
+void prepare_netlists(const std::vector<std::string>& cells, const std::string& build, const std::string& netlist_kind)
+{
+    check_netlist_kind(netlist_kind);
+    if (netlist_kind != "extracted" || cells.empty())
+        return;
+    ExtractOptions options;
+    if (const char* magic = std::getenv("UNRIPPLE_MAGIC"); magic && *magic)
+        options.magic = magic;
+    options.run_folder = build + "/runs/extract." + std::to_string(::getpid());
+    extract_cells(kit_for_cell(cells.front()), cells, build + "/netlists/extracted", options);
+}
+
+void check_netlist_kind(const std::string& netlist_kind)
+{
+    if (netlist_kind != "plain" && netlist_kind != "extracted")
+        throw Error("netlist kind '" + netlist_kind + "' is neither plain nor extracted");
+}
+
 CellInputs cell_inputs(const std::string& cell, const Corner& corner, const LibertyHeader& header,
                        const LibGroup& kit_library, const std::string& build, const std::string& netlist_kind)
 {
-    if (netlist_kind != "plain")
-        throw Error("netlist kind '" + netlist_kind + "' is not built yet; only plain is");
+    check_netlist_kind(netlist_kind);
     Kit kit = kit_for_cell(cell);
     CellInputs inputs;
     inputs.grids = read_cell_grids(kit_library, cell);
@@ -678,10 +698,14 @@ CellInputs cell_inputs(const std::string& cell, const Corner& corner, const Libe
     for (double& value : inputs.grids.load)
         value *= header.capacitance_scale();
 
-    Subckt subckt = read_subckt(kit.netlist(), cell);
     std::string netlist = build + "/netlists/" + netlist_kind + "/" + cell + ".spice";
-    if (!file_exists(netlist) || read_file(netlist) != subckt.text)
-        write_atomic(netlist, subckt.text);
+    if (netlist_kind == "plain") {
+        Subckt subckt = read_subckt(kit.netlist(), cell);
+        if (!file_exists(netlist) || read_file(netlist) != subckt.text)
+            write_atomic(netlist, subckt.text);
+    } else if (!file_exists(netlist)) {
+        throw Error("no extracted netlist " + netlist + "; it is made by char or lib with --netlist extracted");
+    }
     inputs.setup = make_setup(cell, corner, header, netlist, kit_model_lines(kit.models(), corner));
     inputs.hash = inputs_hash(inputs.setup, inputs.grids, netlist_kind);
     return inputs;
@@ -690,8 +714,7 @@ CellInputs cell_inputs(const std::string& cell, const Corner& corner, const Libe
 int run_char(const std::vector<std::string>& cells, const CharOptions& options)
 {
     auto started = std::chrono::steady_clock::now();
-    if (options.netlist_kind != "plain")
-        throw Error("netlist kind '" + options.netlist_kind + "' is not built yet; only plain is");
+    check_netlist_kind(options.netlist_kind);
     if (cells.empty())
         throw Error("no cell to characterise");
     Corner corner = parse_corner(options.corner);
@@ -705,6 +728,7 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
     check_corner_in_kit(kit, corner.name);
     LibGroup kit_library = parse_liberty_file_cells(kit.liberty(corner.name), names);
     LibertyHeader header = read_header(kit_library);
+    prepare_netlists(cells, options.build, options.netlist_kind);
     for (const std::string& cell : cells) {
         CellInputs inputs = cell_inputs(cell, corner, header, kit_library, options.build, options.netlist_kind);
         CellRun run;

@@ -61,6 +61,14 @@ struct CellInputs {
     CellGrids grids;
     std::string hash;
 };
+// throws Error for a kind other than plain and extracted
+void check_netlist_kind(const std::string& netlist_kind);
+
+// Extracted netlists are made afresh by Magic from the kit's GDS into build/netlists/extracted,
+// one Magic run for every cell, in build/runs/extract; UNRIPPLE_MAGIC names another Magic.
+// Plain netlists are copied from the kit by cell_inputs. Bad input throws.
+void prepare_netlists(const std::vector<std::string>& cells, const std::string& build, const std::string& netlist_kind);
+
 CellInputs cell_inputs(const std::string& cell, const Corner& corner, const LibertyHeader& header,
                        const LibGroup& kit_library, const std::string& build, const std::string& netlist_kind);
 

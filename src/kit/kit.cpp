@@ -27,6 +27,16 @@ std::string Kit::lef() const
     return pdk_root + "/" + pdk + "/libs.ref/" + library + "/lef/" + library + ".lef";
 }
 
+std::string Kit::gds() const
+{
+    return pdk_root + "/" + pdk + "/libs.ref/" + library + "/gds/" + library + ".gds";
+}
+
+std::string Kit::magicrc() const
+{
+    return pdk_root + "/" + pdk + "/libs.tech/magic/" + pdk + ".magicrc";
+}
+
 Kit kit_for_cell(const std::string& cell)
 {
     size_t split = cell.find("__");

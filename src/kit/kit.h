@@ -14,6 +14,8 @@ struct Kit {
     std::string netlist() const;                            // the library's plain SPICE
     std::string liberty(const std::string& corner) const;   // the corner's own Liberty
     std::string lef() const;
+    std::string gds() const;                                // the library's layout
+    std::string magicrc() const;                            // libs.tech/magic/PDK.magicrc
 };
 
 // the kit a cell belongs to, from the prefix of its name; throws Error for a prefix

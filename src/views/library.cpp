@@ -32,6 +32,12 @@ std::string macro_library_path(const LibOptions& options)
     return options.build + "/lib/unripple_" + options.corner + "_macro.lib";
 }
 
+std::string cell_folder_name(const std::string& corner, const std::string& netlist_kind)
+{
+    check_netlist_kind(netlist_kind);
+    return netlist_kind == "plain" ? corner : corner + "_" + netlist_kind;
+}
+
 LibOutcome write_library(const LibOptions& options)
 {
     // waveforms are never committed, so the macro library stays out of the committed lib/ folder
@@ -61,16 +67,18 @@ LibOutcome write_library(const LibOptions& options)
 
     Kit kit = kit_for_cell(cells.front());
     check_corner_in_kit(kit, options.corner);
+    prepare_netlists(cells, options.build, options.netlist_kind);
     Corner corner = parse_corner(options.corner);
     LibGroup kit_library =
         parse_liberty_file_cells(kit.liberty(options.corner), std::set<std::string>(cells.begin(), cells.end()));
     LibertyHeader header = read_header(kit_library);
-    std::string library_name = "unripple_" + kit.library + "__" + options.corner;
+    std::string library_name = "unripple_" + kit.library + "__" + cell_folder_name(options.corner, options.netlist_kind);
     LibraryParts macro_parts;
     macro_parts.header = macro_library_header(header, library_name + "_macro");
 
     fs::path output(library_path(options));
-    std::string cell_folder = (output.has_parent_path() ? output.parent_path().string() + "/" : "") + options.corner;
+    std::string cell_folder = (output.has_parent_path() ? output.parent_path().string() + "/" : "") +
+                              cell_folder_name(options.corner, options.netlist_kind);
 
     // every cell's text before any file is touched
     LibOutcome outcome;
@@ -141,7 +149,8 @@ LibOutcome write_library(const LibOptions& options)
             throw Error("a release list needs the committed library whose per-cell files it takes");
         fs::path committed(options.committed);
         std::string committed_folder =
-            (committed.has_parent_path() ? committed.parent_path().string() + "/" : "") + options.corner;
+            (committed.has_parent_path() ? committed.parent_path().string() + "/" : "") +
+            cell_folder_name(options.corner, options.netlist_kind);
         for (const std::string& cell : options.release) {
             if (std::find(cells.begin(), cells.end(), cell) != cells.end())
                 continue;

@@ -13,14 +13,19 @@ struct LibOptions {
     std::string output;                           // empty: BUILD/lib/unripple_CORNER.lib
     std::vector<std::string> cells;               // empty: every cell in the database
     // With a release list, the merge holds every release cell: those in cells from the database,
-    // the others as their committed per-cell files (committed's folder/CORNER/CELL.lib) unchanged.
+    // the others as their committed per-cell files (committed's folder/FOLDER/CELL.lib, FOLDER as
+    // cell_folder_name gives it) unchanged.
     std::vector<std::string> release;
     std::string committed;
     std::string macro;                            // empty: BUILD/lib/unripple_CORNER_macro.lib
     std::optional<double> reference_slew;         // library time units; unset: each database's reference
 };
 
-// the merged library that lib writes; per-cell files go to its folder/CORNER/
+// the folder of per-cell files beside a library: CORNER for plain netlists, CORNER_extracted for
+// extracted ones, so that the two kinds never share a file; also the library name's tail
+std::string cell_folder_name(const std::string& corner, const std::string& netlist_kind);
+
+// the merged library that lib writes; per-cell files go to its folder/cell_folder_name()
 std::string library_path(const LibOptions& options);
 std::string macro_library_path(const LibOptions& options);
 

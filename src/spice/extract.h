@@ -1,0 +1,31 @@
+#pragma once
+
+#include "kit/kit.h"
+
+#include <string>
+#include <vector>
+
+namespace unripple {
+
+// Magic's extraction of standard cells from the kit's GDS, as ../shared/architecture.md
+// (Extracted netlists) lays it out.
+struct ExtractOptions {
+    std::string magic = "magic";     // found on PATH unless it holds a slash
+    std::string run_folder;          // Magic's working folder, made afresh and removed after a good run
+};
+
+// The Tcl script that Magic runs: it reads the kit's GDS read-only, and for each cell runs
+// `extract all`, `ext2spice lvs`, `ext2spice cthresh 0` and writes CELL.spice in its own folder.
+std::string extraction_script(const std::string& gds, const std::vector<std::string>& cells);
+
+// Extracts every cell in one Magic run with the kit's magicrc, in the run folder, and writes
+// OUT_FOLDER/CELL.spice for each. Magic writes .ext files beside what it loads, so it only ever
+// loads from the run folder. Throws Error naming the cell when Magic fails or writes no netlist,
+// or when a netlist lacks a pg port; nothing is written to OUT_FOLDER then.
+void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const std::string& out_folder,
+                   const ExtractOptions& options);
+
+// build/netlists/extracted/CELL.spice
+std::string extracted_netlist_path(const std::string& build, const std::string& cell);
+
+}

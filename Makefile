@@ -2,7 +2,7 @@ BUILD ?= build
 JOBS ?= 2
 CORNER ?= tt_025C_1v80
 
-.PHONY: all deps build lib test
+.PHONY: all deps build lib lib-plain lib-extracted test
 
 all: deps lib
 
@@ -13,12 +13,21 @@ build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 
-lib: build
+lib: lib-plain lib-extracted
+
+lib-plain: build
 	$(BUILD)/unripple char --cells lib/cells.txt --corner $(CORNER) --netlist plain -j $(JOBS) \
 	  --report reports/$(CORNER)/char_plain.md --scaling-report reports/$(CORNER)/scaling.md \
 	  --compact-report reports/$(CORNER)/compact.md
 	$(BUILD)/unripple lib --cells lib/cells.txt --corner $(CORNER) -o lib/unripple_tt.lib \
 	  --macro $(BUILD)/lib/unripple_tt_macro.lib
+
+lib-extracted: build
+	$(BUILD)/unripple char --cells lib/cells.txt --corner $(CORNER) --netlist extracted -j $(JOBS) \
+	  --report reports/$(CORNER)/char_extracted.md --scaling-report reports/$(CORNER)/scaling_extracted.md \
+	  --compact-report reports/$(CORNER)/compact_extracted.md
+	$(BUILD)/unripple lib --netlist extracted --cells lib/cells.txt --corner $(CORNER) -o lib/unripple_tt_extracted.lib \
+	  --macro $(BUILD)/lib/unripple_tt_extracted_macro.lib
 
 test:
 	JOBS=$(JOBS) scripts/test.sh

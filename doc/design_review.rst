@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them.
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Row 47 was found when fa_1 was first characterised on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -50,13 +50,13 @@ The plan had one round of review, which hunted failures in ordinary operation, i
    * - 8
      - an event window capped by the output delay misses inv_8 at 1.5 ns and 0.5 fF, whose fall delay is negative, and hidden events, which have none
      - serious
-     - the window starts with the ramp and ends when every pg current has settled; the run is sized from the ramp end; an unsettled current is an error
+     - the window starts with the ramp and ends when every pg current has settled; the run is sized from the ramp end; a run whose current has not settled is run again with twice and then four times the time after the ramp, and is an error after that (row 47)
      - covered: event window cases at inv_8 (1.5 ns, 0.5 fF) and a nand3_2 hidden event; rows 20 and 21 changed the rule
    * - 9
      - Magic writes fa_1's ports in another order, so a positional deck drives VPB with the ramp, and Magic writes .ext beside what it loads
      - serious
-     - ports mapped by name from each netlist's own .subckt line (built); Magic runs in its own run folder
-     - name mapping covered by a unit case on a reordered fixture; the extraction and the truth-table agreement come with the third step
+     - ports mapped by name from each netlist's own .subckt line; Magic runs in its own run folder, which is removed after a good run
+     - covered: name mapping on the committed nand3_2 extraction, whose ports come in Magic's order; the plain and extracted truth tables of every cell of lib/cells.txt agree; the kit folder holds no new file after an extraction (tests/unit/test_extract.cpp)
    * - 10
      - ss and ff would take the tt header, while ss_100C_1v60 has 1.6 V, 100 C and a transition index to 5 ns
      - serious at ss
@@ -242,3 +242,8 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - serious
      - the AC deck ties each input to the rail of its state
      - covered: CompactDeck.EveryInputIsTiedToTheRailOfItsState and SecondSimulation.Inv8CircuitCapacitanceMatchesAChainDeck (the mean of inv_8's two states, 9.757 fF, against a six-stage chain in alternating states, 9.757 fF a stage); C_cir against the transient charge test in every state of every cell
+   * - 47
+     - on the extracted fa_1, B falling with A=CIN=0 at 0.12 ns and 0.5 fF still drew 50 nA of a 34 uA VPWR peak at the fixed 2.25 ns stop, because the junction capacitance of the nodes between series transistors recharges through leakage for nanoseconds, so the cell failed
+     - serious for extracted netlists
+     - a run whose current has not settled is run again with twice and then four times the time after the ramp (settle_retries), and the longer run's result is cached under the point's own key
+     - covered: EventWindow.UnsettledRunIsRunAgainLonger (inv_8 at 70 percent of its settling time settles on the first longer run, and at a tenth of it on neither)

@@ -1,7 +1,7 @@
 unripple reference manual
 =========================
 
-unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` for the eight cells of the first release at tt_025C_1v80 on plain netlists, the supply-current waveforms with their amplitude-time scaling rule and compact parameters, the macro library, ``plot``, the energy and scaling checks, and the mapping of a small design with Yosys.
+unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` for the eight cells of the first release at tt_025C_1v80 on the kit's plain netlists and on netlists that Magic extracts from the kit's layout, the supply-current waveforms with their amplitude-time scaling rule and compact parameters, the macro library, ``plot``, the energy and scaling checks, and the mapping of a small design with Yosys.
 
 Characterisation
 ----------------
@@ -10,6 +10,13 @@ Cell and corner
 ~~~~~~~~~~~~~~~
 
 A cell is named by its kit name, and the prefix selects the library (sky130_fd_sc_hd in sky130A under ``$PDK_ROOT``). A corner name such as tt_025C_1v80 gives the process section of libs.tech/combined/sky130.lib.spice, the temperature and the supply. The corner's own kit Liberty gives the header values and each cell's index grids. Signal ports are read from the cell's ``.subckt`` line, and a port that reaches a gate only is an input, while a port on a drain or source is an output.
+
+Netlists
+~~~~~~~~
+
+``--netlist plain`` takes each cell's ``.subckt`` from the kit's SPICE (libs.ref/sky130_fd_sc_hd/spice), which has transistors alone. ``--netlist extracted`` has Magic extract every cell of the run from the kit's GDS with the kit's magicrc, using ``extract all``, ``ext2spice lvs`` and ``ext2spice cthresh 0``. The result keeps the plain devices, adds their drain and source areas and perimeters, and adds the coupling and substrate capacitors of the layout, some of them of zero value and none of them resistors. Magic reads the GDS read-only and writes its .ext and .spice files into build/runs/extract.PID, which is removed after a good run, so nothing is written beside the kit's files. One Magic run serves every cell of a ``char`` or ``lib`` run, and each netlist is checked for its pg ports before any is copied to build/netlists/extracted/CELL.spice. A netlist enters the cache key by its content, like a plain one. ``UNRIPPLE_MAGIC`` names another Magic program.
+
+Magic writes ports in its own order (``VNB VPB VGND VPWR C A Y B`` for nand3_2), so every deck connects a port to the node of its own name and never by position. Per-cell Liberty files of extracted netlists go to CORNER_extracted/ beside the library, and the database to build/char/CORNER/extracted/. The macro library and the scaling report carry the VNB and VPB currents (Ibulk) on extracted netlists only, where the junction areas are present.
 
 Truth table and events
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -116,7 +123,7 @@ The event window starts with the input ramp. It ends at the first sample after w
      - 5 ns
      - 30
 
-The node between two series transistors creeps towards its rail in subthreshold with a current that falls as 1/t, and a slower input leaves a smaller peak to settle against, so the needed run grows with the ramp. A hidden event has the smallest peaks and needs the longest run (rows 20 and 21 of the design review).
+The node between two series transistors creeps towards its rail in subthreshold with a current that falls as 1/t, and a slower input leaves a smaller peak to settle against, so the needed run grows with the ramp. A hidden event has the smallest peaks and needs the longest run (rows 20 and 21 of the design review). A run whose current has not settled by its end is run again with twice the time after the ramp, and then with four times, before it is an error. Extracted netlists need this, because the junction capacitance of a stack node recharges through leakage for nanoseconds (row 47). The longer run's result is cached under the point's own key as well, so a second ``char`` run finds it.
 
 Each waveform is reduced as soon as it is read. A pulse is a run of one sign between zero crossings, and the bounds of every pulse that holds at least 1 percent of the waveform's magnitude charge are kept as points. Every such pulse first gets an inner point, and then the gap with the largest area between the line and the samples is split at its furthest sample until 64 points are placed. The inner values of each pulse are then scaled so that the pulse keeps the charge of its own samples, and an inner stretch of smaller pulses is shifted evenly to keep its net charge. Each significant pulse must keep its charge to 0.1 percent and the whole waveform its net charge to 0.1 percent of its magnitude charge, or the point is an error. Neither figure is held tighter than 1e-5 of the largest magnitude charge of the event's pg pins, because a side input or a well that couples next to nothing carries numerical noise of many tiny pulses that no fixed budget can follow. Samples and zero crossings closer than an attosecond count as one, because ngspice writes some breakpoints twice. Only the grid points of each arc and of each hidden event keep their waveforms in the database, while the refinement's centres and the probes drop them, and the raw wrdata files are deleted as soon as they are read.
 

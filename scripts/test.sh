@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# The project's test command: unit tests, the CI sample characterised afresh and merged with the
-# committed files of the other cells, every Liberty and the macro library read by OpenSTA and Yosys,
-# the small design mapped, a plot of each sample cell, the own energy checks, and the whole sign-off
-# (with the scaling benches) and its pending list.
+# The project's test command: unit tests, the CI sample characterised afresh on plain and on
+# extracted netlists and merged with the committed files of the other cells, every Liberty and
+# macro library read by OpenSTA and Yosys, the small design mapped, a plot of each sample cell,
+# the own energy checks on plain netlists, and the whole sign-off of both configurations (with
+# their energy and scaling benches) and the pending list.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-2}
@@ -13,7 +14,7 @@ cmake --build build -j "$jobs"
 (cd build && ctest -j "$jobs" --output-on-failure)
 
 # characterised afresh: no cache, database, library or report of an earlier run is kept
-rm -rf build/cache build/char build/lib build/runs build/reports build/check
+rm -rf build/cache build/char build/lib build/runs build/reports build/check build/netlists
 build/unripple char --cells tests/cases/ci_cells.txt --corner $corner --netlist plain -j "$jobs" \
   --report build/reports/$corner/char_ci_sample.md --scaling-report build/reports/$corner/scaling_ci_sample.md \
   --compact-report build/reports/$corner/compact_ci_sample.md
@@ -28,15 +29,33 @@ for cell in $(grep -v '^#' tests/cases/ci_cells.txt); do
     -j "$jobs" --report "build/reports/$corner/energy_$cell.md" | tee "build/reports/$corner/energy_$cell.txt"
 done
 
+# the sample on extracted netlists; signoff's energy and scaling benches check it at unseen points
+build/unripple char --cells tests/cases/ci_cells_extracted.txt --corner $corner --netlist extracted -j "$jobs" \
+  --report build/reports/$corner/char_ci_sample_extracted.md \
+  --scaling-report build/reports/$corner/scaling_ci_sample_extracted.md \
+  --compact-report build/reports/$corner/compact_ci_sample_extracted.md
+build/unripple lib --netlist extracted --cells tests/cases/ci_cells_extracted.txt --release lib/cells.txt \
+  --committed lib/unripple_tt_extracted.lib --corner $corner -o build/lib/unripple_tt_extracted.lib \
+  --macro build/lib/unripple_tt_extracted_macro.lib
+scripts/read_views.sh build/lib/unripple_tt_extracted.lib build/lib/${corner}_extracted/*.lib \
+  build/lib/unripple_tt_extracted_macro.lib
+scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt_extracted.lib \
+  build/reports/$corner/mapping_extracted.md
+
 set +e
 signoff run signoff/unripple.toml | tee build/signoff.txt
+signoff run signoff/unripple_extracted.toml | tee build/signoff_extracted.txt
 set -e
-verdict=$(tail -n 1 build/signoff.txt)
 pending_status=0
 scripts/check_pending.sh signoff/pending || pending_status=1
-case "$verdict" in
-  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-  *) echo "test: signoff did not pass: $verdict"; exit 1;;
-esac
+verdicts=""
+for run in build/signoff.txt build/signoff_extracted.txt; do
+  verdict=$(tail -n 1 "$run")
+  case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+    *) echo "test: signoff did not pass ($run): $verdict"; exit 1;;
+  esac
+  verdicts="$verdicts; $(basename "$run" .txt): $verdict"
+done
 [ $pending_status -eq 0 ] || { echo "test: the pending list excuses a check it may not"; exit 1; }
-echo "test: passed; $verdict"
+echo "test: passed$verdicts"

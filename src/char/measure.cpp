@@ -114,7 +114,7 @@ PointResult measure_point(const Waveforms& waves, const PointSetup& setup, const
             if (time[i] >= setup.start && std::fabs(current[i]) > limit)
                 last_above = i;
         if (last_above + 1 >= time.size())
-            throw Error("the current " + supply.column + " has not settled by the end of the run at " +
+            throw Unsettled("the current " + supply.column + " has not settled by the end of the run at " +
                         std::to_string(time.back() * 1e12) + " ps");
         end = std::max(end, time[last_above + 1]);
     }

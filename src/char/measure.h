@@ -1,5 +1,7 @@
 #pragma once
 
+#include "common/error.h"
+
 #include "char/logic.h"
 #include "char/waveform.h"
 #include "spice/wrdata.h"
@@ -61,8 +63,14 @@ struct PointResult {
 // A pg current has settled when its magnitude stays within this share of the largest pg peak.
 constexpr double settle_fraction = 1e-3;
 
-// throws Error when an output that must switch never crosses its thresholds, the run ends before
-// its stop time, or a current has not settled by the end of the run
+// a run that ended while a pg current still crept towards zero; a longer run may settle
+class Unsettled : public Error {
+public:
+    using Error::Error;
+};
+
+// throws Error when an output that must switch never crosses its thresholds or the run ends before
+// its stop time, and Unsettled when a current has not settled by the end of the run
 PointResult measure_point(const Waveforms& waves, const PointSetup& setup, const Thresholds& thresholds);
 
 // crossing of level in the given direction by linear interpolation; the last such crossing

@@ -320,7 +320,7 @@ std::string point_key(const CellSetup& setup, const PointSpec& point)
     text += "\nngspice " + ngspice_version();
     text += "\nmeasure " + std::string(UNRIPPLE_MEASURE_HASH);
     text += "\nthresholds " + thresholds_text(setup.thresholds);
-    text += "\nsettle " + format_number(settle_fraction);
+    text += "\nsettle " + format_number(settle_fraction) + " " + std::to_string(settle_retries);
     text += "\nvdd " + format_number(measure.vdd);
     for (const auto& [column, edge] : measure.switching)
         text += "\nswitching " + column + " " + edge_name(edge);
@@ -488,6 +488,48 @@ Simulator::DcResult Simulator::run_dc(const CellSetup& setup, int worker)
 std::vector<PointOutcome> Simulator::run_points(const std::vector<std::pair<const CellSetup*, PointSpec>>& points,
                                                 const std::string& label)
 {
+    std::vector<PointOutcome> outcomes = run_once(points, label);
+    for (int round = 1; round <= settle_retries; ++round) {
+        std::vector<std::pair<const CellSetup*, PointSpec>> longer;
+        std::map<std::string, size_t> longer_of_key;
+        std::vector<size_t> owners;
+        for (size_t i = 0; i < outcomes.size(); ++i) {
+            if (outcomes[i].ok || !outcomes[i].unsettled)
+                continue;
+            if (!longer_of_key.count(outcomes[i].key)) {
+                PointSpec spec = points[i].second;
+                spec.stop_after_ramp *= double(1 << round);
+                longer_of_key[outcomes[i].key] = longer.size();
+                longer.push_back({points[i].first, spec});
+            }
+            owners.push_back(i);
+        }
+        if (longer.empty())
+            break;
+
+        std::vector<PointOutcome> retried =
+            run_once(longer, label + " (" + std::to_string(longer.size()) + " unsettled, run " +
+                                 std::to_string(1 << round) + " times as long after the ramp)");
+        for (size_t i : owners) {
+            std::string key = outcomes[i].key;
+            const PointOutcome& longer_outcome = retried[longer_of_key.at(key)];
+            if (longer_outcome.ok) {
+                outcomes[i] = longer_outcome;
+                outcomes[i].key = key;
+                cache_.put(key, to_json(outcomes[i].result));
+                continue;
+            }
+            outcomes[i].unsettled = longer_outcome.unsettled;
+            outcomes[i].error = longer_outcome.error + " (the run " + std::to_string(1 << round) +
+                                " times as long after the ramp)";
+        }
+    }
+    return outcomes;
+}
+
+std::vector<PointOutcome> Simulator::run_once(const std::vector<std::pair<const CellSetup*, PointSpec>>& points,
+                                              const std::string& label)
+{
     std::vector<PointOutcome> outcomes(points.size());
     std::map<std::string, size_t> first_of_key;
     std::map<const CellSetup*, std::vector<size_t>> to_run;
@@ -597,6 +639,11 @@ std::vector<PointOutcome> Simulator::run_points(const std::vector<std::pair<cons
                     outcome.result = measure_point(waves, point_setup(*deck.setup, spec), deck.setup->thresholds);
                     outcome.ok = true;
                     cache_.put(outcome.key, to_json(outcome.result));
+                } catch (const Unsettled& error) {
+                    outcome.error = error.what();
+                    outcome.unsettled = true;
+                    std::error_code ignored;
+                    fs::remove(file, ignored);
                 } catch (const std::exception& error) {
                     outcome.error = error.what();
                     std::error_code ignored;

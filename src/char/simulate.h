@@ -55,6 +55,7 @@ struct PointOutcome {
     std::string key;
     bool ok = false;
     bool cached = false;
+    bool unsettled = false;
     std::string error;
     PointResult result;
 };
@@ -63,6 +64,12 @@ nlohmann::json to_json(const PointResult& result);
 PointResult point_result_from_json(const nlohmann::json& value);
 
 constexpr double ramp_start = 50e-12;
+
+// A point whose currents still creep at the end of its run is run again with its time after the
+// ramp doubled, at most this many times. Extracted netlists carry junction capacitance on the
+// nodes between series transistors, whose leakage recharge outlasts the fixed stop of some runs
+// (fa_1 B falling with A=CIN=0 at 0.12 ns still draws 50 nA of a 34 uA peak at 2.25 ns).
+constexpr int settle_retries = 2;
 
 // Decks run in a folder of their own under run_root, made fresh for each simulator, so runs
 // that share a build folder never read each other's waveforms. The folder is removed at the
@@ -82,7 +89,8 @@ public:
     DcResult run_dc(const CellSetup& setup, int worker = 0);
 
     // every point, cached ones read back, the rest split over the workers as whole decks;
-    // a point that fails keeps its error and the others go on
+    // a point that fails keeps its error and the others go on, and an unsettled one is run
+    // longer as settle_retries allows, its result then kept under its own key too
     std::vector<PointOutcome> run_points(const std::vector<std::pair<const CellSetup*, PointSpec>>& points,
                                          const std::string& label);
 
@@ -94,6 +102,9 @@ public:
     void keep_folder() { keep_folder_ = true; }
 
 private:
+    std::vector<PointOutcome> run_once(const std::vector<std::pair<const CellSetup*, PointSpec>>& points,
+                                       const std::string& label);
+
     std::string run_folder_;
     std::atomic<bool> keep_folder_{false};
     Cache cache_;

@@ -174,3 +174,48 @@ TEST(EventWindow, Nand3HiddenEventSettles)
     expect_settled(run);
     expect_window_is_tight(run, kit.setup.thresholds);
 }
+
+// A run that ends while its currents still creep is run again, twice and then four times as long
+// after the ramp. inv_8 A rising at 0.5 ns settles a known time after its ramp, so a stop at 70
+// percent of that settles on the first longer run, and a stop at a tenth of it on neither.
+TEST(EventWindow, UnsettledRunIsRunAgainLonger)
+{
+    TempFolder folder;
+    unripple_test::KitCell kit = unripple_test::kit_cell("sky130_fd_sc_hd__inv_8", "tt_025C_1v80", folder.path());
+    Event event;
+    event.pin = "A";
+    event.edge = Edge::rise;
+    event.switching["Y"] = Edge::fall;
+    PointSpec spec = char_point(kit.setup, event, 0.5e-9, 50e-15);
+    PointRun full = run_point(kit.setup, spec, folder.path());
+    double needed = full.result.window_end - (full.measure.start + full.measure.ramp);
+    ASSERT_GT(needed, 0);
+
+    Simulator simulator(folder / "runs", Cache(folder / "cache", true), SpiceOptions{}, 1);
+    PointSpec short_spec = spec;
+    short_spec.stop_after_ramp = 0.7 * needed;
+    PointSpec shortest_spec = spec;
+    shortest_spec.stop_after_ramp = 0.1 * needed;
+    std::vector<PointOutcome> outcomes =
+        simulator.run_points({{&kit.setup, short_spec}, {&kit.setup, shortest_spec}}, "retry");
+    ASSERT_EQ(outcomes.size(), 2u);
+
+    ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    EXPECT_EQ(outcomes[0].key, point_key(kit.setup, short_spec));
+    EXPECT_NEAR(outcomes[0].result.delay.at("v(y)"), full.result.delay.at("v(y)"),
+                1e-4 * full.result.delay.at("v(y)"));
+    EXPECT_NEAR(outcomes[0].result.event_energy, full.result.event_energy,
+                1e-3 * std::fabs(full.result.event_energy));
+
+    EXPECT_FALSE(outcomes[1].ok);
+    EXPECT_TRUE(outcomes[1].unsettled);
+    EXPECT_NE(outcomes[1].error.find("has not settled"), std::string::npos) << outcomes[1].error;
+    EXPECT_NE(outcomes[1].error.find("4 times as long"), std::string::npos) << outcomes[1].error;
+
+    // the longer run's result is kept under the short point's own key
+    Simulator again(folder / "runs_again", Cache(folder / "cache", true), SpiceOptions{}, 1);
+    std::vector<PointOutcome> cached = again.run_points({{&kit.setup, short_spec}}, "retry");
+    ASSERT_TRUE(cached[0].ok);
+    EXPECT_TRUE(cached[0].cached);
+    EXPECT_EQ(again.points_simulated(), 0);
+}

@@ -2,25 +2,25 @@
 
 unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. It also writes the supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 and 4): each event's pg current waveforms with a fitted amplitude-time scaling rule, and the capacitances between the supply pins of each state, in a macro library in Liberty's composite current source power syntax. The ring-oscillator predictions follow in later steps of the plan.
 
-This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80 on the kit's plain netlists: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the written library. What is not built yet is listed row by row in signoff/pending.
+This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). Each is characterised twice, on the kit's plain netlist (lib/unripple_tt.lib) and on the netlist that Magic extracts from the kit's layout with its junction areas and capacitors (lib/unripple_tt_extracted.lib). reports/tt_025C_1v80/netlists.md compares the two, and each with the kit's tables. fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the written library. What is not built yet is listed row by row in signoff/pending.
 
 ## Set-up and test
 
 Two commands do all the set-up on a fresh Debian machine that has the EDA tools of the chip image (ngspice 45, OpenSTA, Yosys, Magic, Icarus Verilog, the sky130A PDK in $PDK_ROOT and the `signoff` command):
 
-    make          # installs the Debian packages, builds, characterises lib/cells.txt and writes lib/
+    make          # installs the Debian packages, builds, characterises lib/cells.txt on both netlist kinds and writes lib/
     make test     # unit tests, the CI sample characterised afresh, views read, a design mapped, own checks, signoff run
 
-`make` needs root, or sudo, for its apt-get step. CI characterises the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and the non-unate xnor2_1) and takes every other cell of lib/cells.txt from its committed per-cell file, so that each landing signs off the whole library within CI's time. The sample was chosen from the per-cell wall times on two workers in reports/tt_025C_1v80/char_plain.md, and reports/tt_025C_1v80/char_ci_sample.md gives the CI run's own. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
+`make` needs root, or sudo, for its apt-get step. CI characterises the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and the non-unate xnor2_1) and takes every other cell of lib/cells.txt from its committed per-cell file, so that each landing signs off the whole library within CI's time. The sample was chosen from the per-cell wall times on two workers in reports/tt_025C_1v80/char_plain.md, and reports/tt_025C_1v80/char_ci_sample.md gives the CI run's own. The CI sample is characterised on extracted netlists too (tests/cases/ci_cells_extracted.txt), and the rest of the extracted library comes from lib/tt_025C_1v80_extracted/. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
 
 ## Sign-off
 
-The project is signed off by the machine's `signoff` command, which the project needs and does not ship. `make test` runs `signoff run signoff/unripple.toml` whole on what it has just built. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints, and a release is never cut while that list holds a row. CI fails when signoff fails, or when a pending row would excuse an accuracy check (an arc, the kit median or an own spec row). An event that the scaling rule's gate leaves out of the macro library stands there as `macro:CELL/PIN_EDGE_SIDE/present` with its measured figures, and the scaling bench fails on an event left out without such a row.
+The project is signed off by the machine's `signoff` command, which the project needs and does not ship. `make test` runs `signoff run signoff/unripple.toml` and `signoff run signoff/unripple_extracted.toml` whole on what it has just built. The second configuration names the extracted netlists with signoff's `netlist` key, so that signoff simulates the very circuits that char used, and holds the kit median to the specification's 10 percent for extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints, and a release is never cut while that list holds a row. CI fails when signoff fails, or when a pending row would excuse an accuracy check (an arc, the kit median or an own spec row). An event that the scaling rule's gate leaves out of the macro library stands there as `macro:CELL/PIN_EDGE_SIDE/present` with its measured figures, and the scaling bench fails on an event left out without such a row.
 
 ## Commands
 
-    unripple char --cells FILE --corner tt_025C_1v80 --netlist plain [-j 2] [--scaling-report FILE] [--compact-report FILE]
-    unripple lib [-o FILE] [--cells FILE] [--release FILE --committed LIB] [--macro FILE] [--ref-slew T]
+    unripple char --cells FILE --corner tt_025C_1v80 --netlist plain|extracted [-j 2] [--scaling-report FILE] [--compact-report FILE]
+    unripple lib [--netlist plain|extracted] [-o FILE] [--cells FILE] [--release FILE --committed LIB] [--macro FILE] [--ref-slew T]
     unripple check energy --cell CELL --lib LIB --points tests/cases/energy_unseen.txt
     unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt
     unripple plot --cell sky130_fd_sc_hd__fa_1 --arc CIN
@@ -28,8 +28,8 @@ The project is signed off by the machine's `signoff` command, which the project 
 
 | command | reads | writes |
 | --- | --- | --- |
-| char | cell list, kit netlist and device models, the corner's kit Liberty header and index grids, tests/cases/beta_unseen.txt | build/char/CORNER/NETLIST/CELL.json (figures, reduced pg and side-input waveforms of the grid points, scaling fits, charge closure, compact parameters) and CELL.status.json, build/cache; with `--scaling-report` and `--compact-report` the reports of the scaling rule and closure and of C_cir and C_well |
-| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file), one whole library a cell in CORNER/ beside it, and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T` |
+| char | cell list, kit netlist (plain) or kit GDS and magicrc through Magic (extracted) and device models, the corner's kit Liberty header and index grids, tests/cases/beta_unseen.txt | build/char/CORNER/NETLIST/CELL.json (figures, reduced pg and side-input waveforms of the grid points, scaling fits, charge closure, compact parameters) and CELL.status.json, build/cache, build/netlists/NETLIST/CELL.spice; with `--scaling-report` and `--compact-report` the reports of the scaling rule and closure and of C_cir and C_well |
+| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file), one whole library a cell in CORNER/ beside it (CORNER_extracted/ for extracted netlists), and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T` |
 | lib --release | as lib, and the committed per-cell files of release cells outside --cells | the library of the whole release, fresh cells and committed files merged |
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | check scaling | a macro library and its timing library, the unseen transitions, signoff/pending, the kit's or signoff's netlist and models | per cell, the unseen points at which the scaled waveform is not closer to the direct run than the unscaled one and the events left out without a pending row, an optional markdown table |

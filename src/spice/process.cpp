@@ -6,6 +6,7 @@
 #include <chrono>
 #include <csignal>
 #include <cstring>
+#include <filesystem>
 #include <mutex>
 #include <set>
 #include <thread>
@@ -64,10 +65,12 @@ bool ignored_at_start(int signal)
     return sigaction(signal, nullptr, &action) == 0 && action.sa_handler == SIG_IGN;
 }
 
+// The child changes folder before exec, so a relative path is made absolute here, where it
+// still means what the caller meant.
 std::string find_executable(const std::string& name)
 {
     if (name.find('/') != std::string::npos)
-        return name;
+        return std::filesystem::absolute(name).string();
     const char* path = std::getenv("PATH");
     std::string folders = path ? path : "/usr/bin:/bin";
     size_t start = 0;
@@ -76,7 +79,7 @@ std::string find_executable(const std::string& name)
         std::string folder = folders.substr(start, colon == std::string::npos ? std::string::npos : colon - start);
         std::string candidate = (folder.empty() ? "." : folder) + "/" + name;
         if (::access(candidate.c_str(), X_OK) == 0)
-            return candidate;
+            return std::filesystem::absolute(candidate).string();
         if (colon == std::string::npos)
             break;
         start = colon + 1;

@@ -1,0 +1,355 @@
+#include "sim_test_support.h"
+
+#include "char/characterise.h"
+#include "char/simulate.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "kit/kit.h"
+#include "spice/cache.h"
+#include "spice/extract.h"
+#include "spice/netlist.h"
+#include "spice/ngspice.h"
+#include "spice/pool.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <filesystem>
+#include <functional>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+using namespace unripple;
+using unripple_test::TempFolder;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string nand3_2 = "sky130_fd_sc_hd__nand3_2";
+const std::string fixture = std::string(UNRIPPLE_SOURCE_DIR) + "/tests/fixtures/sky130_fd_sc_hd__nand3_2.extracted.spice";
+
+void expect_one_line_naming(const std::function<void()>& action, const std::vector<std::string>& names)
+{
+    try {
+        action();
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
+        for (const std::string& name : names)
+            EXPECT_NE(message.find(name), std::string::npos) << name << " is not in: " << message;
+    }
+}
+
+// a stand-in for Magic: a shell script with the given body
+std::string fake_magic(const TempFolder& folder, const std::string& name, const std::string& body)
+{
+    std::string path = folder / name;
+    write_atomic(path, "#!/bin/sh\n" + body);
+    fs::permissions(path, fs::perms::owner_all);
+    return path;
+}
+
+// the fixture with one port taken off its .subckt line
+std::string without_port(const std::string& text, const std::string& port)
+{
+    std::string result;
+    for (const std::string& line : split_lines(text)) {
+        std::vector<std::string> words = split_words(line);
+        if (!words.empty() && lower(words[0]) == ".subckt") {
+            std::string kept;
+            for (const std::string& word : words)
+                if (word != port)
+                    kept += (kept.empty() ? "" : " ") + word;
+            result += kept + "\n";
+        } else {
+            result += line + "\n";
+        }
+    }
+    return result;
+}
+
+// path, size and modification time of every file under a folder
+std::map<std::string, std::pair<uintmax_t, long long>> listing(const std::string& folder)
+{
+    std::map<std::string, std::pair<uintmax_t, long long>> files;
+    for (const auto& entry : fs::recursive_directory_iterator(folder))
+        if (entry.is_regular_file())
+            files[entry.path().string()] = {entry.file_size(),
+                                            (long long)entry.last_write_time().time_since_epoch().count()};
+    return files;
+}
+
+std::set<std::string> magic_leftovers(const std::string& folder)
+{
+    std::set<std::string> names;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.path().extension() == ".ext" || entry.path().extension() == ".spice")
+            names.insert(entry.path().filename().string());
+    return names;
+}
+
+}
+
+TEST(Extract, MagicPortOrderIsConnectedByName)
+{
+    std::string text = read_file(fixture);
+    EXPECT_EQ(text.rfind("* NGSPICE file created from " + nand3_2 + ".ext", 0), 0u);
+    Subckt extracted = parse_subckt(text, nand3_2, fixture);
+    Subckt kit = read_subckt(kit_for_cell(nand3_2).netlist(), nand3_2);
+
+    // same ports, every one in another place
+    EXPECT_EQ(kit.ports, (std::vector<std::string>{"A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+    EXPECT_EQ(extracted.ports, (std::vector<std::string>{"VNB", "VPB", "VGND", "VPWR", "C", "A", "Y", "B"}));
+    for (size_t i = 0; i < kit.ports.size(); ++i)
+        EXPECT_NE(kit.ports[i], extracted.ports[i]);
+    EXPECT_EQ(extracted.inputs, kit.inputs);
+    EXPECT_EQ(extracted.outputs, kit.outputs);
+    EXPECT_EQ(extracted.inputs, (std::vector<std::string>{"A", "B", "C"}));
+    EXPECT_EQ(extracted.outputs, std::vector<std::string>{"Y"});
+
+    EXPECT_EQ(instance_line(extracted, "xdut"), "xdut vnb vpb vgnd vpwr c a y b " + nand3_2);
+
+    // the transient deck drives and loads each node under the name of its own port
+    CellSetup setup;
+    setup.cell = nand3_2;
+    setup.corner = parse_corner("tt_025C_1v80");
+    setup.subckt = extracted;
+    setup.netlist_path = fixture;
+    setup.models = "* no models";
+    std::string deck = transient_deck(setup, "", false);
+    std::vector<std::string> instance;
+    std::set<std::string> device_lines;
+    for (const std::string& line : split_lines(deck)) {
+        std::vector<std::string> words = split_words(line);
+        if (words.empty())
+            continue;
+        if (words[0] == "xdut") {
+            EXPECT_TRUE(instance.empty()) << "two instance lines";
+            instance = words;
+        }
+        if (words.size() >= 3)
+            device_lines.insert(words[0] + " " + words[1] + " " + words[2]);
+    }
+    EXPECT_NE(deck.find(".include \"" + fs::absolute(fixture).string() + "\""), std::string::npos);
+    ASSERT_EQ(instance.size(), extracted.ports.size() + 2);
+    EXPECT_EQ(instance.back(), nand3_2);
+    for (size_t i = 0; i < extracted.ports.size(); ++i) {
+        const std::string& port = extracted.ports[i];
+        std::string node = instance[i + 1];
+        EXPECT_EQ(node, lower(port)) << "port " << port;
+        std::string source = port == "Y" ? "cl_y " + node + " 0" : "v" + lower(port) + " " + node + " 0";
+        EXPECT_TRUE(device_lines.count(source)) << "no '" << source << "' for port " << port;
+    }
+}
+
+TEST(Extract, MissingPgPortFailsWithOneLine)
+{
+    std::string text = read_file(fixture);
+    for (const char* pin : pg_pins) {
+        SCOPED_TRACE(pin);
+        std::string short_text = without_port(text, pin);
+        ASSERT_NE(short_text, text);
+        expect_one_line_naming([&] { parse_subckt(short_text, nand3_2, "short.spice"); }, {pin, nand3_2});
+    }
+
+    // the same netlist from Magic is refused and nothing is written
+    TempFolder folder;
+    write_atomic(folder / "short.spice", without_port(text, "VPB"));
+    ExtractOptions options;
+    options.magic = fake_magic(folder, "magic", "cp " + unripple_test::shell_quote(folder / "short.spice") + " " +
+                                                    nand3_2 + ".spice\n");
+    options.run_folder = folder / "run";
+    std::string out = folder / "out";
+    expect_one_line_naming([&] { extract_cells(kit_for_cell(nand3_2), {nand3_2}, out, options); },
+                           {"VPB", nand3_2});
+    EXPECT_FALSE(fs::exists(out));
+}
+
+TEST(Extract, MagicRunWithoutNetlistFails)
+{
+    TempFolder folder;
+    Kit kit = kit_for_cell(nand3_2);
+    std::string out = folder / "out";
+    ExtractOptions options;
+    options.run_folder = folder / "run";
+
+    options.magic = fake_magic(folder, "silent_magic", "exit 0\n");
+    expect_one_line_naming([&] { extract_cells(kit, {nand3_2}, out, options); }, {nand3_2});
+    EXPECT_FALSE(fs::exists(out));
+
+    options.magic = fake_magic(folder, "failing_magic", "cp " + unripple_test::shell_quote(fixture) + " " +
+                                                            nand3_2 + ".spice\nexit 1\n");
+    expect_one_line_naming([&] { extract_cells(kit, {nand3_2}, out, options); }, {nand3_2, "exit 1"});
+    EXPECT_FALSE(fs::exists(out));
+
+    // the first cell's netlist is good, the second is missing, and neither is written
+    options.magic = fake_magic(folder, "partial_magic", "cp " + unripple_test::shell_quote(fixture) + " " +
+                                                            nand3_2 + ".spice\n");
+    expect_one_line_naming([&] { extract_cells(kit, {nand3_2, "sky130_fd_sc_hd__inv_8"}, out, options); },
+                           {"sky130_fd_sc_hd__inv_8"});
+    EXPECT_FALSE(fs::exists(out));
+
+    // the same script with the second cell left out passes
+    EXPECT_NO_THROW(extract_cells(kit, {nand3_2}, out, options));
+    EXPECT_EQ(read_file(out + "/" + nand3_2 + ".spice"), read_file(fixture));
+    EXPECT_FALSE(fs::exists(options.run_folder));
+}
+
+TEST(Extract, MagicGivenByRelativePathRunsFromTheCallersFolder)
+{
+    TempFolder folder;
+    std::string script = fake_magic(folder, "magic", "cp " + unripple_test::shell_quote(fixture) + " " +
+                                                         nand3_2 + ".spice\n");
+    ExtractOptions options;
+    options.magic = fs::relative(script, fs::current_path()).string();
+    ASSERT_NE(options.magic.find('/'), std::string::npos);
+
+    // deep enough that the same relative path read from the run folder leads nowhere
+    options.run_folder = folder / "a/b/c/d/e/f/g/h/run";
+    ASSERT_FALSE(fs::exists(fs::path(options.run_folder) / options.magic));
+    std::string out = folder / "out";
+    EXPECT_NO_THROW(extract_cells(kit_for_cell(nand3_2), {nand3_2}, out, options));
+    EXPECT_TRUE(file_exists(out + "/" + nand3_2 + ".spice"));
+}
+
+TEST(Extract, ZeroCapacitorIsReadAndSimulated)
+{
+    std::string text = read_file(fixture);
+    ASSERT_NE(text.find("\nC12 C a_27_47# 0\n"), std::string::npos);
+    EXPECT_NO_THROW(parse_subckt(text, nand3_2, fixture));
+
+    // 1.2 V over 1k and 3k, with Magic's zero capacitor across the 3k
+    TempFolder folder;
+    write_atomic(folder / "zero.sp", "* zero-valued capacitor in a dc deck\n"
+                                     ".subckt divider A C\n"
+                                     "R1 A a_27_47# 1k\n"
+                                     "R2 a_27_47# C 3k\n"
+                                     "C12 C a_27_47# 0\n"
+                                     ".ends\n"
+                                     "vtop top 0 1.2\n"
+                                     "x1 top 0 divider\n"
+                                     ".control\n"
+                                     "op\n"
+                                     "let middle = v(x1.a_27_47#)\n"
+                                     "print middle\n"
+                                     "quit\n"
+                                     ".endc\n"
+                                     ".end\n");
+    ASSERT_NO_THROW(run_ngspice(folder.path(), "zero.sp", SpiceOptions{}));
+    std::string log = read_file(folder / "zero.log");
+    std::map<std::string, double> values = unripple_test::measurements(log);
+    ASSERT_TRUE(values.count("middle")) << log;
+    EXPECT_NEAR(values["middle"], 0.9, 1e-9);
+    EXPECT_EQ(lower(log).find("warning"), std::string::npos) << log;
+}
+
+TEST(Extract, KitFoldersAreUnchangedByAnExtraction)
+{
+    Kit kit = kit_for_cell(nand3_2);
+    std::vector<std::string> kit_folders = {kit.pdk_root + "/" + kit.pdk + "/libs.ref/" + kit.library,
+                                            kit.pdk_root + "/" + kit.pdk + "/libs.tech/magic"};
+    std::vector<std::map<std::string, std::pair<uintmax_t, long long>>> before;
+    for (const std::string& kit_folder : kit_folders) {
+        before.push_back(listing(kit_folder));
+        EXPECT_FALSE(before.back().empty()) << kit_folder;
+    }
+    std::string here = fs::current_path().string();
+    std::set<std::string> here_before = magic_leftovers(here);
+
+    TempFolder folder;
+    std::vector<std::string> cells = {"sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__fa_1"};
+    ExtractOptions options;
+    options.run_folder = folder / "run";
+    extract_cells(kit, cells, folder / "out", options);
+
+    for (size_t k = 0; k < kit_folders.size(); ++k)
+        EXPECT_EQ(listing(kit_folders[k]), before[k]) << kit_folders[k];
+    EXPECT_EQ(magic_leftovers(here), here_before);
+    EXPECT_TRUE(magic_leftovers(here).empty());
+
+    // the two netlists are all that is left of the run
+    std::set<std::string> left;
+    for (const auto& entry : fs::recursive_directory_iterator(folder.path()))
+        left.insert(fs::relative(entry.path(), folder.path()).string());
+    EXPECT_EQ(left, (std::set<std::string>{"out", "out/sky130_fd_sc_hd__inv_8.spice", "out/sky130_fd_sc_hd__fa_1.spice"}));
+    for (const std::string& cell : cells)
+        EXPECT_NO_THROW(read_subckt(folder / ("out/" + cell + ".spice"), cell));
+}
+
+TEST(Extract, PlainAndExtractedTruthTablesAgree)
+{
+    std::vector<std::string> cells = read_cell_list(std::string(UNRIPPLE_SOURCE_DIR) + "/lib/cells.txt");
+    ASSERT_EQ(cells.size(), 8u);
+    TempFolder folder;
+    std::string build = folder / "build";
+    prepare_netlists(cells, build, "extracted");
+    EXPECT_FALSE(fs::exists(build + "/runs/extract." + std::to_string(::getpid())));
+
+    Corner corner = parse_corner("tt_025C_1v80");
+    Kit kit = kit_for_cell(cells.front());
+    LibGroup library = parse_liberty_file_cells(kit.liberty(corner.name), std::set<std::string>(cells.begin(), cells.end()));
+    LibertyHeader header = read_header(library);
+    std::vector<CellSetup> setups;
+    for (const std::string& cell : cells)
+        for (const char* kind : {"plain", "extracted"})
+            setups.push_back(cell_inputs(cell, corner, header, library, build, kind).setup);
+
+    // one dc deck a netlist, both kinds of every cell on two workers
+    Simulator simulator(folder / "runs", Cache(folder / "cache", false), SpiceOptions{}, 2);
+    std::vector<Simulator::DcResult> results(setups.size());
+    std::vector<std::function<void(int)>> jobs;
+    for (size_t k = 0; k < setups.size(); ++k)
+        jobs.push_back([&, k](int worker) { results[k] = simulator.run_dc(setups[k], worker); });
+    std::vector<std::string> failures = run_pool(jobs, 2);
+    for (const std::string& failure : failures)
+        ADD_FAILURE() << failure;
+    EXPECT_EQ(simulator.decks_run(), int(setups.size()));
+
+    for (size_t c = 0; c < cells.size(); ++c) {
+        SCOPED_TRACE(cells[c]);
+        const CellSetup& plain = setups[2 * c];
+        const CellSetup& extracted = setups[2 * c + 1];
+        EXPECT_NE(plain.netlist_digest, extracted.netlist_digest);
+        EXPECT_EQ(extracted.subckt.inputs, plain.subckt.inputs);
+        EXPECT_EQ(extracted.subckt.outputs, plain.subckt.outputs);
+        const TruthTable& plain_table = results[2 * c].table;
+        const TruthTable& extracted_table = results[2 * c + 1].table;
+        EXPECT_EQ(extracted_table.inputs, plain_table.inputs);
+        EXPECT_EQ(extracted_table.outputs, plain_table.outputs);
+        ASSERT_EQ(plain_table.values.size(), size_t(plain_table.rows()));
+        ASSERT_EQ(extracted_table.values.size(), plain_table.values.size());
+        for (int row = 0; row < plain_table.rows(); ++row)
+            EXPECT_EQ(extracted_table.values[row], plain_table.values[row]) << "row " << row;
+    }
+
+    // by hand: nand3_2 is low only with A, B and C high, inv_8 inverts A
+    auto column = [&](const std::string& cell) {
+        size_t c = std::find(cells.begin(), cells.end(), cell) - cells.begin();
+        std::vector<int> values;
+        for (const std::vector<int>& row : results[2 * c + 1].table.values)
+            values.push_back(row.at(0));
+        return values;
+    };
+    EXPECT_EQ(column(nand3_2), (std::vector<int>{1, 1, 1, 1, 1, 1, 1, 0}));
+    EXPECT_EQ(column("sky130_fd_sc_hd__inv_8"), (std::vector<int>{1, 0}));
+}
+
+TEST(Extract, UnknownNetlistKindIsRefusedWithOneLine)
+{
+    EXPECT_NO_THROW(check_netlist_kind("plain"));
+    EXPECT_NO_THROW(check_netlist_kind("extracted"));
+    for (const std::string kind : {"parasitic", "Extracted", ""}) {
+        SCOPED_TRACE("'" + kind + "'");
+        expect_one_line_naming([&] { check_netlist_kind(kind); }, {"'" + kind + "'"});
+    }
+
+    TempFolder folder;
+    expect_one_line_naming([&] { prepare_netlists({nand3_2}, folder / "build", "parasitic"); }, {"parasitic"});
+    EXPECT_FALSE(fs::exists(folder / "build"));
+}

@@ -7,8 +7,7 @@
 
 namespace unripple {
 
-// Magic's extraction of standard cells from the kit's GDS, as ../shared/architecture.md
-// (Extracted netlists) lays it out.
+// Magic's extraction of standard cells from the kit's GDS
 struct ExtractOptions {
     std::string magic = "magic";     // found on PATH unless it holds a slash
     std::string run_folder;          // Magic's working folder, made afresh and removed after a good run

@@ -4,7 +4,9 @@
 #include "spice/netlist.h"
 #include "spice/process.h"
 
+#include <algorithm>
 #include <filesystem>
+#include <tuple>
 #include <sys/wait.h>
 
 namespace fs = std::filesystem;
@@ -22,6 +24,46 @@ static std::string braced(const std::string& word)
     if (word.find_first_of("{}\\") != std::string::npos)
         throw Error("cannot pass '" + word + "' to Magic's Tcl");
     return "{" + word + "}";
+}
+
+std::string canonical_extraction(const std::string& text)
+{
+    struct Capacitor {
+        std::string first, second, value;
+    };
+    std::vector<std::string> lines = split_lines(text);
+    std::vector<Capacitor> capacitors;
+    size_t first_capacitor = lines.size();
+    std::vector<std::string> kept;
+    for (size_t i = 0; i < lines.size(); ++i) {
+        std::vector<std::string> words = split_words(lines[i]);
+        bool capacitor = !words.empty() && (words[0][0] == 'C' || words[0][0] == 'c');
+        if (!capacitor) {
+            kept.push_back(lines[i]);
+            continue;
+        }
+        if (words.size() != 4)
+            throw Error("unexpected capacitor line in Magic's netlist: " + trim(lines[i]));
+        if (i + 1 < lines.size() && !trim(lines[i + 1]).empty() && trim(lines[i + 1])[0] == '+')
+            throw Error("a capacitor line of Magic's netlist continues on the next line: " + trim(lines[i]));
+        first_capacitor = std::min(first_capacitor, kept.size());
+        Capacitor c{words[1], words[2], words[3]};
+        if (c.second < c.first)
+            std::swap(c.first, c.second);
+        capacitors.push_back(c);
+    }
+    std::sort(capacitors.begin(), capacitors.end(), [](const Capacitor& a, const Capacitor& b) {
+        return std::tie(a.first, a.second, a.value) < std::tie(b.first, b.second, b.value);
+    });
+    std::vector<std::string> written;
+    for (size_t n = 0; n < capacitors.size(); ++n)
+        written.push_back("C" + std::to_string(n) + " " + capacitors[n].first + " " + capacitors[n].second + " " +
+                          capacitors[n].value);
+    kept.insert(kept.begin() + std::min(first_capacitor, kept.size()), written.begin(), written.end());
+    std::string result;
+    for (const std::string& line : kept)
+        result += line + "\n";
+    return result;
 }
 
 std::string extraction_script(const std::string& gds, const std::vector<std::string>& cells)
@@ -74,7 +116,7 @@ void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const 
         std::string file = options.run_folder + "/" + cell + ".spice";
         if (!file_exists(file))
             throw Error("Magic wrote no netlist for " + cell + " (" + file + " is missing); see " + log);
-        std::string text = read_file(file);
+        std::string text = canonical_extraction(read_file(file));
         Subckt subckt = parse_subckt(text, cell, "Magic's extraction " + file);
         texts.push_back(text);
     }

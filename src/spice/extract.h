@@ -24,6 +24,11 @@ std::string extraction_script(const std::string& gds, const std::vector<std::str
 void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const std::string& out_folder,
                    const ExtractOptions& options);
 
+// Magic writes the capacitor lines of a cell in another order from run to run, which would change
+// the cache key and the inputs hash of the same layout. They are written with each pair of nodes in
+// sorted order, sorted by the pair and numbered afresh; every other line is kept as it is.
+std::string canonical_extraction(const std::string& text);
+
 // build/netlists/extracted/CELL.spice
 std::string extracted_netlist_path(const std::string& build, const std::string& cell);
 

@@ -197,7 +197,7 @@ TEST(Extract, MagicRunWithoutNetlistFails)
 
     // the same script with the second cell left out passes
     EXPECT_NO_THROW(extract_cells(kit, {nand3_2}, out, options));
-    EXPECT_EQ(read_file(out + "/" + nand3_2 + ".spice"), read_file(fixture));
+    EXPECT_EQ(read_file(out + "/" + nand3_2 + ".spice"), canonical_extraction(read_file(fixture)));
     EXPECT_FALSE(fs::exists(options.run_folder));
 }
 
@@ -352,4 +352,56 @@ TEST(Extract, UnknownNetlistKindIsRefusedWithOneLine)
     TempFolder folder;
     expect_one_line_naming([&] { prepare_netlists({nand3_2}, folder / "build", "parasitic"); }, {"parasitic"});
     EXPECT_FALSE(fs::exists(folder / "build"));
+}
+
+// Magic writes the same layout's capacitors in another order from run to run
+TEST(Extract, CapacitorOrderOfMagicDoesNotChangeTheNetlist)
+{
+    std::string text = read_file(fixture);
+    std::vector<std::string> lines = split_lines(text);
+    auto capacitor = [](const std::string& line) { return !line.empty() && line[0] == 'C'; };
+    std::vector<std::string> devices, capacitors;
+    for (const std::string& line : lines)
+        (capacitor(line) ? capacitors : devices).push_back(line);
+    ASSERT_EQ(capacitors.size(), 44u);
+
+    // the capacitors reversed, renumbered and one pair of nodes swapped, in the same lines
+    std::string shuffled;
+    size_t n = 0;
+    for (const std::string& line : lines) {
+        if (!capacitor(line)) {
+            shuffled += line + "\n";
+            continue;
+        }
+        std::vector<std::string> words = split_words(capacitors[capacitors.size() - 1 - n]);
+        if (n == 3)
+            std::swap(words[1], words[2]);
+        shuffled += "C" + std::to_string(n) + " " + words[1] + " " + words[2] + " " + words[3] + "\n";
+        ++n;
+    }
+    ASSERT_NE(shuffled, text);
+
+    std::string canonical = canonical_extraction(text);
+    EXPECT_EQ(canonical_extraction(shuffled), canonical);
+    EXPECT_EQ(canonical_extraction(canonical), canonical);
+
+    // devices and their order are kept, and every capacitor value is still there
+    std::vector<std::string> kept_devices, values, original_values;
+    for (const std::string& line : split_lines(canonical)) {
+        if (capacitor(line))
+            values.push_back(split_words(line)[3]);
+        else
+            kept_devices.push_back(line);
+    }
+    for (const std::string& line : capacitors)
+        original_values.push_back(split_words(line)[3]);
+    std::sort(values.begin(), values.end());
+    std::sort(original_values.begin(), original_values.end());
+    EXPECT_EQ(kept_devices, devices);
+    EXPECT_EQ(values, original_values);
+    EXPECT_NO_THROW(parse_subckt(canonical, nand3_2, "the canonical fixture"));
+
+    // a capacitor line that is not two nodes and a value is refused
+    EXPECT_THROW(canonical_extraction(".subckt x A VPWR\nC0 A VPWR\n.ends\n"), Error);
+    EXPECT_THROW(canonical_extraction(".subckt x A VPWR\nC0 A VPWR 1f\n+ 2f\n.ends\n"), Error);
 }

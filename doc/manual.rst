@@ -237,6 +237,15 @@ Plot
 
 ``unripple plot --cell CELL --arc PIN`` draws the events of one input pin from the characterisation database. The left column holds every pg current at the reference transition over the loads of the event's fit, and the right column the strongest pin at each unseen transition, the direct run beside the unscaled reference and the waveforms that both rules scale from it, at the event's first load. unripple writes the rows to BUILD/plots/CELL_PIN.csv, and scripts/plot_currents.py, run with Debian's /usr/bin/python3 and its matplotlib, draws BUILD/plots/CELL_PIN.png. A cell without a database, a pin that the cell lacks, a database without its scaling section and a failed script are each an error of one line.
 
+Netlist comparison
+------------------
+
+``unripple report netlists --plain LIB --extracted LIB -o FILE`` compares the libraries of the two netlist kinds with each other and with the kit's Liberty of the corner (``--kit-lib`` names another). Every cell must be in both libraries and in the kit, and every timing and internal_power group of one library must be in the other with the same tables. Delay (cell_rise, cell_fall) and slew (rise_transition, fall_transition) are compared at the kit's own index points. Each of our values is read from the entry of its own table at that point, with index values equal to one part in 1e9, and is interpolated bilinearly only where its table lacks the point, which the report counts. The error against the kit is our value less the kit's, divided by the magnitude of the kit's, and the error between the kinds is extracted / plain - 1. A timing group without a when is compared with the largest of the kit's groups of the same related pin and sense at each entry, because it holds the slowest side state. A group with a when takes the kit's group of an equivalent condition. Where the kit has none, the group is compared like an unconditional one when the library has no unconditional group of that pin and sense (the sense-split groups of xnor2_1), and otherwise only between the kinds.
+
+Energy is compared between the kinds alone, at every entry of the plain library's internal_power tables. The kit's rise_power and fall_power rise and fall with load by about half of V squared per unit of load, so each of its edges carries half of the load's switching energy, which ours leave out, and the kit has no group per side state. Entries that are zero in both kinds, which the split of fa_1's two-output events leaves at the reference load, are counted apart, and a zero beside a nonzero value is an error. C_cir and C_well are the means over every state of db["compact"] in BUILD/char/CORNER/plain/CELL.json and .../extracted/CELL.json, and a cell without a database of either kind is an error.
+
+The report gives the median and the worst (largest magnitude, with its sign) per cell and figure, one line over every cell, and a row for every timing table. It names its command and the commit, ``git rev-parse --short HEAD`` of the source folder unless ``--commit`` gives one. A garbled Liberty, a missing table or group, a cell in one library only, other units in one library, a kit value of zero and a missing database each fail with one line, and no report is written.
+
 Mapping
 -------
 

@@ -5,6 +5,7 @@
 #include "common/files.h"
 #include "spice/process.h"
 #include "views/library.h"
+#include "views/netlist_report.h"
 #include "views/plot.h"
 
 #include <CLI/CLI.hpp>
@@ -148,6 +149,19 @@ int main(int argc, char** argv)
     scaling_command->add_option("--report", scaling.report, "markdown table of every comparison");
     scaling_command->add_flag("--report-only", scaling.report_only, "exit 0 whatever the figures, for a signoff bench");
 
+    NetlistReportOptions netlists;
+    auto* report_command = app.add_subcommand("report", "reports that compare libraries");
+    report_command->require_subcommand(1);
+    auto* netlists_command =
+        report_command->add_subcommand("netlists", "plain against extracted netlists and both against the kit");
+    netlists_command->add_option("--plain", netlists.plain, "Liberty of plain netlists")->required();
+    netlists_command->add_option("--extracted", netlists.extracted, "Liberty of extracted netlists")->required();
+    netlists_command->add_option("--corner", netlists.corner, "kit corner");
+    netlists_command->add_option("--build", netlists.build, "build folder that holds both kinds of database");
+    netlists_command->add_option("--kit-lib", netlists.kit_liberty, "Liberty to compare against, the kit's own by default");
+    netlists_command->add_option("--commit", netlists.commit, "commit to name, the source folder's HEAD by default");
+    netlists_command->add_option("-o,--output", netlists.output, "markdown report")->required();
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::CallForHelp& help) {
@@ -191,6 +205,12 @@ int main(int argc, char** argv)
             for (const std::string& part : outcome.macro_left_out)
                 std::cout << "lib: macro library leaves out " << part << std::endl;
             std::cout << "lib: " << outcome.written.size() << " cells written to " << lib_options.macro << std::endl;
+            return 0;
+        }
+        if (*netlists_command) {
+            netlists.command = command;
+            run_netlist_report(netlists);
+            std::cout << "report: " << netlists.output << std::endl;
             return 0;
         }
         if (*plot_command) {

@@ -24,6 +24,7 @@ The project is signed off by the machine's `signoff` command, which the project 
     unripple check energy --cell CELL --lib LIB --points tests/cases/energy_unseen.txt
     unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt
     unripple plot --cell sky130_fd_sc_hd__fa_1 --arc CIN
+    unripple report netlists --plain LIB --extracted LIB --corner tt_025C_1v80 [--build build] -o FILE
     scripts/map_design.py tests/cases/small_design.v LIB REPORT
 
 | command | reads | writes |
@@ -33,6 +34,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 | lib --release | as lib, and the committed per-cell files of release cells outside --cells | the library of the whole release, fresh cells and committed files merged |
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | check scaling | a macro library and its timing library, the unseen transitions, signoff/pending, the kit's or signoff's netlist and models | per cell, the unseen points at which the scaled waveform is not closer to the direct run than the unscaled one and the events left out without a pending row, an optional markdown table |
+| report netlists | the plain and extracted libraries, the corner's kit Liberty, both kinds of database in BUILD/char/CORNER | a markdown report of delay, slew, energy and C_cir per cell, plain against extracted and each against the kit, with its command and commit |
 | plot | characterisation database | build/plots/CELL_PIN.csv and CELL_PIN.png, drawn by scripts/plot_currents.py with Debian's matplotlib |
 | map_design.py | a Verilog design and a Liberty, through Yosys and ABC | cell counts and areas by kind; fails on a Yosys warning or error, a foreign cell or unmapped logic |
 

@@ -160,6 +160,8 @@ int main(int argc, char** argv)
     netlists_command->add_option("--build", netlists.build, "build folder that holds both kinds of database");
     netlists_command->add_option("--kit-lib", netlists.kit_liberty, "Liberty to compare against, the kit's own by default");
     netlists_command->add_option("--commit", netlists.commit, "commit to name, the source folder's HEAD by default");
+    netlists_command->add_option("--kit-limit", netlists.kit_limit_pct,
+                                 "percent; fail when a cell's extracted kit median is above it");
     netlists_command->add_option("-o,--output", netlists.output, "markdown report")->required();
 
     try {
@@ -209,9 +211,9 @@ int main(int argc, char** argv)
         }
         if (*netlists_command) {
             netlists.command = command;
-            run_netlist_report(netlists);
+            int status = run_netlist_report(netlists);
             std::cout << "report: " << netlists.output << std::endl;
-            return 0;
+            return status;
         }
         if (*plot_command) {
             std::string picture = run_plot(plot);

@@ -15,6 +15,7 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
+#include <iostream>
 #include <optional>
 #include <set>
 
@@ -496,6 +497,7 @@ std::string source_commit()
 }
 
 struct CompactMeans {
+    bool found = false;
     size_t states = 0;
     double c_cir = 0, c_well = 0;
     std::string miss;                  // the step test's reason when it failed
@@ -507,6 +509,7 @@ CompactMeans compact_means(const NetlistReportOptions& options, const std::strin
     if (!file_exists(path))
         throw Error(cell + " has no " + kind + " database at " + path);
     CompactMeans means;
+    means.found = true;
     try {
         nlohmann::json db = nlohmann::json::parse(read_file(path));
         if (!db.contains("compact"))
@@ -621,8 +624,9 @@ void append(std::vector<Figure>& into, const std::vector<Figure>& from)
 
 }
 
-std::string netlist_report(const NetlistReportOptions& options)
+NetlistReport netlist_report(const NetlistReportOptions& options)
 {
+    NetlistReport report;
     LibraryTables plain = read_library_tables(parse_liberty_file(options.plain), options.plain);
     LibraryTables extracted = read_library_tables(parse_liberty_file(options.extracted), options.extracted);
     if (plain.cells.empty())
@@ -641,9 +645,17 @@ std::string netlist_report(const NetlistReportOptions& options)
     LibraryTables kit = read_library_tables(parse_liberty_file_cells(kit_path, wanted), kit_path);
     std::vector<CellComparison> comparisons = compare_libraries(plain, extracted, kit);
 
+    // A release built from a sample takes the other cells from committed files, whose databases
+    // are not in the build. A cell with neither database is reported so; one with a single kind fails.
     std::map<std::string, std::pair<CompactMeans, CompactMeans>> compact;
-    for (const std::string& cell : cells)
-        compact[cell] = {compact_means(options, "plain", cell), compact_means(options, "extracted", cell)};
+    for (const std::string& cell : cells) {
+        bool plain_found = file_exists(database_path(options.build, options.corner, "plain", cell));
+        bool extracted_found = file_exists(database_path(options.build, options.corner, "extracted", cell));
+        if (!plain_found && !extracted_found)
+            compact[cell] = {};
+        else
+            compact[cell] = {compact_means(options, "plain", cell), compact_means(options, "extracted", cell)};
+    }
 
     std::string commit = options.commit.empty() ? source_commit() : options.commit;
     std::string text = "# Plain against extracted netlists at " + options.corner + "\n\nMade by `" + options.command +
@@ -705,6 +717,27 @@ std::string netlist_report(const NetlistReportOptions& options)
     text += kind_row("every cell", "delay", all_delay);
     text += kind_row("every cell", "slew", all_slew);
     text += places;
+
+    // the kit median of each cell, gated on extracted netlists
+    text += "\n## Kit median per cell\n\nThe kit median of a cell is the median magnitude of its delay and slew "
+            "errors against the kit, taken together.";
+    if (options.kit_limit_pct > 0)
+        text += " A cell whose extracted kit median is above " + format_number(options.kit_limit_pct) +
+                " percent, the specification's bound for extracted netlists, fails this report and must be left "
+                "out of the extracted library.";
+    text += "\n\n| cell | entries | plain against kit (%) | extracted against kit (%) |\n| --- | --- | --- | --- |\n";
+    for (const CellComparison& comparison : comparisons) {
+        double plain_median = kit_median(comparison.delay, comparison.slew, false);
+        double extracted_median = kit_median(comparison.delay, comparison.slew, true);
+        text += "| " + comparison.cell + " | " +
+                std::to_string(comparison.delay.extracted_kit.size() + comparison.slew.extracted_kit.size()) + " | " +
+                fixed(100 * plain_median, 2) + " | " + fixed(100 * extracted_median, 2) + " |\n";
+        if (options.kit_limit_pct > 0 && 100 * extracted_median > options.kit_limit_pct)
+            report.over_limit.push_back(comparison.cell + ": " + fixed(100 * extracted_median, 2) + " percent");
+    }
+    text += "| every cell | " + std::to_string(all_delay.extracted_kit.size() + all_slew.extracted_kit.size()) + " | " +
+            fixed(100 * kit_median(all_delay, all_slew, false), 2) + " | " +
+            fixed(100 * kit_median(all_delay, all_slew, true), 2) + " |\n";
 
     std::vector<std::string> left_out;
     for (const CellComparison& comparison : comparisons)
@@ -777,6 +810,10 @@ std::string netlist_report(const NetlistReportOptions& options)
     std::string misses;
     for (const std::string& cell : cells) {
         const auto& [ours, theirs] = compact.at(cell);
+        if (!ours.found) {
+            text += "| " + cell + " | no database of either kind in " + options.build + " | | | | | |\n";
+            continue;
+        }
         if (ours.states != theirs.states)
             throw Error(cell + " has " + std::to_string(ours.states) + " plain and " + std::to_string(theirs.states) +
                         " extracted states in its compact parameters");
@@ -790,14 +827,27 @@ std::string netlist_report(const NetlistReportOptions& options)
         if (!theirs.miss.empty())
             misses += "\nIn the extracted database of " + cell + " " + theirs.miss + ".\n";
     }
-    return text + misses;
+    report.text = text + misses;
+    return report;
 }
 
-void run_netlist_report(const NetlistReportOptions& options)
+double kit_median(const KindFigures& delay, const KindFigures& slew, bool extracted)
+{
+    std::vector<Figure> figures = extracted ? delay.extracted_kit : delay.plain_kit;
+    append(figures, extracted ? slew.extracted_kit : slew.plain_kit);
+    return spread_of(figures).median_magnitude;
+}
+
+int run_netlist_report(const NetlistReportOptions& options)
 {
     if (options.output.empty())
         throw Error("report netlists needs an output file");
-    write_atomic(options.output, netlist_report(options));
+    NetlistReport report = netlist_report(options);
+    write_atomic(options.output, report.text);
+    for (const std::string& line : report.over_limit)
+        std::cerr << "report: extracted kit median over " << format_number(options.kit_limit_pct) << " percent, " << line
+                  << std::endl;
+    return report.over_limit.empty() ? 0 : 1;
 }
 
 }

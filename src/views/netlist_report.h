@@ -18,6 +18,7 @@ struct NetlistReportOptions {
     std::string output;
     std::string command;
     std::string commit;                // empty: git rev-parse --short HEAD of the source folder
+    double kit_limit_pct = 0;          // a cell whose extracted kit median is above this fails; 0: no gate
 };
 
 // one compared entry and where it lies
@@ -110,8 +111,19 @@ struct CellComparison {
 std::vector<CellComparison> compare_libraries(const LibraryTables& plain, const LibraryTables& extracted,
                                               const LibraryTables& kit);
 
+// A cell's kit median is the median magnitude of its delay and slew errors against the kit, taken
+// together, as the specification's bound on extracted netlists reads it.
+double kit_median(const KindFigures& delay, const KindFigures& slew, bool extracted);
+
+struct NetlistReport {
+    std::string text;
+    std::vector<std::string> over_limit;     // "CELL: FIGURE percent", extracted netlists only
+};
+
 // the whole report; throws Error on any input it cannot read or match
-std::string netlist_report(const NetlistReportOptions& options);
-void run_netlist_report(const NetlistReportOptions& options);
+NetlistReport netlist_report(const NetlistReportOptions& options);
+
+// writes the report, then returns 1 when a cell's extracted kit median is over the limit, else 0
+int run_netlist_report(const NetlistReportOptions& options);
 
 }

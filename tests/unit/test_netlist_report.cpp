@@ -145,17 +145,18 @@ struct Databases {
 };
 
 CommandResult run_report(Databases& databases, const std::string& plain, const std::string& extracted,
-                         const std::string& kit)
+                         const std::string& kit, const std::vector<std::string>& more = {})
 {
     std::string plain_path = databases.folder / "plain.lib", extracted_path = databases.folder / "extracted.lib",
                 kit_path = databases.folder / "kit.lib";
     write_atomic(plain_path, plain);
     write_atomic(extracted_path, extracted);
     write_atomic(kit_path, kit);
-    return unripple_test::run_unripple({"report", "netlists", "--plain", plain_path, "--extracted", extracted_path,
-                                        "--kit-lib", kit_path, "--corner", corner, "--build", databases.build,
-                                        "--commit", "abc1234", "-o", databases.folder / "netlists.md"},
-                                       databases.folder.path());
+    std::vector<std::string> arguments = {"report", "netlists", "--plain", plain_path, "--extracted", extracted_path,
+                                          "--kit-lib", kit_path, "--corner", corner, "--build", databases.build,
+                                          "--commit", "abc1234", "-o", databases.folder / "netlists.md"};
+    arguments.insert(arguments.end(), more.begin(), more.end());
+    return unripple_test::run_unripple(arguments, databases.folder.path());
 }
 
 void expect_one_line_failure(const CommandResult& result, const std::vector<std::string>& words)
@@ -382,4 +383,35 @@ TEST(NetlistReport, CellWithoutADatabaseOfOneKindFailsWithOneLine)
     CommandResult result =
         run_report(databases, library(nand2_cell(1.0)), library(nand2_cell(1.0)), library(nand2_cell(1.0)));
     expect_one_line_failure(result, {nand2, "extracted database"});
+}
+
+// every entry of the extracted library 10.01 and 9.99 percent above the kit
+TEST(NetlistReport, ExtractedKitMedianJustPastTheLimitFails)
+{
+    Databases databases;
+    databases.write("plain", nand2, {4e-15});
+    databases.write("extracted", nand2, {4e-15});
+    CommandResult over = run_report(databases, library(nand2_cell(1.2)), library(nand2_cell(1.1001)),
+                                    library(nand2_cell(1.0)), {"--kit-limit", "10"});
+    EXPECT_EQ(over.status, 1) << over.err;
+    EXPECT_NE(over.err.find(nand2 + ": 10.01 percent"), std::string::npos) << over.err;
+    std::string text = read_file(databases.folder / "netlists.md");
+    EXPECT_NE(text.find("| " + nand2 + " | 32 | 20.00 | 10.01 |"), std::string::npos) << text;
+
+    // the plain median is never gated
+    CommandResult under = run_report(databases, library(nand2_cell(1.2)), library(nand2_cell(1.0999)),
+                                     library(nand2_cell(1.0)), {"--kit-limit", "10"});
+    EXPECT_EQ(under.status, 0) << under.err;
+    EXPECT_NE(read_file(databases.folder / "netlists.md").find("| " + nand2 + " | 32 | 20.00 | 9.99 |"),
+              std::string::npos);
+}
+
+TEST(NetlistReport, CellWithNeitherDatabaseIsReportedSo)
+{
+    Databases databases;
+    CommandResult result =
+        run_report(databases, library(nand2_cell(1.0)), library(nand2_cell(1.0)), library(nand2_cell(1.0)));
+    ASSERT_EQ(result.status, 0) << result.err;
+    EXPECT_NE(read_file(databases.folder / "netlists.md").find("| " + nand2 + " | no database of either kind in "),
+              std::string::npos);
 }

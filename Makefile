@@ -14,6 +14,8 @@ build:
 	cmake --build $(BUILD) -j $(JOBS)
 
 lib: lib-plain lib-extracted
+	$(BUILD)/unripple report netlists --plain lib/unripple_tt.lib --extracted lib/unripple_tt_extracted.lib \
+	  --corner $(CORNER) --build $(BUILD) --kit-limit 10 -o reports/$(CORNER)/netlists.md
 
 lib-plain: build
 	$(BUILD)/unripple char --cells lib/cells.txt --corner $(CORNER) --netlist plain -j $(JOBS) \

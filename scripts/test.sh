@@ -41,6 +41,9 @@ scripts/read_views.sh build/lib/unripple_tt_extracted.lib build/lib/${corner}_ex
   build/lib/unripple_tt_extracted_macro.lib
 scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt_extracted.lib \
   build/reports/$corner/mapping_extracted.md
+# each cell's kit median on extracted netlists is held to the specification's 10 percent
+build/unripple report netlists --plain build/lib/unripple_tt.lib --extracted build/lib/unripple_tt_extracted.lib \
+  --corner $corner --kit-limit 10 -o build/reports/$corner/netlists.md
 
 set +e
 signoff run signoff/unripple.toml | tee build/signoff.txt

@@ -1,4 +1,5 @@
 #include "spice/extract.h"
+#include "spice/capacitor_order.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/netlist.h"
@@ -76,7 +77,7 @@ void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const 
             throw Error("Magic wrote no netlist for " + cell + " (" + file + " is missing); see " + log);
         std::string text = read_file(file);
         Subckt subckt = parse_subckt(text, cell, "Magic's extraction " + file);
-        texts.push_back(text);
+        texts.push_back(sorted_capacitors(text));
     }
     for (size_t i = 0; i < cells.size(); ++i) {
         std::string target = out_folder + "/" + cells[i] + ".spice";

@@ -150,6 +150,8 @@ Both rules are then compared with the direct runs at the unseen transitions, 0.0
 
 The charge closure is the charge into each pg pin and side input over a rise and a fall of one input in one side state, at the reference transition and each load of the index. A periodic circuit needs VPWR and VGND to cancel. Each event starts from a dc point, where a floating stack node does not sit where a circuit leaves it (row 43 of the design review), so the report gives their sum as the imbalance and the sum over every pg pin and side input as the net, for the worst pair of each cell. It is reported and not gated.
 
+On extracted netlists the scaling report closes with an Ibulk table, one row an event at the reference transition and reference load. It gives the net and magnitude charge and the signed peak of the VNB and VPB currents, their magnitude charges together as a share of VPWR's, and the cell's mean C_well. The factor beta comes from the strongest pg pin alone, and the gate's RMS error weighs each pin by its squared amplitude, so a bulk current that is small beside the rail currents can scale badly without moving the gate. The table therefore gives each bulk pin's own normalised RMS error at the unseen transitions, the worst for the project's scaled waveform beside the worst for the unscaled one. These are reported and never gated. On plain netlists the report says in one sentence that Ibulk is reported for extracted netlists only.
+
 Compact parameters
 ~~~~~~~~~~~~~~~~~~
 

@@ -1,5 +1,6 @@
 #include "char/characterise.h"
 #include "char/compact.h"
+#include "char/ibulk.h"
 #include "char/logic.h"
 #include "char/scaling.h"
 #include "common/error.h"
@@ -854,9 +855,12 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
         nlohmann::json db;
         if (run.failure.empty()) {
             db = database(run, options);
+            db["compact"] = run.compact;
             try {
                 db["scaling"] = scaling_section(db, run.unseen);
                 db["closure"] = closure_section(db);
+                if (options.netlist_kind == "extracted")
+                    db["ibulk"] = ibulk_section(db);
             } catch (const std::exception& error) {
                 run.failure = error.what();
             }
@@ -889,13 +893,16 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
             }
         }
         db["capacitance"] = capacitance;
-        db["compact"] = run.compact;
         if (!run.compact.at("ok").get<bool>())
             std::cerr << "char: " << run.cell << " compact parameters: " << run.compact.at("reason").get<std::string>()
                       << std::endl;
         db["counts"] = {{"events", run.events.size()}};
         write_atomic(db_file, db.dump() + "\n");
-        scaled.push_back({{"cell", run.cell}, {"scaling", db["scaling"]}, {"closure", db["closure"]}});
+        nlohmann::json summary = {
+            {"cell", run.cell}, {"netlist", db["netlist"]}, {"scaling", db["scaling"]}, {"closure", db["closure"]}};
+        if (db.contains("ibulk"))
+            summary["ibulk"] = db["ibulk"];
+        scaled.push_back(summary);
         status["status"] = "ok";
         write_atomic(status_file, status.dump(2) + "\n");
         std::cerr << "char: " << run.cell << " written to " << db_file << std::endl;

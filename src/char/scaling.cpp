@@ -1,5 +1,6 @@
 #include "char/scaling.h"
 #include "char/energy_check.h"
+#include "char/ibulk.h"
 #include "char/logic.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -266,6 +267,14 @@ WaveFigures compare_waveforms(const std::map<std::string, Pwl>& model, const std
         throw Error("the direct run's pg currents are all zero");
     figures.nrmse_pct = 100 * std::sqrt(difference / reference);
     return figures;
+}
+
+double pin_nrmse_pct(const Pwl& model, const Pwl& direct)
+{
+    double reference = squared_difference(direct, Pwl{});
+    if (!(reference > 0))
+        return std::nan("");
+    return 100 * std::sqrt(squared_difference(model, direct) / reference);
 }
 
 bool closer_than_reference(double project_nrmse_pct, double reference_nrmse_pct)
@@ -549,6 +558,11 @@ json figures_json(const WaveFigures& figures)
             {"nrmse_pct", figures.nrmse_pct}};
 }
 
+json figure_or_null(double value)
+{
+    return std::isfinite(value) ? json(value) : json(nullptr);
+}
+
 json fit_json(const WidthFit& fit, bool with_slope)
 {
     if (!fit.error.empty())
@@ -625,10 +639,27 @@ json scaling_section(const json& db, const std::vector<double>& unseen)
                                   {"paper", nullptr},
                                   {"project", nullptr},
                                   {"closer", false}};
-                    if (paper.error.empty())
-                        point["paper"] = figures_json(compare_waveforms(scaled(paper), direct, pin));
+
+                    // each pin's own error as well, reported and never gated
+                    json pins = json::object();
+                    for (const auto& [name, wave] : direct)
+                        pins[name] = {{"reference", figure_or_null(pin_nrmse_pct(reference_waves.at(name), wave))},
+                                      {"paper", nullptr},
+                                      {"project", nullptr}};
+                    auto add_pins = [&](const char* rule, const std::map<std::string, Pwl>& model) {
+                        for (const auto& [name, wave] : direct)
+                            pins[name][rule] = figure_or_null(pin_nrmse_pct(model.at(name), wave));
+                    };
+
+                    if (paper.error.empty()) {
+                        std::map<std::string, Pwl> model = scaled(paper);
+                        point["paper"] = figures_json(compare_waveforms(model, direct, pin));
+                        add_pins("paper", model);
+                    }
                     if (project.error.empty()) {
-                        WaveFigures own = compare_waveforms(scaled(project), direct, pin);
+                        std::map<std::string, Pwl> model = scaled(project);
+                        add_pins("project", model);
+                        WaveFigures own = compare_waveforms(model, direct, pin);
                         point["project"] = figures_json(own);
                         point["closer"] = closer_than_reference(own.nrmse_pct, unscaled.nrmse_pct);
                         if (!point["closer"].get<bool>())
@@ -636,6 +667,7 @@ json scaling_section(const json& db, const std::vector<double>& unseen)
                                               ": NRMSE " + text(own.nrmse_pct) + " percent scaled against " +
                                               text(unscaled.nrmse_pct) + " percent unscaled");
                     }
+                    point["pin_nrmse_pct"] = pins;
                     figures.push_back(point);
                 } catch (const Error& error) {
                     throw Error(where + ": " + error.what());
@@ -951,6 +983,7 @@ std::string scaling_report(const std::vector<json>& databases)
             << Column::fixed(worst.at("imbalance_pct").get<double>()) << " | "
             << femtocoulombs(worst.value("net", 0.0)) << " |\n";
     }
+    out << "\n" << ibulk_report(databases);
     return out.str();
 }
 

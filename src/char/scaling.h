@@ -67,6 +67,10 @@ WaveFigures compare_waveforms(const std::map<std::string, Pwl>& model, const std
 // integral of (a - b)^2 over the union of both breakpoints, each zero outside its own points
 double squared_difference(const Pwl& a, const Pwl& b);
 
+// RMS of the difference over the RMS of the direct waveform, one pin, in percent; NaN when the
+// direct waveform is zero
+double pin_nrmse_pct(const Pwl& model, const Pwl& direct);
+
 // the gate on one unseen point: strictly lower normalised RMS error than the unscaled waveform
 bool closer_than_reference(double project_nrmse_pct, double reference_nrmse_pct);
 
@@ -88,7 +92,8 @@ nlohmann::json scaling_section(const nlohmann::json& db, const std::vector<doubl
 // the reference transition and reference load
 nlohmann::json closure_section(const nlohmann::json& db);
 
-// markdown body of the scaling and closure report over cells' databases, with no title line
+// markdown body of the scaling, closure and Ibulk report over cells' databases (or summaries
+// holding their cell, netlist, scaling, closure and ibulk), with no title line
 std::string scaling_report(const std::vector<nlohmann::json>& databases);
 
 }

@@ -28,8 +28,8 @@ const std::vector<std::string> measure_sources = {"src/char/measure.cpp",  "src/
                                                   "src/spice/wrdata.cpp",  "src/spice/wrdata.h"};
 
 // the sources of the fits and compact parameters, which enter a database's inputs hash only
-const std::vector<std::string> fit_sources = {"src/char/scaling.cpp", "src/char/scaling.h", "src/char/compact.cpp",
-                                              "src/char/compact.h"};
+const std::vector<std::string> fit_sources = {"src/char/ibulk.cpp",   "src/char/ibulk.h",    "src/char/scaling.cpp",
+                                              "src/char/scaling.h",   "src/char/compact.cpp", "src/char/compact.h"};
 
 std::string measure_hash_of(const std::vector<std::pair<std::string, std::string>>& files)
 {

@@ -1,3 +1,4 @@
+#include "char/ibulk.h"
 #include "char/scaling.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -122,6 +123,7 @@ struct SyntheticCell {
                               {"points", points}});
         }
         return {{"cell", "testcell"},
+                {"netlist", "plain"},
                 {"inputs", {"A"}},
                 {"outputs", {"Y"}},
                 {"transition_index", kit_index},
@@ -701,4 +703,172 @@ TEST(ScalingReport, DatabaseWithoutItsSectionsFails)
     expect_throw_naming([&] { scaling_report({db}); }, {"testcell", "no scaling section"});
     db["scaling"] = scaling_section(db, kit_unseen);
     expect_throw_naming([&] { scaling_report({db}); }, {"testcell", "no closure section"});
+}
+
+TEST(ScalingWaveform, OnePinsNrmseByHand)
+{
+    Pwl direct = triangle(0, 20 * ps, 1 * mA);
+    Pwl doubled = triangle(0, 20 * ps, 2 * mA);
+    EXPECT_NEAR(pin_nrmse_pct(doubled, direct), 100, 1e-9);
+    EXPECT_NEAR(pin_nrmse_pct(direct, doubled), 50, 1e-9);
+    EXPECT_NEAR(pin_nrmse_pct(triangle(10 * ps, 20 * ps, 1 * mA), direct), 122.4745, 1e-3);
+    EXPECT_TRUE(std::isnan(pin_nrmse_pct(direct, Pwl{{0, 10 * ps}, {0, 0}})));
+}
+
+TEST(ScalingSection, BulkPinThatScalesBadlyPassesTheGateAndShowsInItsOwnNrmse)
+{
+    // only VNB keeps its reference width at one unseen point; it carries a fiftieth of VPWR's peak,
+    // so the gate over all pins still passes while VNB's own error is large
+    SyntheticCell cell;
+    json db = cell.database();
+    json& point = point_at(db, 0, 0.650743 * ns, 1 * fF);
+    point["waves"]["VNB"] = cell.waves(cell.base_at(0.01 * ns))["VNB"];
+    json scaling = scaling_section(db, kit_unseen);
+    const json& event = scaling["events"][0];
+    EXPECT_TRUE(event["kept"].get<bool>()) << event["reason"];
+
+    const json& unseen = event["loads"][0]["unseen"];
+    ASSERT_EQ(unseen.size(), 4u);
+    for (size_t i = 0; i < unseen.size(); ++i) {
+        const json& pins = unseen[i]["pin_nrmse_pct"];
+        ASSERT_EQ(pins.size(), 4u);
+        EXPECT_NEAR(pins["VPWR"]["project"].get<double>(), 0, 1e-3);
+        EXPECT_GT(pins["VPWR"]["reference"].get<double>(), 10);
+        EXPECT_FALSE(pins["VPWR"]["paper"].is_null());
+        if (i == 2)
+            EXPECT_GT(pins["VNB"]["project"].get<double>(), 50);
+        else
+            EXPECT_NEAR(pins["VNB"]["project"].get<double>(), 0, 1e-3);
+    }
+
+    // by hand: a triangle of charge Q and base B has a squared integral of (2Q)^2 / 3B, so the direct
+    // run holds 1 + 0.9^2 + 0.05^2 over the base at 0.650743 ns and VNB's 0.02^2 over the reference
+    // base, and the gate's NRMSE is VNB's own times the square root of VNB's part of that sum
+    double vnb = 0.02 * 0.02 / cell.base_at(0.01 * ns);
+    double rails = (1 + 0.81 + 0.0025) / cell.base_at(0.650743 * ns);
+    double share = std::sqrt(vnb / (vnb + rails));
+    EXPECT_NEAR(unseen[2]["project"]["nrmse_pct"].get<double>(),
+                unseen[2]["pin_nrmse_pct"]["VNB"]["project"].get<double>() * share, 1e-3);
+    EXPECT_LT(unseen[2]["project"]["nrmse_pct"].get<double>(), unseen[2]["reference"]["nrmse_pct"].get<double>());
+}
+
+namespace {
+
+// the synthetic cell on an extracted netlist, with its scaling section and compact parameters
+json extracted_cell()
+{
+    SyntheticCell cell;
+    json db = cell.database();
+    db["netlist"] = "extracted";
+
+    // a bipolar VNB current at the reference point of A rise: pulses of 1 fC and -0.5 fC, 0.1 mA peak
+    point_at(db, 0, 0.01 * ns, 1 * fF)["waves"]["VNB"] =
+        pwl_json({{0, 10 * ps, 20 * ps, 30 * ps, 40 * ps}, {0, 0.1 * mA, 0, -0.05 * mA, 0}});
+    db["scaling"] = scaling_section(db, kit_unseen);
+    db["compact"] = {{"ok", true},
+                     {"reason", ""},
+                     {"states", {{{"when", "!A"}, {"c_cir", 50 * fF}, {"c_well", 1 * fF}},
+                                 {{"when", "A"}, {"c_cir", 52 * fF}, {"c_well", 2 * fF}}}}};
+    return db;
+}
+
+}
+
+TEST(IbulkSection, ChargesPeaksShareAndCWellByHand)
+{
+    json section = ibulk_section(extracted_cell());
+    EXPECT_NEAR(section["c_well_mean"].get<double>(), 1.5 * fF, 1e-9 * fF);
+    EXPECT_TRUE(section["compact_ok"].get<bool>());
+    ASSERT_EQ(section["events"].size(), 2u);
+
+    // A rise: the bipolar VNB above; VPB a triangle of 0.5 fC; VPWR a triangle of 10 fC
+    const json& rise = section["events"][0];
+    EXPECT_EQ(rise["name"], "A rise");
+    EXPECT_EQ(rise["strongest"], "VPWR");
+    const json& vnb = rise["pins"]["VNB"];
+    EXPECT_NEAR(vnb["net"].get<double>(), 0.5 * fC, 1e-9 * fC);
+    EXPECT_NEAR(vnb["magnitude"].get<double>(), 1.5 * fC, 1e-9 * fC);
+    EXPECT_NEAR(vnb["peak"].get<double>(), 0.1 * mA, 1e-12 * mA);
+    const json& vpb = rise["pins"]["VPB"];
+    EXPECT_NEAR(vpb["net"].get<double>(), 0.5 * fC, 1e-9 * fC);
+    EXPECT_NEAR(vpb["magnitude"].get<double>(), 0.5 * fC, 1e-9 * fC);
+    EXPECT_NEAR(rise["vpwr_magnitude"].get<double>(), 10 * fC, 1e-9 * fC);
+    EXPECT_NEAR(rise["bulk_share_pct"].get<double>(), 20, 1e-6);
+
+    // A fall: VNB a negative triangle of 0.2 fC, with its peak's sign
+    const json& fall = section["events"][1]["pins"]["VNB"];
+    EXPECT_NEAR(fall["net"].get<double>(), -0.2 * fC, 1e-9 * fC);
+    EXPECT_NEAR(fall["magnitude"].get<double>(), 0.2 * fC, 1e-9 * fC);
+    EXPECT_LT(fall["peak"].get<double>(), 0);
+    EXPECT_NEAR(section["events"][1]["bulk_share_pct"].get<double>(), 7, 1e-6);
+}
+
+TEST(IbulkSection, WorstNrmseIsTheLargestInEitherOrder)
+{
+    for (const std::vector<double>& values : {std::vector<double>{10, 30, 20, 5}, std::vector<double>{30, 10, 5, 20}}) {
+        json db = extracted_cell();
+        json& unseen = db["scaling"]["events"][0]["loads"][0]["unseen"];
+        for (size_t i = 0; i < unseen.size(); ++i) {
+            unseen[i]["pin_nrmse_pct"]["VPB"]["project"] = values[i];
+            unseen[i]["pin_nrmse_pct"]["VPB"]["reference"] = 100 - values[i];
+        }
+        json section = ibulk_section(db);
+        EXPECT_EQ(section["events"][0]["pins"]["VPB"]["nrmse_project_worst"].get<double>(), 30);
+        EXPECT_EQ(section["events"][0]["pins"]["VPB"]["nrmse_reference_worst"].get<double>(), 95);
+    }
+
+    // a failed fit leaves no scaled figure
+    json db = extracted_cell();
+    for (json& point : db["scaling"]["events"][1]["loads"][0]["unseen"])
+        point["pin_nrmse_pct"]["VNB"]["project"] = nullptr;
+    EXPECT_TRUE(ibulk_section(db)["events"][1]["pins"]["VNB"]["nrmse_project_worst"].is_null());
+}
+
+TEST(IbulkSection, MissingOrGarbledInputFails)
+{
+    auto garbled = [](const std::function<void(json&)>& change, const std::vector<std::string>& words) {
+        json db = extracted_cell();
+        change(db);
+        expect_throw_naming([&] { ibulk_section(db); }, words);
+    };
+    garbled([](json& db) { point_at(db, 1, 0.01 * ns, 1 * fF)["waves"].erase("VNB"); },
+            {"testcell", "A fall", "no waveform of VNB"});
+    garbled([](json& db) { point_at(db, 0, 0.01 * ns, 1 * fF)["waves"]["VPB"]["i"][1] = "0.1"; },
+            {"A rise", "VPB", "not a number"});
+    garbled([](json& db) { db.erase("compact"); }, {"testcell", "compact"});
+    garbled([](json& db) { db["compact"]["states"][1].erase("c_well"); }, {"testcell", "C_well"});
+    garbled([](json& db) { db.erase("scaling"); }, {"testcell", "no scaling section"});
+    garbled([](json& db) { db["scaling"]["events"][0]["loads"][0]["unseen"][1].erase("pin_nrmse_pct"); },
+            {"A rise", "NRMSE of VNB"});
+    garbled([](json& db) { db["scaling"]["events"][0]["loads"].erase(0); }, {"A rise", "reference load"});
+}
+
+TEST(IbulkReport, ExtractedCellsGetATableAndPlainOnesOneSentence)
+{
+    json db = extracted_cell();
+    db["closure"] = closure_section(db);
+    db["ibulk"] = ibulk_section(db);
+    std::string report = scaling_report({db});
+    for (const char* text : {"## Ibulk", "strongest pg pin alone, which is a bulk pin in 0 of these 2 events",
+                             "| testcell | A rise | 0.500 | 1.500 | 100.00 | 0.500 | 0.500 |", "| 20.00 | 1.500 | ",
+                             "| testcell | A fall | -0.200 | 0.200 |", "| 7.00 | 1.500 | 0.0 / "})
+        EXPECT_NE(report.find(text), std::string::npos) << "'" << text << "' not in:\n" << report;
+
+    json plain = SyntheticCell().database();
+    plain["scaling"] = scaling_section(plain, kit_unseen);
+    plain["closure"] = closure_section(plain);
+    report = scaling_report({plain});
+    EXPECT_NE(report.find("Ibulk, the current of the VNB and VPB pins, is reported for extracted netlists only"),
+              std::string::npos)
+        << report;
+    EXPECT_EQ(report.find("VNB net (fC)"), std::string::npos);
+}
+
+TEST(IbulkReport, SummaryWithoutItsKindOrSectionFails)
+{
+    json db = extracted_cell();
+    db["closure"] = closure_section(db);
+    expect_throw_naming([&] { ibulk_report({db}); }, {"testcell", "no Ibulk section"});
+    db.erase("netlist");
+    expect_throw_naming([&] { ibulk_report({db}); }, {"testcell", "no netlist kind"});
 }

@@ -179,9 +179,9 @@ CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and
 Macro library
 ~~~~~~~~~~~~~
 
-``lib`` also writes the macro library, BUILD/lib/unripple_CORNER_macro.lib unless ``--macro`` names another file. It holds the supply currents of the reference paper's macro cell (section 2) in Liberty's composite current source power syntax, so that OpenSTA and Yosys read it without warning although neither uses it. Because it holds waveforms it is never committed, and a ``--macro`` path inside the source tree's lib/ folder is refused. It holds the cells that ``lib`` writes from their databases, so a release cell taken from its committed file is not in it. The file is written only after every other text is made, and a failure leaves it and the timing library as they were.
+``lib`` also writes the macro library, BUILD/lib/unripple_CORNER_macro.lib on plain netlists and BUILD/lib/unripple_CORNER_extracted_macro.lib on extracted ones, unless ``--macro`` names another file. It holds the supply currents of the reference paper's macro cell (section 2) in Liberty's composite current source power syntax, so that OpenSTA and Yosys read it without warning although neither uses it. Because it holds waveforms it is never committed, and a ``--macro`` path inside the source tree's lib/ folder is refused. It holds the cells that ``lib`` writes from their databases, so a release cell taken from its committed file is not in it. The file is written only after every other text is made, and a failure leaves it and the timing library as they were.
 
-Each cell has its area, pg_pin groups and pins with their direction and function, and the following groups.
+Each cell has its area, the attribute unripple_netlist (plain or extracted, declared with ``define``), pg_pin groups and pins with their direction and function, and the following groups. The bulk currents and C_well are written on extracted netlists only. A plain netlist has no ad, as, pd or ps, so its drain junctions are missing and its VPB and VNB currents are not physical figures. Both kinds still record all four pg currents in the database.
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +191,9 @@ Each cell has its area, pg_pin groups and pins with their direction and function
    * - leakage_current
      - one per state with its when, holding the state's leakage power over VDD as current into VPWR and out of VGND, because the database keeps each state's supply power and not each pin's current
    * - intrinsic_parasitic
-     - one per state with its when, holding intrinsic_capacitance from VPWR to VGND (C_cir) and from VPB to VNB (C_well); a cell whose charge test disagrees with its AC figure has none
+     - one per state with its when, holding intrinsic_capacitance from VPWR to VGND (C_cir) and, on extracted netlists, from VPB to VNB (C_well); a cell whose charge test disagrees with its AC figure has none
    * - dynamic_current
-     - one per input pin, side state and set of switching outputs, with related_inputs, related_outputs (the outputs that switch) and when (the side state), holding a switching_group for each event that the scaling fit kept (the rise and the fall of the pin), each with input_switching_condition, output_switching_condition and a pg_current group for each of VPWR, VGND, VPB and VNB
+     - one per input pin, side state and set of switching outputs, with related_inputs, related_outputs (the outputs that switch) and when (the side state), holding a switching_group for each event that the scaling fit kept (the rise and the fall of the pin), each with input_switching_condition, output_switching_condition and a pg_current group for each of VPWR and VGND, and on extracted netlists for VPB and VNB as well
 
 Each pg_current group holds one vector per load of the fit. index_1 is the reference transition, index_2 the load of the switching output, and the last index the time axis. An fa_1 event that switches both outputs has the loads of SUM and COUT in index_2 and index_3, in related_outputs order, with each output's load swept while the other stays at its reference load. The values are the reduced waveform in the library's current unit, positive into the pin. The time axis starts at the waveform's first point and reference_time marks the input's threshold crossing on it, so the time from that crossing is the index value less reference_time.
 
@@ -220,7 +220,7 @@ An event that switches no output has no related_outputs, and Liberty then gives 
 
 ``lib --ref-slew T`` writes the macro library with another grid transition as its one reference, T in library time units. T must lie within 0.1 percent of a value of each cell's transition index, or ``lib`` exits with one line naming T and writes nothing. The waveforms are the ones ``char`` kept at that transition, so no transient runs. The widths move along their fitted lines: width_ref + k (T - t_ref) for the project's rule and width_ref + (T - t_ref) for the paper's, where t_ref is the transition the fit was anchored at.
 
-An event that the scaling fit left out, an event without a fit, and compact parameters that failed their check are printed as ``lib: macro library leaves out CELL: PART: reason``. Side-input currents are never written into Liberty. src/views/macro_reader.h reads one cell back into its events, each with its pin, edge, side state and switching outputs, and per load and pg pin the waveform in seconds and amperes with width_ref and slope. A vector whose values and time axis differ in length, a number that does not read, or a missing attribute fails with one line naming the cell and the group.
+An event that the scaling fit left out, an event without a fit, and compact parameters that failed their check are printed as ``lib: macro library leaves out CELL: PART: reason``. Side-input currents are never written into Liberty. src/views/macro_reader.h reads one cell back into its events, each with its pin, edge, side state and switching outputs, and per load and pg pin the waveform in seconds and amperes with width_ref and slope. The reader takes the pg pins from unripple_netlist, and a load that lacks one of them, a pg_current of a bulk pin in a plain netlist's cell, or a state without C_well in an extracted one fails. So does a vector whose values and time axis differ in length, a number that does not read, or a missing attribute, each with one line naming the cell and the group. ``lib`` fails in the same way, before it writes anything, on an extracted database that lacks a VNB or VPB waveform of a kept event, and on a database that names no netlist kind.
 
 Energy check
 ------------
@@ -232,7 +232,7 @@ After the truth table is known, and before any transient, the check makes sure t
 Scaling check
 -------------
 
-``unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt`` judges a written macro library against direct ngspice runs. The truth table of the netlist that it simulates gives the fixed list of every event of the cell. An event that the macro library holds is run at each unseen transition and at each load of its vectors, with the other outputs at the smallest load of the timing library's tables, and its scaled waveform, from the vector's own width_ref and slope, must have a strictly lower normalised RMS error than the unscaled reference waveform. An event that the macro library leaves out must stand in signoff/pending (``--pending``) as ``macro:CELL/PIN_EDGE_SIDE=VALUE.../present`` with its reason. The check prints ``points``, ``points_not_closer``, ``events_left_out``, ``events_unlisted``, ``worst_ratio`` (the largest ratio of the scaled to the unscaled error) and ``failures``, the sum of the points not closer and the events not listed, and exits 1 when ``failures`` is not zero. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and ``--report-only`` leaves the verdict to the spec row.
+``unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt`` judges a written macro library against direct ngspice runs. The truth table of the netlist that it simulates gives the fixed list of every event of the cell. An event that the macro library holds is run at each unseen transition and at each load of its vectors, with the other outputs at the smallest load of the timing library's tables, and its scaled waveform, from the vector's own width_ref and slope, must have a strictly lower normalised RMS error than the unscaled reference waveform. The error is taken over the pg pins that the macro library holds, VPWR and VGND on plain netlists and all four on extracted ones, and the check prints them with ``pins``. A library of extracted netlists needs ``--netlist-file`` with the extracted netlist, because the kit's netlist is the plain one. An event that the macro library leaves out must stand in signoff/pending (``--pending``) as ``macro:CELL/PIN_EDGE_SIDE=VALUE.../present`` with its reason. The check prints ``points``, ``points_not_closer``, ``events_left_out``, ``events_unlisted``, ``worst_ratio`` (the largest ratio of the scaled to the unscaled error) and ``failures``, the sum of the points not closer and the events not listed, and exits 1 when ``failures`` is not zero. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and ``--report-only`` leaves the verdict to the spec row.
 
 Plot
 ----

@@ -93,7 +93,8 @@ int main(int argc, char** argv)
     lib_command->add_option("--committed", lib_options.committed,
                             "committed library whose CORNER/ folder holds the per-cell files for --release");
     lib_command->add_option("--macro", lib_options.macro,
-                            "macro library of current waveforms, BUILD/lib/unripple_CORNER_macro.lib by default");
+                            "macro library of current waveforms, BUILD/lib/unripple_CORNER_macro.lib by default "
+                            "(unripple_CORNER_extracted_macro.lib on extracted netlists)");
     double reference_slew = 0;
     auto* reference_slew_option = lib_command->add_option(
         "--ref-slew", reference_slew, "grid transition, in library time units, at which the macro library's "

@@ -131,6 +131,12 @@ int run_scaling_check(const ScalingCheckOptions& options)
     LibGroup macro_library = parse_liberty_file_cells(options.macro, {options.cell});
     LibertyHeader header = read_header(macro_library);
     MacroModel model = read_macro_cell(macro_library, options.cell);
+
+    // the kit's netlist is the plain one, so a library of extracted currents needs its own netlist
+    if (model.netlist != "plain" && options.netlist.empty())
+        throw Error(options.cell + ": the macro library holds currents of " + model.netlist +
+                    " netlists, so the check needs --netlist-file with that netlist");
+
     LibGroup timing = parse_liberty_file_cells(options.liberty, {options.cell});
     const LibGroup* timing_cell = timing.child("cell", options.cell);
     if (!timing_cell)
@@ -234,7 +240,16 @@ int run_scaling_check(const ScalingCheckOptions& options)
         std::map<std::string, Pwl> scaled;
         for (const auto& [pin, wave] : load.waves)
             scaled[pin] = scale_waveform(wave, beta);
-        const std::map<std::string, Pwl>& direct = outcomes[i].result.waves;
+
+        // the pins the macro library holds, each of which the direct run must have
+        std::map<std::string, Pwl> direct;
+        for (const std::string& held : model.pins) {
+            auto found = outcomes[i].result.waves.find(held);
+            if (found == outcomes[i].result.waves.end())
+                throw Error(options.cell + " " + name + " at " + format_number(item.transition * 1e9) +
+                            " ns: the direct run has no waveform of " + held);
+            direct[held] = found->second;
+        }
         std::string pin = strongest_pin(load.waves);
         WaveFigures unscaled_figures = compare_waveforms(load.waves, direct, pin);
         WaveFigures scaled_figures = compare_waveforms(scaled, direct, pin);
@@ -251,12 +266,18 @@ int run_scaling_check(const ScalingCheckOptions& options)
     }
 
     int failures = not_closer + int(unlisted.size());
+    std::string pins;
+    for (const std::string& held : model.pins)
+        pins += (pins.empty() ? "" : " ") + held;
+    std::cout << "scaling: " << options.cell << ": currents of " << model.netlist << " netlists, pins compared: "
+              << pins << std::endl;
     std::cout << "scaling: " << options.cell << ": " << events.size() << " events, " << left_out.size()
               << " left out of the macro library, " << judged.size() << " direct runs, worst ratio of scaled to "
               << "unscaled NRMSE at " << worst_text << std::endl;
     for (const std::string& key : unlisted)
         std::cout << "scaling: left out of the macro library and not on " << options.pending << ": " << key << std::endl;
     std::cout << "points = " << judged.size() << std::endl;
+    std::cout << "pins = " << model.pins.size() << std::endl;
     std::cout << "points_not_closer = " << not_closer << std::endl;
     std::cout << "events_left_out = " << left_out.size() << std::endl;
     std::cout << "events_unlisted = " << unlisted.size() << std::endl;
@@ -266,7 +287,8 @@ int run_scaling_check(const ScalingCheckOptions& options)
               << " points where the scaled waveform is not closer than the unscaled one, " << unlisted.size()
               << " events left out and not listed" << std::endl;
     if (!options.report.empty()) {
-        std::string text = table.str();
+        std::string text = "The macro library holds currents of " + model.netlist + " netlists, and NRMSE is taken over " +
+                           std::to_string(model.pins.size()) + " pg pins together (" + pins + ").\n\n" + table.str();
         if (!left_out.empty()) {
             text += "\nLeft out of the macro library:";
             for (size_t k = 0; k < left_out.size(); ++k)

@@ -37,8 +37,10 @@ std::set<std::string> pending_keys(const std::string& path);
 
 // Every event of the cell, from the truth table of signoff's or the kit's netlist, is judged: each
 // that the macro library holds is run directly at every unseen transition and load of its vectors,
-// and its scaled waveform must come closer than its unscaled reference; each that it leaves out
-// must stand on the pending list. Returns the exit status and throws when a run fails.
+// and its scaled waveform must come closer than its unscaled reference over the pg pins that the
+// library holds for its netlist kind; each that it leaves out must stand on the pending list. A
+// library of extracted netlists needs the netlist file. Returns the exit status and throws when a
+// run fails or lacks a pin that the library holds.
 int run_scaling_check(const ScalingCheckOptions& options);
 
 }

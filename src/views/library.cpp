@@ -29,7 +29,7 @@ std::string macro_library_path(const LibOptions& options)
 {
     if (!options.macro.empty())
         return options.macro;
-    return options.build + "/lib/unripple_" + options.corner + "_macro.lib";
+    return options.build + "/lib/unripple_" + cell_folder_name(options.corner, options.netlist_kind) + "_macro.lib";
 }
 
 std::string cell_folder_name(const std::string& corner, const std::string& netlist_kind)

@@ -17,7 +17,8 @@ struct LibOptions {
     // cell_folder_name gives it) unchanged.
     std::vector<std::string> release;
     std::string committed;
-    std::string macro;                            // empty: BUILD/lib/unripple_CORNER_macro.lib
+    std::string macro;                            // empty: BUILD/lib/unripple_FOLDER_macro.lib, FOLDER as
+                                                  // cell_folder_name gives it
     std::optional<double> reference_slew;         // library time units; unset: each database's reference
 };
 

@@ -12,6 +12,14 @@ namespace unripple {
 
 namespace {
 
+std::string join(const std::vector<std::string>& names, const std::string& separator)
+{
+    std::string text;
+    for (const std::string& name : names)
+        text += (text.empty() ? "" : separator) + name;
+    return text;
+}
+
 struct Reader {
     std::string cell;
     double time_scale = 1, current_scale = 1, capacitance_scale = 1;
@@ -120,9 +128,12 @@ struct Reader {
             if (current->args.empty())
                 fail(*current, "no pg pin named");
             std::string pin = current->args.front();
-            const std::vector<std::string>& pins = macro_pg_pins();
-            if (std::find(pins.begin(), pins.end(), pin) == pins.end() || !pins_seen.insert(pin).second)
-                fail(*current, "not one of VPWR, VGND, VPB and VNB, or written twice");
+            const std::vector<std::string>& pins = model.pins;
+            if (std::find(pins.begin(), pins.end(), pin) == pins.end())
+                fail(*current, "not a pg pin whose current a cell of " + model.netlist + " netlists carries (" +
+                                   join(pins, ", ") + ")");
+            if (!pins_seen.insert(pin).second)
+                fail(*current, "written twice");
             for (const LibGroup* vector : current->children("vector")) {
                 if (vector->args.empty() || !templates.count(vector->args.front()))
                     fail(*vector, "no pg_current_template of that name");
@@ -184,16 +195,16 @@ struct Reader {
                     fail(*vector, "a second vector of " + pin + " at the same load");
             }
         }
-        for (const std::string& pin : macro_pg_pins())
+        for (const std::string& pin : model.pins)
             if (!pins_seen.count(pin))
-                fail(group, "no pg_current of " + pin);
+                fail(group, "no pg_current of " + pin + ", which a cell of " + model.netlist + " netlists carries");
         if (order.empty())
             fail(dynamic, "no vector");
         for (const std::vector<double>& key : order) {
             const MacroLoad& load = by_load.at(key);
-            if (load.waves.size() != macro_pg_pins().size())
+            if (load.waves.size() != model.pins.size())
                 fail(group, "a load has vectors of " + std::to_string(load.waves.size()) + " of the " +
-                                std::to_string(macro_pg_pins().size()) + " pg pins");
+                                std::to_string(model.pins.size()) + " pg pins");
             event.loads.push_back(load);
         }
     }
@@ -230,6 +241,13 @@ MacroModel read_macro_cell(const LibGroup& library, const std::string& cell)
         throw Error(cell + ": not in the macro library");
     MacroModel model;
     model.cell = cell;
+    model.netlist = reader.text(*group, netlist_attribute);
+    try {
+        model.pins = macro_current_pins(model.netlist);
+    } catch (const Error& error) {
+        reader.fail(*group, error.what());
+    }
+    bool extracted = model.netlist == "extracted";
     for (const LibGroup* pin : group->children("pin")) {
         if (pin->args.empty())
             reader.fail(*pin, "no pin name");
@@ -285,14 +303,18 @@ MacroModel read_macro_cell(const LibGroup& library, const std::string& cell)
             if (from == "VPWR" && to == "VGND" && !cir) {
                 state.c_cir = value;
                 cir = true;
-            } else if (from == "VPB" && to == "VNB" && !well) {
+            } else if (from == "VPB" && to == "VNB" && !well && extracted) {
                 state.c_well = value;
                 well = true;
             } else
-                reader.fail(*capacitance, "neither VPWR to VGND nor VPB to VNB, or written twice");
+                reader.fail(*capacitance, extracted ? "neither VPWR to VGND nor VPB to VNB, or written twice"
+                                                    : "not VPWR to VGND, the one capacitance of a plain netlist's "
+                                                      "cell, or written twice");
         }
-        if (!cir || !well)
-            reader.fail(*parasitic, "lacks the capacitance from VPWR to VGND or from VPB to VNB");
+        if (!cir)
+            reader.fail(*parasitic, "lacks the capacitance from VPWR to VGND");
+        if (extracted && !well)
+            reader.fail(*parasitic, "lacks the capacitance from VPB to VNB, which an extracted netlist's cell holds");
         model.states.push_back(state);
     }
     return model;

@@ -1,4 +1,5 @@
 #include "views/macro_writer.h"
+#include "char/characterise.h"
 #include "char/energy_check.h"
 #include "char/logic.h"
 #include "char/waveform.h"
@@ -102,6 +103,7 @@ struct Writer {
     const Scales& scales;
     std::string cell;
     std::vector<std::string> inputs, outputs;
+    std::vector<std::string> pins;
     double reference;
     double fit_reference;
 
@@ -205,7 +207,7 @@ struct Writer {
         for (const nlohmann::json* entry : entries) {
             nlohmann::json loads = full_loads(entry->at("loads"));
             const nlohmann::json& point = point_at(kept.index, name, loads);
-            for (const std::string& pin : macro_pg_pins()) {
+            for (const std::string& pin : pins) {
                 Pwl wave;
                 try {
                     wave = pwl_from_json(point.at("waves").at(pin));
@@ -225,7 +227,7 @@ struct Writer {
                 edges += (edges.empty() ? "" : ", ") + std::string(edge_name(event.switching.at(output)));
             text << "        output_switching_condition (" << edges << ");\n";
         }
-        for (const std::string& pin : macro_pg_pins())
+        for (const std::string& pin : pins)
             text << "        pg_current (" << pin << ") {\n" << vectors.at(pin) << "        }\n";
         text << "      }\n";
         return text.str();
@@ -263,6 +265,14 @@ const std::vector<std::string>& macro_pg_pins()
     return pins;
 }
 
+std::vector<std::string> macro_current_pins(const std::string& netlist_kind)
+{
+    check_netlist_kind(netlist_kind);
+    if (netlist_kind == "extracted")
+        return macro_pg_pins();
+    return {"VPWR", "VGND"};
+}
+
 std::string current_template(size_t loads)
 {
     std::string name = "unripple_current_slew";
@@ -277,6 +287,7 @@ std::string macro_library_header(const LibertyHeader& header, const std::string&
     text << library_header(header, name);
     for (const char* attribute : {width_ref_attribute, slope_attribute, paper_width_ref_attribute, output_load_attribute})
         text << "  define (" << attribute << ", vector, float);\n";
+    text << "  define (" << netlist_attribute << ", cell, string);\n";
     for (size_t loads = 0; loads <= 2; ++loads) {
         text << "  pg_current_template (" << quoted(current_template(loads)) << ") {\n"
              << "    variable_1 : input_net_transition;\n";
@@ -308,13 +319,23 @@ double reference_for_slew(const nlohmann::json& db, double slew, double time_sca
 MacroCell macro_cell(const LibertyHeader& header, const nlohmann::json& db, double area, double reference)
 {
     Scales scales{header.time_scale(), header.current_scale(), header.capacitance_scale()};
-    Writer writer{db, scales, db.at("cell"), db.at("inputs"), db.at("outputs"), reference, 0};
+    Writer writer{db, scales, db.at("cell"), db.at("inputs"), db.at("outputs"), {}, reference, 0};
     const std::string& cell = writer.cell;
     MacroCell result;
+    if (!db.contains("netlist") || !db.at("netlist").is_string())
+        throw Error(cell + ": the database does not name its netlist kind");
+    std::string kind = db.at("netlist");
+    try {
+        writer.pins = macro_current_pins(kind);
+    } catch (const Error& error) {
+        throw Error(cell + ": " + error.what());
+    }
+    bool extracted = kind == "extracted";
 
     std::ostringstream text;
     text << "  cell (" << quoted(cell) << ") {\n"
          << "    area : " << number(area) << ";\n"
+         << "    " << netlist_attribute << " : " << quoted(kind) << ";\n"
          << pg_pin_groups();
     for (const std::string& pin : writer.inputs)
         text << "    pin (" << quoted(pin) << ") {\n"
@@ -348,16 +369,18 @@ MacroCell macro_cell(const LibertyHeader& header, const nlohmann::json& db, doub
     else if (!db.at("compact").at("ok").get<bool>())
         result.left_out.push_back(cell + ": intrinsic_parasitic: " + db.at("compact").at("reason").get<std::string>());
     else
-        for (const nlohmann::json& state : db.at("compact").at("states"))
+        for (const nlohmann::json& state : db.at("compact").at("states")) {
             text << "    intrinsic_parasitic () {\n"
                  << "      when : " << quoted(state.at("when").get<std::string>()) << ";\n"
                  << "      intrinsic_capacitance (VPWR) {\n"
                  << "        value : " << number(state.at("c_cir").get<double>() / scales.capacitance) << ";\n"
-                 << "        reference_pg_pin : VGND;\n      }\n"
-                 << "      intrinsic_capacitance (VPB) {\n"
-                 << "        value : " << number(state.at("c_well").get<double>() / scales.capacitance) << ";\n"
-                 << "        reference_pg_pin : VNB;\n      }\n"
-                 << "    }\n";
+                 << "        reference_pg_pin : VGND;\n      }\n";
+            if (extracted)
+                text << "      intrinsic_capacitance (VPB) {\n"
+                     << "        value : " << number(state.at("c_well").get<double>() / scales.capacitance) << ";\n"
+                     << "        reference_pg_pin : VNB;\n      }\n";
+            text << "    }\n";
+        }
 
     // events the scaling fit kept
     std::map<size_t, const nlohmann::json*> fits;

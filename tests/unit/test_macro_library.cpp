@@ -61,7 +61,8 @@ json fit_entry(size_t event, const json& point_loads, size_t j)
             {"unseen", json::array()}};
 }
 
-// nand2: A rise with B high switches Y, A rise with B low is hidden, A fall with B high is not kept
+// nand2 on an extracted netlist: A rise with B high switches Y, A rise with B low is hidden, A fall
+// with B high is not kept
 json nand2_database()
 {
     json events = json::array();
@@ -103,6 +104,7 @@ json nand2_database()
                           {"step", nullptr}});
 
     return {{"cell", nand2},
+            {"netlist", "extracted"},
             {"inputs", {"A", "B"}},
             {"outputs", {"Y"}},
             {"functions", {{"Y", "(!A) | (!B)"}}},
@@ -431,6 +433,91 @@ TEST(MacroWriter, CompactThatFailedItsCheckIsLeftOut)
     EXPECT_EQ(cell.left_out.front(), nand2 + ": intrinsic_parasitic: " + db["compact"]["reason"].get<std::string>());
 }
 
+TEST(MacroWriter, ExtractedNetlistCarriesTheBulkCurrentsAndCWell)
+{
+    LibGroup cell = written_cell(nand2_database());
+    EXPECT_EQ(cell.value(netlist_attribute), "extracted");
+    for (const LibGroup* group : cell.children("dynamic_current"))
+        for (const LibGroup* switching : group->children("switching_group")) {
+            std::vector<std::string> pins;
+            for (const LibGroup* current : switching->children("pg_current"))
+                pins.push_back(current->args.front());
+            EXPECT_EQ(pins, (std::vector<std::string>{"VPWR", "VGND", "VPB", "VNB"}));
+        }
+
+    // by hand: VNB of A rise with B high peaks at -0.02 x 1 x 1.05 mA at the reference and smallest load
+    const LibGroup& vnb =
+        *dynamic_groups(cell, "B").front()->children("switching_group").front()->child("pg_current", "VNB")->children(
+            "vector")[0];
+    EXPECT_DOUBLE_EQ(list(vnb, "values")[1], -0.021);
+    for (const LibGroup* state : cell.children("intrinsic_parasitic"))
+        EXPECT_NE(state->child("intrinsic_capacitance", "VPB"), nullptr) << state->value("when");
+}
+
+TEST(MacroWriter, PlainNetlistCarriesVpwrAndVgndOnly)
+{
+    json db = nand2_database();
+    db["netlist"] = "plain";
+    LibGroup cell = written_cell(db);
+    EXPECT_EQ(cell.value(netlist_attribute), "plain");
+    ASSERT_EQ(cell.children("dynamic_current").size(), 2u);
+    for (const LibGroup* group : cell.children("dynamic_current"))
+        for (const LibGroup* switching : group->children("switching_group")) {
+            std::vector<std::string> pins;
+            for (const LibGroup* current : switching->children("pg_current"))
+                pins.push_back(current->args.front());
+            EXPECT_EQ(pins, (std::vector<std::string>{"VPWR", "VGND"}));
+        }
+    std::vector<const LibGroup*> states = cell.children("intrinsic_parasitic");
+    ASSERT_EQ(states.size(), 4u);
+    for (const LibGroup* state : states) {
+        EXPECT_NE(state->child("intrinsic_capacitance", "VPWR"), nullptr);
+        EXPECT_EQ(state->child("intrinsic_capacitance", "VPB"), nullptr);
+    }
+
+    // the well waveforms are never read on a plain netlist, so one that is missing does no harm
+    for (json& event : db["events"])
+        for (json& point : event["points"])
+            point["waves"].erase("VNB");
+    EXPECT_NO_THROW(macro_cell(typical_header(), db, 3.75, transitions[0]));
+}
+
+TEST(MacroWriter, ExtractedDatabaseWithoutAVnbWaveFails)
+{
+    json db = nand2_database();
+    json& points = db["events"][0]["points"];
+    for (json& point : points)
+        if (!point["probe"].get<bool>() && point["transition"] == transitions[0] && point["loads"]["Y"] == loads[1])
+            point["waves"].erase("VNB");
+    try {
+        macro_cell(typical_header(), db, 3.75, transitions[0]);
+        FAIL() << "an extracted cell without its VNB waveform was written";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find(nand2 + ": A rise B: VNB at Y 1e-14 F"), std::string::npos) << message;
+    }
+
+    db = nand2_database();
+    db["events"][1]["points"][0]["waves"]["VPB"] = "garbled";
+    EXPECT_THROW(macro_cell(typical_header(), db, 3.75, transitions[0]), Error);
+}
+
+TEST(MacroWriter, DatabaseWithoutAKnownNetlistKindFails)
+{
+    json db = nand2_database();
+    db.erase("netlist");
+    try {
+        macro_cell(typical_header(), db, 3.75, transitions[0]);
+        FAIL() << "a database without its netlist kind was written";
+    } catch (const Error& error) {
+        EXPECT_EQ(std::string(error.what()), nand2 + ": the database does not name its netlist kind");
+    }
+    db["netlist"] = "layout";
+    EXPECT_THROW(macro_cell(typical_header(), db, 3.75, transitions[0]), Error);
+    db["netlist"] = 1;
+    EXPECT_THROW(macro_cell(typical_header(), db, 3.75, transitions[0]), Error);
+}
+
 TEST(MacroWriter, LeakageCurrentIsTheStatePowerOverTheSupply)
 {
     LibGroup cell = written_cell(nand2_database());
@@ -512,9 +599,18 @@ TEST(MacroWriter, RefSlewTakesThatTransitionsWaveformsAndReanchorsTheWidth)
 
 TEST(MacroReader, RoundTripOfEveryValue)
 {
-    for (const json& db : {nand2_database(), both_edges_database(), two_output_database()}) {
+    json plain = both_edges_database();
+    plain["netlist"] = "plain";
+    for (const json& db : {nand2_database(), both_edges_database(), two_output_database(), plain}) {
         std::string cell = db.at("cell");
         MacroModel model = read_macro_cell(parse_liberty(whole_library({db}), "macro.lib"), cell);
+        bool extracted = db.at("netlist") == "extracted";
+        EXPECT_EQ(model.netlist, db.at("netlist").get<std::string>());
+        EXPECT_EQ(model.pins, extracted ? (std::vector<std::string>{"VPWR", "VGND", "VPB", "VNB"})
+                                        : (std::vector<std::string>{"VPWR", "VGND"}));
+        ASSERT_EQ(model.states.size(), 4u);
+        for (const MacroState& state : model.states)
+            EXPECT_EQ(state.c_well.has_value(), extracted);
         EXPECT_EQ(model.inputs, db.at("inputs").get<std::vector<std::string>>());
         EXPECT_EQ(model.outputs, db.at("outputs").get<std::vector<std::string>>());
 
@@ -560,7 +656,7 @@ TEST(MacroReader, RoundTripOfEveryValue)
                         point.at("loads") == fit.at("loads"))
                         source = &point;
                 ASSERT_NE(source, nullptr);
-                ASSERT_EQ(load.waves.size(), 4u);
+                ASSERT_EQ(load.waves.size(), extracted ? 4u : 2u);
                 for (const auto& [pin, wave] : load.waves) {
                     Pwl direct = pwl_from_json(source->at("waves").at(pin));
                     ASSERT_EQ(wave.time.size(), direct.time.size()) << pin;
@@ -579,7 +675,8 @@ TEST(MacroReader, RoundTripOfEveryValue)
     ASSERT_EQ(model.states.size(), 4u);
     EXPECT_EQ(model.states[3].when, "A&B");
     EXPECT_NEAR(model.states[3].c_cir, 118.8e-15, 1e-24);
-    EXPECT_NEAR(model.states[3].c_well, 1.5e-15, 1e-24);
+    ASSERT_TRUE(model.states[3].c_well.has_value());
+    EXPECT_NEAR(*model.states[3].c_well, 1.5e-15, 1e-24);
 }
 
 TEST(MacroReader, GarbledCellFailsWithOneLineNamingTheCellAndGroup)
@@ -618,6 +715,60 @@ TEST(MacroReader, GarbledCellFailsWithOneLineNamingTheCellAndGroup)
         }
     }
     EXPECT_THROW(read_macro_cell(parse_liberty(good, "macro.lib"), fa), Error);
+}
+
+TEST(MacroReader, PinsOtherThanTheNetlistKindGivesFail)
+{
+    json plain_db = both_edges_database();
+    plain_db["netlist"] = "plain";
+    std::string extracted = whole_library({both_edges_database()});
+    std::string plain = whole_library({plain_db});
+    ASSERT_NO_THROW(read_macro_cell(parse_liberty(plain, "macro.lib"), nand2));
+
+    auto replace_first = [](std::string text, const std::string& from, const std::string& to) {
+        size_t at = text.find(from);
+        EXPECT_NE(at, std::string::npos) << from;
+        if (at != std::string::npos)
+            text.replace(at, from.size(), to);
+        return text;
+    };
+    std::string vnb_group = "        pg_current (VNB) {";
+    size_t vnb_start = extracted.find(vnb_group);
+    size_t vnb_end = extracted.find("\n        }\n", vnb_start);
+    ASSERT_NE(vnb_end, std::string::npos);
+    std::string vnb_text = extracted.substr(vnb_start, vnb_end + 11 - vnb_start);
+    std::string well = "      intrinsic_capacitance (VPB) {\n        value : 0;\n        reference_pg_pin : VNB;\n      }\n";
+
+    std::vector<std::tuple<std::string, std::string, std::string>> cases = {
+        {"an extracted cell without one VNB current", replace_first(extracted, vnb_text, ""), "no pg_current of VNB"},
+        {"an extracted cell without one C_well", replace_first(extracted, well, ""),
+         "lacks the capacitance from VPB to VNB"},
+        {"an extracted cell with C_well to another pin",
+         replace_first(extracted, "intrinsic_capacitance (VPB)", "intrinsic_capacitance (VPX)"),
+         "neither VPWR to VGND nor VPB to VNB"},
+        {"a plain cell with a VNB current",
+         replace_first(plain, "        pg_current (VGND) {", vnb_text + "        pg_current (VGND) {"),
+         "not a pg pin whose current a cell of plain netlists carries (VPWR, VGND)"},
+        {"a plain cell with a C_well",
+         replace_first(plain, "        reference_pg_pin : VGND;\n      }\n", "        reference_pg_pin : VGND;\n      }\n" + well),
+         "not VPWR to VGND"},
+        {"an unknown netlist kind",
+         replace_first(plain, std::string(netlist_attribute) + " : \"plain\"", std::string(netlist_attribute) + " : \"layout\""),
+         "netlist kind 'layout' is neither plain nor extracted"},
+        {"no netlist kind", replace_first(plain, std::string(netlist_attribute) + " :", "unripple_other :"),
+         "no " + std::string(netlist_attribute)},
+    };
+    for (const auto& [name, text, expected] : cases) {
+        try {
+            read_macro_cell(parse_liberty(text, "macro.lib"), nand2);
+            ADD_FAILURE() << name << " was read";
+        } catch (const Error& error) {
+            std::string message = error.what();
+            EXPECT_EQ(message.rfind(nand2 + ": ", 0), 0u) << name << ": " << message;
+            EXPECT_NE(message.find(expected), std::string::npos) << name << ": " << message;
+            EXPECT_EQ(message.find('\n'), std::string::npos) << name << ": " << message;
+        }
+    }
 }
 
 TEST(MacroReader, ConditionOrEdgesWrittenTwiceFail)
@@ -669,7 +820,10 @@ TEST(MacroLibrary, OpenStaAndYosysReadItWithNoWarning)
 {
     TempFolder folder;
     std::string file = folder / "macro.lib";
-    write_atomic(file, whole_library({both_edges_database(), two_output_database()}));
+    json plain = nand2_database();
+    plain["netlist"] = "plain";
+    plain["cell"] = "sky130_fd_sc_hd__nand2_2";
+    write_atomic(file, whole_library({both_edges_database(), two_output_database(), plain}));
     std::string command = "cd " + unripple_test::shell_quote(UNRIPPLE_SOURCE_DIR) + " && scripts/read_views.sh " +
                           unripple_test::shell_quote(file) + " > " + unripple_test::shell_quote(folder / "log") +
                           " 2>&1";

@@ -7,6 +7,7 @@
 #include "kit/kit.h"
 #include "kit/liberty_header.h"
 #include "kit/liberty_parse.h"
+#include "spice/extract.h"
 #include "views/liberty_writer.h"
 #include "views/macro_writer.h"
 
@@ -31,7 +32,8 @@ json waves(double height)
     return result;
 }
 
-// inv_8's two events at the reference transition and the smallest load, both kept with a fit
+// inv_8's two events on a plain netlist at the reference transition and the smallest load, both
+// kept with a fit
 json inv8_database()
 {
     json events = json::array(), fits = json::array();
@@ -47,6 +49,7 @@ json inv8_database()
                         {"reason", ""}, {"loads", {fit}}});
     }
     return {{"cell", inv8},
+            {"netlist", "plain"},
             {"inputs", {"A"}},
             {"outputs", {"Y"}},
             {"functions", {{"Y", "!A"}}},
@@ -78,17 +81,18 @@ struct CheckRun {
 };
 
 CheckRun check(const TempFolder& folder, const std::string& macro_text, const std::string& pending_text,
-          bool with_pending = true)
+               bool with_pending = true, const std::vector<std::string>& extra = {})
 {
     write_atomic(folder / "macro.lib", macro_text);
     if (with_pending)
         write_atomic(folder / "pending", pending_text);
     write_atomic(folder / "unseen.txt", "# one unseen transition in ns\n1.5\n");
-    unripple_test::CommandResult result = unripple_test::run_unripple(
-        {"check", "scaling", "--cell", inv8, "--macro", folder / "macro.lib", "--lib", "lib/unripple_tt.lib",
-         "--points", folder / "unseen.txt", "--pending", folder / "pending", "--workdir", folder / "work",
-         "--cache", folder / "cache", "-j", "2"},
-        folder.path());
+    std::vector<std::string> arguments = {
+        "check", "scaling", "--cell", inv8, "--macro", folder / "macro.lib", "--lib", "lib/unripple_tt.lib",
+        "--points", folder / "unseen.txt", "--pending", folder / "pending", "--workdir", folder / "work",
+        "--cache", folder / "cache", "-j", "2"};
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    unripple_test::CommandResult result = unripple_test::run_unripple(arguments, folder.path());
     return {result.status, result.out, result.err};
 }
 
@@ -131,6 +135,7 @@ TEST(ScalingCheck, EveryEventIsJudgedAndALeftOutOneMustBeListed)
     CheckRun whole = check(folder, macro_library(db), "plan:ro  not built\n");
     ASSERT_NE(whole.status, 2) << whole.err;
     EXPECT_EQ(figure(whole.out, "points"), 2);
+    EXPECT_EQ(figure(whole.out, "pins"), 2);
     EXPECT_EQ(figure(whole.out, "events_left_out"), 0);
     EXPECT_EQ(figure(whole.out, "failures"), figure(whole.out, "points_not_closer"));
 
@@ -164,4 +169,43 @@ TEST(ScalingCheck, MissingPendingListOrGarbledMacroFails)
     CheckRun bad = check(folder, garbled, "plan:ro  not built\n");
     EXPECT_EQ(bad.status, 2);
     EXPECT_EQ(unripple_test::text_lines(bad.err).size(), 1u) << bad.err;
+}
+
+TEST(ScalingCheck, ExtractedLibraryComparesTheBulkPinsOnItsOwnNetlist)
+{
+    TempFolder folder;
+    json db = inv8_database();
+    db["netlist"] = "extracted";
+    std::string text = macro_library(db);
+
+    // the kit's netlist is plain, so the extracted one must be given
+    CheckRun kit_netlist = check(folder, text, "plan:ro  not built\n");
+    EXPECT_EQ(kit_netlist.status, 2);
+    std::vector<std::string> lines = unripple_test::text_lines(kit_netlist.err);
+    ASSERT_EQ(lines.size(), 1u) << kit_netlist.err;
+    EXPECT_NE(lines.front().find("--netlist-file"), std::string::npos) << lines.front();
+
+    ExtractOptions options;
+    options.run_folder = folder / "extract";
+    extract_cells(kit_for_cell(inv8), {inv8}, folder / "netlists", options);
+    std::vector<std::string> netlist = {"--netlist-file", folder / ("netlists/" + inv8 + ".spice")};
+    CheckRun extracted = check(folder, text, "plan:ro  not built\n", true, netlist);
+    ASSERT_NE(extracted.status, 2) << extracted.err;
+    EXPECT_EQ(figure(extracted.out, "points"), 2);
+    EXPECT_EQ(figure(extracted.out, "pins"), 4);
+    EXPECT_NE(extracted.out.find("pins compared: VPWR VGND VPB VNB"), std::string::npos) << extracted.out;
+
+    // one load of one event without its VNB current fails rather than going unjudged
+    std::string group = "        pg_current (VNB) {";
+    size_t start = text.find(group);
+    ASSERT_NE(start, std::string::npos);
+    size_t end = text.find("\n        }\n", start);
+    ASSERT_NE(end, std::string::npos);
+    std::string without = text;
+    without.erase(start, end + 11 - start);
+    CheckRun missing = check(folder, without, "plan:ro  not built\n", true, netlist);
+    EXPECT_EQ(missing.status, 2);
+    lines = unripple_test::text_lines(missing.err);
+    ASSERT_EQ(lines.size(), 1u) << missing.err;
+    EXPECT_NE(lines.front().find("no pg_current of VNB"), std::string::npos) << lines.front();
 }

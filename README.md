@@ -29,7 +29,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 | command | reads | writes |
 | --- | --- | --- |
 | char | cell list, kit netlist and device models, the corner's kit Liberty header and index grids, tests/cases/beta_unseen.txt | build/char/CORNER/NETLIST/CELL.json (figures, reduced pg and side-input waveforms of the grid points, scaling fits, charge closure, compact parameters) and CELL.status.json, build/cache; with `--scaling-report` and `--compact-report` the reports of the scaling rule and closure and of C_cir and C_well |
-| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file), one whole library a cell in CORNER/ beside it, and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T` |
+| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file), one whole library a cell in CORNER/ beside it, and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib, or unripple_CORNER_extracted_macro.lib on extracted netlists, unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T` |
 | lib --release | as lib, and the committed per-cell files of release cells outside --cells | the library of the whole release, fresh cells and committed files merged |
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | check scaling | a macro library and its timing library, the unseen transitions, signoff/pending, the kit's or signoff's netlist and models | per cell, the unseen points at which the scaled waveform is not closer to the direct run than the unscaled one and the events left out without a pending row, an optional markdown table |

@@ -20,7 +20,7 @@ while IFS= read -r line || [ -n "$line" ]; do
   case "$reason" in tool:*) continue;; esac
   case "$key" in
     *:liberty:*/present) ;;
-    macro:*/present) ;;
+    macro:*/present|macro_extracted:*/present) ;;
     plan:*) ;;
     *) echo "check_pending: $file:$line_number: $key may not stand on the pending list"; status=1;;
   esac

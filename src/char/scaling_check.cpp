@@ -27,9 +27,10 @@ std::string event_key(const Event& event)
     return key;
 }
 
-std::string left_out_key(const std::string& cell, const Event& event)
+std::string left_out_key(const std::string& cell, const Event& event, const std::string& netlist_kind)
 {
-    return "macro:" + cell + "/" + event_key(event) + "/present";
+    return (netlist_kind == "plain" ? std::string("macro:") : "macro_" + netlist_kind + ":") + cell + "/" +
+           event_key(event) + "/present";
 }
 
 std::set<std::string> pending_keys(const std::string& path)
@@ -180,8 +181,9 @@ int run_scaling_check(const ScalingCheckOptions& options)
                                   [&](const MacroEvent& macro) { return same_state(macro, event); });
         if (found == model.events.end()) {
             left_out.push_back(event_name(event, setup.subckt.inputs));
-            if (!pending.count(left_out_key(options.cell, event)))
-                unlisted.push_back(left_out_key(options.cell, event));
+            std::string key = left_out_key(options.cell, event, model.netlist);
+            if (!pending.count(key))
+                unlisted.push_back(key);
             continue;
         }
         for (size_t l = 0; l < found->loads.size(); ++l)

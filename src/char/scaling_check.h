@@ -30,7 +30,7 @@ struct ScalingCheckOptions {
 std::string event_key(const Event& event);
 
 // the pending list's key for an event that the macro library leaves out
-std::string left_out_key(const std::string& cell, const Event& event);
+std::string left_out_key(const std::string& cell, const Event& event, const std::string& netlist_kind);
 
 // the keys of every row of a pending list; throws on a missing file
 std::set<std::string> pending_keys(const std::string& path);

@@ -113,8 +113,10 @@ TEST(ScalingCheck, EventKeyNamesPinEdgeAndSideState)
     event.edge = Edge::fall;
     event.side = {{"A2_N", 0}, {"B1", 1}, {"B2", 0}};
     EXPECT_EQ(event_key(event), "A1_N_fall_A2_N=0_B1=1_B2=0");
-    EXPECT_EQ(left_out_key("sky130_fd_sc_hd__a2bb2o_1", event),
+    EXPECT_EQ(left_out_key("sky130_fd_sc_hd__a2bb2o_1", event, "plain"),
               "macro:sky130_fd_sc_hd__a2bb2o_1/A1_N_fall_A2_N=0_B1=1_B2=0/present");
+    EXPECT_EQ(left_out_key("sky130_fd_sc_hd__a2bb2o_1", event, "extracted"),
+              "macro_extracted:sky130_fd_sc_hd__a2bb2o_1/A1_N_fall_A2_N=0_B1=1_B2=0/present");
 }
 
 TEST(ScalingCheck, PendingKeysAreEachRowsFirstWord)

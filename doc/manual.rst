@@ -265,6 +265,8 @@ Sign-off
 
 signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, one energy bench a characterised cell and one scaling bench a cell of the CI sample, each with its spec row, two faults and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. A scaling row holds ``failures`` at zero.
 
+signoff/unripple_extracted.toml includes the locked signoff/unripple_extracted.limits.toml and signs off the extracted library in the same way, with the same benches, spec rows, faults and rebuilt pairs on lib/unripple_tt_extracted.lib, its macro library and the per-cell files in lib/tt_025C_1v80_extracted/. Its ``netlist`` key names build/netlists/extracted/CELL.spice, so signoff simulates the very netlists that ``char`` used, and its reference check holds the kit median to 10 percent. Each cell's own kit median on extracted netlists is held to the same 10 percent by ``report netlists --kit-limit 10`` in ``make lib`` and in CI. Events left out of the extracted macro library stand on the pending list as ``macro_extracted:CELL/EVENT/present``.
+
 .. list-table::
    :header-rows: 1
 

@@ -83,7 +83,7 @@ CellSetup make_setup(const std::string& cell, const Corner& corner, const Libert
     setup.corner = corner;
     setup.subckt = read_subckt(netlist_path, cell);
     setup.netlist_path = netlist_path;
-    setup.netlist_digest = sha256_file(netlist_path);
+    setup.netlist_digest = sha256_hex(resolved_netlist_text(netlist_path));
     setup.models = model_lines;
     setup.model_digest = model_digest(model_lines);
     setup.thresholds = thresholds_from(header);

@@ -3,6 +3,7 @@
 #include "common/files.h"
 
 #include <algorithm>
+#include <filesystem>
 #include <map>
 #include <set>
 
@@ -107,9 +108,43 @@ Subckt parse_subckt(const std::string& text, const std::string& cell, const std:
     return result;
 }
 
+static std::string resolved_text(const std::string& path, int depth)
+{
+    if (depth > 8)
+        throw Error("includes nested deeper than eight files at " + path);
+    std::string text = read_file(path);
+    std::string result = text;
+    std::filesystem::path folder = std::filesystem::path(path).parent_path();
+    for (const std::string& line : split_lines(text)) {
+        std::vector<std::string> words = split_words(line);
+        if (words.size() < 2)
+            continue;
+        std::string keyword = lower(words[0]);
+        if (keyword != ".include" && keyword != ".inc")
+            continue;
+        std::string target = trim(line.substr(line.find(words[0]) + words[0].size()));
+        if (target.size() >= 2 && (target.front() == '"' || target.front() == '\'') && target.back() == target.front())
+            target = target.substr(1, target.size() - 2);
+        std::filesystem::path included(target);
+        if (included.is_relative())
+            included = folder / included;
+        if (!file_exists(included.string()))
+            throw Error(path + " includes " + target + ", which is missing");
+        if (!result.empty() && result.back() != '\n')
+            result += "\n";
+        result += resolved_text(included.string(), depth + 1);
+    }
+    return result;
+}
+
+std::string resolved_netlist_text(const std::string& netlist_path)
+{
+    return resolved_text(netlist_path, 0);
+}
+
 Subckt read_subckt(const std::string& netlist_path, const std::string& cell)
 {
-    return parse_subckt(read_file(netlist_path), cell, netlist_path);
+    return parse_subckt(resolved_netlist_text(netlist_path), cell, netlist_path);
 }
 
 std::string instance_line(const Subckt& cell, const std::string& instance)

@@ -17,6 +17,12 @@ struct Subckt {
 extern const char* const pg_pins[4];    // VPWR VGND VPB VNB
 bool is_pg_pin(const std::string& port);
 
+// The file's text followed by the text of every file that it includes with .include or .inc, depth
+// first, a relative path taken from the including file's folder, as ngspice takes it. A sign-off
+// run hands its netlist as a file that includes the project's own. Throws Error on a missing file
+// or includes nested deeper than eight files.
+std::string resolved_netlist_text(const std::string& netlist_path);
+
 // throws Error when the file or the cell is missing, a pg port is absent or a port reaches no device
 Subckt read_subckt(const std::string& netlist_path, const std::string& cell);
 Subckt parse_subckt(const std::string& text, const std::string& cell, const std::string& origin);

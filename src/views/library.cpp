@@ -67,7 +67,12 @@ LibOutcome write_library(const LibOptions& options)
 
     Kit kit = kit_for_cell(cells.front());
     check_corner_in_kit(kit, options.corner);
-    prepare_netlists(cells, options.build, options.netlist_kind);
+    // signoff simulates the netlist of every cell in the library, committed ones too
+    std::vector<std::string> netlist_cells = cells;
+    for (const std::string& cell : options.release)
+        if (std::find(netlist_cells.begin(), netlist_cells.end(), cell) == netlist_cells.end())
+            netlist_cells.push_back(cell);
+    prepare_netlists(netlist_cells, options.build, options.netlist_kind);
     Corner corner = parse_corner(options.corner);
     LibGroup kit_library =
         parse_liberty_file_cells(kit.liberty(options.corner), std::set<std::string>(cells.begin(), cells.end()));

@@ -1,8 +1,12 @@
+#include "sim_test_support.h"
+
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/netlist.h"
 
 #include <gtest/gtest.h>
+
+#include <filesystem>
 
 using namespace unripple;
 
@@ -130,4 +134,40 @@ TEST(Netlist, ContinuationLinesAreJoined)
 
     // the decks get the text as written
     EXPECT_EQ(cell.text, text);
+}
+
+// a sign-off run hands its netlist as a file that includes the project's own
+TEST(Netlist, IncludedNetlistIsFollowed)
+{
+    unripple_test::TempFolder folder;
+    std::filesystem::create_directories(folder / "cells");
+    write_atomic(folder / "cells/inv_8.spice", kit_inv_8);
+    write_atomic(folder / "absolute.spice", "* the cells of a bench\n.include \"" + (folder / "cells/inv_8.spice") + "\"");
+    write_atomic(folder / "relative.spice", "* the cells of a bench\n.INC cells/inv_8.spice\n");
+    for (const char* name : {"absolute.spice", "relative.spice"}) {
+        SCOPED_TRACE(name);
+        Subckt cell = read_subckt(folder / name, inv_8);
+        EXPECT_EQ(cell.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+        EXPECT_EQ(cell.outputs, std::vector<std::string>{"Y"});
+    }
+
+    // the text that the cache key hashes holds the included file, so a change there is seen
+    std::string before = resolved_netlist_text(folder / "relative.spice");
+    EXPECT_NE(before.find("X15 VPWR A Y VPB"), std::string::npos);
+    std::string changed = kit_inv_8;
+    changed.replace(changed.find("w=650000u"), 9, "w=420000u");
+    write_atomic(folder / "cells/inv_8.spice", changed);
+    EXPECT_NE(resolved_netlist_text(folder / "relative.spice"), before);
+
+    // a missing file and an include of itself fail
+    write_atomic(folder / "missing.spice", ".include \"cells/nothing.spice\"\n");
+    try {
+        read_subckt(folder / "missing.spice", inv_8);
+        ADD_FAILURE() << "a missing include was read";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("cells/nothing.spice, which is missing"), std::string::npos)
+            << error.what();
+    }
+    write_atomic(folder / "loop.spice", ".include loop.spice\n");
+    EXPECT_THROW(resolved_netlist_text(folder / "loop.spice"), Error);
 }

@@ -13,9 +13,11 @@ build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 
+# every cell is characterised on extracted netlists, and the release of lib/cells_extracted.txt
+# holds those whose kit median meets the specification's 10 percent
 lib: lib-plain lib-extracted
-	$(BUILD)/unripple report netlists --plain lib/unripple_tt.lib --extracted lib/unripple_tt_extracted.lib \
-	  --corner $(CORNER) --build $(BUILD) --kit-limit 10 -o reports/$(CORNER)/netlists.md
+	$(BUILD)/unripple report netlists --plain lib/unripple_tt.lib --extracted $(BUILD)/lib/unripple_tt_extracted_all.lib \
+	  --corner $(CORNER) --build $(BUILD) --kit-limit 10 --release lib/cells_extracted.txt -o reports/$(CORNER)/netlists.md
 
 lib-plain: build
 	$(BUILD)/unripple char --cells lib/cells.txt --corner $(CORNER) --netlist plain -j $(JOBS) \
@@ -28,8 +30,10 @@ lib-extracted: build
 	$(BUILD)/unripple char --cells lib/cells.txt --corner $(CORNER) --netlist extracted -j $(JOBS) \
 	  --report reports/$(CORNER)/char_extracted.md --scaling-report reports/$(CORNER)/scaling_extracted.md \
 	  --compact-report reports/$(CORNER)/compact_extracted.md
-	$(BUILD)/unripple lib --netlist extracted --cells lib/cells.txt --corner $(CORNER) -o lib/unripple_tt_extracted.lib \
-	  --macro $(BUILD)/lib/unripple_tt_extracted_macro.lib
+	$(BUILD)/unripple lib --netlist extracted --cells lib/cells.txt --corner $(CORNER) \
+	  -o $(BUILD)/lib/unripple_tt_extracted_all.lib --macro $(BUILD)/lib/unripple_tt_extracted_all_macro.lib
+	$(BUILD)/unripple lib --netlist extracted --cells lib/cells_extracted.txt --corner $(CORNER) \
+	  -o lib/unripple_tt_extracted.lib --macro $(BUILD)/lib/unripple_tt_extracted_macro.lib
 
 test:
 	JOBS=$(JOBS) scripts/test.sh

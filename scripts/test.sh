@@ -34,16 +34,18 @@ build/unripple char --cells tests/cases/ci_cells_extracted.txt --corner $corner 
   --report build/reports/$corner/char_ci_sample_extracted.md \
   --scaling-report build/reports/$corner/scaling_ci_sample_extracted.md \
   --compact-report build/reports/$corner/compact_ci_sample_extracted.md
-build/unripple lib --netlist extracted --cells tests/cases/ci_cells_extracted.txt --release lib/cells.txt \
+build/unripple lib --netlist extracted --cells tests/cases/ci_cells_extracted.txt --release lib/cells_extracted.txt \
   --committed lib/unripple_tt_extracted.lib --corner $corner -o build/lib/unripple_tt_extracted.lib \
   --macro build/lib/unripple_tt_extracted_macro.lib
+# signoff simulates the netlist of every cell of its configuration, those left out of the library too
+build/unripple extract --cells lib/cells.txt
 scripts/read_views.sh build/lib/unripple_tt_extracted.lib build/lib/${corner}_extracted/*.lib \
   build/lib/unripple_tt_extracted_macro.lib
 scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt_extracted.lib \
   build/reports/$corner/mapping_extracted.md
 # each cell's kit median on extracted netlists is held to the specification's 10 percent
 build/unripple report netlists --plain build/lib/unripple_tt.lib --extracted build/lib/unripple_tt_extracted.lib \
-  --corner $corner --kit-limit 10 -o build/reports/$corner/netlists.md
+  --corner $corner --kit-limit 10 --release lib/cells_extracted.txt -o build/reports/$corner/netlists.md
 
 set +e
 signoff run signoff/unripple.toml | tee build/signoff.txt

@@ -125,6 +125,12 @@ int main(int argc, char** argv)
     energy_command->add_flag("--report-only", energy.report_only, "exit 0 whatever the figures, for a signoff bench");
 
     PlotOptions plot;
+    std::string extract_list, extract_build = "build";
+    auto* extract_command =
+        app.add_subcommand("extract", "extract cells from the kit's GDS with Magic into BUILD/netlists/extracted");
+    extract_command->add_option("--cells", extract_list, "cell list, one a line")->required();
+    extract_command->add_option("--build", extract_build, "build folder");
+
     auto* plot_command = app.add_subcommand("plot", "draw a pin's supply currents, scaled and direct");
     plot_command->add_option("--cell", plot.cell, "cell")->required();
     plot_command->add_option("--arc", plot.pin, "input pin whose events are drawn")->required();
@@ -163,6 +169,8 @@ int main(int argc, char** argv)
     netlists_command->add_option("--commit", netlists.commit, "commit to name, the source folder's HEAD by default");
     netlists_command->add_option("--kit-limit", netlists.kit_limit_pct,
                                  "percent; fail when a cell's extracted kit median is above it");
+    netlists_command->add_option("--release", netlists.release,
+                                 "cell list of the extracted release, whose cells alone must meet --kit-limit");
     netlists_command->add_option("-o,--output", netlists.output, "markdown report")->required();
 
     try {
@@ -215,6 +223,12 @@ int main(int argc, char** argv)
             int status = run_netlist_report(netlists);
             std::cout << "report: " << netlists.output << std::endl;
             return status;
+        }
+        if (*extract_command) {
+            std::vector<std::string> cells = read_cell_list(extract_list);
+            prepare_netlists(cells, extract_build, "extracted");
+            std::cout << "extract: " << cells.size() << " netlists in " << extract_build << "/netlists/extracted" << std::endl;
+            return 0;
         }
         if (*plot_command) {
             std::string picture = run_plot(plot);

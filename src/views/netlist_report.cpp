@@ -631,6 +631,29 @@ NetlistReport netlist_report(const NetlistReportOptions& options)
     LibraryTables extracted = read_library_tables(parse_liberty_file(options.extracted), options.extracted);
     if (plain.cells.empty())
         throw Error(options.plain + " has no cell");
+    std::set<std::string> release;
+    if (!options.release.empty())
+        for (const std::string& cell : read_cell_list(options.release))
+            release.insert(cell);
+
+    // a release of extracted netlists may leave out cells that miss the limit
+    std::vector<std::string> plain_only;
+    for (auto cell = plain.cells.begin(); cell != plain.cells.end();) {
+        if (extracted.cells.count(cell->first)) {
+            ++cell;
+            continue;
+        }
+        if (release.empty() || release.count(cell->first))
+            throw Error("cell " + cell->first + " is in " + options.plain + " but not in " + options.extracted +
+                        (release.empty() ? "" : ", and " + options.release + " lists it"));
+        plain_only.push_back(cell->first);
+        cell = plain.cells.erase(cell);
+    }
+    if (plain.cells.empty())
+        throw Error(options.extracted + " holds no cell of " + options.plain);
+    for (const std::string& cell : release)
+        if (!extracted.cells.count(cell))
+            throw Error(options.release + " lists " + cell + ", which " + options.extracted + " does not hold");
     std::vector<std::string> cells;
     for (const auto& [name, cell] : plain.cells)
         cells.push_back(name);
@@ -725,19 +748,38 @@ NetlistReport netlist_report(const NetlistReportOptions& options)
         text += " A cell whose extracted kit median is above " + format_number(options.kit_limit_pct) +
                 " percent, the specification's bound for extracted netlists, fails this report and must be left "
                 "out of the extracted library.";
+    if (!release.empty())
+        text += " Only the cells of " + options.release + " make up the extracted release.";
     text += "\n\n| cell | entries | plain against kit (%) | extracted against kit (%) |\n| --- | --- | --- | --- |\n";
+    std::string left_out_text;
     for (const CellComparison& comparison : comparisons) {
         double plain_median = kit_median(comparison.delay, comparison.slew, false);
         double extracted_median = kit_median(comparison.delay, comparison.slew, true);
+        std::string figure = fixed(100 * extracted_median, 2);
         text += "| " + comparison.cell + " | " +
                 std::to_string(comparison.delay.extracted_kit.size() + comparison.slew.extracted_kit.size()) + " | " +
-                fixed(100 * plain_median, 2) + " | " + fixed(100 * extracted_median, 2) + " |\n";
-        if (options.kit_limit_pct > 0 && 100 * extracted_median > options.kit_limit_pct)
-            report.over_limit.push_back(comparison.cell + ": " + fixed(100 * extracted_median, 2) + " percent");
+                fixed(100 * plain_median, 2) + " | " + figure + " |\n";
+        bool over = options.kit_limit_pct > 0 && 100 * extracted_median > options.kit_limit_pct;
+        bool released = release.empty() || release.count(comparison.cell);
+        if (over && released)
+            report.over_limit.push_back(comparison.cell + ": extracted kit median " + figure +
+                                        " percent, above the limit of " + format_number(options.kit_limit_pct));
+        else if (over)
+            left_out_text += "- " + comparison.cell + ", " + figure + " percent\n";
+        else if (!released)
+            report.over_limit.push_back(comparison.cell + ": extracted kit median " + figure +
+                                        " percent is within the limit, but " + options.release + " leaves it out");
     }
     text += "| every cell | " + std::to_string(all_delay.extracted_kit.size() + all_slew.extracted_kit.size()) + " | " +
             fixed(100 * kit_median(all_delay, all_slew, false), 2) + " | " +
             fixed(100 * kit_median(all_delay, all_slew, true), 2) + " |\n";
+    if (!left_out_text.empty())
+        text += "\nThese cells are above the limit and are left out of the extracted release:\n\n" + left_out_text;
+    if (!plain_only.empty()) {
+        text += "\nThese cells are in the plain library only, and are left out of the extracted release:\n\n";
+        for (const std::string& cell : plain_only)
+            text += "- " + cell + "\n";
+    }
 
     std::vector<std::string> left_out;
     for (const CellComparison& comparison : comparisons)
@@ -845,8 +887,7 @@ int run_netlist_report(const NetlistReportOptions& options)
     NetlistReport report = netlist_report(options);
     write_atomic(options.output, report.text);
     for (const std::string& line : report.over_limit)
-        std::cerr << "report: extracted kit median over " << format_number(options.kit_limit_pct) << " percent, " << line
-                  << std::endl;
+        std::cerr << "report: " << line << std::endl;
     return report.over_limit.empty() ? 0 : 1;
 }
 

@@ -19,6 +19,10 @@ struct NetlistReportOptions {
     std::string command;
     std::string commit;                // empty: git rev-parse --short HEAD of the source folder
     double kit_limit_pct = 0;          // a cell whose extracted kit median is above this fails; 0: no gate
+    // With a release list, only its cells must meet the limit. A cell above it outside the list is
+    // reported as left out, and a cell within it outside the list, or a listed cell missing from the
+    // extracted library, fails.
+    std::string release;
 };
 
 // one compared entry and where it lies
@@ -117,7 +121,7 @@ double kit_median(const KindFigures& delay, const KindFigures& slew, bool extrac
 
 struct NetlistReport {
     std::string text;
-    std::vector<std::string> over_limit;     // "CELL: FIGURE percent", extracted netlists only
+    std::vector<std::string> over_limit;     // a line for each cell that misses the limit or the release list
 };
 
 // the whole report; throws Error on any input it cannot read or match

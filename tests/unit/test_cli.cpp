@@ -473,3 +473,20 @@ TEST(BrokenOutput, MissingColumn)
                                inverter_setup(), Thresholds{}),
                  Error);
 }
+
+TEST(CommandLine, ExtractWritesEachNetlistAndRefusesAnUnknownCell)
+{
+    unripple_test::TempFolder folder;
+    write_atomic(folder / "cells.txt", inv8 + "\n");
+    unripple_test::CommandResult good =
+        unripple_test::run_unripple({"extract", "--cells", folder / "cells.txt", "--build", folder / "build"}, folder.path());
+    ASSERT_EQ(good.status, 0) << good.err;
+    EXPECT_NO_THROW(read_subckt(folder / ("build/netlists/extracted/" + inv8 + ".spice"), inv8));
+
+    write_atomic(folder / "unknown.txt", "sky130_fd_sc_hd__inv_99\n");
+    unripple_test::CommandResult unknown =
+        unripple_test::run_unripple({"extract", "--cells", folder / "unknown.txt", "--build", folder / "other"}, folder.path());
+    EXPECT_EQ(unknown.status, 2);
+    EXPECT_EQ(unripple_test::text_lines(unknown.err).size(), 1u) << unknown.err;
+    EXPECT_FALSE(std::filesystem::exists(folder / "other/netlists/extracted"));
+}

@@ -394,7 +394,8 @@ TEST(NetlistReport, ExtractedKitMedianJustPastTheLimitFails)
     CommandResult over = run_report(databases, library(nand2_cell(1.2)), library(nand2_cell(1.1001)),
                                     library(nand2_cell(1.0)), {"--kit-limit", "10"});
     EXPECT_EQ(over.status, 1) << over.err;
-    EXPECT_NE(over.err.find(nand2 + ": 10.01 percent"), std::string::npos) << over.err;
+    EXPECT_NE(over.err.find(nand2 + ": extracted kit median 10.01 percent, above the limit of 10"), std::string::npos)
+        << over.err;
     std::string text = read_file(databases.folder / "netlists.md");
     EXPECT_NE(text.find("| " + nand2 + " | 32 | 20.00 | 10.01 |"), std::string::npos) << text;
 
@@ -414,4 +415,51 @@ TEST(NetlistReport, CellWithNeitherDatabaseIsReportedSo)
     ASSERT_EQ(result.status, 0) << result.err;
     EXPECT_NE(read_file(databases.folder / "netlists.md").find("| " + nand2 + " | no database of either kind in "),
               std::string::npos);
+}
+
+// two cells, one of them above the limit and left out of the release list
+TEST(NetlistReport, CellAboveTheLimitMayBeLeftOutOfTheRelease)
+{
+    Databases databases;
+    const std::string inverter = "sky130_fd_sc_hd__inv_1";
+    auto inverter_cell = [&](double factor) {
+        return cell(inverter, timing("A", "", scaled(base, factor)) + power("A", energy_rise, energy_fall));
+    };
+    std::string plain = library(nand2_cell(1.0) + inverter_cell(1.0));
+    std::string kit = library(nand2_cell(1.0) + inverter_cell(1.0));
+    std::string extracted = library(nand2_cell(1.05) + inverter_cell(1.2));
+    write_atomic(databases.folder / "release.txt", nand2 + "\n");
+    CommandResult left_out =
+        run_report(databases, plain, extracted, kit, {"--kit-limit", "10", "--release", databases.folder / "release.txt"});
+    EXPECT_EQ(left_out.status, 0) << left_out.err;
+    std::string text = read_file(databases.folder / "netlists.md");
+    EXPECT_NE(text.find("left out of the extracted release:\n\n- " + inverter + ", 20.00 percent"), std::string::npos)
+        << text;
+
+    // listed, the same cell fails
+    write_atomic(databases.folder / "release.txt", nand2 + "\n" + inverter + "\n");
+    CommandResult listed =
+        run_report(databases, plain, extracted, kit, {"--kit-limit", "10", "--release", databases.folder / "release.txt"});
+    EXPECT_EQ(listed.status, 1);
+    EXPECT_NE(listed.err.find(inverter + ": extracted kit median 20.00 percent, above the limit"), std::string::npos)
+        << listed.err;
+
+    // a cell within the limit that the list leaves out fails
+    write_atomic(databases.folder / "release.txt", inverter + "\n");
+    CommandResult unlisted = run_report(databases, plain, library(nand2_cell(1.05) + inverter_cell(1.05)), kit,
+                                        {"--kit-limit", "10", "--release", databases.folder / "release.txt"});
+    EXPECT_EQ(unlisted.status, 1);
+    EXPECT_NE(unlisted.err.find(nand2 + ": extracted kit median 5.00 percent is within the limit, but"), std::string::npos)
+        << unlisted.err;
+
+    // a plain cell missing from the extracted library passes only outside the list
+    write_atomic(databases.folder / "release.txt", nand2 + "\n");
+    CommandResult plain_only = run_report(databases, plain, library(nand2_cell(1.05)), kit,
+                                          {"--kit-limit", "10", "--release", databases.folder / "release.txt"});
+    EXPECT_EQ(plain_only.status, 0) << plain_only.err;
+    EXPECT_NE(read_file(databases.folder / "netlists.md").find("in the plain library only"), std::string::npos);
+    write_atomic(databases.folder / "release.txt", nand2 + "\n" + inverter + "\n");
+    CommandResult missing = run_report(databases, plain, library(nand2_cell(1.05)), kit,
+                                       {"--kit-limit", "10", "--release", databases.folder / "release.txt"});
+    expect_one_line_failure(missing, {inverter, "release.txt"});
 }

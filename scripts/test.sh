@@ -45,7 +45,7 @@ scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt_extracted
   build/reports/$corner/mapping_extracted.md
 # each cell's kit median on extracted netlists is held to the specification's 10 percent
 build/unripple report netlists --plain build/lib/unripple_tt.lib --extracted build/lib/unripple_tt_extracted.lib \
-  --corner $corner --kit-limit 10 --release lib/cells_extracted.txt -o build/reports/$corner/netlists.md
+  --corner $corner --kit-limit 10 --release lib/cells_extracted.txt -o build/reports/$corner/netlists_ci_sample.md
 
 set +e
 signoff run signoff/unripple.toml | tee build/signoff.txt

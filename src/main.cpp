@@ -18,20 +18,6 @@ using namespace unripple;
 
 namespace {
 
-std::string commit()
-{
-    FILE* pipe = popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
-    if (!pipe)
-        return "unknown";
-    std::array<char, 128> buffer{};
-    std::string text;
-    while (fgets(buffer.data(), int(buffer.size()), pipe))
-        text += buffer.data();
-    pclose(pipe);
-    text = trim(text);
-    return text.empty() ? "unknown" : text;
-}
-
 std::string command_line(int argc, char** argv)
 {
     std::string text = "unripple";
@@ -187,7 +173,7 @@ int main(int argc, char** argv)
         char_options.report.empty() && char_options.compact_report.empty() && char_options.scaling_report.empty() &&
                 energy.report.empty() && scaling.report.empty()
             ? ""
-            : commit();
+            : source_commit();
     if (*char_command || *energy_command || *scaling_command)
         catch_stop_signals();
     try {
@@ -195,10 +181,6 @@ int main(int argc, char** argv)
             int status = run_char(read_cell_list(cell_list), char_options);
             stamp_report(char_options.report, "Characterisation at " + char_options.corner + ", " +
                                                   char_options.netlist_kind + " netlists", command, made_at);
-        char_options.report.empty() && char_options.compact_report.empty() && char_options.scaling_report.empty() &&
-                energy.report.empty() && scaling.report.empty()
-            ? ""
-            : commit();
             return status;
         }
         if (*lib_command) {

@@ -3,6 +3,7 @@
 
 #include <openssl/evp.h>
 
+#include <array>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -210,6 +211,20 @@ std::string format_number(double value)
             break;
     }
     return buffer;
+}
+
+std::string source_commit()
+{
+    FILE* pipe = popen("git -C '" UNRIPPLE_SOURCE_DIR "' describe --always --dirty --abbrev=12 2>/dev/null", "r");
+    if (!pipe)
+        return "unknown";
+    std::array<char, 128> buffer{};
+    std::string text;
+    while (fgets(buffer.data(), int(buffer.size()), pipe))
+        text += buffer.data();
+    int status = pclose(pipe);
+    text = trim(text);
+    return status != 0 || text.empty() ? "unknown" : text;
 }
 
 }

@@ -36,6 +36,9 @@ std::string trim(const std::string& text);
 std::vector<std::string> split_words(const std::string& text);
 std::string lower(std::string text);
 
+// the source folder's commit as git describe gives it (12 digits, -dirty with changes), or "unknown"
+std::string source_commit();
+
 // numbers written with SPICE suffixes (10p, 1.5n, 20f, 1meg)
 double parse_spice_number(const std::string& text);
 // shortest text that reads back to the same double

@@ -481,21 +481,6 @@ std::vector<CellComparison> compare_libraries(const LibraryTables& plain, const 
 
 namespace {
 
-std::string source_commit()
-{
-    std::string command = "git -C '" UNRIPPLE_SOURCE_DIR "' rev-parse --short HEAD 2>/dev/null";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return "unknown";
-    std::array<char, 128> buffer{};
-    std::string text;
-    while (fgets(buffer.data(), int(buffer.size()), pipe))
-        text += buffer.data();
-    int status = pclose(pipe);
-    text = trim(text);
-    return status != 0 || text.empty() ? "unknown" : text;
-}
-
 struct CompactMeans {
     bool found = false;
     size_t states = 0;

@@ -166,7 +166,7 @@ The macro cell of the reference paper (section 2) holds the circuit capacitance 
 
 An AC analysis at 1 MHz drives each pg pin in turn with 1 V while the other three are held, and prints the imaginary part of every pg source current. The capacitance matrix is C[i][j] = Im(Y[i][j]) / (2 pi f), where Y[i][j] is the current into pin i per volt on pin j, the negative of the source current that ngspice prints. C_cir is -C[VPWR][VGND] and C_well is -C[VPB][VNB], each the mean of both orders. The two orders are not equal in the sky130 device models. inv_8 with A low gives 10.84 fF with VPWR driven and 12.05 fF with VGND driven.
 
-A transient in the same deck checks every state with two steps of 10 mV in 10 ps. VPWR steps at 50 ps, and the charge into the VGND source up to 2.05 ns, less its final dc current over that window and divided by the step, measures -C[VGND][VPWR]. VGND then steps at 2.1 ns, and the charge into the VPWR source from 2.05 ns to 4.1 ns, treated the same way, measures -C[VPWR][VGND], so the mean of the two is the step figure for C_cir itself. The VPWR window opens before the VGND step because a window that opens on the step's own breakpoint loses the first interval after it (1 percent of the charge of a 10 fF capacitor). In the CI sample each order agrees with its AC element within 0.15 percent and the step figure with C_cir within 0.13 percent. A state whose step figure is more than 5 percent from C_cir sets ``ok`` to false in the database, with a reason that names the state and both figures, and ``char`` prints that reason and still writes the cell. On plain netlists C_well is near zero because the nwell junction is not in the netlist, so the step judges C_cir only.
+A transient in the same deck checks every state with two steps of 10 mV in 10 ps. VPWR steps at 50 ps, and the charge into the VGND source up to 2.05 ns, less its final dc current over that window and divided by the step, measures -C[VGND][VPWR]. VGND then steps at 2.1 ns, and the charge into the VPWR source from 2.05 ns to 4.1 ns, treated the same way, measures -C[VPWR][VGND], so the mean of the two is the step figure for C_cir itself. The VPWR window opens before the VGND step because a window that opens on the step's own breakpoint loses the first interval after it (1 percent of the charge of a 10 fF capacitor). In the CI sample each order agrees with its AC element within 0.15 percent and the step figure with C_cir within 0.13 percent. A state whose step figure is more than 5 percent from C_cir sets ``ok`` to false in the database, with a reason that names the state and both figures, and ``char`` prints that reason and still writes the cell. On plain netlists C_well is near zero because the nwell junction is not in the netlist, so the step judges C_cir only. On extracted netlists C_well is the capacitor that Magic writes between VPB and VNB for the nwell junction, and the AC figure equals it (inv_8: 0.87055 fF in both states, SecondSimulation.ExtractedInv8WellCapacitanceIsTheNetlistsNwellCapacitor).
 
 ``char --compact-report FILE`` writes C_cir and C_well of every cell and state, the two orders of C_cir from the AC matrix and from the steps, the step figure and its difference from C_cir, followed by the mean of each cell.
 

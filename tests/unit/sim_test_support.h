@@ -137,13 +137,15 @@ struct KitCell {
     std::string inputs_hash;     // what lib compares with a database's
 };
 
-inline KitCell kit_cell(const std::string& cell, const std::string& corner_name, const std::string& folder)
+inline KitCell kit_cell(const std::string& cell, const std::string& corner_name, const std::string& folder,
+                        const std::string& netlist_kind = "plain")
 {
+    unripple::prepare_netlists({cell}, folder, netlist_kind);
     unripple::Corner corner = unripple::parse_corner(corner_name);
     unripple::Kit kit = unripple::kit_for_cell(cell);
     unripple::LibGroup library = unripple::parse_liberty_file_cells(kit.liberty(corner.name), {cell});
     unripple::CellInputs inputs =
-        unripple::cell_inputs(cell, corner, unripple::read_header(library), library, folder, "plain");
+        unripple::cell_inputs(cell, corner, unripple::read_header(library), library, folder, netlist_kind);
     return {inputs.setup, inputs.grids, inputs.hash};
 }
 

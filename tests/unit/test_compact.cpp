@@ -480,3 +480,31 @@ TEST(SecondSimulation, Inv8CircuitCapacitanceMatchesAChainDeck)
     EXPECT_FALSE(agrees(high, chain, share));
     EXPECT_LT(std::fabs(ideal), 0.01 * femto);
 }
+
+// C_well on an extracted netlist is Magic's nwell capacitor between VPB and VNB, which no junction
+// of the devices touches, so a sum of the netlist's own capacitors between them is the hand figure
+TEST(SecondSimulation, ExtractedInv8WellCapacitanceIsTheNetlistsNwellCapacitor)
+{
+    TempFolder folder;
+    unripple_test::KitCell kit =
+        unripple_test::kit_cell("sky130_fd_sc_hd__inv_8", "tt_025C_1v80", folder.path(), "extracted");
+    double nwell = 0;
+    for (const std::string& line : split_lines(read_file(kit.setup.netlist_path))) {
+        std::vector<std::string> words = split_words(line);
+        if (words.size() == 4 && words[0][0] == 'C' &&
+            ((words[1] == "VPB" && words[2] == "VNB") || (words[1] == "VNB" && words[2] == "VPB")))
+            nwell += parse_spice_number(words[3]);
+    }
+    ASSERT_GT(nwell, 0.5 * femto);
+
+    Cache cache(folder / "cache");
+    CompactRun run = run_compact(kit.setup, cache, {}, folder / "run");
+    const nlohmann::json& states = run.result.at("states");
+    ASSERT_EQ(states.size(), 2u);
+    for (const nlohmann::json& state : states) {
+        SCOPED_TRACE(state.at("when").get<std::string>());
+        std::printf("inv_8 extracted, %s: C_well %.5f fF against the netlist's %.5f fF\n",
+                    state.at("when").get<std::string>().c_str(), state.at("c_well").get<double>() / femto, nwell / femto);
+        EXPECT_TRUE(agrees(state.at("c_well").get<double>(), nwell, 0.02)) << state.dump();
+    }
+}

@@ -12,6 +12,7 @@
 
 #include <array>
 #include <cstdio>
+#include <filesystem>
 #include <iostream>
 
 using namespace unripple;
@@ -178,9 +179,15 @@ int main(int argc, char** argv)
         catch_stop_signals();
     try {
         if (*char_command) {
+            auto started = std::filesystem::file_time_type::clock::now();
             int status = run_char(read_cell_list(cell_list), char_options);
-            stamp_report(char_options.report, "Characterisation at " + char_options.corner + ", " +
-                                                  char_options.netlist_kind + " netlists", command, made_at);
+            std::string at = " at " + char_options.corner + ", " + char_options.netlist_kind + " netlists";
+            // a report that this run did not rewrite keeps its own stamp
+            for (const auto& [path, title] : {std::pair{char_options.report, "Characterisation" + at},
+                                              std::pair{char_options.scaling_report, "Scaling rule and charge closure" + at},
+                                              std::pair{char_options.compact_report, "Compact parameters" + at}})
+                if (!path.empty() && file_exists(path) && std::filesystem::last_write_time(path) >= started)
+                    stamp_report(path, title, command, made_at);
             return status;
         }
         if (*lib_command) {

@@ -872,3 +872,21 @@ TEST(IbulkReport, SummaryWithoutItsKindOrSectionFails)
     db.erase("netlist");
     expect_throw_naming([&] { ibulk_report({db}); }, {"testcell", "no netlist kind"});
 }
+
+// a char run that stops on bad input leaves earlier reports as they were, unstamped again
+TEST(ScalingUnseen, CharStoppedOnBadInputLeavesEarlierReports)
+{
+    unripple_test::TempFolder folder;
+    std::string cells = folder / "cells.txt";
+    write_atomic(cells, "sky130_fd_sc_hd__inv_8\n");
+    std::vector<std::string> reports = {folder / "char.md", folder / "scaling.md", folder / "compact.md"};
+    for (const std::string& report : reports)
+        write_atomic(report, "# an earlier report\n");
+    unripple_test::CommandResult result = unripple_test::run_unripple(
+        {"char", "--cells", cells, "--build", folder / "build", "--cache", folder / "cache", "-j", "1", "--unseen",
+         folder / "absent.txt", "--report", reports[0], "--scaling-report", reports[1], "--compact-report", reports[2]},
+        folder.path());
+    EXPECT_NE(result.status, 0);
+    for (const std::string& report : reports)
+        EXPECT_EQ(read_file(report), "# an earlier report\n") << report;
+}

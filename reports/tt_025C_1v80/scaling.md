@@ -1,3 +1,7 @@
+# Scaling rule and charge closure at tt_025C_1v80, plain netlists
+
+Made by `unripple char --cells lib/cells.txt --corner tt_025C_1v80 --netlist plain -j 5 --report /tmp/char_plain_rerun.md --scaling-report reports/tt_025C_1v80/scaling.md --compact-report reports/tt_025C_1v80/compact.md` at commit c95cb9438bc2.
+
 Each event's reference waveform, at the smallest input transition, is scaled in time and amplitude by a factor beta fitted at each load on the widths of its strongest pg pin at 0.01, 0.0531329 and 0.122474 ns. The project's rule fits width_ref and a slope by least squares, and the paper's rule holds the slope at 1 (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, section 4). Both are compared with the direct runs at 0.0230506, 0.282311, 0.650743 and 1.5 ns, which the fit never used, and so is the unscaled reference waveform. An event is kept when the project's fit holds at every load and its scaled waveform has a lower normalised RMS error than the unscaled one at every unseen point. The paper's rule is reported and never gated.
 
 ## Events
@@ -118,3 +122,7 @@ Each pair is a rise and a fall of one input in one side state at the reference t
 | fa_1 | A | B=0 CIN=0 | COUT 0.5 fF, SUM 156.6 fF | 120 | 291.966 | -292.817 | -0.066 | 0.299 | B 0.111, CIN 0.044 | -0.851 | -0.3 | -0.463 |
 | nand2_1 | B | A=1 | Y 166.6 fF | 28 | 303.553 | -303.929 | 0.001 | 0.031 | A 0.035 | -0.376 | -0.1 | -0.308 |
 | buf_1 | A | none | X 130 fF | 7 | 240.162 | -240.240 | 0.001 | -0.002 | none | -0.078 | -0.0 | -0.078 |
+
+## Ibulk
+
+Ibulk, the current of the VNB and VPB pins, is reported for extracted netlists only, because a plain netlist has no junction areas or perimeters.

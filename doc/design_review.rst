@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Row 47 was found when fa_1 was first characterised on its extracted netlist.
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,13 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - serious for extracted netlists
      - a run whose current has not settled is run again with twice and then four times the time after the ramp (settle_retries), and the longer run's result is cached under the point's own key
      - covered: EventWindow.UnsettledRunIsRunAgainLonger (inv_8 at 70 percent of its settling time settles on the first longer run, and at a tenth of it on neither)
+   * - 48
+     - Magic writes the capacitor lines of one layout in another order from run to run (four extractions of xnor2_1 gave four orders), so the same cell got another cache key and inputs hash, and ``lib`` left cells out as made from another netlist
+     - serious for extracted netlists
+     - the capacitor lines are written with their nodes in sorted order, sorted by the pair and numbered afresh, devices and every other line kept as Magic writes them
+     - covered: Extract.CapacitorOrderOfMagicDoesNotChangeTheNetlist on the committed nand3_2 extraction
+   * - 49
+     - signoff hands its benches a netlist file that includes the project's own with ``.include``, and the checks looked for the cell's subcircuit in that file alone
+     - serious for the extracted configuration
+     - netlist files are read through their includes, and the netlist digest of the cache key covers the included text
+     - covered: Netlist.IncludedNetlistIsFollowed; the benches of signoff/unripple_extracted.toml in CI

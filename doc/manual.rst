@@ -244,7 +244,7 @@ Scaling check
 Plot
 ----
 
-``unripple plot --cell CELL --arc PIN`` draws the events of one input pin from the characterisation database. The left column holds every pg current at the reference transition over the loads of the event's fit, and the right column the strongest pin at each unseen transition, the direct run beside the unscaled reference and the waveforms that both rules scale from it, at the event's first load. unripple writes the rows to BUILD/plots/CELL_PIN.csv, and scripts/plot_currents.py, run with Debian's /usr/bin/python3 and its matplotlib, draws BUILD/plots/CELL_PIN.png. A cell without a database, a pin that the cell lacks, a database without its scaling section and a failed script are each an error of one line.
+``unripple plot --cell CELL --arc PIN`` draws the events of one input pin from the characterisation database. The left column holds every pg current at the reference transition over the loads of the event's fit, and the right column the strongest pin at each unseen transition, the direct run beside the unscaled reference and the waveforms that both rules scale from it, at the event's first load. unripple writes the rows to BUILD/plots/CELL_PIN.csv (CELL_PIN_extracted.csv with ``--netlist extracted``), and scripts/plot_currents.py, run with Debian's /usr/bin/python3 and its matplotlib, draws the PNG of the same name. A cell without a database, a pin that the cell lacks, a database without its scaling section and a failed script are each an error of one line.
 
 Netlist comparison
 ------------------

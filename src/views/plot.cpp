@@ -131,7 +131,8 @@ std::string run_plot(const PlotOptions& options)
     }
     std::string csv = plot_csv(db, options.pin);
 
-    std::string stem = options.build + "/plots/" + options.cell + "_" + options.pin;
+    std::string stem = options.build + "/plots/" + options.cell + "_" + options.pin +
+                       (options.netlist_kind == "plain" ? "" : "_" + options.netlist_kind);
     write_atomic(stem + ".csv", csv);
     std::string script = std::string(UNRIPPLE_SOURCE_DIR) + "/scripts/plot_currents.py";
     std::string title = options.cell + " " + options.pin + " at " + options.corner + ", " + options.netlist_kind +

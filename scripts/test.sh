@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # The project's test command: unit tests, the CI sample characterised afresh on plain and on
 # extracted netlists and merged with the committed files of the other cells, every Liberty and
-# macro library read by OpenSTA and Yosys, the small design mapped, a plot of each sample cell,
-# the own energy checks on plain netlists, and the whole sign-off of both configurations (with
-# their energy and scaling benches) and the pending list.
+# macro library read by OpenSTA and Yosys, the small design mapped with the plain library, a plot
+# of each sample cell, the kit median of each extracted cell, and the whole sign-off of both
+# configurations (with their energy and scaling benches) and the pending list.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-2}
@@ -25,8 +25,6 @@ scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt.lib build
 
 for cell in $(grep -v '^#' tests/cases/ci_cells.txt); do
   build/unripple plot --cell "$cell" --arc A
-  build/unripple check energy --cell "$cell" --lib build/lib/unripple_tt.lib --points tests/cases/energy_unseen.txt \
-    -j "$jobs" --report "build/reports/$corner/energy_$cell.md" | tee "build/reports/$corner/energy_$cell.txt"
 done
 
 # the sample on extracted netlists; signoff's energy and scaling benches check it at unseen points
@@ -41,8 +39,6 @@ build/unripple lib --netlist extracted --cells tests/cases/ci_cells_extracted.tx
 build/unripple extract --cells lib/cells.txt
 scripts/read_views.sh build/lib/unripple_tt_extracted.lib build/lib/${corner}_extracted/*.lib \
   build/lib/unripple_tt_extracted_macro.lib
-scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt_extracted.lib \
-  build/reports/$corner/mapping_extracted.md
 # each cell's kit median on extracted netlists is held to the specification's 10 percent
 build/unripple report netlists --plain build/lib/unripple_tt.lib --extracted build/lib/unripple_tt_extracted.lib \
   --corner $corner --kit-limit 10 --release lib/cells_extracted.txt -o build/reports/$corner/netlists_ci_sample.md

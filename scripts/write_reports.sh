@@ -13,6 +13,11 @@ for file in "$source_folder/char_ci_sample.md" "$source_folder/mapping.md" \
 done
 mkdir -p "reports/$corner"
 cp "$source_folder"/*.md "reports/$corner/"
+# the energy tables of signoff's benches on plain netlists
+for table in build/signoff/unripple/spec/energy_*/"$corner"/energy.md; do
+  bench=$(basename "$(dirname "$(dirname "$table")")")
+  cp "$table" "reports/$corner/$bench.md"
+done
 
 # the figures are those of the test run, so each summary names that run's commit
 commit=$(sed -n 's/^Made by .* at commit \([^ ]*\)\.$/\1/p' "$source_folder/char_ci_sample.md" | head -n 1)

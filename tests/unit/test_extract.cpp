@@ -282,6 +282,57 @@ TEST(Extract, KitFoldersAreUnchangedByAnExtraction)
         EXPECT_NO_THROW(read_subckt(folder / ("out/" + cell + ".spice"), cell));
 }
 
+// Every cell of one netlist kind sits in one deck, each on its own input sources, and every input
+// vector is an operating point, so that the device models load once a kind.
+std::string truth_table_deck(const std::vector<CellSetup>& setups, const std::string& output_file)
+{
+    std::string text = "* truth tables of every cell\n" + setups.front().models + "\n";
+    for (const CellSetup& setup : setups)
+        text += ".include \"" + setup.netlist_path + "\"\n";
+    text += "vvpwr vpwr 0 {vdd}\nvvgnd vgnd 0 0\nvvpb vpb 0 {vdd}\nvvnb vnb 0 0\n";
+    for (size_t c = 0; c < setups.size(); ++c) {
+        const Subckt& cell = setups[c].subckt;
+        std::string line = "x" + std::to_string(c);
+        for (const std::string& port : cell.ports)
+            line += is_pg_pin(port) ? " " + lower(port) : " c" + std::to_string(c) + "_" + lower(port);
+        text += line + " " + cell.name + "\n";
+        for (const std::string& pin : cell.inputs)
+            text += "v" + std::to_string(c) + "_" + lower(pin) + " c" + std::to_string(c) + "_" + lower(pin) + " 0 0\n";
+    }
+    text += ".control\nset num_threads=1\n";
+    for (int row = 0; row < 16; ++row) {
+        for (size_t c = 0; c < setups.size(); ++c) {
+            const Subckt& cell = setups[c].subckt;
+            for (size_t k = 0; k < cell.inputs.size(); ++k) {
+                int rows = 1 << cell.inputs.size();
+                int value = ((row % rows) >> k) & 1;
+                text += "alter v" + std::to_string(c) + "_" + lower(cell.inputs[k]) + " dc=" +
+                        format_number(value * setups[c].corner.vdd) + "\n";
+            }
+        }
+        text += "op\n";
+        for (size_t c = 0; c < setups.size(); ++c)
+            for (const std::string& pin : setups[c].subckt.outputs)
+                text += "echo \"" + std::to_string(row) + " " + std::to_string(c) + " " + pin + " $&v(c" +
+                        std::to_string(c) + "_" + lower(pin) + ")\" >> " + output_file + "\n";
+    }
+    return text + "quit\n.endc\n.end\n";
+}
+
+// row, cell and output to a logic level, or -1 between the rails' tenths
+std::map<std::string, int> truth_table_levels(const std::string& file, double vdd)
+{
+    std::map<std::string, int> levels;
+    for (const std::string& line : split_lines(read_file(file))) {
+        std::vector<std::string> words = split_words(line);
+        if (words.size() != 4)
+            continue;
+        double volts = std::stod(words[3]);
+        levels[words[0] + " " + words[1] + " " + words[2]] = volts > 0.9 * vdd ? 1 : volts < 0.1 * vdd ? 0 : -1;
+    }
+    return levels;
+}
+
 TEST(Extract, PlainAndExtractedTruthTablesAgree)
 {
     std::vector<std::string> cells = read_cell_list(std::string(UNRIPPLE_SOURCE_DIR) + "/lib/cells.txt");
@@ -295,49 +346,48 @@ TEST(Extract, PlainAndExtractedTruthTablesAgree)
     Kit kit = kit_for_cell(cells.front());
     LibGroup library = parse_liberty_file_cells(kit.liberty(corner.name), std::set<std::string>(cells.begin(), cells.end()));
     LibertyHeader header = read_header(library);
-    std::vector<CellSetup> setups;
-    for (const std::string& cell : cells)
-        for (const char* kind : {"plain", "extracted"})
-            setups.push_back(cell_inputs(cell, corner, header, library, build, kind).setup);
+    std::map<std::string, std::vector<CellSetup>> setups;
+    for (const char* kind : {"plain", "extracted"})
+        for (const std::string& cell : cells)
+            setups[kind].push_back(cell_inputs(cell, corner, header, library, build, kind).setup);
 
-    // one dc deck a netlist, both kinds of every cell on two workers
-    Simulator simulator(folder / "runs", Cache(folder / "cache", false), SpiceOptions{}, 2);
-    std::vector<Simulator::DcResult> results(setups.size());
+    // one deck a kind, both on their own worker
     std::vector<std::function<void(int)>> jobs;
-    for (size_t k = 0; k < setups.size(); ++k)
-        jobs.push_back([&, k](int worker) { results[k] = simulator.run_dc(setups[k], worker); });
-    std::vector<std::string> failures = run_pool(jobs, 2);
-    for (const std::string& failure : failures)
+    for (const char* kind : {"plain", "extracted"})
+        jobs.push_back([&, kind](int) {
+            std::string deck_folder = folder / kind;
+            fs::create_directories(deck_folder);
+            write_atomic(deck_folder + "/truth.sp", truth_table_deck(setups.at(kind), "levels.txt"));
+            run_ngspice(deck_folder, "truth.sp", {});
+        });
+    for (const std::string& failure : run_pool(jobs, 2))
         ADD_FAILURE() << failure;
-    EXPECT_EQ(simulator.decks_run(), int(setups.size()));
+    std::map<std::string, int> plain = truth_table_levels(folder / "plain/levels.txt", corner.vdd);
+    std::map<std::string, int> extracted = truth_table_levels(folder / "extracted/levels.txt", corner.vdd);
 
+    size_t outputs = 0;
+    for (const CellSetup& setup : setups.at("plain"))
+        outputs += setup.subckt.outputs.size();
+    ASSERT_EQ(plain.size(), 16 * outputs);
+    EXPECT_EQ(extracted, plain);
+    for (const auto& [where, level] : extracted)
+        EXPECT_NE(level, -1) << "row, cell and output " << where << " is between the rails";
     for (size_t c = 0; c < cells.size(); ++c) {
-        SCOPED_TRACE(cells[c]);
-        const CellSetup& plain = setups[2 * c];
-        const CellSetup& extracted = setups[2 * c + 1];
-        EXPECT_NE(plain.netlist_digest, extracted.netlist_digest);
-        EXPECT_EQ(extracted.subckt.inputs, plain.subckt.inputs);
-        EXPECT_EQ(extracted.subckt.outputs, plain.subckt.outputs);
-        const TruthTable& plain_table = results[2 * c].table;
-        const TruthTable& extracted_table = results[2 * c + 1].table;
-        EXPECT_EQ(extracted_table.inputs, plain_table.inputs);
-        EXPECT_EQ(extracted_table.outputs, plain_table.outputs);
-        ASSERT_EQ(plain_table.values.size(), size_t(plain_table.rows()));
-        ASSERT_EQ(extracted_table.values.size(), plain_table.values.size());
-        for (int row = 0; row < plain_table.rows(); ++row)
-            EXPECT_EQ(extracted_table.values[row], plain_table.values[row]) << "row " << row;
+        EXPECT_EQ(setups.at("extracted")[c].subckt.inputs, setups.at("plain")[c].subckt.inputs) << cells[c];
+        EXPECT_EQ(setups.at("extracted")[c].subckt.outputs, setups.at("plain")[c].subckt.outputs) << cells[c];
+        EXPECT_NE(setups.at("extracted")[c].netlist_digest, setups.at("plain")[c].netlist_digest) << cells[c];
     }
 
     // by hand: nand3_2 is low only with A, B and C high, inv_8 inverts A
-    auto column = [&](const std::string& cell) {
+    auto column = [&](const std::string& cell, const std::string& output) {
         size_t c = std::find(cells.begin(), cells.end(), cell) - cells.begin();
         std::vector<int> values;
-        for (const std::vector<int>& row : results[2 * c + 1].table.values)
-            values.push_back(row.at(0));
+        for (int row = 0; row < 8; ++row)
+            values.push_back(extracted.at(std::to_string(row) + " " + std::to_string(c) + " " + output));
         return values;
     };
-    EXPECT_EQ(column(nand3_2), (std::vector<int>{1, 1, 1, 1, 1, 1, 1, 0}));
-    EXPECT_EQ(column("sky130_fd_sc_hd__inv_8"), (std::vector<int>{1, 0}));
+    EXPECT_EQ(column(nand3_2, "Y"), (std::vector<int>{1, 1, 1, 1, 1, 1, 1, 0}));
+    EXPECT_EQ(column("sky130_fd_sc_hd__inv_8", "Y"), (std::vector<int>{1, 0, 1, 0, 1, 0, 1, 0}));
 }
 
 TEST(Extract, UnknownNetlistKindIsRefusedWithOneLine)

@@ -251,11 +251,11 @@ Netlist comparison
 
 ``unripple report netlists --plain LIB --extracted LIB -o FILE`` compares the libraries of the two netlist kinds with each other and with the kit's Liberty of the corner (``--kit-lib`` names another). Every cell of the extracted library must be in the plain one and in the kit, and every timing and internal_power group of one library must be in the other with the same tables. Delay (cell_rise, cell_fall) and slew (rise_transition, fall_transition) are compared at the kit's own index points. Each of our values is read from the entry of its own table at that point, with index values equal to one part in 1e9, and is interpolated bilinearly only where its table lacks the point, which the report counts. The error against the kit is our value less the kit's, divided by the magnitude of the kit's, and the error between the kinds is extracted / plain - 1. A timing group without a when is compared with the largest of the kit's groups of the same related pin and sense at each entry, because it holds the slowest side state. A group with a when takes the kit's group of an equivalent condition. Where the kit has none, the group is compared like an unconditional one when the library has no unconditional group of that pin and sense (the sense-split groups of xnor2_1), and otherwise only between the kinds.
 
-Energy is compared between the kinds alone, at every entry of the plain library's internal_power tables. The kit's rise_power and fall_power rise and fall with load by about half of V squared per unit of load, so each of its edges carries half of the load's switching energy, which ours leave out, and the kit has no group per side state. Entries that are zero in both kinds, which the split of fa_1's two-output events leaves at the reference load, are counted apart, and a zero beside a nonzero value is an error. C_cir and C_well are the means over every state of db["compact"] in BUILD/char/CORNER/plain/CELL.json and .../extracted/CELL.json. A cell with a database of one kind only is an error, and a cell with neither, as a release built from a sample takes the other cells from committed files, is reported so.
+Energy is compared between the kinds alone, at every entry of the plain library's internal_power tables. The kit's rise_power and fall_power rise and fall with load by about half of V squared per unit of load, so each of its edges carries half of the load's switching energy, which ours leave out, and the kit has no group per side state. Entries that are zero in both kinds, which the split of fa_1's two-output events leaves at the reference load, are counted apart, and a zero beside a nonzero value is an error. C_cir and C_well are the means over every state of db["compact"] in BUILD/char/CORNER/plain/CELL.json and .../extracted/CELL.json. A cell without a database of one kind or of both, as a release built from a sample takes the other cells from committed files and the two kinds have different samples, has a row that names what is missing.
 
 A cell's kit median is the median magnitude of its delay and slew errors against the kit, taken together. With ``--kit-limit 10`` the report exits 1 when a cell of the extracted library is above 10 percent, the specification's bound for extracted netlists. With ``--release lib/cells_extracted.txt`` only the listed cells must meet it, a cell above it outside the list is reported as left out with its figure, and a cell within it outside the list fails, so the list and the figures never disagree. A plain cell missing from the extracted library is allowed only outside the list. ``make lib`` runs the report on the extracted library of every cell and writes the release from the list, and CI runs it on the release library it has just built.
 
-The report gives the median and the worst (largest magnitude, with its sign) per cell and figure, one line over every cell, and a row for every timing table. It names its command and the commit, ``git rev-parse --short HEAD`` of the source folder unless ``--commit`` gives one. A garbled Liberty, a missing table or group, a cell of the extracted library missing from the plain one, other units in one library, a kit value of zero and a database of one kind only each fail with one line, and no report is written.
+The report gives the median and the worst (largest magnitude, with its sign) per cell and figure, one line over every cell, and a row for every timing table. It names its command and the commit, ``git rev-parse --short HEAD`` of the source folder unless ``--commit`` gives one. A garbled Liberty, a missing table or group, a cell of the extracted library missing from the plain one, other units in one library and a kit value of zero each fail with one line, and no report is written.
 
 Mapping
 -------

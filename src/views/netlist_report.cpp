@@ -654,15 +654,18 @@ NetlistReport netlist_report(const NetlistReportOptions& options)
     std::vector<CellComparison> comparisons = compare_libraries(plain, extracted, kit);
 
     // A release built from a sample takes the other cells from committed files, whose databases
-    // are not in the build. A cell with neither database is reported so; one with a single kind fails.
+    // are not in the build, and the two kinds can have different samples. Such a cell's C_cir row
+    // names the missing kinds.
     std::map<std::string, std::pair<CompactMeans, CompactMeans>> compact;
     for (const std::string& cell : cells) {
         bool plain_found = file_exists(database_path(options.build, options.corner, "plain", cell));
         bool extracted_found = file_exists(database_path(options.build, options.corner, "extracted", cell));
-        if (!plain_found && !extracted_found)
-            compact[cell] = {};
-        else
+        if (plain_found && extracted_found)
             compact[cell] = {compact_means(options, "plain", cell), compact_means(options, "extracted", cell)};
+        else {
+            compact[cell].first.found = plain_found;
+            compact[cell].second.found = extracted_found;
+        }
     }
 
     std::string commit = options.commit.empty() ? source_commit() : options.commit;
@@ -837,8 +840,9 @@ NetlistReport netlist_report(const NetlistReportOptions& options)
     std::string misses;
     for (const std::string& cell : cells) {
         const auto& [ours, theirs] = compact.at(cell);
-        if (!ours.found) {
-            text += "| " + cell + " | no database of either kind in " + options.build + " | | | | | |\n";
+        if (!ours.found || !theirs.found) {
+            std::string missing = !ours.found && !theirs.found ? "either kind" : !ours.found ? "plain netlists" : "extracted netlists";
+            text += "| " + cell + " | no database of " + missing + " in " + options.build + " | | | | | |\n";
             continue;
         }
         if (ours.states != theirs.states)

@@ -376,13 +376,16 @@ TEST(NetlistReport, GarbledLibertyFailsWithOneLine)
     expect_one_line_failure(result, {"extracted.lib", "0.1x"});
 }
 
-TEST(NetlistReport, CellWithoutADatabaseOfOneKindFailsWithOneLine)
+// the CI samples of the two kinds differ, so a cell can have a database of one kind only
+TEST(NetlistReport, CellWithADatabaseOfOneKindIsReportedSo)
 {
     Databases databases;
     databases.write("plain", nand2, {4e-15});
     CommandResult result =
         run_report(databases, library(nand2_cell(1.0)), library(nand2_cell(1.0)), library(nand2_cell(1.0)));
-    expect_one_line_failure(result, {nand2, "extracted database"});
+    ASSERT_EQ(result.status, 0) << result.err;
+    EXPECT_NE(read_file(databases.folder / "netlists.md").find("| " + nand2 + " | no database of extracted netlists in "),
+              std::string::npos);
 }
 
 // every entry of the extracted library 10.01 and 9.99 percent above the kit

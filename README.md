@@ -2,7 +2,7 @@
 
 unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. It also writes the supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 and 4): each event's pg current waveforms with a fitted amplitude-time scaling rule, and the capacitances between the supply pins of each state, in a macro library in Liberty's composite current source power syntax. The ring-oscillator predictions follow in later steps of the plan.
 
-This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). Each is characterised twice, on the kit's plain netlist (lib/unripple_tt.lib) and on the netlist that Magic extracts from the kit's layout with its junction areas and capacitors. The library of extracted netlists (lib/unripple_tt_extracted.lib) holds the six cells of lib/cells_extracted.txt, whose kit median meets the specification's 10 percent for extracted netlists. a2bb2o_1 (10.60 percent) and buf_1 (10.15 percent) are left out of it and stand on signoff/pending. reports/tt_025C_1v80/netlists.md compares the two kinds, and each with the kit's tables. fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the written library. What is not built yet is listed row by row in signoff/pending.
+This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). Each is characterised twice, on the kit's plain netlist (lib/unripple_tt.lib) and on the netlist that Magic extracts from the kit's layout with its junction areas and capacitors. The library of extracted netlists (lib/unripple_tt_extracted.lib) holds the six cells of lib/cells_extracted.txt, whose kit median meets the specification's 10 percent for extracted netlists. a2bb2o_1 (10.60 percent) and buf_1 (10.15 percent) are left out of it and stand on signoff/pending. reports/tt_025C_1v80/netlists.md compares the two kinds, and each with the kit's tables. fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the plain library. What is not built yet is listed row by row in signoff/pending.
 
 ## Set-up and test
 
@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh Debian machine that has the EDA tools 
 
 ## Sign-off
 
-The project is signed off by the machine's `signoff` command, which the project needs and does not ship. `make test` runs `signoff run signoff/unripple.toml` and `signoff run signoff/unripple_extracted.toml` whole on what it has just built. The second configuration names the extracted netlists with signoff's `netlist` key, so that signoff simulates the very circuits that char used, and holds the kit median to the specification's 10 percent for extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints, and a release is never cut while that list holds a row. CI fails when signoff fails, or when a pending row would excuse an accuracy check (an arc, the kit median or an own spec row). An event that the scaling rule's gate leaves out of the macro library stands there as `macro:CELL/PIN_EDGE_SIDE/present` with its measured figures, and the scaling bench fails on an event left out without such a row.
+The project is signed off by the machine's `signoff` command, which the project needs and does not ship. `make test` runs `signoff run signoff/unripple.toml` and `signoff run signoff/unripple_extracted.toml` whole on what it has just built. The second configuration names the extracted netlists with signoff's `netlist` key, so that signoff simulates the very circuits that char used, and holds the kit median to the specification's 10 percent for extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints, and a release is never cut while that list holds a row. CI fails when signoff fails, or when a pending row would excuse an accuracy check (an arc, the kit median or an own spec row). An event that the scaling rule's gate leaves out of the macro library stands there as `macro:CELL/PIN_EDGE_SIDE/present` (`macro_extracted:` for extracted netlists) with its measured figures, and the scaling bench fails on an event left out without such a row.
 
 ## Commands
 

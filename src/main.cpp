@@ -4,6 +4,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/process.h"
+#include "views/change_report.h"
 #include "views/library.h"
 #include "views/netlist_report.h"
 #include "views/plot.h"
@@ -160,6 +161,15 @@ int main(int argc, char** argv)
                                  "cell list of the extracted release, whose cells alone must meet --kit-limit");
     netlists_command->add_option("-o,--output", netlists.output, "markdown report")->required();
 
+    ChangeReportOptions change;
+    auto* change_command =
+        report_command->add_subcommand("change", "the largest change per cell between two versions of a library");
+    change_command->add_option("--before", change.before, "earlier Liberty")->required();
+    change_command->add_option("--after", change.after, "later Liberty of the same cells")->required();
+    change_command->add_option("--title", change.title, "the report's title");
+    change_command->add_option("--commit", change.commit, "commit to name, the source folder's HEAD by default");
+    change_command->add_option("-o,--output", change.output, "markdown report")->required();
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::CallForHelp& help) {
@@ -212,6 +222,12 @@ int main(int argc, char** argv)
             int status = run_netlist_report(netlists);
             std::cout << "report: " << netlists.output << std::endl;
             return status;
+        }
+        if (*change_command) {
+            change.command = command;
+            run_change_report(change);
+            std::cout << "report: " << change.output << std::endl;
+            return 0;
         }
         if (*extract_command) {
             std::vector<std::string> cells = read_cell_list(extract_list);

@@ -88,24 +88,6 @@ bool same_condition(const std::string& first, const std::string& second, const s
     return true;
 }
 
-const TimingArc* find_arc(const CellTables& cell, const TimingArc& arc, const std::vector<std::string>& inputs)
-{
-    for (const TimingArc& other : cell.timing)
-        if (other.output == arc.output && other.related == arc.related && other.sense == arc.sense &&
-            same_condition(other.when, arc.when, inputs, cell.name))
-            return &other;
-    return nullptr;
-}
-
-const PowerGroup* find_group(const CellTables& cell, const PowerGroup& group, const std::vector<std::string>& inputs)
-{
-    for (const PowerGroup& other : cell.power)
-        if (other.pin == group.pin && other.related == group.related &&
-            same_condition(other.when, group.when, inputs, cell.name))
-            return &other;
-    return nullptr;
-}
-
 const LibertyTable& table_of(const std::map<std::string, LibertyTable>& tables, const std::string& name,
                              const std::string& origin, const std::string& where)
 {
@@ -130,6 +112,24 @@ std::string point_text(const LibertyTable& table, size_t i, size_t j)
     return text + ")";
 }
 
+}
+
+const TimingArc* find_arc(const CellTables& cell, const TimingArc& arc, const std::vector<std::string>& inputs)
+{
+    for (const TimingArc& other : cell.timing)
+        if (other.output == arc.output && other.related == arc.related && other.sense == arc.sense &&
+            same_condition(other.when, arc.when, inputs, cell.name))
+            return &other;
+    return nullptr;
+}
+
+const PowerGroup* find_group(const CellTables& cell, const PowerGroup& group, const std::vector<std::string>& inputs)
+{
+    for (const PowerGroup& other : cell.power)
+        if (other.pin == group.pin && other.related == group.related &&
+            same_condition(other.when, group.when, inputs, cell.name))
+            return &other;
+    return nullptr;
 }
 
 Spread spread_of(const std::vector<Figure>& figures)

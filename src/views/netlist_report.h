@@ -87,6 +87,10 @@ struct LibraryTables {
 LibraryTables read_library_tables(const LibGroup& library, const std::string& origin,
                                   const std::vector<std::string>& cells = {});
 
+// the group of the same pins and sense, whose when holds in the same input states, or nullptr
+const TimingArc* find_arc(const CellTables& cell, const TimingArc& arc, const std::vector<std::string>& inputs);
+const PowerGroup* find_group(const CellTables& cell, const PowerGroup& group, const std::vector<std::string>& inputs);
+
 // every figure of one cell; errors are fractions, not percent
 struct KindFigures {
     std::vector<Figure> plain_kit, extracted_kit, extracted_plain;

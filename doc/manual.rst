@@ -70,6 +70,8 @@ Decks and runs
 
 decks/tran.sp is the transient template. It includes the cell netlist, feeds VPWR, VGND, VPB and VNB from their own ideal sources, drives every input from a piecewise-linear source whose levels and ramp are parameters, and loads each output with a capacitor to global ground, outside the measured VGND source. The driver is a straight ramp whose time between the slew thresholds is the index transition times slew_derate_from_library. A deck holds one cell and one worker's share of its points, and a ``.control`` block steps them with ``alterparam`` and ``reset``, so the device models are parsed once a deck. Each point writes its waveforms with ``wrdata``, and they are reduced as soon as they are read and then deleted.
 
+The transient deck sets gmin to 1e-15, as the dc deck does. ngspice's default of 1e-12 S shunts the floating nodes between series transistors during a slow input edge. On nand3_2, with C rising, A and B high and Y falling at 0.65 ns and 1.42 fF, the delay is 71.88 ps at the default and 73.75 ps at 1e-15, and halving or doubling 1e-15 moves it by 0.02 ps at most. These figures were printed by `unripple_tests --gtest_filter=Gmin.*` (Gmin.Nand3StackDelayHasConvergedAtTheDeckGmin) at commit 3f06f12.
+
 One ngspice process runs one thread. ``-j N`` sets the number of workers, two by default. Each ``char`` or energy check run makes a fresh folder of its own under build/runs (build/runs/run-XXXXXX), with a subfolder for each worker, so runs that share a build folder never read each other's decks or waveforms. The folder is removed when the run ends, and kept only when a deck failed, so that its log can be read. A run that ngspice reports as failed, or a point whose output is missing or garbled, is an error for its cell. The cell then keeps its earlier database, and its status file records the failure with its reason.
 
 Only one ``char`` run at a time may write a corner's database in a build folder. It holds a lock on build/char/CORNER/NETLIST, and a second run on the same corner and netlist kind stops before it simulates anything, naming the process that holds the lock. Runs at other corners can share the build folder and the cache.

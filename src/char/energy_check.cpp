@@ -8,6 +8,7 @@
 #include "kit/corner.h"
 #include "kit/kit.h"
 #include "kit/liberty_header.h"
+#include "views/liberty_input.h"
 #include "views/nldm.h"
 
 #include <algorithm>
@@ -193,11 +194,11 @@ void check_point_loads(const std::vector<UnseenPoint>& points, const std::vector
         for (const Event& event : events)
             for (const auto& [output, edge] : event.switching)
                 if (!point.loads.count(output))
-                    throw Error(point.where + ": " + event_name(event, inputs) + " switches " + output +
-                                ", which this point does not load");
+                    throw CheckFailed(point.where + ": " + event_name(event, inputs) + " switches " + output +
+                                      ", which this point does not load");
         for (const std::string& output : outputs)
             if (!point.loads.count(output))
-                throw Error(point.where + ": the point does not load " + output);
+                throw CheckFailed(point.where + ": the point does not load " + output);
     }
 }
 
@@ -282,10 +283,10 @@ void check_group_cover(const LibGroup& cell, const std::vector<Event>& events, c
             size_t count = triggered_groups(cell, pin, related, state).size();
             std::string what = name + " " + event_name(event, inputs) + ": ";
             if (count == 0)
-                throw Error(what + "no internal_power group of pin " + pin + " covers it");
+                throw CheckFailed(what + "no internal_power group of pin " + pin + " covers it");
             if (count > 1)
-                throw Error(what + std::to_string(count) + " internal_power groups of pin " + pin +
-                            " cover it, which would count its energy " + std::to_string(count) + " times");
+                throw CheckFailed(what + std::to_string(count) + " internal_power groups of pin " + pin +
+                                  " cover it, which would count its energy " + std::to_string(count) + " times");
         }
     }
 }
@@ -340,10 +341,11 @@ static double library_transition(const LibGroup& cell, const Event& event, doubl
 int run_energy_check(const EnergyCheckOptions& options)
 {
     LibGroup library = parse_liberty_file(options.liberty);
-    LibertyHeader header = read_header(library);
+    LibertyHeader header = read_liberty_header(library, options.liberty);
     const LibGroup* cell = library.child("cell", options.cell);
     if (!cell)
         throw Error(options.liberty + " has no cell " + options.cell);
+    check_liberty_cell(library, *cell, options.liberty);
     Corner corner = parse_corner(header.operating.name);
     std::vector<UnseenPoint> unseen = read_unseen_points(options.points, *cell);
 
@@ -365,8 +367,8 @@ int run_energy_check(const EnergyCheckOptions& options)
     try {
         check_point_loads(unseen, events, setup.subckt.outputs, setup.subckt.inputs);
         check_group_cover(*cell, events, setup.subckt.inputs);
-    } catch (const Error& error) {
-        std::cout << "energy check failed: " << error.what() << std::endl;
+    } catch (const CheckFailed& failure) {
+        std::cout << "energy check failed: " << failure.what() << std::endl;
         return 1;
     }
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "char/logic.h"
+#include "common/error.h"
 #include "kit/liberty_parse.h"
 #include "spice/ngspice.h"
 
@@ -29,6 +30,12 @@ struct EnergyCheckOptions {
 // error divides by the larger of the direct energy and 40 fJ, so that bound reads as 5 percent.
 constexpr double energy_bound_pct = 5.0;
 constexpr double energy_floor_joules = 2e-15;
+
+// a verdict of the check on readable inputs, which exits 1 where an unreadable input exits 2
+class CheckFailed : public Error {
+public:
+    using Error::Error;
+};
 
 struct UnseenPoint {
     double transition = 0;                  // library time unit

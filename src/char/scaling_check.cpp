@@ -9,6 +9,7 @@
 #include "kit/kit.h"
 #include "kit/liberty_header.h"
 #include "kit/liberty_parse.h"
+#include "views/liberty_input.h"
 #include "views/macro_reader.h"
 
 #include <algorithm>
@@ -130,8 +131,15 @@ std::string loads_text(const std::map<std::string, double>& loads)
 int run_scaling_check(const ScalingCheckOptions& options)
 {
     LibGroup macro_library = parse_liberty_file_cells(options.macro, {options.cell});
-    LibertyHeader header = read_header(macro_library);
-    MacroModel model = read_macro_cell(macro_library, options.cell);
+    LibertyHeader header = read_liberty_header(macro_library, options.macro);
+    if (const LibGroup* cell = macro_library.child("cell", options.cell))
+        check_liberty_cell(macro_library, *cell, options.macro);
+    MacroModel model;
+    try {
+        model = read_macro_cell(macro_library, options.cell);
+    } catch (const Error& error) {
+        throw Error(options.macro + ": " + error.what());
+    }
 
     // the kit's netlist is the plain one, so a library of extracted currents needs its own netlist
     if (model.netlist != "plain" && options.netlist.empty())
@@ -142,9 +150,15 @@ int run_scaling_check(const ScalingCheckOptions& options)
     const LibGroup* timing_cell = timing.child("cell", options.cell);
     if (!timing_cell)
         throw Error(options.liberty + " has no cell " + options.cell);
+    check_liberty_cell(timing, *timing_cell, options.liberty);
     double time_unit = header.time_scale();
     double cap_unit = header.capacitance_scale();
-    TimingTables tables = timing_tables(*timing_cell, options.cell);
+    TimingTables tables;
+    try {
+        tables = timing_tables(*timing_cell, options.cell);
+    } catch (const Error& error) {
+        throw Error(options.liberty + ": " + error.what());
+    }
     std::vector<double> index;
     for (double value : tables.transitions)
         index.push_back(value * time_unit);

@@ -139,10 +139,19 @@ private:
     int line_ = 1;
     bool peeked_ = false;
     Token peek_;
+    std::vector<const LibGroup*> open_;
 
     [[noreturn]] void fail(int line, const std::string& what) const
     {
-        throw Error(origin_ + ":" + std::to_string(line) + ": " + what);
+        // the groups open at the fault, without the library around them
+        std::string where;
+        for (size_t k = 1; k < open_.size(); ++k) {
+            const LibGroup& group = *open_[k];
+            where += group.type + (group.args.empty() ? "" : " (" + group.args.front() + ")") + ", ";
+        }
+        if (!where.empty())
+            where.replace(where.size() - 2, 2, ": ");
+        throw Error(origin_ + ":" + std::to_string(line) + ": " + where + what);
     }
 
     static bool is_punct(const Token& token, char c)
@@ -322,10 +331,13 @@ private:
 
     void body(LibGroup& group, int depth)
     {
+        open_.push_back(&group);
         while (true) {
             Token name = next();
-            if (is_punct(name, '}'))
+            if (is_punct(name, '}')) {
+                open_.pop_back();
                 return;
+            }
             if (name.kind == Kind::End)
                 fail(name.line, "end of file inside group '" + group.type + "' opened at line " +
                                     std::to_string(group.line));

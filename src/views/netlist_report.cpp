@@ -7,6 +7,7 @@
 #include "common/files.h"
 #include "kit/kit.h"
 #include "kit/liberty_header.h"
+#include "views/liberty_input.h"
 #include "views/nldm.h"
 
 #include <nlohmann/json.hpp>
@@ -250,6 +251,7 @@ LibraryTables read_library_tables(const LibGroup& library, const std::string& or
             continue;
         if (tables.cells.count(name))
             throw Error(origin + " has cell " + name + " twice");
+        check_liberty_cell(library, *cell, origin);
         CellTables& entry = tables.cells[name];
         entry.name = name;
 

@@ -466,3 +466,22 @@ TEST(NetlistReport, CellAboveTheLimitMayBeLeftOutOfTheRelease)
                                        {"--kit-limit", "10", "--release", databases.folder / "release.txt"});
     expect_one_line_failure(missing, {inverter, "release.txt"});
 }
+
+TEST(NetlistReport, GarbledWhenFailsNamingFileLineAndGroup)
+{
+    Databases databases;
+    databases.write("plain", nand2, {4e-15});
+    databases.write("extracted", nand2, {4e-15});
+    std::string garbled = library(cell(nand2, timing("A", "B&&!A", base) + timing("B", "", base) +
+                                                  power("A", energy_rise, energy_fall) +
+                                                  power("B", energy_rise, energy_fall)));
+    size_t when = garbled.find("when : \"B&&!A\"");
+    std::string line = std::to_string(1 + std::count(garbled.begin(), garbled.begin() + when, '\n'));
+    for (bool plain : {true, false}) {
+        CommandResult result = plain ? run_report(databases, garbled, library(nand2_cell(1.0)), library(nand2_cell(1.0)))
+                                     : run_report(databases, library(nand2_cell(1.0)), library(nand2_cell(1.0)), garbled);
+        std::string file = plain ? "plain.lib:" : "kit.lib:";
+        expect_one_line_failure(result, {file + line + ": cell (" + nand2 + "), pin (Y), timing: when: ", "B&&!A"});
+        EXPECT_FALSE(file_exists(databases.folder / "netlists.md"));
+    }
+}

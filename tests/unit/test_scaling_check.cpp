@@ -211,3 +211,47 @@ TEST(ScalingCheck, ExtractedLibraryComparesTheBulkPinsOnItsOwnNetlist)
     ASSERT_EQ(lines.size(), 1u) << missing.err;
     EXPECT_NE(lines.front().find("no pg_current of VNB"), std::string::npos) << lines.front();
 }
+
+// refused before the dc run, also under --report-only
+TEST(ScalingCheck, UnreadableLibraryIsAnInputErrorNamingFileAndLine)
+{
+    TempFolder folder;
+    auto line_of = [](const std::string& text, size_t at) {
+        return std::to_string(1 + std::count(text.begin(), text.begin() + at, '\n'));
+    };
+    auto run = [&](const std::string& macro_text, const std::string& timing_text) {
+        write_atomic(folder / "macro.lib", macro_text);
+        write_atomic(folder / "timing.lib", timing_text);
+        write_atomic(folder / "pending", "plan:ro  not built\n");
+        write_atomic(folder / "unseen.txt", "1.5\n");
+        return unripple_test::run_unripple(
+            {"check", "scaling", "--cell", inv8, "--macro", folder / "macro.lib", "--lib", folder / "timing.lib",
+             "--points", folder / "unseen.txt", "--pending", folder / "pending", "--workdir", folder / "work",
+             "--cache", folder / "cache", "-j", "1", "--report", folder / "scaling.md", "--report-only"},
+            folder.path());
+    };
+    auto expect_refused = [&](const unripple_test::CommandResult& result, const std::string& start) {
+        EXPECT_EQ(result.status, 2) << result.out << result.err;
+        std::vector<std::string> lines = unripple_test::text_lines(result.err);
+        ASSERT_EQ(lines.size(), 1u) << result.err;
+        EXPECT_EQ(lines.front().rfind("unripple: " + start, 0), 0u) << lines.front();
+        EXPECT_FALSE(file_exists(folder / "scaling.md"));
+        EXPECT_FALSE(std::filesystem::exists(folder / "work/runs"));
+    };
+    std::string macro = macro_library(inv8_database());
+    std::string timing = read_file("lib/unripple_tt.lib");
+
+    std::string garbled_timing = timing;
+    size_t when = garbled_timing.find("when : \"A\";", garbled_timing.find("cell (\"" + inv8 + "\")"));
+    ASSERT_NE(when, std::string::npos);
+    garbled_timing.replace(when, 11, "when : \"A|\";");
+    expect_refused(run(macro, garbled_timing),
+                   folder / "timing.lib:" + line_of(garbled_timing, when) + ": cell (" + inv8 + "), leakage_power: when: ");
+
+    std::string garbled_macro = macro;
+    size_t values = garbled_macro.find("values (\"");
+    ASSERT_NE(values, std::string::npos);
+    garbled_macro.insert(values + 9, "GARBAGE, ");
+    expect_refused(run(garbled_macro, timing),
+                   folder / "macro.lib:" + line_of(garbled_macro, values) + ": cell (" + inv8 + "), dynamic_current, ");
+}

@@ -236,10 +236,24 @@ Energy check
 
 After the truth table is known, and before any transient, the check makes sure that every point loads each output that an event switches, and that each output an event switches (or, for a hidden event, its input pin) has exactly one internal_power group that the event triggers. A missing group or a second one would drop or double part of the event's energy. Either failure prints one line that starts with ``energy check failed:`` and names the event, and the check exits 1. Every event of the cell is then run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and exits 1 when it misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
 
+The library is read whole before the truth table is run, and one that cannot be read is bad input, never a failed check. A syntax error, a when or function that is not a boolean expression of the cell's own pins (a when may name input pins only), a table entry that is not a number, an index that does not rise, and values that differ in shape from their index (given in the table or by its template) each stop the check with one line that names the file, the line, the cell, the pin and the group that holds the attribute, for example ``fa_1.lib:515: cell (sky130_fd_sc_hd__fa_1), pin (SUM), internal_power: when: bad boolean expression "!B&&!CIN": operand missing before '&' at column 4``. No ngspice run starts and no report is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - exit status
+     - energy and scaling checks
+   * - 0
+     - every comparison within its bound, or any figures under ``--report-only``
+   * - 1
+     - a comparison outside its bound, an event left out and not listed, or a point or internal_power group that fails the checks made after the truth table
+   * - 2
+     - bad input (an unreadable Liberty or macro library, a garbled points or pending list, a missing kit file) or a failed ngspice run, also under ``--report-only``
+
 Scaling check
 -------------
 
-``unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt`` judges a written macro library against direct ngspice runs. The truth table of the netlist that it simulates gives the fixed list of every event of the cell. An event that the macro library holds is run at each unseen transition and at each load of its vectors, with the other outputs at the smallest load of the timing library's tables, and its scaled waveform, from the vector's own width_ref and slope, must have a strictly lower normalised RMS error than the unscaled reference waveform. The error is taken over the pg pins that the macro library holds, VPWR and VGND on plain netlists and all four on extracted ones, and the check prints them with ``pins``. A library of extracted netlists needs ``--netlist-file`` with the extracted netlist, because the kit's netlist is the plain one. An event that the macro library leaves out must stand in signoff/pending (``--pending``) as ``macro:CELL/PIN_EDGE_SIDE=VALUE.../present`` with its reason. The check prints ``points``, ``points_not_closer``, ``events_left_out``, ``events_unlisted``, ``worst_ratio`` (the largest ratio of the scaled to the unscaled error) and ``failures``, the sum of the points not closer and the events not listed, and exits 1 when ``failures`` is not zero. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and ``--report-only`` leaves the verdict to the spec row.
+``unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt`` judges a written macro library against direct ngspice runs. The truth table of the netlist that it simulates gives the fixed list of every event of the cell. An event that the macro library holds is run at each unseen transition and at each load of its vectors, with the other outputs at the smallest load of the timing library's tables, and its scaled waveform, from the vector's own width_ref and slope, must have a strictly lower normalised RMS error than the unscaled reference waveform. The error is taken over the pg pins that the macro library holds, VPWR and VGND on plain netlists and all four on extracted ones, and the check prints them with ``pins``. A library of extracted netlists needs ``--netlist-file`` with the extracted netlist, because the kit's netlist is the plain one. An event that the macro library leaves out must stand in signoff/pending (``--pending``) as ``macro:CELL/PIN_EDGE_SIDE=VALUE.../present`` with its reason. The check prints ``points``, ``points_not_closer``, ``events_left_out``, ``events_unlisted``, ``worst_ratio`` (the largest ratio of the scaled to the unscaled error) and ``failures``, the sum of the points not closer and the events not listed, and exits 1 when ``failures`` is not zero. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and ``--report-only`` leaves the verdict to the spec row. The macro library's cell and the timing library's cell are read as the energy check reads its library, and a fault in either exits 2 with one line naming its file and line before anything runs.
 
 Plot
 ----
@@ -249,7 +263,7 @@ Plot
 Netlist comparison
 ------------------
 
-``unripple report netlists --plain LIB --extracted LIB -o FILE`` compares the libraries of the two netlist kinds with each other and with the kit's Liberty of the corner (``--kit-lib`` names another). Every cell of the extracted library must be in the plain one and in the kit, and every timing and internal_power group of one library must be in the other with the same tables. Delay (cell_rise, cell_fall) and slew (rise_transition, fall_transition) are compared at the kit's own index points. Each of our values is read from the entry of its own table at that point, with index values equal to one part in 1e9, and is interpolated bilinearly only where its table lacks the point, which the report counts. The error against the kit is our value less the kit's, divided by the magnitude of the kit's, and the error between the kinds is extracted / plain - 1. A timing group without a when is compared with the largest of the kit's groups of the same related pin and sense at each entry, because it holds the slowest side state. A group with a when takes the kit's group of an equivalent condition. Where the kit has none, the group is compared like an unconditional one when the library has no unconditional group of that pin and sense (the sense-split groups of xnor2_1), and otherwise only between the kinds.
+``unripple report netlists --plain LIB --extracted LIB -o FILE`` compares the libraries of the two netlist kinds with each other and with the kit's Liberty of the corner (``--kit-lib`` names another). Every cell of the extracted library must be in the plain one and in the kit, and every timing and internal_power group of one library must be in the other with the same tables. Delay (cell_rise, cell_fall) and slew (rise_transition, fall_transition) are compared at the kit's own index points. Each of our values is read from the entry of its own table at that point, with index values equal to one part in 1e9, and is interpolated bilinearly only where its table lacks the point, which the report counts. Each compared cell of the three libraries is first read as the energy check reads its library, so a when that does not parse or a garbled table exits 2 with one line naming the file, the line and the group. The error against the kit is our value less the kit's, divided by the magnitude of the kit's, and the error between the kinds is extracted / plain - 1. A timing group without a when is compared with the largest of the kit's groups of the same related pin and sense at each entry, because it holds the slowest side state. A group with a when takes the kit's group of an equivalent condition. Where the kit has none, the group is compared like an unconditional one when the library has no unconditional group of that pin and sense (the sense-split groups of xnor2_1), and otherwise only between the kinds.
 
 Energy is compared between the kinds alone, at every entry of the plain library's internal_power tables. The kit's rise_power and fall_power rise and fall with load by about half of V squared per unit of load, so each of its edges carries half of the load's switching energy, which ours leave out, and the kit has no group per side state. Entries that are zero in both kinds, which the split of fa_1's two-output events leaves at the reference load, are counted apart, and a zero beside a nonzero value is an error. C_cir and C_well are the means over every state of db["compact"] in BUILD/char/CORNER/plain/CELL.json and .../extracted/CELL.json. A cell without a database of one kind or of both, as a release built from a sample takes the other cells from committed files and the two kinds have different samples, has a row that names what is missing.
 
@@ -260,7 +274,23 @@ The report gives the median and the worst (largest magnitude, with its sign) per
 Mapping
 -------
 
-``scripts/map_design.py DESIGN LIBERTY REPORT`` maps a Verilog design with Yosys (``synth -auto-top -flatten``, then ``abc -liberty`` with ABC's default script) and writes the cell counts and areas by kind. It fails with one line, and keeps an earlier report as it was, when Yosys errs or prints a warning, when the mapped netlist holds a cell that the library lacks, when logic is left unmapped (any internal cell such as ``$_DFF_P_``), or when the areas of the counted cells do not sum to the chip area of Yosys's own ``stat``. ABC's own notes reach the log with an ``ABC:`` prefix and are not Yosys warnings; its default script notes that a network without flip-flops needs no retiming. CI maps tests/cases/small_design.v, a 4-bit adder whose output select chooses between the sum and the bitwise xnor, on the library it has just built. ABC maps only with a two-input NAND and a buffer in the library, which is why nand2_1 and buf_1 are part of the release.
+``scripts/map_design.py DESIGN LIBERTY REPORT`` maps a Verilog design with Yosys (``synth -auto-top -flatten``, then ``abc -liberty`` with ABC's default script) and writes the cell counts and areas by kind. It fails with one line, and keeps an earlier report as it was, when Yosys errs or prints a warning, when the mapped netlist holds a cell that the library lacks, when logic is left unmapped (any internal cell such as ``$_DFF_P_``), or when the areas of the counted cells do not sum to the chip area of Yosys's own ``stat``. ABC's own notes reach the log with an ``ABC:`` prefix and are not Yosys warnings; its default script notes that a network without flip-flops needs no retiming. CI maps tests/cases/small_design.v, a 4-bit adder whose output select chooses between the sum and the bitwise xnor, on the library it has just built.
+
+ABC's default script maps with no library that lacks an inverter, a buffer or a two-input gate of the AND type, whatever the design. Without an inverter or a buffer its ``&nf`` mapper crashes (Yosys reports ``ABC failed with status B``), and without the two-input gate it stops on a failed assertion (status 6), in both cases against the design file. The script therefore reads the library before Yosys runs and judges each cell by the function of its one output, never by its name:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ABC needs
+     - function
+   * - inverter
+     - one input, !A
+   * - buffer
+     - one input, A
+   * - two-input gate
+     - A&B or A|B with any of the inputs or the output inverted (nand2_1's !(A&B), a NOR, A&!B)
+
+A cell marked dont_use or with more than one output does not count, because ABC does not take it as any of these. A library that lacks one fails with one line that names the library and every kind it lacks, and a function that does not parse fails with the file, line, cell and pin. inv_8, buf_1 and nand2_1 are the release's cells of these kinds, which is why nand2_1 and buf_1 are part of it. The extracted release leaves buf_1 out, so it holds no buffer and maps no design (``map_design: lib/unripple_tt_extracted.lib: ABC cannot map with this library, which has no buffer (a one-input cell of function A)``).
 
 Sign-off
 --------

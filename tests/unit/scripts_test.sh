@@ -77,6 +77,64 @@ expect fail "map_design: a missing design" scripts/map_design.py "$work/absent.v
 expect fail "map_design: a missing library" scripts/map_design.py tests/cases/small_design.v "$work/absent.lib" "$work/earlier.md"
 printf 'library (empty) {\n}\n' > "$work/empty.lib"
 expect fail "map_design: a library with no cell" scripts/map_design.py tests/cases/small_design.v "$work/empty.lib" "$work/earlier.md"
+
+# ABC's default script needs an inverter, a buffer and a two-input AND-type gate whatever the
+# design, and without one stops with a status that Yosys reports against the design. Each fixture
+# is lib/unripple_tt.lib of commit 034a217 with every cell group removed but these:
+#   map_inv_buf_nand2.lib      inv_8, buf_1, nand2_1 (maps)
+#   map_no_two_input_gate.lib  inv_8, buf_1, nand3_2, xnor2_1 (ABC status 6 without the check)
+#   map_no_inverter.lib        buf_1, nand2_1, xnor2_1 (ABC status B without the check)
+# and lib/unripple_tt_extracted.lib, which holds no buffer, stops ABC with status B.
+says() {
+  local name=$1; shift
+  if [ "$(grep -c . "$work/out")" -ne 1 ]; then
+    echo "FAIL $name: not one line"; cat "$work/out"; failures=$((failures + 1)); return
+  fi
+  for text in "$@"; do
+    case "$text" in
+      -*) ! grep -qF -- "${text#-}" "$work/out" || { echo "FAIL $name: '${text#-}' in: $(cat "$work/out")"; failures=$((failures + 1)); };;
+      *) grep -qF -- "$text" "$work/out" || { echo "FAIL $name: no '$text' in: $(cat "$work/out")"; failures=$((failures + 1)); };;
+    esac
+  done
+}
+design=tests/cases/small_design.v
+minimal=tests/fixtures/map_inv_buf_nand2.lib
+expect pass "map_design: an inverter, a buffer and a two-input NAND alone" scripts/map_design.py $design $minimal "$work/map.md"
+expect fail "map_design: no two-input gate, only a three-input NAND and an xnor" \
+  scripts/map_design.py $design tests/fixtures/map_no_two_input_gate.lib "$work/earlier.md"
+says "map_design: no two-input gate" "tests/fixtures/map_no_two_input_gate.lib: ABC cannot map" "no two-input AND or OR" \
+  -inverter -buffer -$design -status
+expect fail "map_design: no inverter" scripts/map_design.py $design tests/fixtures/map_no_inverter.lib "$work/earlier.md"
+says "map_design: no inverter" "tests/fixtures/map_no_inverter.lib: " "no inverter" -buffer -two-input
+expect fail "map_design: the extracted release, which has no buffer" \
+  scripts/map_design.py $design lib/unripple_tt_extracted.lib "$work/earlier.md"
+says "map_design: the extracted release" "lib/unripple_tt_extracted.lib: ABC cannot map" "no buffer" -inverter -two-input \
+  -$design
+
+# cells are judged by function, never by name
+sed 's/function : "(!A) | (!B)";/function : "!(A|B)";/' $minimal > "$work/nor.lib"
+expect pass "map_design: a two-input NOR in place of the NAND" scripts/map_design.py $design "$work/nor.lib" "$work/map.md"
+sed 's/function : "(!A) | (!B)";/function : "(A^B)";/' $minimal > "$work/xor.lib"
+expect fail "map_design: nand2_1 with the function of an xor" scripts/map_design.py $design "$work/xor.lib" "$work/earlier.md"
+says "map_design: nand2_1 with the function of an xor" "no two-input AND or OR" -buffer -inverter
+sed 's/function : "(A)";/function : "(!A)";/' $minimal > "$work/buf_as_not.lib"
+expect fail "map_design: buf_1 with the function of an inverter" \
+  scripts/map_design.py $design "$work/buf_as_not.lib" "$work/earlier.md"
+says "map_design: buf_1 with the function of an inverter" "no buffer" -inverter -two-input
+sed '/cell ("sky130_fd_sc_hd__buf_1") {/a\    dont_use : true;' $minimal > "$work/dont_use.lib"
+expect fail "map_design: a buffer marked dont_use" scripts/map_design.py $design "$work/dont_use.lib" "$work/earlier.md"
+says "map_design: a buffer marked dont_use" "no buffer" -inverter -two-input
+sed 's/function : "(!A) | (!B)";/function : "(A^B)";/' tests/fixtures/map_no_inverter.lib > "$work/two_missing.lib"
+expect fail "map_design: no inverter and no two-input gate" scripts/map_design.py $design "$work/two_missing.lib" "$work/earlier.md"
+says "map_design: no inverter and no two-input gate" "no inverter" "and no two-input AND or OR" -buffer
+sed 's/function : "(!A) | (!B)";/function : "(!A) | (!B";/' $minimal > "$work/garbled.lib"
+line=$(grep -n 'function : "(!A) | (!B";' "$work/garbled.lib" | cut -d: -f1)
+expect fail "map_design: a function that does not parse" scripts/map_design.py $design "$work/garbled.lib" "$work/earlier.md"
+says "map_design: a function that does not parse" "$work/garbled.lib:$line: cell (sky130_fd_sc_hd__nand2_1), pin (Y): " \
+  "unclosed"
+sed '0,/area : /s/area : [0-9.]*;/area : 3.7536/' $minimal > "$work/cut.lib"
+expect fail "map_design: a library with a missing semicolon" scripts/map_design.py $design "$work/cut.lib" "$work/earlier.md"
+says "map_design: a library with a missing semicolon" "$work/cut.lib:" "expected ';'"
 [ "$(cat "$work/earlier.md")" = "earlier report" ] || { echo "FAIL map_design: a failed mapping changed the report"; failures=$((failures + 1)); }
 
 [ $failures -eq 0 ]

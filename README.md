@@ -38,6 +38,6 @@ The project is signed off by the machine's `signoff` command, which the project 
 | report netlists | the plain and extracted libraries, the corner's kit Liberty, both kinds of database in BUILD/char/CORNER | a markdown report of delay, slew, energy and C_cir per cell, plain against extracted and each against the kit, and each cell's kit median, with its command and commit; exit 1 when a cell of the release list is above `--kit-limit` or the list leaves out a cell within it |
 | extract | a cell list, the kit's GDS and magicrc | build/netlists/extracted/CELL.spice for each cell, from one Magic run |
 | plot | characterisation database | build/plots/CELL_PIN.csv and CELL_PIN.png (CELL_PIN_extracted with `--netlist extracted`), drawn by scripts/plot_currents.py with Debian's matplotlib |
-| map_design.py | a Verilog design and a Liberty, through Yosys and ABC | cell counts and areas by kind; fails on a Yosys warning or error, a foreign cell or unmapped logic |
+| map_design.py | a Verilog design and a Liberty, through Yosys and ABC | cell counts and areas by kind; fails on a library without an inverter, a buffer or a two-input AND-type gate (judged by function), a Yosys warning or error, a foreign cell or unmapped logic |
 
-Every command exits non-zero with a one-line reason on bad input and leaves earlier results untouched. A `char` run stopped by SIGINT or SIGTERM ends its ngspice processes, writes no status or database, and exits 130 or 143. One `char` run at a time may work on a corner in a build folder, and a second one on that corner is refused. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst. reports/tt_025C_1v80/summary.md gives the energy error of every cell at its unseen points, the kit median and the verdict of the last recorded test run, and mapping.md beside it the mapped design's cells.
+Every command exits 2 with a one-line reason on bad input and leaves earlier results untouched, while a check that runs and misses exits 1. A Liberty that cannot be read (a syntax error, a when that does not parse, a garbled table) is bad input, named by file, line and group, also under `--report-only`. A `char` run stopped by SIGINT or SIGTERM ends its ngspice processes, writes no status or database, and exits 130 or 143. One `char` run at a time may work on a corner in a build folder, and a second one on that corner is refused. The reference manual is doc/manual.rst, and the design review with the test that covers each finding is doc/design_review.rst. reports/tt_025C_1v80/summary.md gives the energy error of every cell at its unseen points, the kit median and the verdict of the last recorded test run, and mapping.md beside it the mapped design's cells.

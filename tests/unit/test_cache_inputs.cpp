@@ -17,6 +17,7 @@
 
 using namespace unripple;
 using unripple_test::TempFolder;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -145,4 +146,24 @@ TEST(CacheInputs, PointKeyFollowsThresholdsAndCorner)
     CellSetup renamed = setup;
     renamed.corner.name = "tt_25C_1v80";
     EXPECT_NE(point_key(renamed, spec), key);
+}
+
+TEST(CacheInputs, ModelDigestDoesNotFollowWhereTheKitLies)
+{
+    // the same kit through a link in another folder gives the same digest, and another corner another one
+    TempFolder folder;
+    Corner corner = parse_corner("tt_025C_1v80");
+    Kit kit = kit_for_cell("sky130_fd_sc_hd__inv_8");
+    std::string models = kit.models();
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_NE(root, nullptr);
+    std::string relative = fs::relative(models, root).string();
+    ASSERT_EQ(relative.rfind("..", 0), std::string::npos) << models << " lies outside PDK_ROOT " << root;
+    fs::create_directory_symlink(root, folder / "pdk");
+    std::string moved = folder / ("pdk/" + relative);
+    ASSERT_TRUE(file_exists(moved));
+
+    std::string digest = model_digest(kit_model_lines(models, corner));
+    EXPECT_EQ(model_digest(kit_model_lines(moved, corner)), digest);
+    EXPECT_NE(model_digest(kit_model_lines(models, parse_corner("ss_100C_1v60"))), digest);
 }

@@ -173,15 +173,17 @@ A transient in the same deck checks every state with two steps of 10 mV in 10 ps
 Library views
 -------------
 
-``lib`` writes one whole library a cell, CORNER/CELL.lib beside the merged library, and the merged library itself as their deterministic merge. The merged library is BUILD/lib/unripple_CORNER.lib in the ``--build`` folder unless ``-o`` names another file. The header carries the kit's units, thresholds, derate, operating conditions and voltage map for that corner. Each cell has its area from the kit's LEF, pg_pin groups, pin capacitances, the function, leakage_power per state with its when and cell_leakage_power as their mean.
+``lib`` writes one whole library a cell, CORNER/CELL.lib beside the merged library, and the merged library itself as their deterministic merge. The merged library is BUILD/lib/unripple_CORNER.lib in the ``--build`` folder unless ``-o`` names another file. The header carries the kit's units, thresholds, derate, operating conditions and voltage map for that corner. Each cell has its area from the kit's LEF, pg_pin groups, pin capacitances, the function, leakage_power per state with its when and cell_leakage_power as their mean. It also carries the inputs hash of the ``char`` run that made its database (db["inputs_hash"]) as the string attribute unripple_inputs_hash, which the header declares with ``define (unripple_inputs_hash, cell, string)`` so that OpenSTA and Yosys read it without warning.
 
 Each timing group covers one related pin and output, split by sense with a when where the arc is not unate. A table entry is the slowest side state that the group allows at that point, with that state's slew. Switching power is internal_power under the output with related_pin, one group per sensitising side state (with when) where there are several. Hidden power is internal_power under the input pin, one group per side state that leaves the outputs still.
 
 OpenSTA adds every internal_power group that an event triggers, so an event that switches two outputs must not carry its whole energy under both (row 3 of the design review). The output that the most events switch is the primary one (SUM in fa_1, which every input toggle switches). Its group holds the event's internal energy with the other output at its reference load. The other output's group holds only the change with its own load, E(t, C_SUM,ref, C_COUT) - E(t, C_SUM,ref, C_COUT,ref), which is zero at the reference load and may be negative. The two groups then add up to the event by superposition, E(t, C_SUM, C_COUT) = E(t, C_SUM, C_COUT,ref) + E(t, C_SUM,ref, C_COUT) - E(t, C_SUM,ref, C_COUT,ref). The error of that sum is the coupling between the two loads, which the energy check measures with both outputs loaded off their reference loads.
 
-``lib`` leaves a cell out when its latest ``char`` run failed, when its database was made from other inputs than that run used, or when those inputs differ from what ``char`` would use now (its code, decks, models, netlist and grids), and prints the cell with its reason. The per-cell file of a cell left out is removed, so that no older figures remain beside the merged library. When no cell can be written, or a cell's database cannot be rendered, ``lib`` exits with status 2 and leaves the merged library and every per-cell file as they were. The committed samples in lib/ are rebuilt by ``make lib``, which characterises every cell of lib/cells.txt and passes ``-o lib/unripple_tt.lib``.
+``lib`` leaves a cell out when its latest ``char`` run failed, when its database was made from other inputs than that run used, or when those inputs differ from what ``char`` would use now (its code, decks, models, netlist and grids), and prints the cell with its reason. The per-cell file of a cell left out is removed, so that no older figures remain beside the merged library. A cell named in ``--cells`` that has neither a status nor a database was never characterised, and ``lib`` exits with status 2 and one line that names it and asks for ``char``. When no cell can be written, or a cell's database cannot be rendered, ``lib`` also exits with status 2. In each of these cases the merged library and every per-cell file are left as they were.
 
-CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and xnor2_1). ``lib --release lib/cells.txt --committed lib/unripple_tt.lib`` then writes the library of the whole release: each sample cell from its fresh database, and each other release cell as its committed per-cell file (lib/CORNER/CELL.lib), copied unchanged beside the merge. A release cell with neither source, a sample cell outside the release, and a sample cell that ``lib`` would leave out are errors, so a failed run never falls back to committed figures. signoff therefore simulates every cell of the release on each landing, and its rebuilt check holds the committed per-cell files of the sample to the fresh ones.
+Every output path is checked before anything is written. An ``-o`` or ``--macro`` path that names a folder (with or without the trailing slash), a per-cell folder or file whose path is taken by something else, a folder that cannot be written, and one path given for two outputs are each an error of one line naming the path. The per-cell files, the merged library and the macro library are then written under temporary names beside their targets and renamed only once every one of them is written, and the per-cell files of cells left out are removed last. A write that fails therefore leaves every earlier file as it was, and its message names the target file. The count of cells that ``lib`` prints is read back from the merged text. The committed samples in lib/ are rebuilt by ``make lib``, which characterises every cell of lib/cells.txt and passes ``-o lib/unripple_tt.lib``.
+
+CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and xnor2_1). ``lib --release lib/cells.txt --committed lib/unripple_tt.lib`` then writes the library of the whole release: each sample cell from its fresh database, and each other release cell as its committed per-cell file (lib/CORNER/CELL.lib), copied unchanged beside the merge. Each committed file is first read with the project's own Liberty reader. A file is refused, with one line naming the file (and the line, where there is one), when it holds anything but exactly the one cell it is named for, when a value is not a number where Liberty wants one (area, capacitances, leakage values, header figures, every index and values entry), when the area is not positive or an index does not increase, and when a table's index lengths or values rows and columns differ from its template. Its unripple_inputs_hash must then equal the hash that ``char`` would use for the cell now, from the cell's netlist, the kit's models and grids, the decks and the code. A file without the hash, or with another one, is refused with a line that names the cell and asks for it to be characterised again, so a change to the netlist of a committed cell stops the release just as it stops a sample cell. A release cell with neither source, a sample cell outside the release, and a sample cell that ``lib`` would leave out are errors, so a failed run never falls back to committed figures. signoff therefore simulates every cell of the release on each landing, and its rebuilt check holds the committed per-cell files of the sample to the fresh ones.
 
 Macro library
 ~~~~~~~~~~~~~

@@ -200,7 +200,7 @@ int main(int argc, char** argv)
                 std::cout << "lib: left out " << cell << std::endl;
             for (const std::string& cell : outcome.kept)
                 std::cout << "lib: " << cell << " taken from its committed file" << std::endl;
-            std::cout << "lib: " << outcome.written.size() + outcome.kept.size() << " cells written to "
+            std::cout << "lib: " << outcome.library_cells << " cells written to "
                       << lib_options.output << std::endl;
             for (const std::string& part : outcome.macro_left_out)
                 std::cout << "lib: macro library leaves out " << part << std::endl;

@@ -287,7 +287,7 @@ LibraryParts cell_library(const LibertyHeader& header, const std::string& librar
                           double area)
 {
     LibraryParts parts;
-    parts.header = library_header(header, library_name);
+    parts.header = library_header(header, library_name) + "  define (" + inputs_hash_attribute + ", cell, string);\n";
     Units units{header.time_scale(), header.capacitance_scale(),
                 header.capacitance_scale() * header.voltage_scale() * header.voltage_scale(),
                 header.leakage_power_scale(), header.voltage_scale()};
@@ -349,6 +349,7 @@ LibraryParts cell_library(const LibertyHeader& header, const std::string& librar
              << " and only the change with the other output's load under " << others << ". */\n";
     }
     text << "    area : " << number(area) << ";\n";
+    text << "    " << inputs_hash_attribute << " : " << quoted(db.at("inputs_hash").get<std::string>()) << ";\n";
 
     // leakage per state, and their mean
     double leakage_sum = 0;

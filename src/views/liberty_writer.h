@@ -26,10 +26,15 @@ std::string merge_libraries(const std::vector<std::string>& texts, const std::ve
 
 std::string library_header(const LibertyHeader& header, const std::string& name);
 
+// the cell attribute that carries the database's inputs hash, declared in the header of every
+// library that cell_library makes, so that a committed per-cell file can be held to what char
+// would use now
+constexpr const char* inputs_hash_attribute = "unripple_inputs_hash";
+
 // VPWR primary_power, VGND primary_ground, VPB nwell and VNB pwell, as a cell group holds them
 std::string pg_pin_groups();
 
-// one cell from its characterisation database; area in square microns
+// one cell from its characterisation database, with its inputs hash; area in square microns
 LibraryParts cell_library(const LibertyHeader& header, const std::string& library_name, const nlohmann::json& db,
                           double area);
 

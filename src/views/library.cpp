@@ -7,12 +7,18 @@
 #include "kit/lef.h"
 #include "kit/liberty_header.h"
 #include "views/liberty_writer.h"
+#include "views/library_check.h"
 #include "views/macro_writer.h"
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
+#include <cstring>
 #include <filesystem>
+#include <fstream>
+#include <map>
 #include <set>
+#include <unistd.h>
 
 namespace fs = std::filesystem;
 
@@ -38,6 +44,93 @@ std::string cell_folder_name(const std::string& corner, const std::string& netli
     return netlist_kind == "plain" ? corner : corner + "_" + netlist_kind;
 }
 
+namespace {
+
+// the nearest folder of a path that exists must be a folder that can be written
+void check_folder(const fs::path& folder, const std::string& target)
+{
+    std::error_code error;
+    fs::path at = fs::absolute(folder.empty() ? fs::path(".") : folder);
+    while (!fs::exists(at, error) && at.has_relative_path())
+        at = at.parent_path();
+    if (!fs::is_directory(at, error))
+        throw Error("cannot write " + target + ", because " + at.string() + " is not a folder");
+    if (::access(at.c_str(), W_OK) != 0)
+        throw Error("cannot write " + target + ", because " + at.string() + " is not writable");
+}
+
+void check_output_file(const std::string& path, const std::string& role)
+{
+    fs::path target(path);
+    std::error_code error;
+    if (path.empty())
+        throw Error("the " + role + " path is empty");
+    if (!target.has_filename() || fs::is_directory(target, error))
+        throw Error("the " + role + " path " + path + " names a folder; give the file to write");
+    if (fs::exists(target, error) && !fs::is_regular_file(target, error))
+        throw Error("the " + role + " path " + path + " exists and is not a file");
+    check_folder(target.parent_path(), path);
+}
+
+// Every file of one run is written to a hidden name beside its target and renamed only once all
+// of them are written, so a failed write leaves each earlier file as it was. Messages name the
+// targets, never the temporary names.
+class StagedFiles {
+public:
+    StagedFiles() = default;
+    StagedFiles(const StagedFiles&) = delete;
+    StagedFiles& operator=(const StagedFiles&) = delete;
+
+    ~StagedFiles()
+    {
+        for (const Staged& file : files_)
+            if (!file.renamed) {
+                std::error_code ignored;
+                fs::remove(file.temporary, ignored);
+            }
+    }
+
+    void write(const std::string& path, const std::string& text)
+    {
+        fs::path target(path);
+        std::error_code error;
+        if (target.has_parent_path()) {
+            fs::create_directories(target.parent_path(), error);
+            if (error)
+                throw Error("cannot write " + path + ": " + error.message());
+        }
+        std::string name = "." + target.filename().string() + ".unripple." + std::to_string(::getpid());
+        files_.push_back({(target.parent_path() / name).string(), path});
+        std::ofstream out(files_.back().temporary, std::ios::binary | std::ios::trunc);
+        if (!out)
+            throw Error("cannot write " + path + ": " + std::strerror(errno));
+        out << text;
+        out.close();
+        if (!out)
+            throw Error("cannot write " + path + ": " + std::strerror(errno));
+    }
+
+    void rename_all()
+    {
+        for (Staged& file : files_) {
+            std::error_code error;
+            fs::rename(file.temporary, file.target, error);
+            if (error)
+                throw Error("cannot write " + file.target + ": " + error.message());
+            file.renamed = true;
+        }
+    }
+
+private:
+    struct Staged {
+        std::string temporary, target;
+        bool renamed = false;
+    };
+    std::vector<Staged> files_;
+};
+
+}
+
 LibOutcome write_library(const LibOptions& options)
 {
     // waveforms are never committed, so the macro library stays out of the committed lib/ folder
@@ -48,6 +141,17 @@ LibOutcome write_library(const LibOptions& options)
             .first == committed_folder.end())
         throw Error("the macro library holds waveforms and is never written under " + committed_folder.string() +
                     "; give --macro a path under the build folder");
+
+    // output paths, before anything is read or written
+    fs::path output(library_path(options));
+    check_output_file(output.string(), "library");
+    check_output_file(macro_file.string(), "macro library");
+    std::string cell_folder = (output.has_parent_path() ? output.parent_path().string() + "/" : "") +
+                              cell_folder_name(options.corner, options.netlist_kind);
+    std::error_code taken;
+    if (fs::exists(cell_folder, taken) && !fs::is_directory(cell_folder, taken))
+        throw Error("the per-cell folder " + cell_folder + " is taken by a file");
+    check_folder(cell_folder, cell_folder);
 
     std::string folder = options.build + "/char/" + options.corner + "/" + options.netlist_kind;
     std::vector<std::string> cells = options.cells;
@@ -65,25 +169,51 @@ LibOutcome write_library(const LibOptions& options)
             throw Error("no characterised cell in " + folder);
     }
 
+    // a cell named on the command line and never characterised is a mistake, not a cell to leave out
+    for (const std::string& cell : options.cells)
+        if (!fs::exists(status_path(options.build, options.corner, options.netlist_kind, cell)) &&
+            !fs::exists(database_path(options.build, options.corner, options.netlist_kind, cell)))
+            throw Error(cell + " has no status or database in " + folder + "; run unripple char for it first");
+
+    // each output once, and never a folder
+    std::vector<std::string> cell_files;
+    std::set<std::string> release_only;
+    for (const std::string& cell : options.release)
+        if (std::find(cells.begin(), cells.end(), cell) == cells.end())
+            release_only.insert(cell);
+    for (const std::string& cell : cells)
+        cell_files.push_back(cell_folder + "/" + cell + ".lib");
+    for (const std::string& cell : release_only)
+        cell_files.push_back(cell_folder + "/" + cell + ".lib");
+    for (const std::string& path : cell_files) {
+        std::error_code error;
+        if (fs::exists(path, error) && !fs::is_regular_file(path, error))
+            throw Error("the per-cell file " + path + " is taken by a folder or another kind of file");
+    }
+    std::vector<std::pair<std::string, std::string>> roles = {{output.string(), "the library"},
+                                                              {macro_file.string(), "the macro library"}};
+    for (const std::string& path : cell_files)
+        roles.push_back({path, "a per-cell file"});
+    std::map<fs::path, std::string> targets;
+    for (const auto& [path, role] : roles) {
+        auto [at, added] = targets.emplace(fs::weakly_canonical(fs::absolute(path)), role);
+        if (!added)
+            throw Error(path + " is named as " + at->second + " and as " + role + "; each needs its own file");
+    }
+
     Kit kit = kit_for_cell(cells.front());
     check_corner_in_kit(kit, options.corner);
     // signoff simulates the netlist of every cell in the library, committed ones too
     std::vector<std::string> netlist_cells = cells;
-    for (const std::string& cell : options.release)
-        if (std::find(netlist_cells.begin(), netlist_cells.end(), cell) == netlist_cells.end())
-            netlist_cells.push_back(cell);
+    netlist_cells.insert(netlist_cells.end(), release_only.begin(), release_only.end());
     prepare_netlists(netlist_cells, options.build, options.netlist_kind);
     Corner corner = parse_corner(options.corner);
-    LibGroup kit_library =
-        parse_liberty_file_cells(kit.liberty(options.corner), std::set<std::string>(cells.begin(), cells.end()));
+    LibGroup kit_library = parse_liberty_file_cells(kit.liberty(options.corner),
+                                                    std::set<std::string>(netlist_cells.begin(), netlist_cells.end()));
     LibertyHeader header = read_header(kit_library);
     std::string library_name = "unripple_" + kit.library + "__" + cell_folder_name(options.corner, options.netlist_kind);
     LibraryParts macro_parts;
     macro_parts.header = macro_library_header(header, library_name + "_macro");
-
-    fs::path output(library_path(options));
-    std::string cell_folder = (output.has_parent_path() ? output.parent_path().string() + "/" : "") +
-                              cell_folder_name(options.corner, options.netlist_kind);
 
     // every cell's text before any file is touched
     LibOutcome outcome;
@@ -140,7 +270,8 @@ LibOutcome write_library(const LibOptions& options)
         throw Error("no cell could be written, so " + output.string() + " is kept as it was; left out: " +
                     outcome.left_out.front());
 
-    // the rest of the release from its committed per-cell files
+    // the rest of the release from its committed per-cell files, each read and held to the
+    // inputs that char would use now
     std::vector<std::string> kept_cells, sources = origins;
     if (!options.release.empty()) {
         if (!outcome.left_out.empty())
@@ -157,12 +288,20 @@ LibOutcome write_library(const LibOptions& options)
             (committed.has_parent_path() ? committed.parent_path().string() + "/" : "") +
             cell_folder_name(options.corner, options.netlist_kind);
         for (const std::string& cell : options.release) {
-            if (std::find(cells.begin(), cells.end(), cell) != cells.end())
+            if (!release_only.count(cell))
                 continue;
             std::string file = committed_folder + "/" + cell + ".lib";
             if (!file_exists(file))
                 throw Error(cell + " is in the release but neither characterised here nor committed as " + file);
-            texts.push_back(read_file(file));
+            std::string text = read_file(file);
+            std::string hash = read_cell_file(text, file, cell);
+            if (hash.empty())
+                throw Error(file + ": " + cell + " carries no " + inputs_hash_attribute +
+                            ", so its inputs are unknown; characterise it again with unripple char");
+            if (hash != cell_inputs(cell, corner, header, kit_library, options.build, options.netlist_kind).hash)
+                throw Error(file + ": " + cell + " was made from other code, decks, models, netlist or grids "
+                            "than the current ones; characterise it again with unripple char");
+            texts.push_back(text);
             origins.push_back(cell_folder + "/" + cell + ".lib");
             sources.push_back(file);
             kept_cells.push_back(cell);
@@ -171,18 +310,24 @@ LibOutcome write_library(const LibOptions& options)
     std::string merged = merge_libraries(texts, sources);
     std::string macro = render_library(macro_parts);
     outcome.kept = kept_cells;
+    outcome.library_cells = read_written_library(merged, "the merged text of " + output.string())
+                                .children("cell")
+                                .size();
 
-    // files, now that every text is made
+    // files, now that every text is made; the merged library is staged with the rest, so no
+    // per-cell file changes unless its write will succeed
+    StagedFiles staged;
     for (size_t i = 0; i < texts.size(); ++i)
-        write_atomic(origins[i], texts[i]);
+        staged.write(origins[i], texts[i]);
+    staged.write(output.string(), merged);
+    staged.write(macro_file.string(), macro);
+    staged.rename_all();
 
     // a left-out cell's own file would still carry its older figures
     for (const std::string& file : stale_files) {
         std::error_code ignored;
         fs::remove(file, ignored);
     }
-    write_atomic(output.string(), merged);
-    write_atomic(macro_file.string(), macro);
     return outcome;
 }
 

@@ -14,7 +14,7 @@ struct LibOptions {
     std::vector<std::string> cells;               // empty: every cell in the database
     // With a release list, the merge holds every release cell: those in cells from the database,
     // the others as their committed per-cell files (committed's folder/FOLDER/CELL.lib, FOLDER as
-    // cell_folder_name gives it) unchanged.
+    // cell_folder_name gives it), checked and copied unchanged.
     std::vector<std::string> release;
     std::string committed;
     std::string macro;                            // empty: BUILD/lib/unripple_FOLDER_macro.lib, FOLDER as
@@ -35,14 +35,19 @@ struct LibOutcome {
     std::vector<std::string> left_out;            // "CELL: reason"
     std::vector<std::string> kept;                // release cells taken from their committed files
     std::vector<std::string> macro_left_out;      // "CELL: what: reason"
+    size_t library_cells = 0;                     // cells in the merged text, read back from it
 };
 
 // A cell is left out when its latest char run failed, or when its results were made from other
 // inputs than the latest run used or than char would use now, so neither a failed run nor a
-// change since the last run leaves older figures in the library. Nothing is written or removed
-// unless at least one cell can be written. With a release list, a cell left out, a cell outside
-// the release or a release cell with no file from either source is an error. The macro library
-// holds the cells written from their databases, never a committed file's cell.
+// change since the last run leaves older figures in the library. A cell of options.cells with
+// neither status nor database is an error. Every output path is checked first, and nothing is
+// written or removed unless at least one cell can be written; all files are then written under
+// temporary names and renamed together, and the per-cell files of cells left out are removed
+// last. With a release list, a cell left out, a cell outside the release or a release cell with
+// no file from either source is an error, and so is a committed file that does not read as
+// exactly its own cell or whose inputs hash differs from the one char would use now. The macro
+// library holds the cells written from their databases, never a committed file's cell.
 LibOutcome write_library(const LibOptions& options);
 
 }

@@ -340,6 +340,8 @@ struct Committed {
         size_t at;
         while ((at = text.find(good_cell)) != std::string::npos)
             text.replace(at, good_cell.size(), nand3);
+        std::string hash = current_hash(build);
+        text.replace(text.find(hash), hash.size(), current_hash(build, nand3));
         nand3_text = text;
 
         library = scratch / "committed/unripple_tt.lib";

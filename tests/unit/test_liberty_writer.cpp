@@ -82,6 +82,7 @@ json inverter_database()
     events[0]["points"].push_back(point(0, 0, 900, 900, 900, true));
 
     return {{"cell", "sky130_fd_sc_hd__inv_1"},
+            {"inputs_hash", "inverter inputs"},
             {"inputs", {"A"}},
             {"outputs", {"Y"}},
             {"functions", {{"Y", "(!A)"}}},
@@ -213,6 +214,21 @@ TEST(LibertyWriter, CutShortLibraryThrows)
     EXPECT_THROW(split_library(header + cell("x", 1) + "  time_unit : \"1ps\";\n}\n", "mixed.lib"), Error);
     EXPECT_THROW(split_library(cell("x", 1) + "}\n", "headless.lib"), Error);
     EXPECT_THROW(split_library(inverter + "cell (y) {}\n", "trailing.lib"), Error);
+}
+
+TEST(LibertyWriter, CellCarriesTheInputsHashThatItsHeaderDeclares)
+{
+    json db = inverter_database();
+    LibGroup library = parse_liberty(render_library(cell_library(typical_header(), "demo_tt", db, 1.25)), "written.lib");
+    bool declared = false;
+    for (const LibAttr& attr : library.attrs)
+        declared |= attr.name == "define" && attr.values == std::vector<std::string>{inputs_hash_attribute, "cell", "string"};
+    EXPECT_TRUE(declared);
+    ASSERT_NE(library.child("cell", "sky130_fd_sc_hd__inv_1"), nullptr);
+    EXPECT_EQ(library.child("cell", "sky130_fd_sc_hd__inv_1")->value(inputs_hash_attribute), "inverter inputs");
+
+    db.erase("inputs_hash");
+    EXPECT_ANY_THROW(cell_library(typical_header(), "demo_tt", db, 1.25));
 }
 
 TEST(LibertyWriter, CellInLibraryUnits)
@@ -418,6 +434,7 @@ json adder_database()
     for (int row = 0; row < 4; ++row)
         leakage.push_back({{"row", row}, {"when", "1"}, {"power", 1e-12}});
     return {{"cell", "demo_half_adder"},
+            {"inputs_hash", "half adder inputs"},
             {"inputs", {"A", "B"}},
             {"outputs", {"COUT", "SUM"}},
             {"functions", {{"COUT", "(A&B)"}, {"SUM", "(A&!B) | (!A&B)"}}},

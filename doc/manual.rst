@@ -11,6 +11,8 @@ Cell and corner
 
 A cell is named by its kit name, and the prefix selects the library (sky130_fd_sc_hd in sky130A under ``$PDK_ROOT``). A corner name such as tt_025C_1v80 gives the process section of libs.tech/combined/sky130.lib.spice, the temperature and the supply. The corner's own kit Liberty gives the header values and each cell's index grids. Signal ports are read from the cell's ``.subckt`` line, and a port that reaches a gate only is an input, while a port on a drain or source is an output.
 
+A cell list (``--cells``, ``--release``) holds one kit name a line. ``#`` starts a comment, and blank lines are skipped. Every list that unripple reads (cell lists, the unseen transitions, the energy check's points and the pending list) may begin with a UTF-8 byte-order mark, which is skipped because some editors write one. A mark anywhere else is an error that names the file and line, and so is a list written in UTF-16.
+
 Netlists
 ~~~~~~~~
 
@@ -79,7 +81,11 @@ ngspice is started by fork and exec in a process group of its own, so a terminal
 Cache
 ~~~~~
 
-Each point's reduced result is cached under the SHA-256 of the deck text, with the models and netlist replaced by digests of their content, the ngspice version, the thresholds and window rule, and the digest of the measurement sources (src/char/measure.cpp and .h, src/char/waveform.cpp and .h, src/spice/wrdata.cpp and .h, hashed at build time). A change to any of these runs the point again. The cache lives in build/cache, or in ``UNRIPPLE_CACHE`` or ``--cache``. It holds the reduced waveforms of each point and never a raw waveform file.
+Each point's reduced result is cached under the SHA-256 of the deck text, with the models and netlist replaced by digests of their content, the ngspice version, the thresholds and window rule, and the digest of the measurement sources (src/char/measure.cpp and .h, src/char/waveform.cpp and .h, src/spice/wrdata.cpp and .h, hashed at build time). A change to any of these runs the point again. The cache holds the reduced waveforms of each point and never a raw waveform file.
+
+The cache lives in the build folder, BUILD/cache for ``char --build BUILD``. ``--cache`` names another folder, and ``UNRIPPLE_CACHE`` does so when ``--cache`` is not given. The energy and scaling checks have no build folder, so by default they use build/cache under the working folder, which is the cache of a ``char`` run with the default build folder. Their ``--workdir`` moves only their run folders and netlists, and ``--cache`` and ``UNRIPPLE_CACHE`` act on them as on ``char``.
+
+``char`` and both checks make the cache folder and write and remove a file in it before they run anything. A folder that cannot be made (a file stands at its path or above it) or written is an error of one line that names it, and every status, database and report is left as it was. ``--no-cache`` skips this. A cache write that fails later in a run never fails the point, whose result is kept and used. The run then prints one warning that names the folder and the first error, however many writes fail.
 
 Measurements
 ~~~~~~~~~~~~

@@ -53,7 +53,8 @@ int main(int argc, char** argv)
     char_command->add_option("--netlist", char_options.netlist_kind, "netlist kind: plain or extracted");
     char_command->add_option("-j,--jobs", char_options.workers, "ngspice processes at once")->check(CLI::Range(1, 256));
     char_command->add_option("--build", char_options.build, "build folder");
-    char_command->add_option("--cache", char_options.cache, "result cache folder");
+    char_command->add_option("--cache", char_options.cache,
+                             "result cache folder; UNRIPPLE_CACHE or BUILD/cache by default");
     char_command->add_flag("--no-cache", [&](int64_t) { char_options.use_cache = false; }, "simulate every point afresh");
     char_command->add_option("--launcher", char_options.spice.launcher, "prefix for each ngspice run");
     char_command->add_option("--report", char_options.report, "markdown report of counts and times");
@@ -105,7 +106,8 @@ int main(int argc, char** argv)
     energy_command->add_option("--header", energy.header, "model header to include in place of the kit's models");
     energy_command->add_option("--netlist-file", energy.netlist, "netlist to include in place of the kit's");
     energy_command->add_option("--workdir", energy.workdir, "run folder");
-    energy_command->add_option("--cache", energy.cache, "result cache folder");
+    energy_command->add_option("--cache", energy.cache,
+                               "result cache folder; UNRIPPLE_CACHE or build/cache by default");
     energy_command->add_flag("--no-cache", [&](int64_t) { energy.use_cache = false; }, "simulate every point afresh");
     energy_command->add_option("-j,--jobs", energy.workers, "ngspice processes at once")->check(CLI::Range(1, 256));
     energy_command->add_option("--report", energy.report, "markdown table of every comparison");
@@ -137,7 +139,8 @@ int main(int argc, char** argv)
     scaling_command->add_option("--header", scaling.header, "model header to include in place of the kit's models");
     scaling_command->add_option("--netlist-file", scaling.netlist, "netlist to include in place of the kit's");
     scaling_command->add_option("--workdir", scaling.workdir, "run folder");
-    scaling_command->add_option("--cache", scaling.cache, "result cache folder");
+    scaling_command->add_option("--cache", scaling.cache,
+                                "result cache folder; UNRIPPLE_CACHE or build/cache by default");
     scaling_command->add_flag("--no-cache", [&](int64_t) { scaling.use_cache = false; }, "simulate every point afresh");
     scaling_command->add_option("-j,--jobs", scaling.workers, "ngspice processes at once")->check(CLI::Range(1, 256));
     scaling_command->add_option("--report", scaling.report, "markdown table of every comparison");

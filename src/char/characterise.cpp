@@ -729,6 +729,8 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
     check_corner_in_kit(kit, corner.name);
     LibGroup kit_library = parse_liberty_file_cells(kit.liberty(corner.name), names);
     LibertyHeader header = read_header(kit_library);
+    Cache cache(options.cache.empty() ? default_cache_folder(options.build) : options.cache, options.use_cache);
+    cache.check();
     prepare_netlists(cells, options.build, options.netlist_kind);
     for (const std::string& cell : cells) {
         CellInputs inputs = cell_inputs(cell, corner, header, kit_library, options.build, options.netlist_kind);
@@ -745,7 +747,6 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
     FolderLock lock(options.build + "/char/" + corner.name + "/" + options.netlist_kind,
                     "char at " + corner.name);
 
-    Cache cache(options.cache.empty() ? default_cache_folder() : options.cache, options.use_cache);
     Simulator simulator(options.build + "/runs", cache, options.spice, options.workers);
 
     // truth tables, leakage and compact parameters, two decks a cell

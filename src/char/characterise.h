@@ -17,7 +17,7 @@ struct CharOptions {
     std::string netlist_kind = "plain";
     int workers = 2;
     std::string build = "build";
-    std::string cache;                 // empty: build/cache or UNRIPPLE_CACHE
+    std::string cache;                 // empty: UNRIPPLE_CACHE, or else BUILD/cache
     bool use_cache = true;
     SpiceOptions spice;
     std::string report;                // markdown report of counts and times, when set

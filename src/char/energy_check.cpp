@@ -347,6 +347,10 @@ int run_energy_check(const EnergyCheckOptions& options)
     Corner corner = parse_corner(header.operating.name);
     std::vector<UnseenPoint> unseen = read_unseen_points(options.points, *cell);
 
+    // the checks have no build folder, so they share the cache of the default one
+    Cache cache(options.cache.empty() ? default_cache_folder("build") : options.cache, options.use_cache);
+    cache.check();
+
     // the circuit and models: the kit's, or the files a sign-off run gives
     Kit kit = kit_for_cell(options.cell);
     std::string netlist = options.netlist;
@@ -358,7 +362,6 @@ int run_energy_check(const EnergyCheckOptions& options)
     std::string models = options.header.empty() ? kit_model_lines(kit.models(), corner) : header_model_lines(options.header);
     CellSetup setup = make_setup(options.cell, corner, header, netlist, models);
 
-    Cache cache(options.cache.empty() ? default_cache_folder() : options.cache, options.use_cache);
     Simulator simulator(options.workdir + "/runs", cache, options.spice, options.workers);
     Simulator::DcResult dc = simulator.run_dc(setup);
     std::vector<Event> events = enumerate_events(dc.table);

@@ -38,7 +38,7 @@ std::set<std::string> pending_keys(const std::string& path)
     if (!file_exists(path))
         throw Error("missing pending list " + path);
     std::set<std::string> keys;
-    for (const std::string& raw : split_lines(read_file(path))) {
+    for (const std::string& raw : list_lines(path)) {
         std::string line = trim(raw);
         if (line.empty() || line.front() == '#')
             continue;
@@ -152,6 +152,10 @@ int run_scaling_check(const ScalingCheckOptions& options)
     std::set<std::string> pending = pending_keys(options.pending);
     Corner corner = parse_corner(header.operating.name);
 
+    // the checks have no build folder, so they share the cache of the default one
+    Cache cache(options.cache.empty() ? default_cache_folder("build") : options.cache, options.use_cache);
+    cache.check();
+
     // the circuit and models: the kit's, or the files a sign-off run gives
     Kit kit = kit_for_cell(options.cell);
     std::string netlist = options.netlist;
@@ -162,7 +166,6 @@ int run_scaling_check(const ScalingCheckOptions& options)
     std::string models = options.header.empty() ? kit_model_lines(kit.models(), corner) : header_model_lines(options.header);
     CellSetup setup = make_setup(options.cell, corner, header, netlist, models);
 
-    Cache cache(options.cache.empty() ? default_cache_folder() : options.cache, options.use_cache);
     Simulator simulator(options.workdir + "/runs", cache, options.spice, options.workers);
     std::vector<Event> events = enumerate_events(simulator.run_dc(setup).table);
 

@@ -131,11 +131,27 @@ std::vector<std::string> split_lines(const std::string& text)
     return lines;
 }
 
+std::vector<std::string> list_lines(const std::string& path)
+{
+    static const std::string byte_order_mark = "\xEF\xBB\xBF";
+    std::string text = read_file(path);
+    if (text.compare(0, 2, "\xFF\xFE") == 0 || text.compare(0, 2, "\xFE\xFF") == 0)
+        throw Error(path + " is UTF-16 text, and lists are read as UTF-8");
+    if (text.compare(0, byte_order_mark.size(), byte_order_mark) == 0)
+        text.erase(0, byte_order_mark.size());
+    std::vector<std::string> lines = split_lines(text);
+    for (size_t i = 0; i < lines.size(); ++i)
+        if (lines[i].find(byte_order_mark) != std::string::npos)
+            throw Error(path + ":" + std::to_string(i + 1) +
+                        ": byte-order mark (EF BB BF) after the start of the file");
+    return lines;
+}
+
 std::vector<std::pair<int, std::string>> content_lines(const std::string& path)
 {
     std::vector<std::pair<int, std::string>> lines;
     int number = 0;
-    for (const std::string& raw : split_lines(read_file(path))) {
+    for (const std::string& raw : list_lines(path)) {
         ++number;
         std::string line = trim(raw.substr(0, raw.find('#')));
         if (!line.empty())

@@ -30,7 +30,12 @@ std::string sha256_file(const std::string& path);
 
 std::vector<std::string> split_lines(const std::string& text);
 
-// the lines of a file with # comments cut, trimmed, and blank ones left out, each with its number
+// The lines of a list that a user writes. A UTF-8 byte-order mark at the start is dropped, as
+// editors on Windows write one. A mark anywhere else throws naming the file and line, and a
+// UTF-16 mark throws naming the file.
+std::vector<std::string> list_lines(const std::string& path);
+
+// the lines of a list with # comments cut, trimmed, and blank ones left out, each with its number
 std::vector<std::pair<int, std::string>> content_lines(const std::string& path);
 std::string trim(const std::string& text);
 std::vector<std::string> split_words(const std::string& text);

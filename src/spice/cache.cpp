@@ -2,17 +2,51 @@
 #include "common/error.h"
 #include "common/files.h"
 
+#include <cerrno>
 #include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <iostream>
+#include <fcntl.h>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
 
 namespace unripple {
 
-Cache::Cache(std::string folder, bool enabled) : folder_(std::move(folder)), enabled_(enabled) {}
+Cache::Cache(std::string folder, bool enabled)
+    : folder_(std::move(folder)), enabled_(enabled), faults_(std::make_shared<Faults>())
+{
+}
 
 std::string Cache::path(const std::string& key) const
 {
     if (key.size() != 64 || key.find_first_not_of("0123456789abcdef") != std::string::npos)
         throw Error("cache key is not a SHA-256: " + key);
     return folder_ + "/" + key.substr(0, 2) + "/" + key + ".json";
+}
+
+void Cache::check() const
+{
+    if (!enabled_)
+        return;
+    if (folder_.empty())
+        throw Error("the cache folder is named by an empty string");
+    std::error_code error;
+    if (fs::exists(folder_, error) && !fs::is_directory(folder_, error))
+        throw Error("cache folder " + folder_ + " is a file, not a folder");
+    fs::create_directories(folder_, error);
+    if (error)
+        throw Error("cache folder " + folder_ + " cannot be made: " + error.message());
+
+    // a file made and removed, because permission bits alone say nothing for root or an ACL
+    std::string probe = folder_ + "/.probe." + std::to_string(::getpid());
+    int descriptor = ::open(probe.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+    if (descriptor < 0)
+        throw Error("cache folder " + folder_ + " cannot be written: " + std::strerror(errno));
+    ::close(descriptor);
+    if (::unlink(probe.c_str()) != 0)
+        throw Error("cache folder " + folder_ + " cannot be written: " + std::strerror(errno));
 }
 
 std::optional<nlohmann::json> Cache::get(const std::string& key) const
@@ -36,14 +70,30 @@ void Cache::put(const std::string& key, const nlohmann::json& value) const
 {
     if (!enabled_)
         return;
+    std::string file = path(key);
     nlohmann::json entry = {{"key", key}, {"result", value}};
-    write_atomic(path(key), entry.dump() + "\n");
+    try {
+        write_atomic(file, entry.dump() + "\n");
+    } catch (const std::exception& error) {
+        std::lock_guard<std::mutex> guard(faults_->lock);
+        if (faults_->count++ == 0)
+            std::cerr << "unripple: warning: cache folder " + folder_ +
+                             " cannot be written, so results are kept but not cached (first error: " + error.what() +
+                             ")\n"
+                      << std::flush;
+    }
 }
 
-std::string default_cache_folder()
+int Cache::failed_writes() const
+{
+    std::lock_guard<std::mutex> guard(faults_->lock);
+    return faults_->count;
+}
+
+std::string default_cache_folder(const std::string& build)
 {
     const char* folder = std::getenv("UNRIPPLE_CACHE");
-    return folder && *folder ? folder : "build/cache";
+    return folder && *folder ? folder : build + "/cache";
 }
 
 }

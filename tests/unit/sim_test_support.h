@@ -19,7 +19,9 @@
 #include <map>
 #include <regex>
 #include <string>
+#include <sys/stat.h>
 #include <sys/wait.h>
+#include <unistd.h>
 #include <vector>
 
 namespace unripple_test {
@@ -78,6 +80,76 @@ inline CommandResult run_unripple(const std::vector<std::string>& arguments, con
     for (const auto& [name, value] : environment)
         command += " " + name + "=" + shell_quote(value);
     command += " " + shell_quote(UNRIPPLE_BINARY);
+    for (const std::string& argument : arguments)
+        command += " " + shell_quote(argument);
+    std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";
+    command += " >" + shell_quote(out) + " 2>" + shell_quote(err);
+
+    CommandResult result;
+    int status = std::system(command.c_str());
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    result.out = unripple::file_exists(out) ? unripple::read_file(out) : "";
+    result.err = unripple::file_exists(err) ? unripple::read_file(err) : "";
+    return result;
+}
+
+// Root writes into any folder whatever its mode, so under root the child that must meet an
+// unwritable folder runs as nobody through setpriv. Otherwise chmod is enough.
+constexpr unsigned nobody_id = 65534;
+
+inline std::string unprivileged_prefix()
+{
+    return ::geteuid() == 0 ? "setpriv --reuid=65534 --regid=65534 --clear-groups " : "";
+}
+
+// the binary as run_unprivileged starts it, copied into scratch under root so that nobody can
+// reach it wherever the source tree lies
+inline std::string unprivileged_binary(const std::string& scratch)
+{
+    return ::geteuid() == 0 ? scratch + "/bin/unripple" : std::string(UNRIPPLE_BINARY);
+}
+
+// Makes folder, which lies under scratch, unwritable for run_unprivileged's child, and everything
+// else under scratch its own. Returns why that failed, or an empty string once the child has run
+// the binary and has been refused a file in folder.
+inline std::string make_unwritable(const std::string& scratch, const std::string& folder)
+{
+    std::error_code error;
+    if (::geteuid() == 0) {
+        fs::create_directories(scratch + "/bin");
+        fs::copy_file(UNRIPPLE_BINARY, unprivileged_binary(scratch), fs::copy_options::overwrite_existing, error);
+        if (error)
+            return "cannot copy " + std::string(UNRIPPLE_BINARY) + ": " + error.message();
+        for (const auto& entry : fs::recursive_directory_iterator(scratch))
+            if (::lchown(entry.path().c_str(), nobody_id, nobody_id) != 0)
+                return "cannot hand " + entry.path().string() + " to nobody";
+        if (::chown(scratch.c_str(), nobody_id, nobody_id) != 0 || ::chown(folder.c_str(), 0, 0) != 0 ||
+            ::chmod(folder.c_str(), 0755) != 0)
+            return "cannot set the owners under " + scratch;
+    } else if (::chmod(folder.c_str(), 0555) != 0) {
+        return "cannot make " + folder + " read-only";
+    }
+
+    std::string probe = folder + "/probe";
+    std::string write = unprivileged_prefix() + "sh -c " + shell_quote("echo x > " + shell_quote(probe)) + " 2>/dev/null";
+    std::string start = unprivileged_prefix() + shell_quote(unprivileged_binary(scratch)) + " --help >/dev/null 2>&1";
+    if (std::system(write.c_str()) == 0 || fs::exists(probe)) {
+        fs::remove(probe, error);
+        return folder + " is still writable for the child";
+    }
+    if (std::system(start.c_str()) != 0)
+        return "the child cannot run " + unprivileged_binary(scratch);
+    return "";
+}
+
+// the binary as the child of make_unwritable, from scratch
+inline CommandResult run_unprivileged(const std::vector<std::string>& arguments, const std::string& scratch,
+                                      const std::map<std::string, std::string>& environment = {})
+{
+    std::string command = "cd " + shell_quote(scratch) + " && env";
+    for (const auto& [name, value] : environment)
+        command += " " + name + "=" + shell_quote(value);
+    command += " " + unprivileged_prefix() + shell_quote(unprivileged_binary(scratch));
     for (const std::string& argument : arguments)
         command += " " + shell_quote(argument);
     std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";

@@ -211,3 +211,38 @@ TEST(ScalingCheck, ExtractedLibraryComparesTheBulkPinsOnItsOwnNetlist)
     ASSERT_EQ(lines.size(), 1u) << missing.err;
     EXPECT_NE(lines.front().find("no pg_current of VNB"), std::string::npos) << lines.front();
 }
+
+TEST(ScalingCheck, CacheThatCannotBeWrittenStopsTheCheckBeforeAnyRun)
+{
+    for (bool unwritable : {false, true}) {
+        SCOPED_TRACE(unwritable ? "a folder that cannot be written" : "a file");
+        TempFolder folder;
+        std::string cache = folder / "cache";
+        unripple_test::CommandResult result;
+        if (!unwritable) {
+            write_atomic(cache, "a file\n");
+            CheckRun run = check(folder, macro_library(inv8_database()), "plan:ro  not built\n");
+            result = {run.status, run.out, run.err};
+        } else {
+            write_atomic(folder / "macro.lib", macro_library(inv8_database()));
+            write_atomic(folder / "pending", "plan:ro  not built\n");
+            write_atomic(folder / "unseen.txt", "1.5\n");
+            std::filesystem::copy_file("lib/unripple_tt.lib", folder / "unripple_tt.lib");
+            std::filesystem::create_directories(cache);
+            ASSERT_EQ(unripple_test::make_unwritable(folder.path(), cache), "")
+                << "the test cannot make an unwritable folder";
+            result = unripple_test::run_unprivileged(
+                {"check", "scaling", "--cell", inv8, "--macro", folder / "macro.lib", "--lib", folder / "unripple_tt.lib",
+                 "--points", folder / "unseen.txt", "--pending", folder / "pending", "--workdir", folder / "work",
+                 "--cache", cache, "-j", "2"},
+                folder.path());
+        }
+        EXPECT_EQ(result.status, 2) << result.err;
+        std::vector<std::string> lines = unripple_test::text_lines(result.err);
+        ASSERT_EQ(lines.size(), 1u) << result.err;
+        EXPECT_NE(lines[0].find("cache folder " + cache + (unwritable ? " cannot be written" : " is a file")),
+                  std::string::npos)
+            << lines[0];
+        EXPECT_FALSE(std::filesystem::exists(folder / "work"));
+    }
+}

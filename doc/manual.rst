@@ -85,7 +85,7 @@ Each point's reduced result is cached under the SHA-256 of the deck text, with t
 
 The cache lives in the build folder, BUILD/cache for ``char --build BUILD``. ``--cache`` names another folder, and ``UNRIPPLE_CACHE`` does so when ``--cache`` is not given. The energy and scaling checks have no build folder, so by default they use build/cache under the working folder, which is the cache of a ``char`` run with the default build folder. Their ``--workdir`` moves only their run folders and netlists, and ``--cache`` and ``UNRIPPLE_CACHE`` act on them as on ``char``.
 
-``char`` and both checks make the cache folder and write and remove a file in it before they run anything. A folder that cannot be made (a file stands at its path or above it) or written is an error of one line that names it, and every status, database and report is left as it was. ``--no-cache`` skips this. A cache write that fails later in a run never fails the point, whose result is kept and used. The run then prints one warning that names the folder and the first error, however many writes fail.
+``char`` and both checks test the cache folder before they run anything. An existing folder must take a file, which is written and removed at once. A folder that does not exist yet must have a writable folder as its nearest existing parent, and it is made by the first entry written. A folder that cannot be made (a file stands at its path or above it) or written is an error of one line that names it, and every status, database and report is left as it was. ``--no-cache`` skips the test. A cache write that fails later in a run never fails the point, whose result is kept and used. The run then prints one warning that names the folder and the first error, however many writes fail.
 
 Measurements
 ~~~~~~~~~~~~

@@ -32,21 +32,34 @@ void Cache::check() const
         return;
     if (folder_.empty())
         throw Error("the cache folder is named by an empty string");
+    std::string failed = "cache folder " + folder_;
     std::error_code error;
     if (fs::exists(folder_, error) && !fs::is_directory(folder_, error))
-        throw Error("cache folder " + folder_ + " is a file, not a folder");
-    fs::create_directories(folder_, error);
-    if (error)
-        throw Error("cache folder " + folder_ + " cannot be made: " + error.message());
+        throw Error(failed + " is a file, not a folder");
+
+    // A folder still to be made is left unmade, so that bad input found later leaves nothing
+    // behind. Its nearest existing parent must be a folder that can be written.
+    if (!fs::exists(folder_, error)) {
+        fs::path parent = fs::path(folder_).parent_path();
+        while (!parent.empty() && !fs::exists(parent, error))
+            parent = parent.parent_path();
+        if (parent.empty())
+            parent = ".";
+        if (!fs::is_directory(parent, error))
+            throw Error(failed + " cannot be made: " + parent.string() + " is a file");
+        if (::access(parent.c_str(), W_OK | X_OK) != 0)
+            throw Error(failed + " cannot be made in " + parent.string() + ": " + std::strerror(errno));
+        return;
+    }
 
     // a file made and removed, because permission bits alone say nothing for root or an ACL
     std::string probe = folder_ + "/.probe." + std::to_string(::getpid());
     int descriptor = ::open(probe.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
     if (descriptor < 0)
-        throw Error("cache folder " + folder_ + " cannot be written: " + std::strerror(errno));
+        throw Error(failed + " cannot be written: " + std::strerror(errno));
     ::close(descriptor);
     if (::unlink(probe.c_str()) != 0)
-        throw Error("cache folder " + folder_ + " cannot be written: " + std::strerror(errno));
+        throw Error(failed + " cannot be written: " + std::strerror(errno));
 }
 
 std::optional<nlohmann::json> Cache::get(const std::string& key) const

@@ -14,7 +14,8 @@ class Cache {
 public:
     explicit Cache(std::string folder, bool enabled = true);
 
-    // throws naming the folder when it cannot be made or written, so a run stops before it simulates
+    // throws naming the folder when it cannot be made or written, so a run stops before it
+    // simulates; a folder that does not exist yet is not made here
     void check() const;
 
     std::optional<nlohmann::json> get(const std::string& key) const;

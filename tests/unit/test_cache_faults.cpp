@@ -127,12 +127,16 @@ TEST(CacheFaults, CheckRefusesAFileAndAFolderThatCannotBeMade)
     TempFolder folder;
     write_atomic(folder / "file", "a file\n");
 
+    // a folder still to be made is left for the first write to make
     EXPECT_NO_THROW(Cache(folder / "fresh/cache").check());
-    EXPECT_TRUE(fs::is_directory(folder / "fresh/cache"));
-    EXPECT_TRUE(fs::is_empty(folder / "fresh/cache"));
+    EXPECT_FALSE(fs::exists(folder / "fresh"));
+    fs::create_directories(folder / "made");
+    EXPECT_NO_THROW(Cache(folder / "made").check());
+    EXPECT_TRUE(fs::is_empty(folder / "made"));
 
     const std::vector<std::pair<std::string, std::string>> cases = {
-        {folder / "file", "is a file"}, {folder / "file/cache", "cannot be made"}};
+        {folder / "file", "is a file"}, {folder / "file/cache", "cannot be made: " + folder / "file is a file"},
+        {folder / "file/a/b", "cannot be made: " + folder / "file is a file"}};
     for (const auto& [path, reason] : cases) {
         SCOPED_TRACE(path);
         try {
@@ -253,24 +257,29 @@ TEST(CacheFaults, CacheThatIsAFileStopsCharBeforeAnyRun)
 
 TEST(CacheFaults, UnwritableCacheFolderStopsCharBeforeAnyRun)
 {
-    EarlierBuild earlier;
-    std::string cache = earlier.folder / "cache";
-    fs::create_directories(cache);
-    std::string premise = unripple_test::make_unwritable(earlier.folder.path(), cache);
-    ASSERT_EQ(premise, "") << "the test cannot make an unwritable folder";
-    std::map<std::string, std::string> before = snapshot(earlier.folder.path());
+    // the cache folder itself, and a folder that would hold a cache folder still to be made
+    for (bool made : {true, false}) {
+        SCOPED_TRACE(made ? "a cache folder that cannot be written" : "a cache folder that cannot be made");
+        EarlierBuild earlier;
+        std::string locked = earlier.folder / "locked";
+        std::string cache = made ? locked : locked + "/cache";
+        fs::create_directories(locked);
+        ASSERT_EQ(unripple_test::make_unwritable(earlier.folder.path(), locked), "")
+            << "the test cannot make an unwritable folder";
+        std::map<std::string, std::string> before = snapshot(earlier.folder.path());
 
-    CommandResult result = unripple_test::run_unprivileged(
-        {"char", "--cells", earlier.cells, "--build", earlier.build, "--cache", cache, "-j", "2"},
-        earlier.folder.path());
-    fs::remove(earlier.folder / "stdout.txt");
-    fs::remove(earlier.folder / "stderr.txt");
+        CommandResult result = unripple_test::run_unprivileged(
+            {"char", "--cells", earlier.cells, "--build", earlier.build, "--cache", cache, "-j", "2"},
+            earlier.folder.path());
+        fs::remove(earlier.folder / "stdout.txt");
+        fs::remove(earlier.folder / "stderr.txt");
 
-    expect_refused(result, cache, "cannot be written");
-    EXPECT_EQ(snapshot(earlier.folder.path()), before);
-    EXPECT_TRUE(fs::is_empty(cache));
-    EXPECT_FALSE(fs::exists(earlier.build + "/runs"));
-    earlier.expect_lib_takes_it();
+        expect_refused(result, cache, made ? "cannot be written" : "cannot be made in " + locked);
+        EXPECT_EQ(snapshot(earlier.folder.path()), before);
+        EXPECT_TRUE(fs::is_empty(locked));
+        EXPECT_FALSE(fs::exists(earlier.build + "/runs"));
+        earlier.expect_lib_takes_it();
+    }
 }
 
 TEST(CacheFaults, EnergyCheckRefusesACacheThatCannotBeWritten)

@@ -185,7 +185,7 @@ OpenSTA adds every internal_power group that an event triggers, so an event that
 
 Every output path is checked before anything is written. An ``-o`` or ``--macro`` path that names a folder (with or without the trailing slash), a per-cell folder or file whose path is taken by something else, a folder that cannot be written, and one path given for two outputs are each an error of one line naming the path. The per-cell files, the merged library and the macro library are then written under temporary names beside their targets and renamed only once every one of them is written, and the per-cell files of cells left out are removed last. A write that fails therefore leaves every earlier file as it was, and its message names the target file. The count of cells that ``lib`` prints is read back from the merged text. The committed samples in lib/ are rebuilt by ``make lib``, which characterises every cell of lib/cells.txt and passes ``-o lib/unripple_tt.lib``.
 
-CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and xnor2_1). ``lib --release lib/cells.txt --committed lib/unripple_tt.lib`` then writes the library of the whole release: each sample cell from its fresh database, and each other release cell as its committed per-cell file (lib/CORNER/CELL.lib), copied unchanged beside the merge. Each committed file is first read with the project's own Liberty reader. A file is refused, with one line naming the file (and the line, where there is one), when it holds anything but exactly the one cell it is named for, when a value is not a number where Liberty wants one (area, capacitances, leakage values, header figures, every index and values entry), when the area is not positive or an index does not increase, and when a table's index lengths or values rows and columns differ from its template. Its unripple_inputs_hash must then equal the hash that ``char`` would use for the cell now, from the cell's netlist, the kit's models and grids, the decks and the code. A file without the hash, or with another one, is refused with a line that names the cell and asks for it to be characterised again, so a change to the netlist of a committed cell stops the release just as it stops a sample cell. A release cell with neither source, a sample cell outside the release, and a sample cell that ``lib`` would leave out are errors, so a failed run never falls back to committed figures. signoff therefore simulates every cell of the release on each landing, and its rebuilt check holds the committed per-cell files of the sample to the fresh ones.
+CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and xnor2_1). ``lib --release lib/cells.txt --committed lib/unripple_tt.lib`` then writes the library of the whole release: each sample cell from its fresh database, and each other release cell as its committed per-cell file (lib/CORNER/CELL.lib), copied unchanged beside the merge. Each committed file is first read with the project's own Liberty reader. A file is refused, with one line naming the file (and the line, where there is one), when it holds anything but exactly the one cell it is named for, when a value is not a number where Liberty wants one (area, capacitances, leakage values, header figures, every index and values entry), when the area is not positive, and when a table names a template that the library lacks or gives its own index with another length than the template's. Each cell is then read as ``check energy`` reads a library, so a garbled when or function, an index that does not rise, and values of another shape than their index are refused in the same one-line form. Its unripple_inputs_hash must then equal the hash that ``char`` would use for the cell now, from the cell's netlist, the kit's models and grids, the decks and the code. A file without the hash, or with another one, is refused with a line that names the cell and asks for it to be characterised again, so a change to the netlist of a committed cell stops the release just as it stops a sample cell. A release cell with neither source, a sample cell outside the release, and a sample cell that ``lib`` would leave out are errors, so a failed run never falls back to committed figures. signoff therefore simulates every cell of the release on each landing, and its rebuilt check holds the committed per-cell files of the sample to the fresh ones.
 
 Macro library
 ~~~~~~~~~~~~~
@@ -240,7 +240,7 @@ Energy check
 
 After the truth table is known, and before any transient, the check makes sure that every point loads each output that an event switches, and that each output an event switches (or, for a hidden event, its input pin) has exactly one internal_power group that the event triggers. A missing group or a second one would drop or double part of the event's energy. Either failure prints one line that starts with ``energy check failed:`` and names the event, and the check exits 1. Every event of the cell is then run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and exits 1 when it misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
 
-The library is read whole before the truth table is run, and one that cannot be read is bad input, never a failed check. A syntax error, a when or function that is not a boolean expression of the cell's own pins (a when may name input pins only), a table entry that is not a number, an index that does not rise, and values that differ in shape from their index (given in the table or by its template) each stop the check with one line that names the file, the line, the cell, the pin and the group that holds the attribute, for example ``fa_1.lib:515: cell (sky130_fd_sc_hd__fa_1), pin (SUM), internal_power: when: bad boolean expression "!B&&!CIN": operand missing before '&' at column 4``. No ngspice run starts and no report is written.
+The library is read whole before the truth table is run, and one that cannot be read is bad input, never a failed check. A syntax error, a when or function that is not a boolean expression of the cell's own pins (a when may name input pins only), a table entry that is not a number, an index that does not rise, and values that differ in shape from their index each stop the check with one line that names the file, the line, the cell, the pin and the group that holds the attribute, for example ``fa_1.lib:515: cell (sky130_fd_sc_hd__fa_1), pin (SUM), internal_power: when: bad boolean expression "!B&&!CIN": operand missing before '&' at column 4``. No ngspice run starts and no report is written. The index of a table is given in the table or else by its template. The values must hold one quoted row for each point of every index but the last, each row as long as the last index, and a table without an index holds exactly one value.
 
 .. list-table::
    :header-rows: 1

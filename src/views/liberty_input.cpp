@@ -38,6 +38,60 @@ void collect_names(const LibGroup& group, CellNames& names)
     }
 }
 
+// a fault at a line of the file, after the groups around it
+struct Place {
+    const std::string& origin;
+    std::string groups;
+
+    [[noreturn]] void fail(int line, const std::string& what) const
+    {
+        throw Error(origin + ":" + std::to_string(line) + ": " + (groups.empty() ? "" : groups + ": ") + what);
+    }
+};
+
+// entry by entry, so that the message names the bad entry and not the whole row
+std::vector<double> numbers(const LibAttr& attr, const std::string& text, const std::string& row, const Place& place)
+{
+    std::vector<double> result;
+    size_t start = 0, entry = 1;
+    while (true) {
+        size_t comma = text.find(',', start);
+        std::string part = trim(text.substr(start, comma == std::string::npos ? comma : comma - start));
+        std::string where = attr.name + row + ", entry " + std::to_string(entry);
+        if (part.empty() && (comma != std::string::npos || entry > 1))
+            place.fail(attr.line, where + " is empty");
+        for (const std::string& word : split_words(part)) {
+            double value = 0;
+            if (!read_double(word, value))
+                place.fail(attr.line, where + " '" + part + "' is not a number");
+            result.push_back(value);
+        }
+        if (comma == std::string::npos)
+            return result;
+        start = comma + 1;
+        ++entry;
+    }
+}
+
+std::vector<double> index_points(const LibAttr& attr, const Place& place)
+{
+    std::string text;
+    for (const std::string& value : attr.values)
+        text += (text.empty() ? "" : ", ") + value;
+    std::vector<double> points = numbers(attr, text, "", place);
+    if (points.empty())
+        place.fail(attr.line, attr.name + " is empty");
+    for (size_t i = 1; i < points.size(); ++i)
+        if (!(points[i] > points[i - 1]))
+            place.fail(attr.line, attr.name + " does not rise at point " + std::to_string(i + 1));
+    return points;
+}
+
+std::string counted(size_t count, const std::string& noun)
+{
+    return std::to_string(count) + " " + noun + (count == 1 ? "" : "s");
+}
+
 class Checker {
 public:
     Checker(const LibGroup& library, const std::string& origin, const CellNames& names)
@@ -64,57 +118,17 @@ private:
     const CellNames& names_;
     std::vector<const LibGroup*> path_;
 
-    [[noreturn]] void fail(int line, const std::string& what) const
-    {
-        std::string where;
-        for (const LibGroup* group : path_) {
-            where += where.empty() ? "" : ", ";
-            where += group->type + (group->args.empty() ? "" : " (" + group->args.front() + ")");
-        }
-        throw Error(origin_ + ":" + std::to_string(line) + ": " + where + ": " + what);
-    }
+    Place place() const { return {origin_, liberty_groups(path_)}; }
 
-    void expression(const LibAttr& attr)
+    void expression(const LibAttr& attr) const
     {
         if (attr.values.size() != 1)
-            fail(attr.line, attr.name + " holds " + std::to_string(attr.values.size()) + " values, not one");
+            place().fail(attr.line, attr.name + " holds " + std::to_string(attr.values.size()) + " values, not one");
         try {
             eval_bool(attr.values.front(), attr.name == "when" ? names_.inputs : names_.all);
         } catch (const Error& error) {
-            fail(attr.line, attr.name + ": " + error.what());
+            place().fail(attr.line, attr.name + ": " + error.what());
         }
-    }
-
-    // entry by entry, so that the message names the bad entry and not the whole row
-    std::vector<double> numbers(const LibAttr& attr, const std::string& text, const std::string& row) const
-    {
-        std::vector<double> result;
-        size_t start = 0, entry = 1;
-        while (true) {
-            size_t comma = text.find(',', start);
-            std::string part = trim(text.substr(start, comma == std::string::npos ? comma : comma - start));
-            std::string where = attr.name + row + ", entry " + std::to_string(entry);
-            if (part.empty() && (comma != std::string::npos || entry > 1))
-                fail(attr.line, where + " is empty");
-            for (const std::string& word : split_words(part)) {
-                double value = 0;
-                if (!read_double(word, value))
-                    fail(attr.line, where + " '" + part + "' is not a number");
-                result.push_back(value);
-            }
-            if (comma == std::string::npos)
-                return result;
-            start = comma + 1;
-            ++entry;
-        }
-    }
-
-    std::vector<double> joined(const LibAttr& attr) const
-    {
-        std::string text;
-        for (const std::string& value : attr.values)
-            text += (text.empty() ? "" : ", ") + value;
-        return numbers(attr, text, "");
     }
 
     // from the table itself, or else from its template
@@ -131,50 +145,60 @@ private:
         return nullptr;
     }
 
-    void table(const LibGroup& group)
+    // one quoted row for each point of every index but the last, each as long as the last
+    void table(const LibGroup& group) const
     {
+        Place where = place();
         std::vector<size_t> sizes;
-        for (int k = 1; const LibAttr* attr = index(group, "index_" + std::to_string(k)); ++k) {
-            std::vector<double> points = joined(*attr);
-            if (points.empty())
-                fail(attr->line, attr->name + " is empty");
-            for (size_t i = 1; i < points.size(); ++i)
-                if (!(points[i] > points[i - 1]))
-                    fail(attr->line, attr->name + " does not rise at point " + std::to_string(i + 1));
-            sizes.push_back(points.size());
-        }
+        for (int k = 1; const LibAttr* attr = index(group, "index_" + std::to_string(k)); ++k)
+            sizes.push_back(index_points(*attr, where).size());
+        size_t rows = 1, columns = sizes.empty() ? 1 : sizes.back();
+        for (size_t d = 0; d + 1 < sizes.size(); ++d)
+            rows *= sizes[d];
 
         const LibAttr& values = *group.find("values");
-        std::vector<size_t> rows;
+        std::vector<size_t> counts;
         size_t total = 0;
         for (const std::string& row : values.values) {
-            std::string name = values.values.size() > 1 ? " row " + std::to_string(rows.size() + 1) : "";
-            rows.push_back(numbers(values, row, name).size());
-            total += rows.back();
+            std::string name = values.values.size() > 1 ? " row " + std::to_string(counts.size() + 1) : "";
+            counts.push_back(numbers(values, row, name, where).size());
+            total += counts.back();
         }
         if (total == 0)
-            fail(values.line, "values holds no number");
-        if (sizes.empty())
-            return;
+            where.fail(values.line, "values holds no number");
 
-        size_t expected = 1;
-        for (size_t size : sizes)
-            expected *= size;
-        size_t columns = sizes.back();
-        bool shaped = total == expected;
-        if (rows.size() > 1)
-            for (size_t row : rows)
-                shaped = shaped && row == columns;
-        if (!shaped) {
-            std::string shape;
-            for (size_t size : sizes)
-                shape += (shape.empty() ? "" : " by ") + std::to_string(size);
-            fail(values.line, "values holds " + std::to_string(total) + " numbers in " + std::to_string(rows.size()) +
-                                  " rows, where the index is " + shape);
+        bool shaped = counts.size() == rows;
+        for (size_t count : counts)
+            shaped = shaped && count == columns;
+        if (shaped)
+            return;
+        std::string shape = "a table without an index holds one value";
+        if (!sizes.empty()) {
+            shape = "the index is ";
+            for (size_t d = 0; d < sizes.size(); ++d)
+                shape += (d == 0 ? "" : " by ") + std::to_string(sizes[d]);
+            shape += ", so " + counted(rows, "row") + " of " + std::to_string(columns);
         }
+        where.fail(values.line, "values holds " + counted(total, "number") + " in " + counted(counts.size(), "row") +
+                                    ", where " + shape);
     }
 };
 
+}
+
+std::string liberty_groups(const std::vector<const LibGroup*>& path)
+{
+    std::string text;
+    for (const LibGroup* group : path) {
+        text += text.empty() ? "" : ", ";
+        text += group->type + (group->args.empty() ? "" : " (" + group->args.front() + ")");
+    }
+    return text;
+}
+
+std::vector<double> read_liberty_index(const LibAttr& index, const std::string& origin, const std::string& groups)
+{
+    return index_points(index, {origin, groups});
 }
 
 void check_liberty_cell(const LibGroup& library, const LibGroup& cell, const std::string& origin)

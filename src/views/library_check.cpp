@@ -1,9 +1,9 @@
 #include "views/library_check.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "views/liberty_input.h"
 #include "views/liberty_writer.h"
 
-#include <algorithm>
 #include <map>
 #include <set>
 #include <vector>
@@ -27,11 +27,6 @@ const std::set<std::string> table_groups = {"cell_rise",   "cell_fall",  "rise_t
 
 const std::vector<std::string> index_names = {"index_1", "index_2", "index_3"};
 
-std::string describe(const LibGroup& group)
-{
-    return group.args.empty() ? group.type : group.type + " (" + group.args.front() + ")";
-}
-
 class Checker {
 public:
     explicit Checker(const std::string& origin) : origin_(origin) {}
@@ -40,26 +35,52 @@ public:
     {
         if (top.type != "library")
             fail(top.line, "the top group is '" + top.type + "', not a library");
-        for (const LibGroup& group : top.groups) {
-            const std::string tail = "_template";
-            bool is_template = group.type.size() > tail.size() &&
-                               group.type.compare(group.type.size() - tail.size(), tail.size(), tail) == 0;
-            if (!is_template)
-                continue;
-            if (group.args.size() != 1)
-                fail(group.line, group.type + " without one name");
-            templates_[group.args.front()] = &group;
-        }
-        check(top);
+        for (const LibGroup& group : top.groups)
+            if (is_template(group))
+                add_template(group);
+
+        attributes(top);
+        for (const LibGroup& group : top.groups)
+            check(group);
+        for (const LibGroup* cell : top.children("cell"))
+            check_liberty_cell(top, *cell, origin_);
     }
 
 private:
     const std::string& origin_;
     std::map<std::string, const LibGroup*> templates_;
+    std::vector<const LibGroup*> path_;
 
     [[noreturn]] void fail(int line, const std::string& what) const
     {
-        throw Error(origin_ + ":" + std::to_string(line) + ": " + what);
+        std::string groups = liberty_groups(path_);
+        throw Error(origin_ + ":" + std::to_string(line) + ": " + (groups.empty() ? "" : groups + ": ") + what);
+    }
+
+    static bool is_template(const LibGroup& group)
+    {
+        const std::string tail = "_template";
+        return group.type.size() > tail.size() &&
+               group.type.compare(group.type.size() - tail.size(), tail.size(), tail) == 0;
+    }
+
+    void add_template(const LibGroup& group)
+    {
+        if (group.args.size() != 1)
+            fail(group.line, group.type + " without one name");
+        path_.push_back(&group);
+        if (!group.has("variable_1"))
+            fail(group.line, "the template has no variable_1");
+        for (const std::string& name : index_names)
+            if (const LibAttr* index = group.find(name))
+                points(*index);
+        path_.pop_back();
+        templates_[group.args.front()] = &group;
+    }
+
+    size_t points(const LibAttr& index) const
+    {
+        return read_liberty_index(index, origin_, liberty_groups(path_)).size();
     }
 
     double number(const std::string& text, int line, const std::string& what) const
@@ -70,57 +91,18 @@ private:
         return value;
     }
 
-    // each quoted argument is one row of comma-separated numbers
-    std::vector<std::vector<double>> rows(const LibAttr& attr) const
-    {
-        std::vector<std::vector<double>> result;
-        for (const std::string& row : attr.values) {
-            std::vector<double> entries;
-            size_t start = 0;
-            while (true) {
-                size_t comma = row.find(',', start);
-                std::string entry = trim(row.substr(start, comma == std::string::npos ? std::string::npos : comma - start));
-                if (entry.empty())
-                    fail(attr.line, "empty entry in " + attr.name);
-                entries.push_back(number(entry, attr.line, attr.name + " entry"));
-                if (comma == std::string::npos)
-                    break;
-                start = comma + 1;
-            }
-            result.push_back(entries);
-        }
-        if (result.empty())
-            fail(attr.line, attr.name + " has no entries");
-        return result;
-    }
-
-    std::vector<double> index(const LibAttr& attr) const
-    {
-        std::vector<std::vector<double>> list = rows(attr);
-        if (list.size() != 1)
-            fail(attr.line, attr.name + " is " + std::to_string(list.size()) + " quoted lists instead of one");
-        for (size_t i = 1; i < list[0].size(); ++i)
-            if (!(list[0][i] > list[0][i - 1]))
-                fail(attr.line, attr.name + " does not increase at entry " + std::to_string(i + 1));
-        return list[0];
-    }
-
-    void check(const LibGroup& group) const
+    void attributes(const LibGroup& group) const
     {
         std::set<std::string> simple;
         for (const LibAttr& attr : group.attrs) {
             if (!attr.complex && !simple.insert(attr.name).second)
-                fail(attr.line, attr.name + " is given twice in " + describe(group));
+                fail(attr.line, attr.name + " is given twice");
             if (numeric_attributes.count(attr.name)) {
                 if (attr.complex || attr.values.size() != 1)
                     fail(attr.line, attr.name + " must be a simple attribute with one value");
                 double value = number(attr.values.front(), attr.line, attr.name);
                 if (attr.name == "area" && !(value > 0))
                     fail(attr.line, "area is not positive: " + trim(attr.values.front()));
-            } else if (attr.name == "values") {
-                rows(attr);
-            } else if (std::find(index_names.begin(), index_names.end(), attr.name) != index_names.end()) {
-                index(attr);
             } else if (attr.name == "capacitive_load_unit") {
                 if (attr.values.size() != 2)
                     fail(attr.line, "capacitive_load_unit needs a value and a unit");
@@ -131,62 +113,53 @@ private:
                 number(attr.values[1], attr.line, "voltage_map of " + attr.values[0]);
             }
         }
+    }
+
+    void check(const LibGroup& group)
+    {
+        path_.push_back(&group);
+        attributes(group);
         if (table_groups.count(group.type) || group.has("values"))
             table(group);
         for (const LibGroup& child : group.groups)
             check(child);
+        path_.pop_back();
     }
 
-    // index lengths from the table, or from its template where the table has none, and
-    // values as rows over every index but the last
+    // a template that the library defines, with a variable for each index the table gives and
+    // an index of the same length; check_liberty_cell reads the numbers and the values' shape
     void table(const LibGroup& group) const
     {
         if (group.args.size() != 1)
-            fail(group.line, group.type + " names no template");
+            fail(group.line, "the table names no template");
+        if (!group.has("values"))
+            fail(group.line, "the table has no values");
         const std::string& name = group.args.front();
-        const LibAttr* values = group.find("values");
-        if (!values)
-            fail(group.line, describe(group) + " has no values");
+        if (name == "scalar")
+            return;
+        auto found = templates_.find(name);
+        if (found == templates_.end())
+            fail(group.line, "the library defines no template " + name);
 
-        std::vector<size_t> lengths;
-        if (name != "scalar") {
-            auto found = templates_.find(name);
-            if (found == templates_.end())
-                fail(group.line, describe(group) + " names a template that the library does not define");
-            const LibGroup& base = *found->second;
-            for (size_t d = 0; d < index_names.size(); ++d) {
-                const LibAttr* own = group.find(index_names[d]);
-                const LibAttr* shared = base.find(index_names[d]);
-                if (!base.has("variable_" + std::to_string(d + 1))) {
-                    if (own)
-                        fail(own->line, index_names[d] + " of a table whose template " + name + " has no variable_" +
-                                            std::to_string(d + 1));
-                    break;
-                }
-                if (!own && !shared)
-                    fail(group.line, describe(group) + " and its template have no " + index_names[d]);
-                size_t length = index(own ? *own : *shared).size();
-                if (own && shared && length != index(*shared).size())
-                    fail(own->line, index_names[d] + " has " + std::to_string(length) + " entries where template " +
-                                        name + " has " + std::to_string(index(*shared).size()));
-                lengths.push_back(length);
+        const LibGroup& base = *found->second;
+        for (size_t d = 0; d < index_names.size(); ++d) {
+            const std::string& index = index_names[d];
+            const LibAttr* own = group.find(index);
+            const LibAttr* shared = base.find(index);
+            if (!base.has("variable_" + std::to_string(d + 1))) {
+                if (own)
+                    fail(own->line, index + " where template " + name + " has no variable_" + std::to_string(d + 1));
+                break;
             }
-            if (lengths.empty())
-                fail(base.line, "template " + name + " has no variable_1");
+            if (!own && !shared)
+                fail(group.line, "neither the table nor template " + name + " has " + index);
+            if (!own || !shared)
+                continue;
+            size_t length = points(*own), expected = points(*shared);
+            if (length != expected)
+                fail(own->line, index + " has " + std::to_string(length) + " entries where template " + name +
+                                    " has " + std::to_string(expected));
         }
-
-        size_t expected_rows = 1, expected_columns = lengths.empty() ? 1 : lengths.back();
-        for (size_t d = 0; d + 1 < lengths.size(); ++d)
-            expected_rows *= lengths[d];
-        std::vector<std::vector<double>> table_rows = rows(*values);
-        if (table_rows.size() != expected_rows)
-            fail(values->line, describe(group) + " has " + std::to_string(table_rows.size()) +
-                                   " values rows where its template gives " + std::to_string(expected_rows));
-        for (size_t row = 0; row < table_rows.size(); ++row)
-            if (table_rows[row].size() != expected_columns)
-                fail(values->line, describe(group) + " has " + std::to_string(table_rows[row].size()) +
-                                       " values in row " + std::to_string(row + 1) + " where its template gives " +
-                                       std::to_string(expected_columns));
     }
 };
 

@@ -158,6 +158,17 @@ Edit edit_after(const std::string& text, const std::string& path, const std::str
     return {edited, path + ":" + std::to_string(line_at(text, start)) + ":"};
 }
 
+// the message of each edit, which must start at the edited line and go on with then
+std::vector<std::string> refused_at(Release& release, const std::vector<Edit>& edits, const std::string& then = "")
+{
+    std::vector<std::string> messages;
+    for (const Edit& edit : edits) {
+        messages.push_back(release.refused(edit.text));
+        EXPECT_EQ(messages.back().rfind(edit.location + then, 0), 0u) << messages.back();
+    }
+    return messages;
+}
+
 // the kit's sky130A with a copy of the cell library's SPICE that a test may edit; every other
 // folder is a link into the installed kit, which is never written
 std::string kit_copy(const std::string& root)
@@ -249,10 +260,7 @@ TEST(LibRelease, ValueThatIsNotANumberIsRefused)
         edit_after(text, path, "          values (\"", "- 3.7536"),
         edit_after(text, path, "    index_2 (\"", "GARBAGE"),
     };
-    for (const Edit& edit : edits) {
-        std::string message = release.refused(edit.text);
-        EXPECT_EQ(message.rfind(edit.location, 0), 0u) << message;
-    }
+    refused_at(release, edits);
 
     // a number in another form is still a number
     size_t area = text.find("    area : ") + 11;
@@ -294,6 +302,21 @@ TEST(LibRelease, TableOfAnotherShapeThanItsTemplateIsRefused)
     std::string message = release.refused(replaced(text, "    index_1 (\"1, 2\");", "    index_1 (\"1, 2, 3\");"));
     EXPECT_EQ(message.rfind(path + ":", 0), 0u) << message;
     EXPECT_NE(message.find("template"), std::string::npos) << message;
+}
+
+TEST(LibRelease, CommittedFileWithAGarbledWhenOrFunctionIsRefused)
+{
+    Release release;
+    const std::string& text = release.nand2_text;
+    const std::string& path = release.nand2_file;
+    std::vector<Edit> edits = {
+        edit_after(text, path, "      when : \"", "!A&&A"),
+        edit_after(text, path, "      when : \"", "!Y"),
+        edit_after(text, path, "      function : \"", "(!A&)", 4),
+    };
+    for (const std::string& message : refused_at(release, edits, " cell (" + nand2 + "), "))
+        EXPECT_TRUE(message.find(": when: ") != std::string::npos || message.find(": function: ") != std::string::npos)
+            << message;
 }
 
 // the checker against every library that lib has committed, so that it refuses nothing lib writes

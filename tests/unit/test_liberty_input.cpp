@@ -60,6 +60,12 @@ void expect_start(const std::string& message, const std::string& start)
     EXPECT_EQ(message.rfind(start, 0), 0u) << "expected '" << start << "' at the start of: " << message;
 }
 
+// a table of the inv's timing arc, its lines indented as lib writes them
+std::string cell_rise(const std::string& template_name, const std::string& lines)
+{
+    return "        cell_rise (" + template_name + ") {\n          " + lines + "\n        }\n";
+}
+
 std::string small_library(const std::string& table)
 {
     return "library (small) {\n"
@@ -182,27 +188,30 @@ TEST(LibertyInput, TableOfAnotherShapeThanItsIndexFails)
 
 TEST(LibertyInput, TableTakesItsIndexFromItsTemplate)
 {
-    std::string good = "        cell_rise (grid_2x3) {\n"
-                       "          values (\"1, 2, 3\", \"4, 5, 6\");\n"
-                       "        }\n";
-    EXPECT_EQ(fault(small_library(good), "inv"), "");
-
-    std::string short_row = "        cell_rise (grid_2x3) {\n"
-                            "          values (\"1, 2, 3\", \"4, 5\");\n"
-                            "        }\n";
-    expect_start(fault(small_library(short_row), "inv"), "copy.lib:18: cell (inv), pin (Y), timing, cell_rise (grid_2x3): ");
+    EXPECT_EQ(fault(small_library(cell_rise("grid_2x3", "values (\"1, 2, 3\", \"4, 5, 6\");")), "inv"), "");
+    expect_start(fault(small_library(cell_rise("grid_2x3", "values (\"1, 2, 3\", \"4, 5\");")), "inv"),
+                 "copy.lib:18: cell (inv), pin (Y), timing, cell_rise (grid_2x3): ");
 
     // the table's own index overrides the template's
-    std::string own = "        cell_rise (grid_2x3) {\n"
-                      "          index_2 (\"0.001, 0.01\");\n"
-                      "          values (\"1, 2\", \"4, 5\");\n"
-                      "        }\n";
-    EXPECT_EQ(fault(small_library(own), "inv"), "");
-    std::string other = "        cell_rise (grid_2x3) {\n"
-                        "          index_2 (\"0.001, 0.01\");\n"
-                        "          values (\"1, 2, 3\", \"4, 5, 6\");\n"
-                        "        }\n";
-    expect_start(fault(small_library(other), "inv"), "copy.lib:19: cell (inv), pin (Y), timing, cell_rise (grid_2x3): ");
+    std::string own = "index_2 (\"0.001, 0.01\");\n          ";
+    EXPECT_EQ(fault(small_library(cell_rise("grid_2x3", own + "values (\"1, 2\", \"4, 5\");")), "inv"), "");
+    expect_start(fault(small_library(cell_rise("grid_2x3", own + "values (\"1, 2, 3\", \"4, 5, 6\");")), "inv"),
+                 "copy.lib:19: cell (inv), pin (Y), timing, cell_rise (grid_2x3): ");
+}
+
+TEST(LibertyInput, TableHoldsOneRowForEachPointOfItsFirstIndex)
+{
+    // the right count of numbers in one row, or in three rows of two
+    for (const char* values : {"\"1, 2, 3, 4, 5, 6\"", "\"1, 2\", \"3, 4\", \"5, 6\""}) {
+        std::string message = fault(small_library(cell_rise("grid_2x3", "values (" + std::string(values) + ");")), "inv");
+        expect_start(message, "copy.lib:18: cell (inv), pin (Y), timing, cell_rise (grid_2x3): values holds 6 numbers");
+        EXPECT_NE(message.find("so 2 rows of 3"), std::string::npos) << message;
+    }
+
+    // a table without an index holds exactly one value
+    EXPECT_EQ(fault(small_library(cell_rise("scalar", "values (\"0.5\");")), "inv"), "");
+    expect_start(fault(small_library(cell_rise("scalar", "values (\"0.5, 0.6\");")), "inv"),
+                 "copy.lib:18: cell (inv), pin (Y), timing, cell_rise (scalar): ");
 }
 
 TEST(LibertyInput, SyntaxErrorNamesFileLineAndOpenGroups)

@@ -40,6 +40,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_fanout_load : 1;
+  define (unripple_inputs_hash, cell, string);
   lu_table_template ("unripple_delay_9x7") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -54,6 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__buf_1") {
     area : 3.7536;
+    unripple_inputs_hash : "7d6587256981aca47d2ea21ed55fb3cafccaae3d59196b70485cae08bf3f1f0b";
     cell_leakage_power : 0.0027908136;
     leakage_power () {
       value : 0.00279078732;
@@ -85,9 +87,9 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0016404898;
+      capacitance : 0.00164050591;
       rise_capacitance : 0.00164045878;
-      fall_capacitance : 0.00164052082;
+      fall_capacitance : 0.00164055303;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -101,28 +103,28 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
         rise_power (unripple_power_9x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-          values ("0.00256127952, 0.00276034995, 0.00297907465, 0.00309281858, 0.0030932401, 0.00298557368, 0.00275024722", \
-            "0.00236445489, 0.00253244619, 0.00274004998, 0.0028837399, 0.00291400851, 0.0028338717, 0.00261416165", \
-            "0.00211095524, 0.00224339521, 0.00242459295, 0.00260631243, 0.00269183909, 0.00264943653, 0.00246218321", \
-            "0.00194793582, 0.00204667591, 0.0021887375, 0.00236378681, 0.0025072795, 0.00251516996, 0.00236550578", \
-            "0.00198463783, 0.0020462912, 0.00215560956, 0.0023263024, 0.0024389438, 0.00251304235, 0.00238603811", \
-            "0.00216781737, 0.00222491706, 0.0023033589, 0.00243771218, 0.00257579677, 0.00262058993, 0.00256380576", \
-            "0.00240610525, 0.00245612186, 0.00251881706, 0.00262983282, 0.00286934142, 0.00281095149, 0.00277771013", \
-            "0.00306350047, 0.00309771103, 0.00314579303, 0.00323838258, 0.00338368212, 0.00344836312, 0.00331406641", \
-            "0.00380258603, 0.00381740142, 0.00387477712, 0.00391553654, 0.00407664905, 0.00432502211, 0.0038829653");
+          values ("0.00256127967, 0.00276034997, 0.00297907538, 0.00309281951, 0.00309324133, 0.00298557678, 0.00274981645", \
+            "0.00236445765, 0.00253244658, 0.00274004531, 0.00288373665, 0.00291400987, 0.00283614519, 0.00261089345", \
+            "0.00211095541, 0.0022433955, 0.00242459304, 0.00260658037, 0.00269184208, 0.00265014979, 0.00246532423", \
+            "0.0019479361, 0.00204667624, 0.00218873322, 0.00236378743, 0.00250728155, 0.00251514495, 0.00236773882", \
+            "0.00198463849, 0.00204629338, 0.0021556101, 0.00232629317, 0.00243888875, 0.00251304527, 0.00241404008", \
+            "0.00216781625, 0.00222491759, 0.00230336597, 0.00243773735, 0.00257573915, 0.0026205281, 0.00255853057", \
+            "0.00240611084, 0.00245612226, 0.00251881442, 0.00262983403, 0.0028693447, 0.00281094531, 0.00277760491", \
+            "0.003063501, 0.0030977109, 0.00314579423, 0.00323838327, 0.00338368415, 0.00344836806, 0.00331407742", \
+            "0.00380257083, 0.00381740201, 0.00387477738, 0.00391554227, 0.00407665172, 0.00432502821, 0.00388306349");
         }
         fall_power (unripple_power_9x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-          values ("0.00774990073, 0.00794357275, 0.0081409617, 0.00824402303, 0.00828054712, 0.00829128534, 0.00829519303", \
-            "0.00757691293, 0.00775778422, 0.00794799979, 0.00806042088, 0.00810261284, 0.00811621776, 0.00812071373", \
-            "0.00740427307, 0.00756101627, 0.0077526416, 0.00789384548, 0.00796075523, 0.00798635583, 0.00799567729", \
-            "0.00728566599, 0.00741010072, 0.00759642022, 0.00777534376, 0.00788532484, 0.00793463203, 0.00795646609", \
-            "0.0073378579, 0.00742982692, 0.00759006121, 0.0077803453, 0.00793058099, 0.00801129229, 0.00804844195", \
-            "0.00752663212, 0.0075929123, 0.00773259318, 0.00791653446, 0.00808483425, 0.00818630534, 0.0082351161", \
-            "0.00776418631, 0.00781156114, 0.00793092039, 0.00810968914, 0.00828467296, 0.00840021598, 0.00845809821", \
-            "0.00839458165, 0.00841415544, 0.00849918077, 0.00865845054, 0.00883641314, 0.0089727016, 0.00904799818", \
-            "0.00909189416, 0.00908934959, 0.00914880328, 0.00929094989, 0.0094645862, 0.00961235617, 0.00969569643");
+          values ("0.00774994842, 0.00794343964, 0.00814095993, 0.00824402163, 0.00828054957, 0.00829128665, 0.00829519514", \
+            "0.00757696129, 0.00775760731, 0.00794783294, 0.0080604211, 0.00810261348, 0.00811621845, 0.00812071583", \
+            "0.0074042733, 0.00756061623, 0.00775262187, 0.00789384668, 0.00796075582, 0.00798635703, 0.00799567953", \
+            "0.00728566611, 0.00741011498, 0.00759642011, 0.00777534729, 0.00788531866, 0.00793463329, 0.0079564682", \
+            "0.00733785973, 0.00742982744, 0.00759006419, 0.00778034597, 0.00793057796, 0.0080112935, 0.00804844445", \
+            "0.00752663263, 0.00759291285, 0.00773259388, 0.00791653524, 0.00808483529, 0.00818630685, 0.00823511874", \
+            "0.00776417866, 0.00781156142, 0.00793092118, 0.00810969012, 0.00828467404, 0.00840021754, 0.00845810094", \
+            "0.00839513829, 0.00841415892, 0.00849918329, 0.00865845181, 0.0088364147, 0.0089726868, 0.00904800182", \
+            "0.00909190794, 0.00908935623, 0.00914889007, 0.0092909507, 0.00946458828, 0.00961235812, 0.0096956995");
         }
       }
       timing () {
@@ -132,54 +134,54 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
         cell_rise (unripple_delay_9x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-          values ("0.0348577113, 0.0432115623, 0.0624351822, 0.108361571, 0.222729416, 0.510846725, 1.23837894", \
-            "0.0394281406, 0.0476255219, 0.0667523205, 0.112859475, 0.227257866, 0.515555719, 1.2436575", \
-            "0.0489495743, 0.057019327, 0.0760470096, 0.122266765, 0.236987535, 0.525234927, 1.25355921", \
-            "0.0620158175, 0.0701947979, 0.0892765741, 0.135606133, 0.250584608, 0.539119889, 1.26754339", \
-            "0.0768676779, 0.0855609265, 0.104566195, 0.150819934, 0.26600908, 0.554895035, 1.28330037", \
-            "0.0835726724, 0.0932615616, 0.112695194, 0.158672694, 0.274054614, 0.563066773, 1.29075398", \
-            "0.0849178202, 0.0957035101, 0.115898731, 0.161854717, 0.27708236, 0.565873028, 1.29435736", \
-            "0.0778535584, 0.0909412575, 0.113534171, 0.159771286, 0.274633833, 0.563968433, 1.29216739", \
-            "0.0630703131, 0.0779218311, 0.103299977, 0.150587954, 0.26532271, 0.554408704, 1.28252343");
+          values ("0.0348577131, 0.043211555, 0.0624351831, 0.108361558, 0.222729418, 0.510846757, 1.23835541", \
+            "0.0394280977, 0.0476255206, 0.0667521727, 0.11285949, 0.227257868, 0.515459445, 1.24373701", \
+            "0.0489495748, 0.0570193278, 0.0760470102, 0.122260611, 0.236987555, 0.525178476, 1.25343047", \
+            "0.0620158177, 0.0701947997, 0.0892766436, 0.135606136, 0.250584562, 0.539121796, 1.26754248", \
+            "0.076867691, 0.0855609411, 0.104566197, 0.150820259, 0.266008747, 0.55489505, 1.28326688", \
+            "0.0835727441, 0.0932615658, 0.11269517, 0.158672606, 0.274054145, 0.563068854, 1.29110752", \
+            "0.0849177569, 0.0957035169, 0.115898673, 0.161854721, 0.277082357, 0.565873005, 1.29434238", \
+            "0.0778535595, 0.0909411923, 0.11353404, 0.159771285, 0.274633849, 0.563968452, 1.29216755", \
+            "0.0630698623, 0.0779218364, 0.103299664, 0.150587985, 0.265322719, 0.55440863, 1.28252362");
         }
         rise_transition (unripple_delay_9x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-          values ("0.0136433132, 0.0234701267, 0.0488991132, 0.113442223, 0.276575091, 0.688034763, 1.7294699", \
-            "0.0136625572, 0.0235141586, 0.0488949878, 0.113337038, 0.276369864, 0.687843452, 1.72742085", \
-            "0.0140282197, 0.0236912575, 0.048954788, 0.113323282, 0.276618883, 0.688235112, 1.7271393", \
-            "0.0152331783, 0.0245767681, 0.049525549, 0.113671665, 0.276535522, 0.687972271, 1.72868344", \
-            "0.0182936534, 0.0266955615, 0.0503181038, 0.114278257, 0.27711553, 0.688709273, 1.7293363", \
-            "0.0218841552, 0.0297992719, 0.0516868267, 0.114499331, 0.277785363, 0.689721364, 1.7297735", \
-            "0.0251523115, 0.0330136855, 0.0534692327, 0.114876903, 0.278140836, 0.690746397, 1.73000882", \
-            "0.0315038656, 0.0399488889, 0.0588650657, 0.116567598, 0.278239021, 0.690241863, 1.72965694", \
-            "0.0371563552, 0.0460609279, 0.064918536, 0.118982947, 0.27892693, 0.691799684, 1.73461987");
+          values ("0.0136433091, 0.0234700951, 0.0488991007, 0.113442221, 0.276575083, 0.68803469, 1.7294501", \
+            "0.0136624733, 0.0235141568, 0.0488945222, 0.113336891, 0.276369862, 0.688160821, 1.7274482", \
+            "0.0140282187, 0.0236912568, 0.04895478, 0.113358256, 0.276618887, 0.688338465, 1.72788077", \
+            "0.0152331779, 0.0245767668, 0.0495250675, 0.113671663, 0.276533039, 0.687965392, 1.72815192", \
+            "0.0182936785, 0.0266956173, 0.0503181029, 0.114278426, 0.277115216, 0.688709235, 1.72942678", \
+            "0.0218839001, 0.029799282, 0.0516867944, 0.114499355, 0.277784765, 0.689728737, 1.72869904", \
+            "0.0251522966, 0.0330136901, 0.0534685211, 0.114876901, 0.278140855, 0.69074886, 1.73001796", \
+            "0.0315039072, 0.0399489409, 0.0588683526, 0.116567583, 0.27823902, 0.690241841, 1.72965636", \
+            "0.0371562283, 0.046060986, 0.0649199582, 0.118983041, 0.27892693, 0.691799889, 1.73460577");
         }
         cell_fall (unripple_delay_9x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-          values ("0.0446118332, 0.0499851727, 0.06041395, 0.0821816325, 0.133615959, 0.262613228, 0.588492324", \
-            "0.0499003818, 0.0552367239, 0.0656584384, 0.087409854, 0.138854422, 0.267853685, 0.593790695", \
-            "0.0634129702, 0.0687063937, 0.0791260117, 0.100933606, 0.152430542, 0.281522939, 0.607387619", \
-            "0.0922902749, 0.097909774, 0.10879905, 0.130934736, 0.182537601, 0.311630217, 0.637555747", \
-            "0.13953835, 0.146497343, 0.158715289, 0.182273069, 0.234957041, 0.364174571, 0.689984883", \
-            "0.180610208, 0.188818105, 0.202775323, 0.227651251, 0.28071316, 0.410704392, 0.736480837", \
-            "0.215308209, 0.224438971, 0.239958312, 0.266275199, 0.31989903, 0.449768466, 0.776088168", \
-            "0.283682154, 0.294539253, 0.312882296, 0.342525635, 0.39774288, 0.527381038, 0.854095665", \
-            "0.343946676, 0.356118386, 0.376659266, 0.409279181, 0.466529059, 0.596245448, 0.922589122");
+          values ("0.0446102682, 0.0499836764, 0.0604139355, 0.0821815259, 0.133615863, 0.262613025, 0.588492318", \
+            "0.0499001818, 0.055233647, 0.0656581833, 0.0874098318, 0.138854419, 0.267853541, 0.593790708", \
+            "0.0634129707, 0.0687048547, 0.0791259633, 0.100933554, 0.152430537, 0.281522941, 0.607387633", \
+            "0.09229029, 0.0979097517, 0.108799051, 0.130934677, 0.18253779, 0.311630166, 0.63755548", \
+            "0.139538377, 0.146497347, 0.158715306, 0.182273072, 0.234957028, 0.364174641, 0.689984773", \
+            "0.180610212, 0.188818068, 0.202775327, 0.227651256, 0.280713164, 0.410704397, 0.736480854", \
+            "0.215308631, 0.224439033, 0.239958319, 0.266275205, 0.319899034, 0.449768465, 0.776088077", \
+            "0.283723534, 0.294539135, 0.312882323, 0.342525637, 0.397742892, 0.527381302, 0.854094591", \
+            "0.343946571, 0.3561182, 0.376652991, 0.40927895, 0.466529065, 0.596245465, 0.922589117");
         }
         fall_transition (unripple_delay_9x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-          values ("0.0094244062, 0.0137092826, 0.0238316884, 0.049324316, 0.115812809, 0.286364118, 0.718933738", \
-            "0.00943162968, 0.0137629535, 0.0239475929, 0.0493730971, 0.115830904, 0.286361247, 0.718808396", \
-            "0.0094979665, 0.0138361552, 0.023967137, 0.0494044274, 0.115856765, 0.286445454, 0.718706268", \
-            "0.0111456799, 0.0152755619, 0.0251166225, 0.0498751891, 0.115926028, 0.286350584, 0.718677762", \
-            "0.015592465, 0.0196810354, 0.028848539, 0.0528220613, 0.117488976, 0.286686297, 0.719015727", \
-            "0.0196839009, 0.0241913823, 0.0330728236, 0.055617184, 0.11906253, 0.287728009, 0.718537842", \
-            "0.0230069586, 0.027873616, 0.0370764025, 0.0585970479, 0.120225954, 0.288510192, 0.71971014", \
-            "0.029006638, 0.0347432538, 0.0448362694, 0.0653918108, 0.123336726, 0.289601236, 0.720462569", \
-            "0.0338936042, 0.0402630755, 0.0511323249, 0.0716372652, 0.127050202, 0.290468441, 0.72127127");
+          values ("0.00941139797, 0.0136894723, 0.0238317017, 0.0493231213, 0.115814739, 0.286364026, 0.718933708", \
+            "0.00943291313, 0.0137527641, 0.0239562533, 0.0493730351, 0.115831012, 0.286361329, 0.718808761", \
+            "0.0094979644, 0.0138251857, 0.0239696053, 0.0494052712, 0.115856834, 0.28644544, 0.718706321", \
+            "0.0111456793, 0.0152782181, 0.0251166281, 0.0498737151, 0.115927003, 0.286350632, 0.718676394", \
+            "0.0155925044, 0.0196810345, 0.0288485283, 0.0528220574, 0.117487555, 0.286686422, 0.719015905", \
+            "0.019683896, 0.024191396, 0.033072822, 0.0556171822, 0.11906253, 0.287727998, 0.718537971", \
+            "0.0230071249, 0.0278734788, 0.0370764002, 0.0585970457, 0.12022595, 0.288510196, 0.719710002", \
+            "0.0289959226, 0.0347430849, 0.044836286, 0.0653918418, 0.12333672, 0.2896123, 0.720466904", \
+            "0.0338940343, 0.0402634221, 0.0511220162, 0.071635682, 0.127050162, 0.290468437, 0.721271281");
         }
       }
     }

@@ -40,6 +40,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_fanout_load : 1;
+  define (unripple_inputs_hash, cell, string);
   lu_table_template ("unripple_delay_15x16") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -54,6 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608;
+    unripple_inputs_hash : "aa4a469fc48df0885f53b023a6e5de7f0adf3684307a92a2ba83f05ca1254256";
     cell_leakage_power : 0.0118104782;
     leakage_power () {
       value : 0.00179908331;
@@ -85,8 +87,8 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0164477349;
-      rise_capacitance : 0.0164523945;
+      capacitance : 0.016447735;
+      rise_capacitance : 0.0164523946;
       fall_capacitance : 0.0164430753;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -101,40 +103,40 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
         rise_power (unripple_power_15x16) {
           index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
           index_2 ("0.0005, 0.00178511, 0.00407917, 0.00637323, 0.0104683725, 0.014563515, 0.0186586575, 0.0227538, 0.03737435, 0.0519949, 0.081236, 0.1334345, 0.185633, 0.29003, 0.66275, 1.03547");
-          values ("0.0364865998, 0.0370262996, 0.0378346119, 0.0385084564, 0.0394508503, 0.0401508183, 0.0406696755, 0.0410664875, 0.0419490754, 0.0424171254, 0.0428517391, 0.0431125164, 0.0431776354, 0.0430914243, 0.0422663381, 0.0414761006", \
-            "0.03605693, 0.0363311648, 0.0367950932, 0.0371988674, 0.0378393321, 0.0383452749, 0.0387976498, 0.0392014709, 0.0402402762, 0.0408864229, 0.0416677077, 0.0422645964, 0.0425009669, 0.0426458533, 0.0421597152, 0.0412331127", \
-            "0.0360125106, 0.0362085163, 0.036483813, 0.0367302183, 0.0371764002, 0.0375861129, 0.037957109, 0.0382346961, 0.0391162444, 0.03981253, 0.0406854465, 0.0415016937, 0.0419144904, 0.0421880077, 0.0419008045, 0.0412480935", \
-            "0.0360700512, 0.0362084833, 0.036447361, 0.0366407216, 0.0369052489, 0.037202291, 0.0374910272, 0.0377717024, 0.0385160995, 0.039067989, 0.0399869477, 0.0408904706, 0.0413849579, 0.0418083902, 0.0416574653, 0.0411212453", \
-            "0.0363258897, 0.0364062938, 0.0365366243, 0.0366685976, 0.0369031571, 0.0370332104, 0.0371228646, 0.0372653226, 0.0378096897, 0.038337357, 0.0389174281, 0.0398532026, 0.0404392436, 0.0410018056, 0.0412633987, 0.0406870677", \
-            "0.0366719231, 0.0366896766, 0.0367573534, 0.0368503218, 0.036996506, 0.0371403285, 0.0372606462, 0.0372925113, 0.0375026954, 0.0379124332, 0.0385980495, 0.0391696268, 0.0397725044, 0.0403971401, 0.0409139838, 0.0404557555", \
-            "0.0376049096, 0.0375557222, 0.0375090401, 0.0374884153, 0.0375088731, 0.0375449824, 0.0376346057, 0.0377064435, 0.0378534418, 0.0377503417, 0.0379770221, 0.0386807736, 0.0387382972, 0.0394528758, 0.0401313011, 0.0397587377", \
-            "0.0386846478, 0.0385791375, 0.0384441909, 0.0383421625, 0.038250803, 0.0382255902, 0.0382082507, 0.0382065507, 0.0383324648, 0.0383125906, 0.0380896941, 0.0382069827, 0.0387519998, 0.0387385827, 0.039532254, 0.0394050962", \
-            "0.0400475461, 0.0398675616, 0.039641263, 0.0394693584, 0.0392775169, 0.0391361255, 0.0390427296, 0.0390270219, 0.0389794373, 0.0390055565, 0.038739546, 0.0383050934, 0.0385002784, 0.0388751779, 0.0389021713, 0.0387568827", \
-            "0.041502624, 0.0412532252, 0.0409317858, 0.0406920168, 0.0403949069, 0.0401802839, 0.0400446651, 0.0399067917, 0.0397137909, 0.0396392661, 0.0395663818, 0.0388431282, 0.0384132133, 0.0389812771, 0.0384879587, 0.0383660658", \
-            "0.0446064301, 0.0442317314, 0.0437129587, 0.0433454782, 0.0428543213, 0.0424860207, 0.0422153608, 0.0420019191, 0.0414576913, 0.0411830327, 0.0409905698, 0.0402051713, 0.0394152893, 0.0387004257, 0.037891755, 0.0376971495", \
-            "0.0483866327, 0.0478662435, 0.047155247, 0.0466272954, 0.045923372, 0.045407966, 0.0450218227, 0.0446623967, 0.0438418467, 0.0432666337, 0.0427459445, 0.0422510112, 0.0410908131, 0.0396288991, 0.0394089735, 0.0374719693", \
-            "0.0523105447, 0.0516719164, 0.0507810211, 0.0500876958, 0.0491738228, 0.0484971319, 0.047965533, 0.0475518187, 0.0464448177, 0.045665684, 0.0447644984, 0.043986604, 0.0434746019, 0.0412836578, 0.0397270904, 0.0371616403", \
-            "0.0563268584, 0.0555713405, 0.0545219237, 0.0537025303, 0.0525691832, 0.0517301589, 0.0510763789, 0.0505302125, 0.049121719, 0.0481882276, 0.0470080699, 0.0458167213, 0.0453539534, 0.0433062289, 0.0397365292, 0.0394724952", \
-            "0.0604123108, 0.0595661538, 0.058352222, 0.0574081449, 0.0560909346, 0.0550865989, 0.054297136, 0.0536440086, 0.051963787, 0.0509150907, 0.0492693051, 0.047799807, 0.0471057166, 0.0454354025, 0.0403350727, 0.0398827791");
+          values ("0.0364866002, 0.0370262996, 0.0378346126, 0.0385084573, 0.0394508491, 0.0401508178, 0.0406696769, 0.0410665343, 0.0419490851, 0.0424171329, 0.0428517066, 0.0431125199, 0.0431776441, 0.0430922903, 0.0422664592, 0.0414761722", \
+            "0.0360569304, 0.0363311655, 0.036795078, 0.0371988681, 0.0378393334, 0.0383452751, 0.0387976567, 0.039201473, 0.0402402817, 0.0408864308, 0.0416676969, 0.0422645409, 0.0425009636, 0.0426423592, 0.0421595345, 0.0412326996", \
+            "0.0360125112, 0.0362085168, 0.0364838179, 0.036730217, 0.0371764201, 0.0375860465, 0.0379573104, 0.0382349493, 0.0391162407, 0.0398125361, 0.0406854077, 0.0415016796, 0.0419153206, 0.0421888752, 0.041900776, 0.0412621183", \
+            "0.036070052, 0.0362084834, 0.0364473622, 0.0366407231, 0.0369052606, 0.0372022925, 0.0374910988, 0.0377716967, 0.0385159715, 0.0390679896, 0.0399869411, 0.0408904811, 0.0413850107, 0.041808724, 0.0416582368, 0.0411209261", \
+            "0.0363258943, 0.036406297, 0.0365366256, 0.0366685989, 0.0369031597, 0.0370332283, 0.0371228627, 0.0372653395, 0.0378096921, 0.0383373506, 0.0389174274, 0.0398532361, 0.040440491, 0.0410017845, 0.04126327, 0.0406870873", \
+            "0.0366719245, 0.0366896793, 0.0367571649, 0.036850326, 0.0369965085, 0.0371403336, 0.0372606494, 0.0372925073, 0.0375026942, 0.0379124295, 0.038598201, 0.0391696465, 0.0397721512, 0.0403972098, 0.0409138847, 0.040456265", \
+            "0.0376049111, 0.0375557238, 0.037509049, 0.0374884204, 0.0375088752, 0.0375449844, 0.0376346084, 0.0377064436, 0.0378534273, 0.0377502986, 0.0379770144, 0.0386816303, 0.0387383116, 0.0394529426, 0.0401312684, 0.0397578519", \
+            "0.0386846497, 0.0385791394, 0.0384441746, 0.0383421648, 0.0382508057, 0.0382255942, 0.0382082424, 0.0382054063, 0.0383325021, 0.0383125923, 0.0380896338, 0.0382069657, 0.0387520192, 0.0387380388, 0.0395311592, 0.0394103887", \
+            "0.0400475476, 0.0398675633, 0.0396412649, 0.0394693609, 0.0392775072, 0.0391361289, 0.0390427367, 0.0390270084, 0.0389794434, 0.0390055657, 0.0387395569, 0.0383051541, 0.0384378802, 0.0388599609, 0.0389067938, 0.0387592086", \
+            "0.0415026262, 0.0412532272, 0.040931789, 0.0406920194, 0.0403949126, 0.0401802845, 0.0400446694, 0.0399067976, 0.0397138632, 0.0396392636, 0.0395663865, 0.0388433167, 0.0384130897, 0.0389813128, 0.0384895637, 0.0383620739", \
+            "0.0446064322, 0.044231733, 0.0437129613, 0.0433454806, 0.0428543202, 0.0424860249, 0.0422153713, 0.0420019238, 0.041457707, 0.0411830419, 0.0409907134, 0.0402052831, 0.0394148573, 0.0387004725, 0.0378917586, 0.0376940814", \
+            "0.0483866333, 0.0478662478, 0.0471552555, 0.046627301, 0.0459233725, 0.0454079708, 0.0450218264, 0.0446624029, 0.0438418544, 0.0432666441, 0.0427462799, 0.0422510429, 0.0410908783, 0.0396287299, 0.0394116207, 0.0374699216", \
+            "0.0523105471, 0.0516719165, 0.0507810247, 0.0500877026, 0.04917383, 0.0484971363, 0.0479655389, 0.047551825, 0.0464448346, 0.0456656926, 0.0447645127, 0.0439865035, 0.0434746461, 0.0413003074, 0.039727514, 0.0371619475", \
+            "0.0563268608, 0.0555713458, 0.0545219272, 0.0537025367, 0.0525691892, 0.051730165, 0.0510763868, 0.0505302195, 0.0491216785, 0.048188238, 0.0470080868, 0.045816668, 0.0453539642, 0.043306175, 0.0397349422, 0.0394670508", \
+            "0.0604123129, 0.0595661578, 0.0583522246, 0.0574081302, 0.0560909609, 0.0550866054, 0.0542971426, 0.0536440081, 0.051963798, 0.0509154486, 0.049269227, 0.0477998243, 0.0471056972, 0.045434906, 0.0403327858, 0.0398828129");
         }
         fall_power (unripple_power_15x16) {
           index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
           index_2 ("0.0005, 0.00178511, 0.00407917, 0.00637323, 0.0104683725, 0.014563515, 0.0186586575, 0.0227538, 0.03737435, 0.0519949, 0.081236, 0.1334345, 0.185633, 0.29003, 0.66275, 1.03547");
-          values ("-0.0159420024, -0.0153300063, -0.0144454073, -0.0137753551, -0.0129461593, -0.0124134734, -0.012052166, -0.0117908382, -0.0112720187, -0.0110284048, -0.0107992206, -0.0106338936, -0.0105626939, -0.0104882707, -0.0104260278, -0.0103988655", \
-            "-0.0174388377, -0.0169764987, -0.0162342256, -0.0156062181, -0.0147206661, -0.0140448245, -0.0135355427, -0.0131377387, -0.0122637104, -0.0118000934, -0.0113252359, -0.0109689581, -0.0108057131, -0.0106505361, -0.010496027, -0.0104487304", \
-            "-0.0180472052, -0.0177119868, -0.0171472237, -0.0166270387, -0.0158281933, -0.0151830633, -0.0146508045, -0.0142191545, -0.0131548272, -0.0125351736, -0.0118619587, -0.0113268997, -0.0110726478, -0.0108281053, -0.0105769589, -0.0105012206", \
-            "-0.0182895771, -0.0180350557, -0.0175894772, -0.017169795, -0.0164933278, -0.0158994147, -0.0153949163, -0.0149674023, -0.0138429852, -0.0131413716, -0.0123267527, -0.0116490303, -0.0113178342, -0.0109950581, -0.0106544046, -0.0105528759", \
-            "-0.0183497279, -0.0182030004, -0.0179510044, -0.0176751143, -0.0172216599, -0.0167827749, -0.0163686134, -0.0160073276, -0.0149339522, -0.0141780084, -0.0131982044, -0.0122936962, -0.0118236817, -0.0113447382, -0.0108198886, -0.0106615555", \
-            "-0.0181737221, -0.0180996395, -0.0179391581, -0.0177768912, -0.0174499224, -0.0171426106, -0.0168303399, -0.0165280582, -0.0155925315, -0.0148703193, -0.0138588153, -0.0128321092, -0.0122602813, -0.011659801, -0.0109724534, -0.0107650239", \
-            "-0.0173999462, -0.0174221882, -0.0174489954, -0.017428359, -0.0173150291, -0.0172013664, -0.0170286039, -0.0168864829, -0.0162844161, -0.0157379288, -0.0148180204, -0.0137253564, -0.0130548444, -0.0122659379, -0.0112945699, -0.0109768188", \
-            "-0.0163799893, -0.0164989223, -0.0166508229, -0.0167378371, -0.0167991269, -0.0167857658, -0.0167601286, -0.0166896874, -0.0163673468, -0.0159964439, -0.0152935365, -0.0143016755, -0.0136078426, -0.0127377769, -0.0115632993, -0.0111668778", \
-            "-0.015053663, -0.015264379, -0.0155349904, -0.0157229953, -0.0159351473, -0.0160536542, -0.0161322887, -0.0161626487, -0.0161043827, -0.015927756, -0.0154465397, -0.0146581979, -0.0140153005, -0.0131393314, -0.0118265883, -0.0113508544", \
-            "-0.0135971129, -0.0138773691, -0.014259467, -0.0145553763, -0.0149143966, -0.0151506671, -0.0153130613, -0.0154126746, -0.0155931846, -0.0155868905, -0.0153522073, -0.014772406, -0.0142237011, -0.013395015, -0.0120337669, -0.0115008813", \
-            "-0.0104740501, -0.0108917204, -0.0114790221, -0.0119338126, -0.0125433607, -0.012984024, -0.0133182002, -0.0135770989, -0.0141727898, -0.014460246, -0.014665207, -0.0145150514, -0.014220224, -0.0136170677, -0.012305224, -0.0117237101", \
-            "-0.00664059094, -0.00717822679, -0.00797139675, -0.0085942231, -0.00945911257, -0.0101145171, -0.0106304294, -0.0110502093, -0.0120870455, -0.0126995944, -0.013352106, -0.0137143343, -0.0137246335, -0.0134534261, -0.0124014831, -0.0118441829", \
-            "-0.00265429359, -0.00330506878, -0.00425843518, -0.00504039514, -0.00613446432, -0.00698380862, -0.00767037896, -0.00824014185, -0.00968212046, -0.0106029205, -0.0116743228, -0.0125478529, -0.012859834, -0.0129705914, -0.0123193572, -0.0118316152", \
-            "0.0014010115, 0.000660745713, -0.000438150024, -0.00134298944, -0.00264203187, -0.00366774682, -0.0045081635, -0.00521326572, -0.0070470413, -0.00824597405, -0.0097586689, -0.0111038538, -0.011734897, -0.0122254786, -0.0120444196, -0.0117189594", \
-            "0.00552913954, 0.00471487869, 0.00349138726, 0.00247003827, 0.000993005284, -0.000200451335, -0.00118192925, -0.002020092, -0.00422893945, -0.00572000608, -0.00762758929, -0.00945626982, -0.0104016821, -0.0112876003, -0.0116818543, -0.0115012024");
+          values ("-0.0159420022, -0.015330006, -0.014445407, -0.0137753548, -0.0129461589, -0.0124134729, -0.0120521654, -0.0117908376, -0.0112720179, -0.0110284038, -0.0107992193, -0.0106338917, -0.0105626915, -0.010488267, -0.0104260199, -0.0103988535", \
+            "-0.0174388331, -0.0169764984, -0.0162342251, -0.0156062177, -0.0147206656, -0.0140448239, -0.0135355422, -0.0131377381, -0.0122637095, -0.0118000922, -0.0113252341, -0.010968956, -0.0108057104, -0.0106505322, -0.0104960189, -0.0104487181", \
+            "-0.0180472032, -0.0177119865, -0.0171472232, -0.0166270377, -0.0158281924, -0.0151830627, -0.0146508042, -0.0142191535, -0.013154826, -0.0125351722, -0.0118619569, -0.0113268973, -0.0110726448, -0.0108281012, -0.0105769505, -0.0105012082", \
+            "-0.0182895767, -0.0180350552, -0.0175894767, -0.0171697965, -0.016493327, -0.0158994139, -0.0153949158, -0.0149674013, -0.0138429837, -0.0131413694, -0.0123267509, -0.0116490277, -0.011317831, -0.0109950537, -0.010654396, -0.010552863", \
+            "-0.018349722, -0.0182029995, -0.0179510036, -0.0176751134, -0.0172216588, -0.0167827738, -0.0163686116, -0.0160073262, -0.0149339507, -0.0141780064, -0.0131982018, -0.0122936925, -0.011823678, -0.0113447331, -0.0108198794, -0.010661542", \
+            "-0.0181737217, -0.0180996514, -0.0179391571, -0.0177768905, -0.0174499209, -0.017142609, -0.0168303385, -0.0165280562, -0.0155925294, -0.0148703153, -0.0138588128, -0.0128321051, -0.0122602769, -0.0116597955, -0.0109724435, -0.0107650097", \
+            "-0.0173999457, -0.0174221867, -0.0174489987, -0.0174283574, -0.0173150266, -0.0172013644, -0.0170286015, -0.0168864808, -0.0162844133, -0.0157379263, -0.0148180171, -0.0137253513, -0.0130548387, -0.0122659309, -0.0112945587, -0.0109768031", \
+            "-0.0163799872, -0.0164989209, -0.0166508224, -0.0167378357, -0.0167991246, -0.0167857614, -0.0167601262, -0.0166896846, -0.0163673436, -0.0159964398, -0.0152935321, -0.0143016697, -0.013607836, -0.0127377699, -0.0115632865, -0.0111668608", \
+            "-0.0150536617, -0.0152643775, -0.0155349887, -0.0157229932, -0.0159351504, -0.0160536581, -0.0161322862, -0.0161626453, -0.0161043773, -0.0159277517, -0.015446534, -0.0146581914, -0.0140152927, -0.013139322, -0.0118265739, -0.0113508358", \
+            "-0.0135971135, -0.0138773671, -0.0142594641, -0.0145553749, -0.0149143943, -0.0151506643, -0.0153130499, -0.0154133143, -0.0155931774, -0.0155868898, -0.0153522027, -0.0147723968, -0.0142236941, -0.013395005, -0.0120337512, -0.0115008586", \
+            "-0.0104740473, -0.0108917186, -0.0114790198, -0.0119338104, -0.0125433578, -0.0129840219, -0.0133181946, -0.0135770939, -0.014172783, -0.0144602453, -0.0146651993, -0.0145150413, -0.0142202154, -0.013617055, -0.0123052056, -0.0117236869", \
+            "-0.0066405892, -0.00717822317, -0.0079713942, -0.00859422022, -0.00945910909, -0.0101145134, -0.010630425, -0.0110502049, -0.0120870399, -0.0126995878, -0.013352097, -0.0137143235, -0.013724621, -0.0134534067, -0.0124014612, -0.0118441564", \
+            "-0.00265428935, -0.00330506697, -0.00425843279, -0.00504039168, -0.00613445576, -0.00698380335, -0.00767037614, -0.00824013656, -0.00968211343, -0.0106029133, -0.0116743083, -0.0125478428, -0.0128598241, -0.0129705741, -0.0123193358, -0.0118315874", \
+            "0.00140101487, 0.000660748545, -0.000438146984, -0.00134298629, -0.002642028, -0.00366774233, -0.00450815854, -0.00521326239, -0.00704702962, -0.00824596429, -0.00975865866, -0.0111038429, -0.0117348822, -0.0122254543, -0.0120443911, -0.0117189275", \
+            "0.00552914206, 0.00471488133, 0.00349139101, 0.00247004033, 0.000993009419, -0.000200439435, -0.00118193411, -0.00202080225, -0.00422892912, -0.00571997649, -0.00762757462, -0.00945625737, -0.0104016706, -0.0112875807, -0.0116818306, -0.011501168");
         }
       }
       timing () {
@@ -144,78 +146,78 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
         cell_rise (unripple_delay_15x16) {
           index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
           index_2 ("0.0005, 0.00178511, 0.00407917, 0.00637323, 0.0104683725, 0.014563515, 0.0186586575, 0.0227538, 0.03737435, 0.0519949, 0.081236, 0.1334345, 0.185633, 0.29003, 0.66275, 1.03547");
-          values ("0.0132859661, 0.0147538134, 0.0173074027, 0.0197729983, 0.0240437387, 0.028191124, 0.0322489898, 0.0362545811, 0.0502314919, 0.0639762225, 0.0911671231, 0.139481859, 0.187681, 0.283748151, 0.62720312, 0.970537958", \
-            "0.019399044, 0.0207021811, 0.023033013, 0.0253440149, 0.0294457196, 0.033475365, 0.037476122, 0.0414538726, 0.055470697, 0.069299456, 0.0966828205, 0.145114708, 0.193367792, 0.289774908, 0.632944616, 0.976561136", \
-            "0.0245945645, 0.0266233339, 0.0297359788, 0.032331665, 0.0362774396, 0.04025884, 0.0441831038, 0.0481139481, 0.0620054512, 0.0757832485, 0.103216334, 0.151747571, 0.200129478, 0.296566949, 0.639805617, 0.983243061", \
-            "0.028967933, 0.0313949745, 0.0350982366, 0.0383091574, 0.0431803894, 0.0471891001, 0.0510640949, 0.0550012199, 0.0687549353, 0.0825184013, 0.109926068, 0.158491946, 0.206883284, 0.303226514, 0.646665583, 0.990369384", \
-            "0.0373744438, 0.0405851445, 0.045492475, 0.0497123514, 0.0561598986, 0.0616701435, 0.0665234474, 0.0709959802, 0.0848204858, 0.0985549867, 0.125653943, 0.174209753, 0.222586545, 0.319166776, 0.663019582, 1.00587808", \
-            "0.0444208012, 0.0483371456, 0.0542703277, 0.0593539339, 0.0671287684, 0.0737603414, 0.0795942934, 0.0849743454, 0.101014787, 0.114620501, 0.141798664, 0.190228074, 0.238509855, 0.335041364, 0.67883974, 1.0223803", \
-            "0.0580917629, 0.0632756682, 0.0712823008, 0.0780331455, 0.0883250606, 0.0971979159, 0.105067872, 0.111967391, 0.133099813, 0.150457886, 0.17916958, 0.227589426, 0.275604097, 0.372053294, 0.715602957, 1.05899596", \
-            "0.0701406193, 0.0763008672, 0.0856986716, 0.093911907, 0.106318717, 0.116880801, 0.126353735, 0.135033209, 0.160469677, 0.181247822, 0.215491614, 0.264868068, 0.31335865, 0.409114478, 0.752831764, 1.09656193", \
-            "0.0827796883, 0.0898025713, 0.100753024, 0.110248754, 0.12461078, 0.137285959, 0.148228269, 0.158054027, 0.188105269, 0.212553058, 0.252408524, 0.308356653, 0.356402952, 0.452334284, 0.796013229, 1.13931478", \
-            "0.0948213687, 0.102546897, 0.114738635, 0.125231632, 0.141592287, 0.155522035, 0.167833586, 0.179321395, 0.213084562, 0.240917167, 0.286152695, 0.348682114, 0.399788137, 0.495641525, 0.838968236, 1.18244329", \
-            "0.117613209, 0.126649519, 0.140565264, 0.152990003, 0.171999833, 0.188800909, 0.203738297, 0.217119762, 0.257926694, 0.291625009, 0.345796748, 0.421630845, 0.48216274, 0.58254044, 0.924922114, 1.26794943", \
-            "0.142589034, 0.152629022, 0.168386596, 0.182366088, 0.204274477, 0.223220633, 0.240422754, 0.256300762, 0.303575366, 0.342743445, 0.406441116, 0.495051389, 0.566694656, 0.681640855, 1.02576354, 1.36793187", \
-            "0.166633287, 0.177571488, 0.195042345, 0.210211604, 0.234350934, 0.25543844, 0.274496068, 0.291999174, 0.345046756, 0.389369747, 0.461801329, 0.562567667, 0.64235784, 0.772133112, 1.12577459, 1.46772971", \
-            "0.190141662, 0.202012152, 0.22062465, 0.237102667, 0.263031077, 0.285947508, 0.30678346, 0.325920793, 0.38441642, 0.432950844, 0.512161479, 0.62416093, 0.712776874, 0.855835438, 1.22551285, 1.56842367", \
-            "0.213228407, 0.225757995, 0.245422857, 0.263201884, 0.29075723, 0.315603036, 0.337587593, 0.357860939, 0.421270123, 0.473066531, 0.560116941, 0.681505293, 0.778285729, 0.93383566, 1.32568196, 1.66926442");
+          values ("0.0132859664, 0.0147538127, 0.0173074028, 0.0197729993, 0.0240437249, 0.0281911162, 0.032248989, 0.0362545776, 0.0502314975, 0.0639762188, 0.0911668883, 0.139481874, 0.187681003, 0.283739923, 0.627203475, 0.970537907", \
+            "0.0193990441, 0.0207021812, 0.0230330538, 0.0253440155, 0.0294457162, 0.0334753437, 0.0374761603, 0.041453874, 0.0554706768, 0.0692994669, 0.0966828055, 0.145115056, 0.193367872, 0.289767839, 0.632942812, 0.976560533", \
+            "0.0245945648, 0.0266233368, 0.0297359757, 0.0323316648, 0.0362774361, 0.0402585944, 0.0441827256, 0.0481128669, 0.0620053963, 0.0757832673, 0.10321611, 0.151747738, 0.200126082, 0.296565407, 0.639805003, 0.983330091", \
+            "0.0289679333, 0.0313949795, 0.0350982367, 0.0383091622, 0.0431804036, 0.0471891008, 0.0510641246, 0.0550011729, 0.0687545234, 0.0825184329, 0.109926059, 0.158491963, 0.206883085, 0.303230252, 0.64665747, 0.990367933", \
+            "0.0373745955, 0.0405851497, 0.0454924761, 0.0497123527, 0.0561599314, 0.0616702094, 0.0665234504, 0.0709959416, 0.0848204874, 0.0985549822, 0.125653813, 0.17420991, 0.222574676, 0.319167022, 0.663019093, 1.0058786", \
+            "0.0444207931, 0.048337167, 0.054270544, 0.0593539364, 0.0671287659, 0.0737603338, 0.0795942904, 0.0849743871, 0.101014789, 0.114620496, 0.141798111, 0.190228072, 0.238506849, 0.335040915, 0.678840539, 1.02238275", \
+            "0.0580917652, 0.0632756699, 0.0712820559, 0.0780331115, 0.0883250677, 0.0971979522, 0.105067865, 0.1119674, 0.133099809, 0.150457896, 0.179169572, 0.227588268, 0.275604369, 0.372053094, 0.715601947, 1.05900655", \
+            "0.0701405611, 0.0763008798, 0.0856985456, 0.0939119032, 0.106318698, 0.116880802, 0.126353857, 0.13503652, 0.160469866, 0.181247864, 0.215491569, 0.264868023, 0.313358671, 0.409108876, 0.752817805, 1.09652612", \
+            "0.0827796929, 0.089802568, 0.100753027, 0.110248773, 0.124610767, 0.137285943, 0.148228206, 0.158054084, 0.188105263, 0.212553053, 0.252408532, 0.308356618, 0.356402608, 0.452280996, 0.796021448, 1.13932828", \
+            "0.0948213829, 0.102546901, 0.114738708, 0.125231654, 0.141592484, 0.155522311, 0.16783379, 0.179321367, 0.21308439, 0.240917209, 0.286152853, 0.348682119, 0.399788189, 0.495641926, 0.838971293, 1.18243162", \
+            "0.117613215, 0.126649588, 0.140565262, 0.152990031, 0.171999792, 0.188800757, 0.203738566, 0.21711973, 0.257926424, 0.291625015, 0.345796227, 0.421631175, 0.482164883, 0.582540264, 0.924923936, 1.26792015", \
+            "0.142589123, 0.152629093, 0.168386221, 0.182365602, 0.204274395, 0.223220625, 0.240422738, 0.256300796, 0.303575386, 0.342743447, 0.406440286, 0.495051478, 0.566695818, 0.681641456, 1.02576035, 1.36794123", \
+            "0.166633296, 0.177571469, 0.195042358, 0.210211601, 0.234350972, 0.255438451, 0.274496078, 0.291999183, 0.345046767, 0.389369774, 0.461801308, 0.562568979, 0.642358096, 0.772370101, 1.1257693, 1.46773023", \
+            "0.190141669, 0.202012473, 0.220624649, 0.237102702, 0.263031111, 0.285947532, 0.306783524, 0.32592081, 0.384416989, 0.432950916, 0.512161427, 0.624161825, 0.712777304, 0.855835854, 1.22551207, 1.56841844", \
+            "0.213228413, 0.225757975, 0.245422854, 0.263201699, 0.290757135, 0.31560306, 0.337587592, 0.357860906, 0.421269886, 0.473066988, 0.560117886, 0.681505296, 0.778286846, 0.933835658, 1.32568197, 1.66926003");
         }
         rise_transition (unripple_delay_15x16) {
           index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
           index_2 ("0.0005, 0.00178511, 0.00407917, 0.00637323, 0.0104683725, 0.014563515, 0.0186586575, 0.0227538, 0.03737435, 0.0519949, 0.081236, 0.1334345, 0.185633, 0.29003, 0.66275, 1.03547");
-          values ("0.0067152343, 0.00841149077, 0.0114694295, 0.014453748, 0.0198276221, 0.0252076684, 0.0305890268, 0.0359828982, 0.0551792455, 0.0744747065, 0.112855865, 0.181455166, 0.250266923, 0.387539576, 0.878126461, 1.3668183", \
-            "0.00804638883, 0.009275989, 0.0118178855, 0.0145478701, 0.0199444706, 0.0253443457, 0.0307016476, 0.036037942, 0.0552302812, 0.074454775, 0.112985756, 0.181436226, 0.24999682, 0.387662029, 0.878116985, 1.36801777", \
-            "0.0116600824, 0.012702745, 0.0145508593, 0.016719117, 0.0211033101, 0.0258955263, 0.0309876454, 0.0361398426, 0.0553314041, 0.074412382, 0.112927308, 0.181374164, 0.250143483, 0.387481063, 0.87808784, 1.36861655", \
-            "0.0137731955, 0.0155206798, 0.0182295561, 0.0200104719, 0.0236838191, 0.0278699707, 0.0324703309, 0.0372938134, 0.0554940653, 0.0745341601, 0.112984101, 0.181640354, 0.250019577, 0.387610612, 0.877920525, 1.36840458", \
-            "0.0184557375, 0.0206151734, 0.0239826934, 0.026850339, 0.0314309156, 0.0348356186, 0.0383559725, 0.0424719214, 0.0581610984, 0.0758977404, 0.113295353, 0.181639523, 0.250302602, 0.387200666, 0.877987462, 1.36828049", \
-            "0.0227359236, 0.025306356, 0.0292261712, 0.0326010995, 0.0376683994, 0.0422193417, 0.0463327034, 0.0497803803, 0.0635900843, 0.0796522912, 0.114847596, 0.181917174, 0.250343261, 0.387380888, 0.877589194, 1.36855618", \
-            "0.0310162346, 0.0344424388, 0.0397325757, 0.0440242609, 0.0508024884, 0.0562997968, 0.061483794, 0.0660703856, 0.0804400942, 0.093428295, 0.123509155, 0.184889414, 0.25120599, 0.387129865, 0.877995869, 1.36829049", \
-            "0.0379593909, 0.0422544089, 0.048664507, 0.0540233189, 0.0619125272, 0.0688571631, 0.0749721349, 0.0802536853, 0.0969758751, 0.111135166, 0.137711876, 0.192972998, 0.255162033, 0.388423592, 0.878101847, 1.36733675", \
-            "0.0451322414, 0.0500901633, 0.0576344596, 0.0639942188, 0.0734050478, 0.0816140693, 0.0884347856, 0.0950619978, 0.11433777, 0.12997632, 0.15654794, 0.206713977, 0.26448582, 0.391769877, 0.877923756, 1.36861466", \
-            "0.051584482, 0.0571641785, 0.0656089207, 0.0727457352, 0.0839082833, 0.0930912843, 0.101057108, 0.1081749, 0.13011658, 0.14747266, 0.177449209, 0.224490541, 0.277356474, 0.398641904, 0.878060318, 1.36827924", \
-            "0.0637622474, 0.0702157498, 0.0800437636, 0.0887482556, 0.102202808, 0.113419522, 0.123313653, 0.132034697, 0.157976994, 0.17941908, 0.214389449, 0.264345443, 0.311408038, 0.419110818, 0.880000445, 1.36872628", \
-            "0.0769259036, 0.0839263435, 0.0951542101, 0.105286435, 0.120372478, 0.133870423, 0.145639423, 0.1561087, 0.186687945, 0.211589235, 0.252868882, 0.308830231, 0.356943355, 0.452710387, 0.888543771, 1.36912059", \
-            "0.0894329234, 0.0970310254, 0.109428225, 0.120315355, 0.13744165, 0.152291259, 0.165538439, 0.177606035, 0.212538555, 0.241152638, 0.287627869, 0.351420353, 0.403183999, 0.495504799, 0.903516831, 1.37093899", \
-            "0.101708832, 0.109781855, 0.122989019, 0.134511906, 0.15335946, 0.169606337, 0.183813815, 0.196917875, 0.236920255, 0.268576976, 0.320023366, 0.390117268, 0.447137465, 0.542789485, 0.925356102, 1.38378279", \
-            "0.113805103, 0.122082004, 0.1357879, 0.148475061, 0.168476257, 0.185376501, 0.201010734, 0.215700151, 0.258838621, 0.293408916, 0.349396636, 0.426391722, 0.487998149, 0.589270246, 0.955372501, 1.39458304");
+          values ("0.00671523414, 0.00841148934, 0.0114694295, 0.0144537515, 0.0198275976, 0.0252076655, 0.0305890241, 0.0359829097, 0.0551794332, 0.0744747369, 0.112855032, 0.181455254, 0.250266946, 0.387551688, 0.878126026, 1.36681729", \
+            "0.00804638853, 0.00927598957, 0.0118177066, 0.0145478698, 0.0199444818, 0.0253443011, 0.0307016638, 0.0360379412, 0.0552303192, 0.0744548368, 0.112985846, 0.18143843, 0.249996506, 0.387690912, 0.878115665, 1.36802462", \
+            "0.0116600817, 0.0127027578, 0.014550825, 0.0167191345, 0.0211033049, 0.0258943029, 0.030986611, 0.036144994, 0.0553312594, 0.0744123339, 0.112926451, 0.181373528, 0.25010938, 0.387451239, 0.878087314, 1.36856083", \
+            "0.0137731954, 0.0155206914, 0.0182295555, 0.0200104726, 0.0236839462, 0.0278699713, 0.0324701121, 0.0372935877, 0.0554932642, 0.0745340609, 0.112984122, 0.181640381, 0.250017919, 0.387615898, 0.877930027, 1.36840859", \
+            "0.0184557143, 0.0206152011, 0.0239826942, 0.0268503362, 0.0314308379, 0.034835601, 0.0383559181, 0.0424717141, 0.0581610974, 0.075897396, 0.113295461, 0.18163978, 0.250278121, 0.387199559, 0.877989555, 1.36827991", \
+            "0.0227359262, 0.0253063655, 0.0292261868, 0.0326010467, 0.0376684263, 0.0422193105, 0.0463326066, 0.049780364, 0.0635900428, 0.0796523047, 0.114848055, 0.181917171, 0.250339414, 0.387382108, 0.877587122, 1.36855346", \
+            "0.0310162322, 0.0344424381, 0.0397325081, 0.0440241873, 0.0508024864, 0.0562998672, 0.0614837998, 0.0660703253, 0.0804401017, 0.0934280051, 0.123509578, 0.184891136, 0.251206349, 0.387131262, 0.877994751, 1.36827863", \
+            "0.0379594782, 0.042254403, 0.0486644149, 0.0540233149, 0.0619124633, 0.068857155, 0.0749721237, 0.0802599254, 0.0969761735, 0.111135137, 0.137712356, 0.192972635, 0.255162121, 0.388413898, 0.87809205, 1.36747111", \
+            "0.0451322403, 0.0500901616, 0.0576344572, 0.0639942124, 0.0734052898, 0.0816140528, 0.0884346231, 0.095062125, 0.11433777, 0.129976402, 0.15654802, 0.206714624, 0.264574209, 0.391659253, 0.877850857, 1.36861133", \
+            "0.0515845017, 0.0571641743, 0.0656088736, 0.0727457679, 0.0839082291, 0.0930914303, 0.101057737, 0.108174839, 0.130116616, 0.147472748, 0.17744945, 0.224491368, 0.277354775, 0.39864175, 0.878030354, 1.3683228", \
+            "0.063762248, 0.0702156971, 0.0800437712, 0.088748217, 0.102202791, 0.113419547, 0.123313628, 0.132034634, 0.157976557, 0.179419079, 0.214390124, 0.264345329, 0.311410914, 0.41911491, 0.879999071, 1.36870141", \
+            "0.0769259127, 0.0839263934, 0.0951560155, 0.105287163, 0.120372644, 0.13387055, 0.145639414, 0.156108691, 0.186687949, 0.211589228, 0.252869221, 0.308829728, 0.356942538, 0.452717576, 0.888557592, 1.36907978", \
+            "0.0894329238, 0.0970307066, 0.109428214, 0.120315438, 0.137441555, 0.152291264, 0.165538425, 0.177606023, 0.212538467, 0.241152672, 0.287627885, 0.351420524, 0.403185128, 0.495225082, 0.903537028, 1.37093742", \
+            "0.10170883, 0.109781979, 0.122989009, 0.134511983, 0.153359431, 0.169606306, 0.183813798, 0.196917864, 0.236920108, 0.268577026, 0.320023333, 0.390117407, 0.447138012, 0.54278959, 0.925348043, 1.38378337", \
+            "0.113805082, 0.122081992, 0.135787828, 0.148475034, 0.168476619, 0.185376486, 0.201010763, 0.215700334, 0.258838492, 0.29341284, 0.349398146, 0.426391708, 0.487999652, 0.589274771, 0.955357995, 1.39462536");
         }
         cell_fall (unripple_delay_15x16) {
           index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
           index_2 ("0.0005, 0.00178511, 0.00407917, 0.00637323, 0.0104683725, 0.014563515, 0.0186586575, 0.0227538, 0.03737435, 0.0519949, 0.081236, 0.1334345, 0.185633, 0.29003, 0.66275, 1.03547");
-          values ("0.00850815118, 0.00916677511, 0.0103069714, 0.0113960153, 0.0132480685, 0.0150267891, 0.0167645841, 0.0184774547, 0.0244901075, 0.0304309438, 0.0422310141, 0.0632450908, 0.084215407, 0.126183246, 0.27582008, 0.425560757", \
-            "0.0109964182, 0.0121491667, 0.0139174816, 0.0154335994, 0.0177429603, 0.0197053252, 0.0214581259, 0.0231877428, 0.0292712133, 0.0352376123, 0.0470832647, 0.0681320091, 0.0891402829, 0.131103248, 0.280732081, 0.430456857", \
-            "0.0125915276, 0.0140863426, 0.0163752669, 0.0183674853, 0.0214443058, 0.024046594, 0.0263612498, 0.0284668355, 0.0348617624, 0.0408752018, 0.0527242938, 0.0737765952, 0.0947995329, 0.136776971, 0.286499268, 0.436196446", \
-            "0.0135234136, 0.0153336226, 0.0180796817, 0.0204619162, 0.0241633037, 0.0272956072, 0.0300581442, 0.0325976201, 0.0402328429, 0.046535977, 0.0584423773, 0.0794903255, 0.100472288, 0.142478905, 0.292193793, 0.441794534", \
-            "0.0144279178, 0.0168390399, 0.0204463367, 0.0236304476, 0.0284017775, 0.0325500391, 0.0362669662, 0.0395609054, 0.0496490673, 0.0579196501, 0.0715766051, 0.0927373237, 0.11371918, 0.155650922, 0.305351666, 0.455050984", \
-            "0.0143554167, 0.0172176404, 0.0216107127, 0.0254321443, 0.0312080945, 0.036129211, 0.0405344463, 0.0445245905, 0.0566417177, 0.0666310717, 0.0829398876, 0.10600409, 0.127017702, 0.168930735, 0.318562024, 0.468198321", \
-            "0.0121116436, 0.0159233914, 0.021721801, 0.0267426545, 0.0344046972, 0.0410564029, 0.0469716891, 0.0521945667, 0.068090949, 0.0813070069, 0.102848118, 0.132777227, 0.157231323, 0.199653683, 0.349114912, 0.498751698", \
-            "0.00838645952, 0.0129425626, 0.0199370883, 0.0259943115, 0.0353597974, 0.0432104818, 0.0501627523, 0.056561859, 0.0757631214, 0.091680176, 0.117581155, 0.153418998, 0.182608094, 0.230382596, 0.37982899, 0.529192527", \
-            "0.00296488717, 0.00826027024, 0.0164930874, 0.0236507864, 0.0343673185, 0.0438310824, 0.0519075094, 0.0593917757, 0.0818082165, 0.100485716, 0.130551747, 0.172686507, 0.206585568, 0.262070799, 0.415172098, 0.564630463", \
-            "-0.00322747954, 0.00279866184, 0.012104382, 0.0200651033, 0.0323949958, 0.0428937348, 0.0520537932, 0.0604918059, 0.0859544172, 0.106935582, 0.140759297, 0.188625507, 0.226791185, 0.288978879, 0.450798654, 0.600088955", \
-            "-0.0168675994, -0.00966824691, 0.00145060788, 0.0110453433, 0.0256570313, 0.0382978143, 0.0494655198, 0.0597103954, 0.0902104232, 0.115144297, 0.156038273, 0.21303193, 0.259488517, 0.334023688, 0.521540456, 0.671022127", \
-            "-0.0340214291, -0.0257634486, -0.0127850959, -0.00168940846, 0.0152043067, 0.0298509368, 0.0430080749, 0.0548748118, 0.090944773, 0.11974228, 0.168392101, 0.234761683, 0.288799596, 0.375724759, 0.593851044, 0.753199395", \
-            "-0.0521514416, -0.042892353, -0.0284489882, -0.0161118756, 0.00299924845, 0.0195982731, 0.0342836084, 0.0476484008, 0.0881443107, 0.12111747, 0.174988084, 0.250016588, 0.311665204, 0.409827567, 0.654903205, 0.832986544", \
-            "-0.0708660493, -0.0607185305, -0.0451204671, -0.0312885277, -0.0102827292, 0.00787834342, 0.0240818138, 0.0388178351, 0.0832967392, 0.119640806, 0.179148846, 0.262725198, 0.330311842, 0.438303738, 0.709760017, 0.904851526", \
-            "-0.0900785266, -0.0791978909, -0.062349756, -0.0475874669, -0.0247412213, -0.00533232743, 0.012048493, 0.0280426714, 0.0761730742, 0.115866824, 0.181143614, 0.271686533, 0.345375132, 0.463116402, 0.757285169, 0.969333714");
+          values ("0.00850815128, 0.00916677514, 0.0103069715, 0.0113960154, 0.0132480686, 0.0150267894, 0.0167645847, 0.0184774544, 0.0244901078, 0.0304309431, 0.0422310158, 0.0632450699, 0.0842154054, 0.126183248, 0.275820007, 0.425560771", \
+            "0.0109964249, 0.0121491668, 0.0139174817, 0.0154335996, 0.0177429605, 0.0197053253, 0.0214581255, 0.0231877502, 0.0292712136, 0.0352376129, 0.0470832643, 0.0681320133, 0.0891402832, 0.131103248, 0.280732087, 0.430456855", \
+            "0.0125915317, 0.0140863428, 0.0163752669, 0.0183674856, 0.0214442996, 0.0240465978, 0.0263612392, 0.0284668365, 0.034861763, 0.0408752039, 0.0527242912, 0.0737765996, 0.094799532, 0.136776973, 0.286499269, 0.436196457", \
+            "0.0135234134, 0.0153336234, 0.0180796822, 0.0204620995, 0.0241633031, 0.0272956084, 0.0300581479, 0.0325976205, 0.0402328471, 0.046535979, 0.0584423799, 0.0794903264, 0.100472289, 0.142478907, 0.292193832, 0.441794528", \
+            "0.014427912, 0.0168390428, 0.0204463374, 0.0236304491, 0.0284017772, 0.03255004, 0.0362669362, 0.0395609065, 0.049649066, 0.0579196507, 0.071576615, 0.0927373315, 0.113719181, 0.155650926, 0.305351621, 0.45505099", \
+            "0.0143554235, 0.0172178453, 0.0216107069, 0.0254321309, 0.0312080991, 0.0361292133, 0.0405344482, 0.0445245905, 0.0566417186, 0.0666310936, 0.08293988, 0.106004091, 0.127017706, 0.168930739, 0.318562027, 0.4681983", \
+            "0.0121116449, 0.0159233926, 0.0217217994, 0.0267426541, 0.0344046994, 0.0410564186, 0.0469716907, 0.0521945824, 0.0680909777, 0.081307011, 0.10284797, 0.132777227, 0.157231322, 0.199653685, 0.349114914, 0.498751701", \
+            "0.00838648955, 0.0129425664, 0.0199370983, 0.0259942968, 0.0353597811, 0.0432104349, 0.050162754, 0.0565618602, 0.075763094, 0.0916802112, 0.117581159, 0.153418999, 0.182608097, 0.230382631, 0.379829055, 0.529192536", \
+            "0.00296488885, 0.00826027264, 0.0164930908, 0.0236507941, 0.0343673208, 0.0438313078, 0.0519075158, 0.0593917469, 0.0818082972, 0.100485712, 0.130551757, 0.172686507, 0.206585567, 0.262070803, 0.415172081, 0.564630469", \
+            "-0.00322746722, 0.00279866002, 0.0121043927, 0.0200650617, 0.0323950002, 0.042893713, 0.0520540924, 0.0605014519, 0.0859554909, 0.106935778, 0.14075927, 0.188625139, 0.226791301, 0.288978898, 0.450798668, 0.600088537", \
+            "-0.0168675053, -0.00966824398, 0.00145064044, 0.0110453375, 0.0256570359, 0.0382976909, 0.0494657148, 0.0597103933, 0.0902102711, 0.115144231, 0.156038317, 0.213031973, 0.259488535, 0.33402362, 0.521540464, 0.671022124", \
+            "-0.0340214239, -0.0257634493, -0.0127851243, -0.00168940118, 0.0152043148, 0.0298509424, 0.0430080328, 0.0548748416, 0.0909448402, 0.119742287, 0.168391919, 0.234761735, 0.288800067, 0.375720966, 0.593850988, 0.753199402", \
+            "-0.0521514052, -0.0428923405, -0.0284485211, -0.0161118365, 0.00299944692, 0.0195983873, 0.0342830882, 0.047648493, 0.088144313, 0.121117476, 0.174988962, 0.250016599, 0.311665079, 0.409827539, 0.654903217, 0.832986583", \
+            "-0.0708660478, -0.0607185258, -0.0451204582, -0.0312885531, -0.0102827684, 0.00787835057, 0.0240818243, 0.0388179618, 0.0832958819, 0.119640985, 0.179148848, 0.262725219, 0.330312138, 0.438301678, 0.709759018, 0.90485154", \
+            "-0.0900785208, -0.0791978821, -0.062349821, -0.0475874275, -0.0247413723, -0.00533176463, 0.0120485749, 0.028040835, 0.0761728645, 0.11586758, 0.181144511, 0.271686273, 0.345375356, 0.463116417, 0.757285263, 0.969333676");
         }
         fall_transition (unripple_delay_15x16) {
           index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
           index_2 ("0.0005, 0.00178511, 0.00407917, 0.00637323, 0.0104683725, 0.014563515, 0.0186586575, 0.0227538, 0.03737435, 0.0519949, 0.081236, 0.1334345, 0.185633, 0.29003, 0.66275, 1.03547");
-          values ("0.00294293163, 0.00348450986, 0.00455111031, 0.00575884999, 0.00794186386, 0.0100922201, 0.0122707469, 0.0144403923, 0.0221463069, 0.0298814786, 0.0454312155, 0.0731258288, 0.100814881, 0.156023758, 0.353811864, 0.551335137", \
-            "0.00505412831, 0.00580456502, 0.00697783476, 0.00799975946, 0.00947262966, 0.0111723694, 0.0130156295, 0.014968832, 0.0222706058, 0.0299636436, 0.0454013303, 0.0731192608, 0.100658825, 0.156018281, 0.35386989, 0.551560331", \
-            "0.0069986493, 0.00796146334, 0.00944743886, 0.0107401461, 0.0127372841, 0.0144802008, 0.0159859664, 0.017489196, 0.0238038112, 0.0307029984, 0.0454765364, 0.0731295877, 0.100758145, 0.156033893, 0.35379504, 0.550704334", \
-            "0.00876854776, 0.00992423437, 0.0116643358, 0.0131977631, 0.0155145867, 0.0175521261, 0.0193653683, 0.0210741294, 0.0265064108, 0.03268894, 0.046461387, 0.0731443303, 0.100822563, 0.156015009, 0.353840995, 0.551506569", \
-            "0.0124348648, 0.0139593551, 0.0162673929, 0.0182416451, 0.0211735547, 0.0237403076, 0.026081502, 0.0281212278, 0.0346448365, 0.040090525, 0.0515542253, 0.0754919728, 0.101485916, 0.156093658, 0.353880971, 0.551532235", \
-            "0.015685772, 0.0175595763, 0.020325008, 0.022672719, 0.0262045946, 0.0292294822, 0.0319125792, 0.0344536622, 0.0420068527, 0.0483215122, 0.0592067359, 0.0802696564, 0.104513688, 0.156509589, 0.353727427, 0.551586063", \
-            "0.0223831253, 0.0248794692, 0.0286260684, 0.0317230235, 0.0363648354, 0.0403128637, 0.0438400791, 0.0469793365, 0.0566754982, 0.0646827598, 0.0782083465, 0.0977761194, 0.117727545, 0.163971779, 0.353518956, 0.551217828", \
-            "0.0284846536, 0.0314654933, 0.0359527572, 0.0397071599, 0.0453153845, 0.0500833357, 0.0542632307, 0.0579904658, 0.0693675668, 0.0789073808, 0.0947805346, 0.117352425, 0.13645538, 0.177009832, 0.355466906, 0.551663123", \
-            "0.0350703937, 0.0385426936, 0.0437805469, 0.0481342248, 0.0547953029, 0.0602782451, 0.0651954539, 0.0695690542, 0.0827559941, 0.0937926324, 0.111746721, 0.137683371, 0.159076522, 0.196830285, 0.362685872, 0.551566206", \
-            "0.0413431772, 0.0452479389, 0.0511279601, 0.0560727322, 0.063465026, 0.0697029206, 0.0753201315, 0.0803216746, 0.0952039766, 0.107519503, 0.127446866, 0.15640796, 0.180089539, 0.220299638, 0.373883881, 0.555365797", \
-            "0.0532426116, 0.057785664, 0.0648832895, 0.0707170732, 0.0797124998, 0.0872529663, 0.0938510746, 0.0997391868, 0.117797143, 0.132395831, 0.156133894, 0.190061815, 0.218266343, 0.264600752, 0.405154122, 0.573190602", \
-            "0.0662884317, 0.0715609669, 0.0796768931, 0.0865420645, 0.0968503092, 0.105715715, 0.113485874, 0.120458439, 0.141295423, 0.158499609, 0.186028975, 0.225367868, 0.257338662, 0.309643792, 0.452147596, 0.604252918", \
-            "0.0787274022, 0.0846848814, 0.0936696138, 0.101290284, 0.112902968, 0.123007858, 0.131773539, 0.139650612, 0.163090134, 0.182451676, 0.213949316, 0.257770577, 0.293571977, 0.352403546, 0.50687534, 0.645167257", \
-            "0.0908024843, 0.0971763692, 0.107038629, 0.115616882, 0.128462666, 0.139400355, 0.148810905, 0.157783659, 0.183725619, 0.204959201, 0.239864784, 0.2877338, 0.327439294, 0.391079776, 0.560193797, 0.691239095", \
-            "0.102745912, 0.109599422, 0.120166324, 0.129295978, 0.143117365, 0.154819095, 0.16548706, 0.174960509, 0.203558222, 0.226840203, 0.264305299, 0.316641639, 0.359452706, 0.428646018, 0.60853882, 0.745107606");
+          values ("0.00294293154, 0.00348450982, 0.00455111031, 0.00575885014, 0.00794186406, 0.0100922204, 0.0122707454, 0.0144403956, 0.0221463072, 0.0298814673, 0.0454312195, 0.0731258668, 0.10081488, 0.156023751, 0.353812094, 0.551335002", \
+            "0.00505412221, 0.00580456511, 0.00697783465, 0.00799975937, 0.00947263058, 0.0111723687, 0.0130156269, 0.0149688362, 0.0222706054, 0.0299636435, 0.0454013355, 0.0731192369, 0.100658831, 0.156018285, 0.353869892, 0.551560343", \
+            "0.00699864933, 0.0079614631, 0.00944743884, 0.0107401492, 0.0127372819, 0.0144801926, 0.0159859574, 0.0174891961, 0.0238038115, 0.0307029866, 0.0454765505, 0.0731295878, 0.100758174, 0.156033871, 0.353795058, 0.550704447", \
+            "0.00876854816, 0.00992423465, 0.0116643354, 0.0131975909, 0.0155145865, 0.0175521255, 0.0193653483, 0.0210741293, 0.0265064306, 0.0326888958, 0.0464614245, 0.073144345, 0.100822562, 0.156015011, 0.353840877, 0.551506591", \
+            "0.0124348895, 0.0139593545, 0.0162673923, 0.0182416445, 0.0211735543, 0.023740307, 0.0260814979, 0.0281212216, 0.0346448452, 0.0400905211, 0.0515542582, 0.0754919256, 0.101485915, 0.156093646, 0.353881011, 0.55153223", \
+            "0.0156857721, 0.017559523, 0.0203250061, 0.0226727095, 0.0262045949, 0.0292294825, 0.0319125769, 0.0344536668, 0.042006842, 0.0483215184, 0.0592067513, 0.0802693201, 0.10451368, 0.15650957, 0.353727427, 0.551586067", \
+            "0.0223831249, 0.0248794679, 0.0286260248, 0.0317230269, 0.0363648341, 0.0403128679, 0.0438400784, 0.0469793456, 0.0566754971, 0.0646827714, 0.0782084273, 0.0977761155, 0.117727352, 0.163971778, 0.353518994, 0.551217944", \
+            "0.0284846546, 0.0314654924, 0.0359527497, 0.0397071652, 0.0453153856, 0.0500833214, 0.0542632294, 0.0579904629, 0.0693675286, 0.0789073952, 0.094780531, 0.117352407, 0.136455373, 0.177009846, 0.355466799, 0.551663121", \
+            "0.0350703906, 0.0385426918, 0.0437805433, 0.0481342183, 0.0547951909, 0.060278179, 0.0651954466, 0.0695691064, 0.0827559141, 0.0937926276, 0.111746724, 0.137683375, 0.159076495, 0.196830281, 0.362685861, 0.551566211", \
+            "0.0413431711, 0.045247928, 0.0511279578, 0.056072715, 0.0634650221, 0.0697029397, 0.0753198312, 0.0802947269, 0.0952039765, 0.10751946, 0.127446812, 0.156407807, 0.180088631, 0.220299849, 0.373883821, 0.555364832", \
+            "0.053242742, 0.0577856369, 0.064883288, 0.0707170475, 0.0797124953, 0.0872529887, 0.0938509566, 0.0997391842, 0.117797099, 0.132395784, 0.156133965, 0.190061698, 0.218266395, 0.264600593, 0.405154116, 0.573190628", \
+            "0.0662884242, 0.071560865, 0.0796768879, 0.0865420676, 0.0968503022, 0.105715709, 0.113485876, 0.12045843, 0.141295374, 0.158499604, 0.186029056, 0.2253679, 0.257338823, 0.309648446, 0.452147562, 0.604252904", \
+            "0.0787276637, 0.0846848452, 0.0936697703, 0.10129032, 0.112902959, 0.123007886, 0.131773413, 0.139650596, 0.16309013, 0.182451671, 0.213948994, 0.257770573, 0.293571915, 0.352403527, 0.50687531, 0.645167314", \
+            "0.0908024587, 0.0971763563, 0.107038619, 0.115616874, 0.128462647, 0.139400348, 0.148810918, 0.157783775, 0.183725921, 0.204958995, 0.239864779, 0.287733809, 0.327439386, 0.391077574, 0.560193824, 0.691239089", \
+            "0.102745879, 0.109599379, 0.12016633, 0.129295968, 0.143117227, 0.154819013, 0.165487128, 0.174960434, 0.203558252, 0.226840882, 0.264304159, 0.316641787, 0.359452671, 0.428646007, 0.608538986, 0.745107521");
         }
       }
     }

@@ -1,6 +1,6 @@
 # Plain against extracted netlists at tt_025C_1v80
 
-Made by `unripple report netlists --plain lib/unripple_tt.lib --extracted build/lib/unripple_tt_extracted_all.lib --corner tt_025C_1v80 --build build --kit-limit 10 --release lib/cells_extracted.txt -o reports/tt_025C_1v80/netlists.md` at commit de168bd.
+Made by `unripple report netlists --plain lib/unripple_tt.lib --extracted build/lib/unripple_tt_extracted_all.lib --corner tt_025C_1v80 --build build --kit-limit 10 --release lib/cells_extracted.txt -o reports/tt_025C_1v80/netlists.md` at commit a6e4ef154ecb.
 
 The plain library is lib/unripple_tt.lib and the extracted one build/lib/unripple_tt_extracted_all.lib. Both are compared with the kit's own Liberty of the corner, /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, at the kit's index points, where each of ours is read at the same point of its own table. The error against the kit is (ours - kit) / |kit| and the error between the netlist kinds is extracted / plain - 1, both in percent. For each group of figures the median and the worst, the entry of largest magnitude with its sign, are given.
 
@@ -10,45 +10,45 @@ Delay is cell_rise and cell_fall, slew is rise_transition and fall_transition. A
 
 | cell | figure | entries against the kit | plain against kit, median (%) | plain against kit, median magnitude (%) | plain against kit, worst (%) | extracted against kit, median (%) | extracted against kit, median magnitude (%) | extracted against kit, worst (%) | entries between kinds | extracted against plain, median (%) | extracted against plain, worst (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2bb2o_1 | delay | 392 | -17.51 | 17.51 | -36.22 | +9.72 | 9.72 | +17.43 | 392 | +31.37 | +78.63 |
-| sky130_fd_sc_hd__a2bb2o_1 | slew | 392 | -11.38 | 11.86 | -33.82 | +12.00 | 12.00 | +19.21 | 392 | +17.14 | +70.49 |
-| sky130_fd_sc_hd__buf_1 | delay | 98 | -8.08 | 11.16 | -51.22 | +10.37 | 10.37 | +17.76 | 98 | +20.00 | +111.88 |
-| sky130_fd_sc_hd__buf_1 | slew | 98 | -4.57 | 13.40 | -36.98 | +9.04 | 9.04 | +19.70 | 98 | +11.49 | +76.06 |
-| sky130_fd_sc_hd__fa_1 | delay | 882 | -21.02 | 21.02 | -40.12 | +7.73 | 7.73 | +18.29 | 882 | +36.02 | +83.23 |
-| sky130_fd_sc_hd__fa_1 | slew | 882 | -15.40 | 15.40 | -43.29 | +10.19 | 10.19 | +18.48 | 882 | +25.55 | +80.30 |
-| sky130_fd_sc_hd__inv_8 | delay | 98 | -12.27 | 12.27 | -551.41 | -4.49 | 5.96 | +227.64 | 98 | +5.95 | -191.49 |
-| sky130_fd_sc_hd__inv_8 | slew | 98 | -11.15 | 11.15 | -43.85 | -3.82 | 3.82 | -10.76 | 98 | +5.94 | +75.69 |
-| sky130_fd_sc_hd__mux2i_1 | delay | 392 | -9.76 | 9.76 | -58.42 | +1.76 | 5.70 | +29.86 | 392 | +13.42 | +111.95 |
-| sky130_fd_sc_hd__mux2i_1 | slew | 392 | -9.39 | 9.39 | -38.13 | +1.07 | 4.82 | +12.34 | 392 | +9.37 | +51.70 |
-| sky130_fd_sc_hd__nand2_1 | delay | 196 | +2.11 | 8.64 | -182.30 | +9.20 | 10.75 | -44.56 | 196 | +6.58 | -445.04 |
-| sky130_fd_sc_hd__nand2_1 | slew | 196 | +1.76 | 6.74 | -27.49 | +9.31 | 9.31 | +35.67 | 196 | +6.97 | +72.08 |
-| sky130_fd_sc_hd__nand3_2 | delay | 294 | -7.43 | 8.21 | -117.64 | +2.73 | 5.16 | +21.20 | 294 | +10.85 | -638.08 |
-| sky130_fd_sc_hd__nand3_2 | slew | 294 | -8.44 | 9.47 | -38.51 | +1.08 | 5.45 | +18.21 | 294 | +7.72 | +69.43 |
-| sky130_fd_sc_hd__xnor2_1 | delay | 392 | -14.40 | 14.40 | -114.98 | +0.37 | 1.35 | -13.95 | 392 | +17.82 | -674.50 |
-| sky130_fd_sc_hd__xnor2_1 | slew | 392 | -10.03 | 10.03 | -36.91 | +1.42 | 2.38 | +7.09 | 392 | +12.81 | +65.91 |
-| every cell | delay | 2744 | -15.13 | 15.40 | -551.41 | +5.96 | 6.41 | +227.64 | 2744 | +22.60 | -674.50 |
-| every cell | slew | 2744 | -10.22 | 11.13 | -43.85 | +5.80 | 6.50 | +35.67 | 2744 | +13.62 | +80.30 |
+| sky130_fd_sc_hd__a2bb2o_1 | delay | 392 | -17.41 | 17.41 | -36.12 | +9.94 | 9.94 | +17.64 | 392 | +31.40 | +78.63 |
+| sky130_fd_sc_hd__a2bb2o_1 | slew | 392 | -11.43 | 11.88 | -33.66 | +12.00 | 12.00 | +19.22 | 392 | +17.27 | +69.91 |
+| sky130_fd_sc_hd__buf_1 | delay | 98 | -8.08 | 11.16 | -51.22 | +10.37 | 10.37 | +17.76 | 98 | +20.00 | +111.86 |
+| sky130_fd_sc_hd__buf_1 | slew | 98 | -4.58 | 13.40 | -36.97 | +9.07 | 9.07 | +19.70 | 98 | +11.49 | +76.05 |
+| sky130_fd_sc_hd__fa_1 | delay | 882 | -20.81 | 20.81 | -40.04 | +7.89 | 7.89 | +18.32 | 882 | +36.03 | +83.20 |
+| sky130_fd_sc_hd__fa_1 | slew | 882 | -15.37 | 15.37 | -43.38 | +10.29 | 10.29 | +18.63 | 882 | +25.60 | +80.24 |
+| sky130_fd_sc_hd__inv_8 | delay | 98 | -12.27 | 12.27 | -551.41 | -4.49 | 5.96 | +227.64 | 98 | +5.95 | -191.50 |
+| sky130_fd_sc_hd__inv_8 | slew | 98 | -11.15 | 11.15 | -43.85 | -3.83 | 3.83 | -10.76 | 98 | +5.93 | +75.69 |
+| sky130_fd_sc_hd__mux2i_1 | delay | 392 | -9.75 | 9.75 | -58.42 | +1.92 | 5.69 | +30.21 | 392 | +13.47 | +112.25 |
+| sky130_fd_sc_hd__mux2i_1 | slew | 392 | -9.39 | 9.39 | -38.16 | +0.87 | 4.81 | +12.34 | 392 | +9.08 | +51.88 |
+| sky130_fd_sc_hd__nand2_1 | delay | 196 | +2.13 | 8.64 | -182.30 | +9.20 | 10.75 | -44.56 | 196 | +6.63 | -467.84 |
+| sky130_fd_sc_hd__nand2_1 | slew | 196 | +1.69 | 6.77 | -27.49 | +9.31 | 9.31 | +35.67 | 196 | +6.93 | +72.08 |
+| sky130_fd_sc_hd__nand3_2 | delay | 294 | -7.29 | 8.12 | -117.64 | +3.70 | 5.04 | +21.20 | 294 | +10.85 | -637.99 |
+| sky130_fd_sc_hd__nand3_2 | slew | 294 | -8.49 | 9.74 | -38.52 | +0.96 | 5.49 | +18.21 | 294 | +7.29 | +69.43 |
+| sky130_fd_sc_hd__xnor2_1 | delay | 392 | -14.25 | 14.25 | -113.16 | +0.67 | 1.22 | -9.31 | 392 | +17.88 | -788.88 |
+| sky130_fd_sc_hd__xnor2_1 | slew | 392 | -10.32 | 10.32 | -36.91 | +1.35 | 2.41 | +7.07 | 392 | +12.66 | +65.92 |
+| every cell | delay | 2744 | -15.05 | 15.37 | -551.41 | +6.05 | 6.50 | +227.64 | 2744 | +22.69 | -788.88 |
+| every cell | slew | 2744 | -10.30 | 11.17 | -43.85 | +5.69 | 6.47 | +35.67 | 2744 | +13.63 | +80.24 |
 
 The worst entries lie at these groups, tables and index points (transition, load).
 
 | cell | figure | plain against kit | extracted against kit | extracted against plain |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2bb2o_1 | delay | B1 to X positive_unate cell_rise at (1.5, 0.0005) | A2_N to X negative_unate cell_rise at (0.01, 0.0005) | A2_N to X negative_unate cell_fall at (1.5, 0.0005) |
-| sky130_fd_sc_hd__a2bb2o_1 | slew | A2_N to X negative_unate rise_transition at (0.01, 0.0005) | B2 to X positive_unate fall_transition at (0.0531329, 0.0005) | B2 to X positive_unate rise_transition at (0.0531329, 0.0005) |
+| sky130_fd_sc_hd__a2bb2o_1 | delay | A2_N to X negative_unate cell_fall at (1.5, 0.0005) | A2_N to X negative_unate cell_rise at (0.01, 0.0005) | A2_N to X negative_unate cell_fall at (1.5, 0.0005) |
+| sky130_fd_sc_hd__a2bb2o_1 | slew | A2_N to X negative_unate rise_transition at (0.01, 0.0005) | B2 to X positive_unate fall_transition at (0.0531329, 0.0005) | A1_N to X negative_unate rise_transition at (0.122474, 0.0005) |
 | sky130_fd_sc_hd__buf_1 | delay | A to X positive_unate cell_rise at (1.5, 0.0005) | A to X positive_unate cell_fall at (1.5, 0.0005) | A to X positive_unate cell_rise at (1.5, 0.0005) |
 | sky130_fd_sc_hd__buf_1 | slew | A to X positive_unate fall_transition at (0.0230506, 0.0005) | A to X positive_unate rise_transition at (0.0230506, 0.0005) | A to X positive_unate fall_transition at (0.0230506, 0.0005) |
 | sky130_fd_sc_hd__fa_1 | delay | A to COUT positive_unate cell_fall at (0.01, 0.0005) | CIN to SUM positive_unate when (A&B) | (!A&!B) cell_rise at (1.5, 0.0005) | A to COUT positive_unate cell_fall at (0.01, 0.0005) |
-| sky130_fd_sc_hd__fa_1 | slew | CIN to COUT positive_unate rise_transition at (0.01, 0.0005) | A to SUM positive_unate when (B&CIN) | (!B&!CIN) rise_transition at (0.122474, 0.0005) | B to COUT positive_unate rise_transition at (0.0531329, 0.0005) |
+| sky130_fd_sc_hd__fa_1 | slew | CIN to COUT positive_unate rise_transition at (0.01, 0.0005) | B to SUM positive_unate when (A&CIN) | (!A&!CIN) rise_transition at (0.122474, 0.0005) | B to COUT positive_unate rise_transition at (0.0531329, 0.0005) |
 | sky130_fd_sc_hd__inv_8 | delay | A to Y negative_unate cell_fall at (0.650743, 0.0005) | A to Y negative_unate cell_fall at (0.650743, 0.0005) | A to Y negative_unate cell_fall at (0.650743, 0.00178511) |
 | sky130_fd_sc_hd__inv_8 | slew | A to Y negative_unate rise_transition at (0.01, 0.0005) | A to Y negative_unate fall_transition at (0.01, 1.03547) | A to Y negative_unate rise_transition at (0.01, 0.0005) |
 | sky130_fd_sc_hd__mux2i_1 | delay | A1 to Y negative_unate cell_fall at (1.5, 0.0005) | S to Y positive_unate when (A0&!A1) cell_fall at (1.5, 0.0005) | A1 to Y negative_unate cell_fall at (1.5, 0.0005) |
-| sky130_fd_sc_hd__mux2i_1 | slew | A1 to Y negative_unate fall_transition at (0.0230506, 0.0005) | A0 to Y negative_unate rise_transition at (0.0531329, 0.0005) | A1 to Y negative_unate fall_transition at (0.01, 0.0005) |
+| sky130_fd_sc_hd__mux2i_1 | slew | A1 to Y negative_unate fall_transition at (0.0230506, 0.0005) | A0 to Y negative_unate rise_transition at (0.0531329, 0.0005) | A1 to Y negative_unate fall_transition at (0.0230506, 0.0005) |
 | sky130_fd_sc_hd__nand2_1 | delay | A to Y negative_unate cell_fall at (1.5, 0.0005) | A to Y negative_unate cell_fall at (1.5, 0.0005) | B to Y negative_unate cell_fall at (1.5, 0.0005) |
 | sky130_fd_sc_hd__nand2_1 | slew | A to Y negative_unate fall_transition at (0.01, 0.0005) | A to Y negative_unate rise_transition at (0.0230506, 0.0005) | A to Y negative_unate rise_transition at (0.0230506, 0.0005) |
 | sky130_fd_sc_hd__nand3_2 | delay | A to Y negative_unate cell_fall at (1.5, 0.0005) | C to Y negative_unate cell_rise at (1.5, 0.0005) | A to Y negative_unate cell_fall at (1.5, 0.0005) |
 | sky130_fd_sc_hd__nand3_2 | slew | B to Y negative_unate fall_transition at (0.01, 0.0005) | A to Y negative_unate rise_transition at (0.0230506, 0.0005) | A to Y negative_unate rise_transition at (0.0230506, 0.0005) |
 | sky130_fd_sc_hd__xnor2_1 | delay | B to Y negative_unate when (!A) cell_fall at (1.5, 0.0005) | B to Y negative_unate when (!A) cell_fall at (1.5, 0.0005) | B to Y negative_unate when (!A) cell_fall at (1.5, 0.0005) |
-| sky130_fd_sc_hd__xnor2_1 | slew | A to Y positive_unate when (B) fall_transition at (0.0531329, 0.0005) | A to Y negative_unate when (!B) rise_transition at (0.122474, 0.0005) | A to Y positive_unate when (B) fall_transition at (0.0230506, 0.0005) |
+| sky130_fd_sc_hd__xnor2_1 | slew | A to Y positive_unate when (B) fall_transition at (0.0531329, 0.0005) | B to Y negative_unate when (!A) rise_transition at (0.0531329, 0.0005) | A to Y positive_unate when (B) fall_transition at (0.0230506, 0.0005) |
 
 ## Kit median per cell
 
@@ -56,19 +56,19 @@ The kit median of a cell is the median magnitude of its delay and slew errors ag
 
 | cell | entries | plain against kit (%) | extracted against kit (%) |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2bb2o_1 | 784 | 15.03 | 10.60 |
+| sky130_fd_sc_hd__a2bb2o_1 | 784 | 14.94 | 10.68 |
 | sky130_fd_sc_hd__buf_1 | 196 | 12.29 | 10.15 |
-| sky130_fd_sc_hd__fa_1 | 1764 | 18.65 | 8.77 |
+| sky130_fd_sc_hd__fa_1 | 1764 | 18.58 | 8.92 |
 | sky130_fd_sc_hd__inv_8 | 196 | 11.47 | 5.00 |
-| sky130_fd_sc_hd__mux2i_1 | 784 | 9.69 | 5.17 |
-| sky130_fd_sc_hd__nand2_1 | 392 | 7.74 | 9.45 |
-| sky130_fd_sc_hd__nand3_2 | 588 | 8.63 | 5.24 |
-| sky130_fd_sc_hd__xnor2_1 | 784 | 12.82 | 1.76 |
-| every cell | 5488 | 13.30 | 6.47 |
+| sky130_fd_sc_hd__mux2i_1 | 784 | 9.67 | 5.11 |
+| sky130_fd_sc_hd__nand2_1 | 392 | 7.78 | 9.45 |
+| sky130_fd_sc_hd__nand3_2 | 588 | 8.59 | 5.19 |
+| sky130_fd_sc_hd__xnor2_1 | 784 | 12.87 | 1.76 |
+| every cell | 5488 | 13.29 | 6.48 |
 
 These cells are above the limit and are left out of the extracted release:
 
-- sky130_fd_sc_hd__a2bb2o_1, 10.60 percent
+- sky130_fd_sc_hd__a2bb2o_1, 10.68 percent
 - sky130_fd_sc_hd__buf_1, 10.15 percent
 
 2016 values lay off the index points of their own table and were interpolated bilinearly (sky130_fd_sc_hd__fa_1 2016).
@@ -77,118 +77,118 @@ These cells are above the limit and are left out of the extracted release:
 
 | cell | group and table | entries | plain against kit, median (%) | plain against kit, worst (%) | extracted against kit, median (%) | extracted against kit, worst (%) | extracted against plain, median (%) | extracted against plain, worst (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2bb2o_1 | A1_N to X negative_unate cell_rise | 49 | -16.27 | -28.11 | +11.96 | +15.43 | +28.88 | +60.57 |
+| sky130_fd_sc_hd__a2bb2o_1 | A1_N to X negative_unate cell_rise | 49 | -16.18 | -27.86 | +12.14 | +15.85 | +28.96 | +60.59 |
 | sky130_fd_sc_hd__a2bb2o_1 | A1_N to X negative_unate cell_fall | 49 | -20.69 | -32.84 | +9.45 | +11.72 | +37.97 | +64.79 |
-| sky130_fd_sc_hd__a2bb2o_1 | A1_N to X negative_unate rise_transition | 49 | +2.14 | -33.77 | +12.16 | +13.25 | +9.70 | +70.41 |
-| sky130_fd_sc_hd__a2bb2o_1 | A1_N to X negative_unate fall_transition | 49 | -17.54 | -27.80 | +5.57 | +17.94 | +28.18 | +60.69 |
-| sky130_fd_sc_hd__a2bb2o_1 | A2_N to X negative_unate cell_rise | 49 | -13.72 | -30.58 | +13.26 | +17.43 | +31.44 | +69.16 |
-| sky130_fd_sc_hd__a2bb2o_1 | A2_N to X negative_unate cell_fall | 49 | -20.81 | -36.12 | +11.11 | +14.10 | +41.02 | +78.63 |
-| sky130_fd_sc_hd__a2bb2o_1 | A2_N to X negative_unate rise_transition | 49 | +2.16 | -33.82 | +12.16 | +13.23 | +9.69 | +69.89 |
-| sky130_fd_sc_hd__a2bb2o_1 | A2_N to X negative_unate fall_transition | 49 | -17.39 | -27.42 | +5.87 | +18.21 | +28.21 | +60.72 |
-| sky130_fd_sc_hd__a2bb2o_1 | B1 to X positive_unate cell_rise | 49 | -14.73 | -36.22 | +6.31 | +11.60 | +23.99 | +51.84 |
-| sky130_fd_sc_hd__a2bb2o_1 | B1 to X positive_unate cell_fall | 49 | -14.70 | -22.92 | +9.40 | +12.04 | +25.62 | +45.37 |
-| sky130_fd_sc_hd__a2bb2o_1 | B1 to X positive_unate rise_transition | 49 | +2.18 | -33.10 | +12.31 | +14.67 | +10.42 | +69.64 |
-| sky130_fd_sc_hd__a2bb2o_1 | B1 to X positive_unate fall_transition | 49 | -15.04 | -27.83 | +5.36 | +17.28 | +27.97 | +60.73 |
-| sky130_fd_sc_hd__a2bb2o_1 | B2 to X positive_unate cell_rise | 49 | -13.31 | -31.47 | +8.33 | +11.63 | +25.38 | +58.70 |
-| sky130_fd_sc_hd__a2bb2o_1 | B2 to X positive_unate cell_fall | 49 | -16.78 | -24.91 | +7.44 | +14.46 | +29.08 | +52.43 |
-| sky130_fd_sc_hd__a2bb2o_1 | B2 to X positive_unate rise_transition | 49 | +2.21 | -32.80 | +12.30 | +14.77 | +10.40 | +70.49 |
-| sky130_fd_sc_hd__a2bb2o_1 | B2 to X positive_unate fall_transition | 49 | -14.51 | -28.08 | +6.14 | +19.21 | +26.78 | +64.38 |
-| sky130_fd_sc_hd__buf_1 | A to X positive_unate cell_rise | 49 | -9.83 | -51.22 | +11.83 | +17.71 | +22.24 | +111.88 |
-| sky130_fd_sc_hd__buf_1 | A to X positive_unate cell_fall | 49 | -8.07 | -24.82 | +9.69 | +17.76 | +19.97 | +53.22 |
-| sky130_fd_sc_hd__buf_1 | A to X positive_unate rise_transition | 49 | +7.41 | -31.83 | +16.23 | +19.70 | +8.88 | +75.59 |
-| sky130_fd_sc_hd__buf_1 | A to X positive_unate fall_transition | 49 | -10.50 | -36.98 | +1.94 | +11.74 | +13.79 | +76.06 |
-| sky130_fd_sc_hd__fa_1 | A to COUT positive_unate cell_rise | 49 | -21.35 | -37.41 | +9.97 | +11.84 | +40.38 | +78.69 |
-| sky130_fd_sc_hd__fa_1 | A to COUT positive_unate cell_fall | 49 | -26.65 | -40.12 | +6.61 | +9.71 | +45.73 | +83.23 |
-| sky130_fd_sc_hd__fa_1 | A to COUT positive_unate rise_transition | 49 | -0.30 | -35.85 | +11.87 | +15.65 | +12.89 | +80.27 |
-| sky130_fd_sc_hd__fa_1 | A to COUT positive_unate fall_transition | 49 | -20.52 | -35.30 | +6.79 | +14.82 | +39.39 | +75.06 |
-| sky130_fd_sc_hd__fa_1 | B to COUT positive_unate cell_rise | 49 | -18.25 | -34.25 | +9.69 | +14.68 | +34.58 | +64.81 |
-| sky130_fd_sc_hd__fa_1 | B to COUT positive_unate cell_fall | 49 | -22.13 | -31.73 | +6.66 | +9.35 | +36.93 | +59.96 |
-| sky130_fd_sc_hd__fa_1 | B to COUT positive_unate rise_transition | 49 | -3.06 | -41.70 | +9.43 | +12.36 | +12.90 | +80.30 |
-| sky130_fd_sc_hd__fa_1 | B to COUT positive_unate fall_transition | 49 | -20.18 | -35.70 | +6.71 | +15.68 | +34.07 | +75.37 |
-| sky130_fd_sc_hd__fa_1 | CIN to COUT positive_unate cell_rise | 49 | -20.76 | -34.59 | +7.69 | +12.73 | +34.06 | +65.71 |
+| sky130_fd_sc_hd__a2bb2o_1 | A1_N to X negative_unate rise_transition | 49 | +2.15 | -33.61 | +12.16 | +13.63 | +9.64 | +69.91 |
+| sky130_fd_sc_hd__a2bb2o_1 | A1_N to X negative_unate fall_transition | 49 | -17.50 | -27.80 | +5.69 | +17.94 | +28.18 | +60.70 |
+| sky130_fd_sc_hd__a2bb2o_1 | A2_N to X negative_unate cell_rise | 49 | -13.65 | -30.46 | +13.33 | +17.64 | +31.47 | +69.17 |
+| sky130_fd_sc_hd__a2bb2o_1 | A2_N to X negative_unate cell_fall | 49 | -20.82 | -36.12 | +11.13 | +14.10 | +41.02 | +78.63 |
+| sky130_fd_sc_hd__a2bb2o_1 | A2_N to X negative_unate rise_transition | 49 | +2.16 | -33.66 | +12.18 | +13.54 | +9.69 | +69.46 |
+| sky130_fd_sc_hd__a2bb2o_1 | A2_N to X negative_unate fall_transition | 49 | -17.39 | -27.29 | +5.87 | +18.21 | +28.24 | +60.72 |
+| sky130_fd_sc_hd__a2bb2o_1 | B1 to X positive_unate cell_rise | 49 | -14.60 | -36.02 | +6.62 | +11.63 | +24.05 | +51.87 |
+| sky130_fd_sc_hd__a2bb2o_1 | B1 to X positive_unate cell_fall | 49 | -14.52 | -22.73 | +9.88 | +12.58 | +25.92 | +45.69 |
+| sky130_fd_sc_hd__a2bb2o_1 | B1 to X positive_unate rise_transition | 49 | +2.21 | -32.91 | +12.25 | +14.98 | +10.44 | +69.37 |
+| sky130_fd_sc_hd__a2bb2o_1 | B1 to X positive_unate fall_transition | 49 | -15.09 | -27.83 | +5.36 | +17.30 | +27.98 | +60.75 |
+| sky130_fd_sc_hd__a2bb2o_1 | B2 to X positive_unate cell_rise | 49 | -13.31 | -31.47 | +8.33 | +11.63 | +25.38 | +58.69 |
+| sky130_fd_sc_hd__a2bb2o_1 | B2 to X positive_unate cell_fall | 49 | -16.57 | -24.69 | +7.76 | +15.06 | +29.43 | +52.79 |
+| sky130_fd_sc_hd__a2bb2o_1 | B2 to X positive_unate rise_transition | 49 | +2.22 | -32.72 | +12.30 | +14.77 | +10.33 | +69.77 |
+| sky130_fd_sc_hd__a2bb2o_1 | B2 to X positive_unate fall_transition | 49 | -14.60 | -28.08 | +6.14 | +19.22 | +26.34 | +64.41 |
+| sky130_fd_sc_hd__buf_1 | A to X positive_unate cell_rise | 49 | -9.83 | -51.22 | +11.83 | +17.71 | +22.24 | +111.86 |
+| sky130_fd_sc_hd__buf_1 | A to X positive_unate cell_fall | 49 | -8.07 | -24.82 | +9.69 | +17.76 | +19.97 | +53.23 |
+| sky130_fd_sc_hd__buf_1 | A to X positive_unate rise_transition | 49 | +7.41 | -31.83 | +16.23 | +19.70 | +8.89 | +75.59 |
+| sky130_fd_sc_hd__buf_1 | A to X positive_unate fall_transition | 49 | -10.50 | -36.97 | +1.94 | +11.74 | +13.79 | +76.05 |
+| sky130_fd_sc_hd__fa_1 | A to COUT positive_unate cell_rise | 49 | -21.20 | -37.20 | +10.04 | +12.31 | +40.53 | +78.84 |
+| sky130_fd_sc_hd__fa_1 | A to COUT positive_unate cell_fall | 49 | -26.56 | -40.04 | +6.78 | +9.85 | +45.74 | +83.20 |
+| sky130_fd_sc_hd__fa_1 | A to COUT positive_unate rise_transition | 49 | -0.30 | -35.70 | +11.79 | +15.64 | +12.91 | +79.85 |
+| sky130_fd_sc_hd__fa_1 | A to COUT positive_unate fall_transition | 49 | -20.55 | -35.31 | +6.76 | +14.83 | +39.42 | +75.09 |
+| sky130_fd_sc_hd__fa_1 | B to COUT positive_unate cell_rise | 49 | -18.25 | -34.25 | +9.69 | +14.68 | +34.58 | +64.82 |
+| sky130_fd_sc_hd__fa_1 | B to COUT positive_unate cell_fall | 49 | -22.13 | -31.74 | +6.65 | +9.35 | +36.93 | +59.97 |
+| sky130_fd_sc_hd__fa_1 | B to COUT positive_unate rise_transition | 49 | -3.06 | -41.83 | +9.45 | +12.35 | +13.64 | +80.24 |
+| sky130_fd_sc_hd__fa_1 | B to COUT positive_unate fall_transition | 49 | -20.18 | -35.70 | +6.68 | +15.69 | +33.96 | +75.34 |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT positive_unate cell_rise | 49 | -20.59 | -34.59 | +7.69 | +12.73 | +34.00 | +65.72 |
 | sky130_fd_sc_hd__fa_1 | CIN to COUT positive_unate cell_fall | 49 | -22.77 | -33.51 | +5.90 | +8.56 | +36.98 | +63.28 |
-| sky130_fd_sc_hd__fa_1 | CIN to COUT positive_unate rise_transition | 49 | -2.75 | -43.29 | +9.94 | +11.60 | +13.72 | +80.00 |
-| sky130_fd_sc_hd__fa_1 | CIN to COUT positive_unate fall_transition | 49 | -17.49 | -34.36 | +6.97 | +16.83 | +31.49 | +74.72 |
-| sky130_fd_sc_hd__fa_1 | A to SUM negative_unate when (B&!CIN) | (!B&CIN) cell_rise | 49 | -22.54 | -34.78 | +11.60 | +14.48 | +41.01 | +75.53 |
-| sky130_fd_sc_hd__fa_1 | A to SUM negative_unate when (B&!CIN) | (!B&CIN) cell_fall | 49 | -26.28 | -31.37 | +4.77 | +7.03 | +42.13 | +55.97 |
-| sky130_fd_sc_hd__fa_1 | A to SUM negative_unate when (B&!CIN) | (!B&CIN) rise_transition | 49 | -2.39 | -35.69 | +10.75 | +11.21 | +13.60 | +68.89 |
-| sky130_fd_sc_hd__fa_1 | A to SUM negative_unate when (B&!CIN) | (!B&CIN) fall_transition | 49 | -21.09 | -34.49 | +3.45 | +12.51 | +31.11 | +67.82 |
-| sky130_fd_sc_hd__fa_1 | A to SUM positive_unate when (B&CIN) | (!B&!CIN) cell_rise | 49 | -13.57 | -26.23 | +11.16 | +14.31 | +29.71 | +54.96 |
-| sky130_fd_sc_hd__fa_1 | A to SUM positive_unate when (B&CIN) | (!B&!CIN) cell_fall | 49 | -21.71 | -30.63 | +4.93 | +6.82 | +33.76 | +53.89 |
-| sky130_fd_sc_hd__fa_1 | A to SUM positive_unate when (B&CIN) | (!B&!CIN) rise_transition | 49 | -0.88 | -32.46 | +11.68 | +18.48 | +13.83 | +72.79 |
-| sky130_fd_sc_hd__fa_1 | A to SUM positive_unate when (B&CIN) | (!B&!CIN) fall_transition | 49 | -20.96 | -31.16 | +5.92 | +17.82 | +34.85 | +67.84 |
-| sky130_fd_sc_hd__fa_1 | B to SUM negative_unate when (A&!CIN) | (!A&CIN) cell_rise | 49 | -18.15 | -28.32 | +11.69 | +14.55 | +33.47 | +59.69 |
-| sky130_fd_sc_hd__fa_1 | B to SUM negative_unate when (A&!CIN) | (!A&CIN) cell_fall | 49 | -26.92 | -33.22 | +2.39 | +4.26 | +41.28 | +50.94 |
-| sky130_fd_sc_hd__fa_1 | B to SUM negative_unate when (A&!CIN) | (!A&CIN) rise_transition | 49 | -2.36 | -35.58 | +10.89 | +11.66 | +13.56 | +70.35 |
-| sky130_fd_sc_hd__fa_1 | B to SUM negative_unate when (A&!CIN) | (!A&CIN) fall_transition | 49 | -20.75 | -33.82 | +3.78 | +14.02 | +30.94 | +68.67 |
-| sky130_fd_sc_hd__fa_1 | B to SUM positive_unate when (A&CIN) | (!A&!CIN) cell_rise | 49 | -11.98 | -24.54 | +12.08 | +16.01 | +28.19 | +53.73 |
-| sky130_fd_sc_hd__fa_1 | B to SUM positive_unate when (A&CIN) | (!A&!CIN) cell_fall | 49 | -19.39 | -27.27 | +5.59 | +8.18 | +30.99 | +48.73 |
-| sky130_fd_sc_hd__fa_1 | B to SUM positive_unate when (A&CIN) | (!A&!CIN) rise_transition | 49 | -0.90 | -32.57 | +11.57 | +18.35 | +13.79 | +72.89 |
-| sky130_fd_sc_hd__fa_1 | B to SUM positive_unate when (A&CIN) | (!A&!CIN) fall_transition | 49 | -18.90 | -30.44 | +6.12 | +17.68 | +34.44 | +67.60 |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT positive_unate rise_transition | 49 | -2.74 | -43.38 | +10.44 | +11.59 | +13.79 | +79.59 |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT positive_unate fall_transition | 49 | -17.50 | -34.36 | +7.03 | +16.70 | +31.66 | +74.73 |
+| sky130_fd_sc_hd__fa_1 | A to SUM negative_unate when (B&!CIN) | (!B&CIN) cell_rise | 49 | -22.40 | -34.62 | +11.76 | +14.74 | +41.16 | +75.50 |
+| sky130_fd_sc_hd__fa_1 | A to SUM negative_unate when (B&!CIN) | (!B&CIN) cell_fall | 49 | -26.18 | -31.30 | +5.00 | +7.21 | +42.18 | +56.05 |
+| sky130_fd_sc_hd__fa_1 | A to SUM negative_unate when (B&!CIN) | (!B&CIN) rise_transition | 49 | -2.38 | -35.23 | +10.78 | +11.18 | +13.60 | +68.33 |
+| sky130_fd_sc_hd__fa_1 | A to SUM negative_unate when (B&!CIN) | (!B&CIN) fall_transition | 49 | -21.07 | -34.52 | +3.40 | +12.60 | +31.05 | +67.79 |
+| sky130_fd_sc_hd__fa_1 | A to SUM positive_unate when (B&CIN) | (!B&!CIN) cell_rise | 49 | -13.27 | -25.80 | +11.53 | +15.00 | +29.82 | +54.98 |
+| sky130_fd_sc_hd__fa_1 | A to SUM positive_unate when (B&CIN) | (!B&!CIN) cell_fall | 49 | -21.39 | -30.35 | +5.22 | +7.25 | +33.80 | +53.89 |
+| sky130_fd_sc_hd__fa_1 | A to SUM positive_unate when (B&CIN) | (!B&!CIN) rise_transition | 49 | -0.81 | -32.47 | +11.69 | +18.30 | +13.80 | +73.01 |
+| sky130_fd_sc_hd__fa_1 | A to SUM positive_unate when (B&CIN) | (!B&!CIN) fall_transition | 49 | -20.81 | -31.16 | +5.92 | +17.82 | +34.87 | +67.88 |
+| sky130_fd_sc_hd__fa_1 | B to SUM negative_unate when (A&!CIN) | (!A&CIN) cell_rise | 49 | -18.15 | -28.31 | +11.72 | +14.60 | +33.52 | +59.75 |
+| sky130_fd_sc_hd__fa_1 | B to SUM negative_unate when (A&!CIN) | (!A&CIN) cell_fall | 49 | -26.82 | -33.06 | +2.60 | +4.56 | +41.42 | +51.20 |
+| sky130_fd_sc_hd__fa_1 | B to SUM negative_unate when (A&!CIN) | (!A&CIN) rise_transition | 49 | -2.33 | -35.65 | +10.86 | +11.73 | +13.54 | +70.26 |
+| sky130_fd_sc_hd__fa_1 | B to SUM negative_unate when (A&!CIN) | (!A&CIN) fall_transition | 49 | -20.79 | -33.79 | +3.78 | +13.98 | +30.93 | +68.50 |
+| sky130_fd_sc_hd__fa_1 | B to SUM positive_unate when (A&CIN) | (!A&!CIN) cell_rise | 49 | -11.81 | -24.28 | +12.23 | +16.39 | +28.23 | +53.72 |
+| sky130_fd_sc_hd__fa_1 | B to SUM positive_unate when (A&CIN) | (!A&!CIN) cell_fall | 49 | -19.29 | -27.10 | +5.74 | +8.42 | +31.01 | +48.73 |
+| sky130_fd_sc_hd__fa_1 | B to SUM positive_unate when (A&CIN) | (!A&!CIN) rise_transition | 49 | -0.89 | -32.55 | +11.58 | +18.63 | +13.71 | +73.10 |
+| sky130_fd_sc_hd__fa_1 | B to SUM positive_unate when (A&CIN) | (!A&!CIN) fall_transition | 49 | -18.82 | -30.43 | +6.06 | +17.66 | +34.29 | +67.64 |
 | sky130_fd_sc_hd__fa_1 | CIN to SUM negative_unate when (A&!B) | (!A&B) cell_rise | 49 | -18.19 | -29.58 | +11.30 | +13.61 | +32.83 | +61.34 |
-| sky130_fd_sc_hd__fa_1 | CIN to SUM negative_unate when (A&!B) | (!A&B) cell_fall | 49 | -26.73 | -30.88 | +4.13 | +5.76 | +42.19 | +53.02 |
-| sky130_fd_sc_hd__fa_1 | CIN to SUM negative_unate when (A&!B) | (!A&B) rise_transition | 49 | -1.57 | -38.57 | +10.85 | +11.77 | +12.52 | +79.13 |
-| sky130_fd_sc_hd__fa_1 | CIN to SUM negative_unate when (A&!B) | (!A&B) fall_transition | 49 | -20.75 | -34.46 | +3.82 | +13.77 | +30.91 | +73.60 |
-| sky130_fd_sc_hd__fa_1 | CIN to SUM positive_unate when (A&B) | (!A&!B) cell_rise | 49 | -11.26 | -23.68 | +12.97 | +18.29 | +28.82 | +53.02 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM negative_unate when (A&!B) | (!A&B) cell_fall | 49 | -26.66 | -30.64 | +4.24 | +6.04 | +42.20 | +52.89 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM negative_unate when (A&!B) | (!A&B) rise_transition | 49 | -1.52 | -38.56 | +10.86 | +11.86 | +12.52 | +79.28 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM negative_unate when (A&!B) | (!A&B) fall_transition | 49 | -20.76 | -34.44 | +3.84 | +13.73 | +30.97 | +73.47 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM positive_unate when (A&B) | (!A&!B) cell_rise | 49 | -11.26 | -23.68 | +12.97 | +18.32 | +28.82 | +53.02 |
 | sky130_fd_sc_hd__fa_1 | CIN to SUM positive_unate when (A&B) | (!A&!B) cell_fall | 49 | -19.01 | -26.91 | +6.30 | +9.42 | +31.25 | +49.65 |
-| sky130_fd_sc_hd__fa_1 | CIN to SUM positive_unate when (A&B) | (!A&!B) rise_transition | 49 | -0.74 | -31.81 | +11.66 | +18.41 | +13.82 | +73.37 |
-| sky130_fd_sc_hd__fa_1 | CIN to SUM positive_unate when (A&B) | (!A&!B) fall_transition | 49 | -17.25 | -30.73 | +6.02 | +17.67 | +33.88 | +67.90 |
-| sky130_fd_sc_hd__inv_8 | A to Y negative_unate cell_rise | 49 | -11.70 | -34.47 | -4.92 | -10.14 | +6.46 | +38.20 |
-| sky130_fd_sc_hd__inv_8 | A to Y negative_unate cell_fall | 49 | -12.69 | -551.41 | -3.99 | +227.64 | +4.64 | -191.49 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM positive_unate when (A&B) | (!A&!B) rise_transition | 49 | -0.66 | -31.92 | +11.66 | +18.59 | +13.83 | +73.73 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM positive_unate when (A&B) | (!A&!B) fall_transition | 49 | -17.36 | -30.73 | +6.02 | +17.72 | +33.88 | +67.89 |
+| sky130_fd_sc_hd__inv_8 | A to Y negative_unate cell_rise | 49 | -11.70 | -34.47 | -4.91 | -10.14 | +6.46 | +38.20 |
+| sky130_fd_sc_hd__inv_8 | A to Y negative_unate cell_fall | 49 | -12.69 | -551.41 | -3.99 | +227.64 | +4.64 | -191.50 |
 | sky130_fd_sc_hd__inv_8 | A to Y negative_unate rise_transition | 49 | -11.02 | -43.85 | -3.78 | -8.15 | +6.16 | +75.69 |
-| sky130_fd_sc_hd__inv_8 | A to Y negative_unate fall_transition | 49 | -11.23 | -41.33 | -4.11 | -10.76 | +5.79 | +59.38 |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y negative_unate cell_rise | 49 | -1.24 | -18.07 | +8.24 | +13.91 | +11.18 | +34.10 |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y negative_unate cell_fall | 49 | -10.51 | -52.66 | -4.23 | -19.00 | +7.89 | +71.10 |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y negative_unate rise_transition | 49 | -4.35 | -23.87 | +8.77 | +12.34 | +10.22 | +47.42 |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y negative_unate fall_transition | 49 | -9.16 | -29.70 | -3.55 | -4.98 | +6.97 | +37.20 |
+| sky130_fd_sc_hd__inv_8 | A to Y negative_unate fall_transition | 49 | -11.23 | -41.33 | -4.10 | -10.76 | +5.79 | +59.38 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y negative_unate cell_rise | 49 | -1.24 | -18.07 | +8.24 | +13.91 | +11.18 | +34.09 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y negative_unate cell_fall | 49 | -10.50 | -52.59 | -4.23 | -18.93 | +7.88 | +70.99 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y negative_unate rise_transition | 49 | -4.35 | -23.88 | +8.77 | +12.34 | +10.22 | +47.43 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y negative_unate fall_transition | 49 | -9.16 | -29.70 | -3.58 | -4.98 | +6.77 | +37.16 |
 | sky130_fd_sc_hd__mux2i_1 | A1 to Y negative_unate cell_rise | 49 | -6.83 | -23.28 | +4.13 | +7.55 | +11.96 | +40.20 |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y negative_unate cell_fall | 49 | -14.69 | -58.42 | -4.83 | -11.88 | +13.07 | +111.95 |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y negative_unate rise_transition | 49 | -7.54 | -25.34 | +4.58 | +9.07 | +10.78 | +46.09 |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y negative_unate fall_transition | 49 | -13.39 | -38.13 | -6.00 | -6.91 | +8.79 | +51.70 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y negative_unate when (!A0&A1) cell_rise | 49 | -2.16 | -22.00 | +7.76 | +16.78 | +12.32 | +38.74 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y negative_unate when (!A0&A1) cell_fall | 49 | -16.95 | -51.83 | -6.35 | -15.69 | +12.28 | +75.03 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y negative_unate when (!A0&A1) rise_transition | 49 | -4.44 | -22.05 | +8.73 | +11.85 | +8.02 | +43.27 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y negative_unate when (!A0&A1) fall_transition | 49 | -10.69 | -34.33 | -6.05 | -6.87 | +8.65 | +42.32 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y positive_unate when (A0&!A1) cell_rise | 49 | -20.98 | -54.82 | -0.21 | -21.54 | +23.68 | +73.67 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y positive_unate when (A0&!A1) cell_fall | 49 | -8.85 | -25.02 | +7.19 | +29.86 | +19.86 | +44.04 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y positive_unate when (A0&!A1) rise_transition | 49 | -7.57 | -25.83 | +5.93 | +8.89 | +14.65 | +46.43 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y positive_unate when (A0&!A1) fall_transition | 49 | -14.24 | -28.23 | -3.69 | -4.85 | +12.41 | +37.61 |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y negative_unate cell_fall | 49 | -14.68 | -58.42 | -4.83 | -11.75 | +13.07 | +112.25 |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y negative_unate rise_transition | 49 | -7.54 | -25.34 | +4.57 | +9.04 | +10.76 | +46.04 |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y negative_unate fall_transition | 49 | -13.30 | -38.16 | -5.95 | -6.84 | +8.83 | +51.88 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y negative_unate when (!A0&A1) cell_rise | 49 | -2.03 | -21.69 | +8.14 | +17.73 | +12.93 | +39.87 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y negative_unate when (!A0&A1) cell_fall | 49 | -16.77 | -51.47 | -6.10 | -14.35 | +12.69 | +76.50 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y negative_unate when (!A0&A1) rise_transition | 49 | -4.32 | -22.06 | +8.71 | +11.98 | +7.92 | +43.45 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y negative_unate when (!A0&A1) fall_transition | 49 | -10.62 | -34.37 | -6.07 | -6.92 | +8.68 | +42.42 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y positive_unate when (A0&!A1) cell_rise | 49 | -20.84 | -54.58 | +0.26 | -21.19 | +23.76 | +73.50 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y positive_unate when (A0&!A1) cell_fall | 49 | -8.66 | -24.71 | +7.80 | +30.21 | +20.03 | +44.36 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y positive_unate when (A0&!A1) rise_transition | 49 | -7.53 | -25.81 | +5.91 | +8.88 | +14.61 | +46.40 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y positive_unate when (A0&!A1) fall_transition | 49 | -14.26 | -28.27 | -3.73 | -4.90 | +12.28 | +37.49 |
 | sky130_fd_sc_hd__nand2_1 | A to Y negative_unate cell_rise | 49 | +9.19 | +19.19 | +18.00 | +32.59 | +5.85 | +45.64 |
-| sky130_fd_sc_hd__nand2_1 | A to Y negative_unate cell_fall | 49 | -2.50 | -182.30 | +5.59 | -44.56 | +6.20 | +308.95 |
+| sky130_fd_sc_hd__nand2_1 | A to Y negative_unate cell_fall | 49 | -2.50 | -182.30 | +5.59 | -44.56 | +6.20 | +309.14 |
 | sky130_fd_sc_hd__nand2_1 | A to Y negative_unate rise_transition | 49 | +3.24 | -21.16 | +19.77 | +35.67 | +8.09 | +72.08 |
 | sky130_fd_sc_hd__nand2_1 | A to Y negative_unate fall_transition | 49 | +0.47 | -27.49 | +7.51 | +20.18 | +6.55 | +65.75 |
 | sky130_fd_sc_hd__nand2_1 | B to Y negative_unate cell_rise | 49 | +9.39 | +19.57 | +17.61 | +27.61 | +6.20 | +33.43 |
-| sky130_fd_sc_hd__nand2_1 | B to Y negative_unate cell_fall | 49 | -4.53 | -120.01 | +3.55 | -30.95 | +6.85 | -445.04 |
+| sky130_fd_sc_hd__nand2_1 | B to Y negative_unate cell_fall | 49 | -4.35 | -119.18 | +3.95 | -29.47 | +6.93 | -467.84 |
 | sky130_fd_sc_hd__nand2_1 | B to Y negative_unate rise_transition | 49 | +4.53 | +20.27 | +21.03 | +31.33 | +7.63 | +53.40 |
-| sky130_fd_sc_hd__nand2_1 | B to Y negative_unate fall_transition | 49 | -0.27 | -27.43 | +6.95 | +20.23 | +6.30 | +65.68 |
+| sky130_fd_sc_hd__nand2_1 | B to Y negative_unate fall_transition | 49 | -0.20 | -27.48 | +7.03 | +20.20 | +6.14 | +65.75 |
 | sky130_fd_sc_hd__nand3_2 | A to Y negative_unate cell_rise | 49 | -0.80 | -25.14 | +6.82 | +14.51 | +6.49 | +41.76 |
-| sky130_fd_sc_hd__nand3_2 | A to Y negative_unate cell_fall | 49 | -11.16 | -117.64 | -2.71 | -6.21 | +9.09 | -638.08 |
-| sky130_fd_sc_hd__nand3_2 | A to Y negative_unate rise_transition | 49 | -2.52 | -30.44 | +7.99 | +18.21 | +10.73 | +69.43 |
+| sky130_fd_sc_hd__nand3_2 | A to Y negative_unate cell_fall | 49 | -11.16 | -117.64 | -2.71 | -6.21 | +9.09 | -637.99 |
+| sky130_fd_sc_hd__nand3_2 | A to Y negative_unate rise_transition | 49 | -2.52 | -30.44 | +7.98 | +18.21 | +10.73 | +69.43 |
 | sky130_fd_sc_hd__nand3_2 | A to Y negative_unate fall_transition | 49 | -10.99 | -38.34 | -3.45 | -6.95 | +9.98 | +60.58 |
 | sky130_fd_sc_hd__nand3_2 | B to Y negative_unate cell_rise | 49 | -3.10 | -23.98 | +5.58 | +11.34 | +8.96 | +39.16 |
-| sky130_fd_sc_hd__nand3_2 | B to Y negative_unate cell_fall | 49 | -15.10 | -82.22 | -3.92 | -5.84 | +14.23 | +458.40 |
-| sky130_fd_sc_hd__nand3_2 | B to Y negative_unate rise_transition | 49 | -5.64 | -30.31 | +6.19 | +11.08 | +10.97 | +59.25 |
-| sky130_fd_sc_hd__nand3_2 | B to Y negative_unate fall_transition | 49 | -10.81 | -38.51 | -4.03 | -6.80 | +9.22 | +60.19 |
+| sky130_fd_sc_hd__nand3_2 | B to Y negative_unate cell_fall | 49 | -14.95 | -81.56 | -3.07 | -5.78 | +14.52 | +451.69 |
+| sky130_fd_sc_hd__nand3_2 | B to Y negative_unate rise_transition | 49 | -5.64 | -30.31 | +6.24 | +11.08 | +10.97 | +59.25 |
+| sky130_fd_sc_hd__nand3_2 | B to Y negative_unate fall_transition | 49 | -10.85 | -38.52 | -4.34 | -6.77 | +8.62 | +60.20 |
 | sky130_fd_sc_hd__nand3_2 | C to Y negative_unate cell_rise | 49 | +4.75 | -14.42 | +13.97 | +21.20 | +9.36 | +35.79 |
-| sky130_fd_sc_hd__nand3_2 | C to Y negative_unate cell_fall | 49 | -16.10 | -81.92 | -3.32 | -8.66 | +15.31 | +405.15 |
+| sky130_fd_sc_hd__nand3_2 | C to Y negative_unate cell_fall | 49 | -15.57 | -78.80 | -2.12 | -5.55 | +15.79 | +359.63 |
 | sky130_fd_sc_hd__nand3_2 | C to Y negative_unate rise_transition | 49 | -0.48 | -22.50 | +14.26 | +17.65 | +10.70 | +50.89 |
-| sky130_fd_sc_hd__nand3_2 | C to Y negative_unate fall_transition | 49 | -9.63 | -38.31 | -4.19 | -6.97 | +7.22 | +60.32 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y negative_unate when (!B) cell_rise | 49 | -11.85 | -28.52 | +0.23 | +2.13 | +12.06 | +39.93 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y negative_unate when (!B) cell_fall | 49 | -13.56 | -46.88 | -1.21 | -4.49 | +13.73 | +79.81 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y negative_unate when (!B) rise_transition | 49 | -8.70 | -30.40 | +3.41 | +7.09 | +13.36 | +53.18 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y negative_unate when (!B) fall_transition | 49 | -8.39 | -33.83 | -1.48 | -4.50 | +7.16 | +44.80 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y positive_unate when (B) cell_rise | 49 | -19.24 | -35.80 | +1.69 | +7.81 | +25.79 | +67.93 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y positive_unate when (B) cell_fall | 49 | -15.33 | -30.29 | -0.09 | +2.42 | +17.79 | +41.96 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y positive_unate when (B) rise_transition | 49 | -12.95 | -36.54 | -0.23 | +5.44 | +14.73 | +64.93 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y positive_unate when (B) fall_transition | 49 | -11.56 | -36.91 | +3.32 | +4.93 | +17.18 | +65.91 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y negative_unate when (!A) cell_rise | 49 | -9.32 | -29.97 | +2.29 | +3.12 | +12.75 | +46.05 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y negative_unate when (!A) cell_fall | 49 | -11.61 | -114.98 | -0.27 | -13.95 | +13.38 | -674.50 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y negative_unate when (!A) rise_transition | 49 | -9.85 | -30.87 | +3.24 | +6.98 | +12.65 | +54.75 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y negative_unate when (!A) fall_transition | 49 | -5.25 | -33.81 | +2.70 | +5.86 | +6.88 | +59.63 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y positive_unate when (A) cell_rise | 49 | -21.07 | -44.72 | +1.76 | +3.58 | +29.43 | +82.91 |
+| sky130_fd_sc_hd__nand3_2 | C to Y negative_unate fall_transition | 49 | -10.45 | -38.27 | -4.17 | -6.85 | +6.10 | +60.23 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y negative_unate when (!B) cell_rise | 49 | -11.68 | -28.22 | +0.47 | +2.17 | +12.11 | +39.97 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y negative_unate when (!B) cell_fall | 49 | -13.23 | -46.12 | -0.83 | -2.58 | +14.07 | +80.81 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y negative_unate when (!B) rise_transition | 49 | -9.06 | -30.40 | +3.54 | +7.00 | +13.09 | +53.19 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y negative_unate when (!B) fall_transition | 49 | -8.39 | -33.79 | -1.52 | -4.46 | +7.09 | +45.00 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y positive_unate when (B) cell_rise | 49 | -19.13 | -35.63 | +1.90 | +8.10 | +25.82 | +67.93 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y positive_unate when (B) cell_fall | 49 | -15.33 | -30.29 | -0.09 | +2.42 | +17.80 | +41.96 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y positive_unate when (B) rise_transition | 49 | -12.95 | -36.53 | -0.22 | +5.32 | +14.78 | +64.69 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y positive_unate when (B) fall_transition | 49 | -11.55 | -36.91 | +3.32 | +4.93 | +17.18 | +65.92 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y negative_unate when (!A) cell_rise | 49 | -9.34 | -29.97 | +2.29 | +3.12 | +12.77 | +46.05 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y negative_unate when (!A) cell_fall | 49 | -11.34 | -113.16 | +0.42 | -9.31 | +13.69 | -788.88 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y negative_unate when (!A) rise_transition | 49 | -9.85 | -30.85 | +3.26 | +7.07 | +12.60 | +54.85 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y negative_unate when (!A) fall_transition | 49 | -5.48 | -33.98 | +2.65 | +5.88 | +6.85 | +59.69 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y positive_unate when (A) cell_rise | 49 | -21.06 | -44.73 | +1.76 | +3.57 | +29.44 | +82.92 |
 | sky130_fd_sc_hd__xnor2_1 | B to Y positive_unate when (A) cell_fall | 49 | -15.47 | -34.75 | -0.19 | +7.60 | +21.94 | +51.66 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y positive_unate when (A) rise_transition | 49 | -12.98 | -36.60 | -0.21 | +5.15 | +14.72 | +64.64 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y positive_unate when (A) fall_transition | 49 | -15.71 | -35.75 | -1.68 | -3.40 | +16.23 | +52.79 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y positive_unate when (A) rise_transition | 49 | -12.98 | -36.55 | -0.17 | +5.20 | +14.73 | +64.45 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y positive_unate when (A) fall_transition | 49 | -15.79 | -35.63 | -1.67 | -3.35 | +16.32 | +52.66 |
 
 ## Energy
 
@@ -196,19 +196,19 @@ Every internal_power entry of the plain library is compared with the extracted l
 
 | cell | entries | zero in both | extracted against plain, median (%) | extracted against plain, worst (%) | worst at 2 fJ or more (%) | largest difference (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2bb2o_1 | 1540 | 0 | +61.59 | +3332.11 | +81.95 | 7.268 |
+| sky130_fd_sc_hd__a2bb2o_1 | 1540 | 0 | +61.53 | +3333.77 | +81.95 | 7.276 |
 | sky130_fd_sc_hd__buf_1 | 126 | 0 | +58.29 | +136.65 | +132.40 | 4.632 |
-| sky130_fd_sc_hd__fa_1 | 2184 | 104 | +59.98 | +6185.22 | +103.54 | 17.082 |
-| sky130_fd_sc_hd__inv_8 | 480 | 0 | +15.51 | -892.42 | -101.64 | 11.721 |
-| sky130_fd_sc_hd__mux2i_1 | 1244 | 0 | +36.47 | +251205.32 | +115.16 | 6.641 |
-| sky130_fd_sc_hd__nand2_1 | 708 | 0 | +14.92 | +13495.75 | +49.90 | 2.702 |
-| sky130_fd_sc_hd__nand3_2 | 990 | 0 | +11.70 | -7021.18 | -191.51 | 5.980 |
-| sky130_fd_sc_hd__xnor2_1 | 984 | 0 | +42.19 | +2066.28 | +157.03 | 7.024 |
-| every cell | 8256 | 104 | +37.80 | +251205.32 | -191.51 | 17.082 |
+| sky130_fd_sc_hd__fa_1 | 2316 | 116 | +58.77 | +2631.81 | +103.77 | 17.124 |
+| sky130_fd_sc_hd__inv_8 | 480 | 0 | +15.51 | -892.46 | -101.63 | 11.721 |
+| sky130_fd_sc_hd__mux2i_1 | 1244 | 0 | +36.54 | +306842.39 | +115.50 | 6.662 |
+| sky130_fd_sc_hd__nand2_1 | 708 | 0 | +14.93 | +13493.20 | +49.92 | 2.702 |
+| sky130_fd_sc_hd__nand3_2 | 990 | 0 | +11.68 | +3998.17 | -191.51 | 5.980 |
+| sky130_fd_sc_hd__xnor2_1 | 984 | 0 | +42.20 | +2108.86 | +156.98 | 7.024 |
+| every cell | 8388 | 116 | +37.73 | +306842.39 | -191.51 | 17.124 |
 
 The worst ratio lies at sky130_fd_sc_hd__mux2i_1 internal_power of Y from A1 when !A0&S fall_power at (0.122474, 0.0005).
 
-1202 extracted values lay off the index points of their own table and were interpolated bilinearly (sky130_fd_sc_hd__buf_1 14, sky130_fd_sc_hd__fa_1 524, sky130_fd_sc_hd__nand2_1 174, sky130_fd_sc_hd__nand3_2 226, sky130_fd_sc_hd__xnor2_1 264).
+1326 extracted values lay off the index points of their own table and were interpolated bilinearly (sky130_fd_sc_hd__buf_1 14, sky130_fd_sc_hd__fa_1 612, sky130_fd_sc_hd__mux2i_1 36, sky130_fd_sc_hd__nand2_1 174, sky130_fd_sc_hd__nand3_2 226, sky130_fd_sc_hd__xnor2_1 264).
 
 ## C_cir
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off.
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off. Rows 50 to 59 came from runs of ``lib --release``, ``lib -o``, ``char``, ``check energy`` and scripts/map_design.py on a clone at commit 0af459f, as a new user would make them, and are numbered by their case in that report (row 50 is case 1). Row 60 was found while rows 50 and 58 were merged.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,58 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - serious for the extracted configuration
      - netlist files are read through their includes, and the netlist digest of the cache key covers the included text
      - covered: Netlist.IncludedNetlistIsFollowed; the benches of signoff/unripple_extracted.toml in CI
+   * - 50
+     - a committed per-cell file was copied into the release unread: a file with no cell, nand2_2 in nand2_1's file, ``GARBAGE`` or ``area : - 3.7536;`` were merged, and the count printed was of files
+     - serious
+     - each committed file is read with the project's Liberty reader and must hold exactly its cell, numbers where Liberty wants numbers, and tables of its template's shape; the count printed is read back from the merged text
+     - covered: LibRelease.CommittedFileWithoutExactlyItsCellIsRefused, LibRelease.ValueThatIsNotANumberIsRefused, LibRelease.TableOfAnotherShapeThanItsTemplateIsRefused, LibRelease.PrintedCountIsTheCellsOfTheMergedText, LibRelease.CommittedLibrariesReadBackWhole
+   * - 51
+     - a committed file of a cell outside the sample was merged after its netlist had changed (nand2_1 with its pull-up widths doubled in a copy of the kit)
+     - serious
+     - every per-cell file carries ``unripple_inputs_hash``, declared with ``define``, and the release refuses a file whose hash is missing or differs from what char would use now, naming the cell
+     - covered: LibRelease.CommittedFileOfAChangedNetlistIsRefused (a kit copy under a temporary PDK_ROOT), LibRelease.CommittedFileWithoutItsInputsHashIsRefused, LibertyWriter.CellCarriesTheInputsHashThatItsHeaderDeclares, CacheInputs.ModelDigestDoesNotFollowWhereTheKitLies; the committed files were written again by the runs of row 59
+   * - 52
+     - ``lib -o FOLDER/`` removed one committed per-cell file and rewrote another before it failed on a rename, and its message named a temporary file
+     - serious
+     - every output path is checked before anything is written, and every file is written under a temporary name and renamed once all are written, with stale files removed last
+     - covered: LibOutput.FolderGivenAsOutputIsRefusedBeforeAnythingIsWritten, LibOutput.PathThatCannotBeWrittenIsRefusedBeforeAnythingIsWritten, LibOutput.FailedWriteLeavesEveryFileAsItWas
+   * - 53
+     - ``lib --cells`` naming a cell that was never characterised exited 0 and removed that cell's committed file
+     - serious
+     - a named cell with neither status nor database is an error naming it, and nothing is written or removed
+     - covered: LibCells.NamedCellWithoutStatusOrDatabaseWritesNothing
+   * - 54
+     - a cache folder that was a file or could not be written failed good cells, overwrote their status with failed, and ``lib`` then refused the earlier database; a failed cache write failed a measured point
+     - serious
+     - the cache folder is tried before char, check energy and check scaling run anything, with a one-line error naming it; a failed write keeps its result and prints one warning for the run
+     - covered: CacheFaults.CheckRefusesAFileAndAFolderThatCannotBeMade, CacheFaults.FailedWritesWarnOnceAndAreCounted, CacheFaults.MeasuredResultsAreKeptWhenTheCacheCannotBeWritten, CacheFaults.CacheThatIsAFileStopsCharBeforeAnyRun, CacheFaults.UnwritableCacheFolderStopsCharBeforeAnyRun (run as an unprivileged user under root), CacheFaults.EnergyCheckRefusesACacheThatCannotBeWritten, ScalingCheck.CacheThatCannotBeWrittenStopsTheCheckBeforeAnyRun
+   * - 55
+     - ``--build DIR`` left the cache in ./build/cache, so a run from another folder simulated all 249 points of buf_1 again
+     - minor
+     - the cache is BUILD/cache unless ``--cache`` or else ``UNRIPPLE_CACHE`` names another; the checks, which have no build folder, keep build/cache under the working folder
+     - covered: CacheLocation.DefaultCacheIsUnderTheBuildFolderUnlessTheVariableNamesOne, CacheLocation.CharFromAnotherFolderFindsItsCacheUnderTheBuildFolder (the second run simulates no point and takes 249 from the cache)
+   * - 56
+     - scripts/map_design.py with a library without a two-input NAND or a buffer reported ABC's status 6 or B against the design file
+     - minor
+     - the script reads the library first and names, in one line with the library, the inverter, buffer or two-input AND-type gate that it lacks, each judged by its function; ``dont_use`` and two-output cells do not count
+     - covered: the map_design cases of tests/unit/scripts_test.sh on tests/fixtures/map_*.lib, among them the extracted release, which has no buffer
+   * - 57
+     - a cell list that began with a UTF-8 byte-order mark named a cell of an unknown library, and an energy points file that began with one lost its first point
+     - minor
+     - every list is read through ``list_lines``, which drops a leading mark and refuses a mark elsewhere, naming file and line, and a UTF-16 list
+     - covered: ListFiles.ByteOrderMarkAtTheStartIsSkipped, ListFiles.Utf16ListIsRefusedNamingTheFile, ListFiles.CellListLedByAByteOrderMarkReadsAsWithout, ListFiles.UnseenTransitionsLedByAByteOrderMarkReadAsWithout, ListFiles.EnergyPointsLedByAByteOrderMarkKeepTheirFirstPoint, ListFiles.PendingListLedByAByteOrderMarkKeepsItsFirstKey, ListFiles.CommandsTakeABomLedListAndRefuseAMisplacedMark
+   * - 58
+     - a ``when`` of ``!B&&!CIN`` made check energy report a failed check with the parser's message and no file or line
+     - serious
+     - check energy, check scaling and report netlists read each cell's ``when``, ``function`` and tables before anything runs; a fault exits 2, also under ``--report-only``, with one line naming the file, line, cell, pin and group
+     - covered: LibertyInput.EnergyCheckOfAGarbledWhenIsAnInputError, LibertyInput.EnergyCheckOfALibertySyntaxErrorIsAnInputError, LibertyInput.GarbledWhenNamesFileLineCellPinAndGroup, ScalingCheck.UnreadableLibraryIsAnInputErrorNamingFileAndLine, NetlistReport.GarbledWhenFailsNamingFileLineAndGroup
+   * - 59
+     - decks/tran.sp ran at ngspice's default gmin of 1e-12 S, which shunts the floating nodes between series transistors in a slow edge: nand3_2 C to Y falling with A=B=1 at 0.65 ns and 1.42 fF gave 71.88 ps against 73.75 ps at 1e-15
+     - serious
+     - the transient deck sets gmin=1e-15, as the dc deck does, and every cell was characterised again on both netlist kinds
+     - covered: Gmin.Nand3StackDelayHasConvergedAtTheDeckGmin (halving and doubling 1e-15 move that delay by 0.02 ps at most, the default by 1.87 ps); the largest change per cell is in reports/tt_025C_1v80/gmin_change.md and gmin_change_extracted.md
+   * - 60
+     - two Liberty checkers had been written for rows 50 and 58 with different rules, and a committed per-cell file with an unreadable ``when`` or ``function`` was merged
+     - minor
+     - one table and number checker (src/views/liberty_input.cpp) serves both; the release merge calls it on every cell and keeps only the checks particular to the files that lib writes
+     - covered: LibRelease.CommittedFileWithAGarbledWhenOrFunctionIsRefused, LibertyInput.TableHoldsOneRowForEachPointOfItsFirstIndex

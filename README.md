@@ -2,7 +2,7 @@
 
 unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. It also writes the supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 and 4): each event's pg current waveforms with a fitted amplitude-time scaling rule, and the capacitances between the supply pins of each state, in a macro library in Liberty's composite current source power syntax. The ring-oscillator predictions follow in later steps of the plan.
 
-This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). Each is characterised twice, on the kit's plain netlist (lib/unripple_tt.lib) and on the netlist that Magic extracts from the kit's layout with its junction areas and capacitors. The library of extracted netlists (lib/unripple_tt_extracted.lib) holds the six cells of lib/cells_extracted.txt, whose kit median meets the specification's 10 percent for extracted netlists. a2bb2o_1 (10.60 percent) and buf_1 (10.15 percent) are left out of it and stand on signoff/pending. reports/tt_025C_1v80/netlists.md compares the two kinds, and each with the kit's tables. fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the plain library. What is not built yet is listed row by row in signoff/pending.
+This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). Each is characterised twice, on the kit's plain netlist (lib/unripple_tt.lib) and on the netlist that Magic extracts from the kit's layout with its junction areas and capacitors. The library of extracted netlists (lib/unripple_tt_extracted.lib) holds the six cells of lib/cells_extracted.txt, whose kit median meets the specification's 10 percent for extracted netlists. a2bb2o_1 (10.68 percent) and buf_1 (10.15 percent) are left out of it and stand on signoff/pending. reports/tt_025C_1v80/netlists.md compares the two kinds, and each with the kit's tables. fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the plain library. What is not built yet is listed row by row in signoff/pending.
 
 ## Set-up and test
 
@@ -25,6 +25,7 @@ The project is signed off by the machine's `signoff` command, which the project 
     unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt
     unripple plot --cell sky130_fd_sc_hd__fa_1 --arc CIN
     unripple report netlists --plain LIB --extracted LIB --corner tt_025C_1v80 [--build build] [--kit-limit 10 --release lib/cells_extracted.txt] -o FILE
+    unripple report change --before LIB --after LIB -o FILE
     unripple extract --cells FILE [--build build]
     scripts/map_design.py tests/cases/small_design.v LIB REPORT
 
@@ -32,9 +33,10 @@ The project is signed off by the machine's `signoff` command, which the project 
 | --- | --- | --- |
 | char | cell list, kit netlist (plain) or kit GDS and magicrc through Magic (extracted) and device models, the corner's kit Liberty header and index grids, tests/cases/beta_unseen.txt | build/char/CORNER/NETLIST/CELL.json (figures, reduced pg and side-input waveforms of the grid points, scaling fits, charge closure, compact parameters) and CELL.status.json, build/cache, build/netlists/NETLIST/CELL.spice; with `--scaling-report` and `--compact-report` the reports of the scaling rule and closure and of C_cir and C_well |
 | lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file), one whole library a cell in CORNER/ beside it (CORNER_extracted/ for extracted netlists), and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib, or unripple_CORNER_extracted_macro.lib on extracted netlists, unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T` |
-| lib --release | as lib, and the committed per-cell files of release cells outside --cells | the library of the whole release, fresh cells and committed files merged |
+| lib --release | as lib, and the committed per-cell files of release cells outside --cells, each read and checked, with the inputs hash that char would use now | the library of the whole release, fresh cells and committed files merged; a committed file that holds another cell, a value that is not a number, a table of another shape or another inputs hash is refused by name |
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | check scaling | a macro library and its timing library, the unseen transitions, signoff/pending, the kit's or signoff's netlist and models | per cell, the unseen points at which the scaled waveform is not closer to the direct run than the unscaled one and the events left out without a pending row, an optional markdown table |
+| report change | two versions of a library of the same cells | the largest change per cell in delay, slew and energy at the index points that both hold (reports/tt_025C_1v80/gmin_change.md) |
 | report netlists | the plain and extracted libraries, the corner's kit Liberty, both kinds of database in BUILD/char/CORNER | a markdown report of delay, slew, energy and C_cir per cell, plain against extracted and each against the kit, and each cell's kit median, with its command and commit; exit 1 when a cell of the release list is above `--kit-limit` or the list leaves out a cell within it |
 | extract | a cell list, the kit's GDS and magicrc | build/netlists/extracted/CELL.spice for each cell, from one Magic run |
 | plot | characterisation database | build/plots/CELL_PIN.csv and CELL_PIN.png (CELL_PIN_extracted with `--netlist extracted`), drawn by scripts/plot_currents.py with Debian's matplotlib |

@@ -13,7 +13,7 @@ va2_n a2_n 0 0
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
 cload x 0 {{load}}
-.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
+.option gmin=1e-15 method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
 .control
 set num_threads=1
 tran {{step}} {{stop}} 0 {{step}}

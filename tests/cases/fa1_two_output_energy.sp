@@ -12,7 +12,7 @@ vb b 0 {vdd}
 vcin cin 0 0
 csum sum 0 7f
 ccout cout 0 40f
-.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
+.option gmin=1e-15 method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
 .control
 set num_threads=1
 tran {{step}} 5n 0 {{step}}

@@ -9,7 +9,7 @@ vvpb vpb 0 {vdd}
 vvnb vnb 0 0
 va a 0 pwl(0 0 50p 0 {50p+tramp} {vdd})
 cload y 0 {{load}}
-.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
+.option gmin=1e-15 method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
 .control
 set num_threads=1
 tran {{step}} {{stop}} 0 {{step}}

@@ -11,7 +11,7 @@ va a 0 {a_level}
 vb b 0 pwl(0 {b_from} 50p {b_from} {50p+tramp} {b_to})
 vc c 0 {c_level}
 cload y 0 0.5f
-.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
+.option gmin=1e-15 method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
 .control
 set num_threads=1
 

@@ -11,7 +11,7 @@ va a 0 {vdd}
 vb b 0 {vdd}
 vc c 0 pwl(0 {vdd} 50p {vdd} {50p+tramp} 0)
 cload y 0 5f
-.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
+.option gmin=1e-15 method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 itl4=200
 .control
 set num_threads=1
 tran {{step}} 3n 0 {{step}}

@@ -40,6 +40,15 @@ int replace_after(std::string& text, const std::string& marker, const std::strin
     return line_at(text, at);
 }
 
+// the first entry of the first rise_power values row, as the file writes it
+std::string first_power_entry(const std::string& text)
+{
+    size_t values = text.find("values (\"", text.find("rise_power"));
+    EXPECT_NE(values, std::string::npos);
+    size_t start = values + 9;
+    return text.substr(start, text.find(',', start) - start);
+}
+
 // the message of check_liberty_cell on the named cell of a library text
 std::string fault(const std::string& text, const std::string& cell, const std::string& origin = "copy.lib")
 {
@@ -149,9 +158,10 @@ TEST(LibertyInput, WhenNamingAnOutputOrAnAbsentPinFails)
 
 TEST(LibertyInput, TableValueThatIsNotANumberFails)
 {
-    for (const char* bad : {"GARBAGE", "- 0.0364865998", "0.0364865998x", ""}) {
+    std::string entry = first_power_entry(read_file(inv8_file));
+    for (const std::string bad : {std::string("GARBAGE"), "- " + entry, entry + "x", std::string()}) {
         std::string text = read_file(inv8_file);
-        int line = replace_after(text, "rise_power", "\"0.0364865998, ", "\"" + std::string(bad) + ", ");
+        int line = replace_after(text, "rise_power", "\"" + entry + ", ", "\"" + bad + ", ");
         std::string message = fault(text, inv8);
         expect_start(message, "copy.lib:" + std::to_string(line) + ": cell (" + inv8 +
                                   "), pin (Y), internal_power, rise_power (unripple_power_15x16): ");
@@ -163,12 +173,13 @@ TEST(LibertyInput, TableOfAnotherShapeThanItsIndexFails)
 {
     // one number short in the first row, one too many, and a row short
     std::string text = read_file(inv8_file);
-    int line = replace_after(text, "rise_power", "\"0.0364865998, ", "\"");
+    std::string entry = first_power_entry(text);
+    int line = replace_after(text, "rise_power", "\"" + entry + ", ", "\"");
     expect_start(fault(text, inv8), "copy.lib:" + std::to_string(line) + ": cell (" + inv8 + "), pin (Y), internal_power, rise_power");
     EXPECT_NE(fault(text, inv8).find("values holds"), std::string::npos) << fault(text, inv8);
 
     text = read_file(inv8_file);
-    replace_after(text, "rise_power", "\"0.0364865998, ", "\"0.0364865998, 0.0364865998, ");
+    replace_after(text, "rise_power", "\"" + entry + ", ", "\"" + entry + ", " + entry + ", ");
     EXPECT_NE(fault(text, inv8).find("values holds"), std::string::npos);
 
     text = read_file(inv8_file);

@@ -72,14 +72,15 @@ struct CommandResult {
     std::string out, err;
 };
 
-// the built binary, run from the repository root
-inline CommandResult run_unripple(const std::vector<std::string>& arguments, const std::string& scratch,
-                                  const std::map<std::string, std::string>& environment = {})
+// a binary started from folder with its arguments, its output kept in scratch
+inline CommandResult run_in(const std::string& folder, const std::string& binary,
+                            const std::vector<std::string>& arguments, const std::string& scratch,
+                            const std::map<std::string, std::string>& environment)
 {
-    std::string command = "cd " + shell_quote(UNRIPPLE_SOURCE_DIR) + " && env";
+    std::string command = "cd " + shell_quote(folder) + " && env";
     for (const auto& [name, value] : environment)
         command += " " + name + "=" + shell_quote(value);
-    command += " " + shell_quote(UNRIPPLE_BINARY);
+    command += " " + binary;
     for (const std::string& argument : arguments)
         command += " " + shell_quote(argument);
     std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";
@@ -91,6 +92,13 @@ inline CommandResult run_unripple(const std::vector<std::string>& arguments, con
     result.out = unripple::file_exists(out) ? unripple::read_file(out) : "";
     result.err = unripple::file_exists(err) ? unripple::read_file(err) : "";
     return result;
+}
+
+// the built binary, run from the repository root
+inline CommandResult run_unripple(const std::vector<std::string>& arguments, const std::string& scratch,
+                                  const std::map<std::string, std::string>& environment = {})
+{
+    return run_in(UNRIPPLE_SOURCE_DIR, shell_quote(UNRIPPLE_BINARY), arguments, scratch, environment);
 }
 
 // Root writes into any folder whatever its mode, so under root the child that must meet an
@@ -146,21 +154,8 @@ inline std::string make_unwritable(const std::string& scratch, const std::string
 inline CommandResult run_unprivileged(const std::vector<std::string>& arguments, const std::string& scratch,
                                       const std::map<std::string, std::string>& environment = {})
 {
-    std::string command = "cd " + shell_quote(scratch) + " && env";
-    for (const auto& [name, value] : environment)
-        command += " " + name + "=" + shell_quote(value);
-    command += " " + unprivileged_prefix() + shell_quote(unprivileged_binary(scratch));
-    for (const std::string& argument : arguments)
-        command += " " + shell_quote(argument);
-    std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";
-    command += " >" + shell_quote(out) + " 2>" + shell_quote(err);
-
-    CommandResult result;
-    int status = std::system(command.c_str());
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    result.out = unripple::file_exists(out) ? unripple::read_file(out) : "";
-    result.err = unripple::file_exists(err) ? unripple::read_file(err) : "";
-    return result;
+    return run_in(scratch, unprivileged_prefix() + shell_quote(unprivileged_binary(scratch)), arguments, scratch,
+                  environment);
 }
 
 inline std::vector<std::string> text_lines(const std::string& text)

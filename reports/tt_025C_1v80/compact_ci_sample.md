@@ -1,3 +1,7 @@
+# Compact parameters at tt_025C_1v80, plain netlists
+
+Made by `unripple char --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --netlist plain -j 2 --report build/reports/tt_025C_1v80/char_ci_sample.md --scaling-report build/reports/tt_025C_1v80/scaling_ci_sample.md --compact-report build/reports/tt_025C_1v80/compact_ci_sample.md` at commit 478f43d54755.
+
 C_cir is the capacitance between VPWR and VGND and C_well the capacitance between VPB and VNB. Each is the mean of both orders of the capacitance matrix that an AC analysis at 1 MHz gives, with every input of the state tied to its rail. A 10 mV step on VPWR gives the charge into VGND, and a later step on VGND the charge into VPWR. Each charge, less the pin's final dc current over its window and divided by the step, measures one order of the matrix, and the two are given beside the AC matrix's own elements. The step C_cir is their mean, and a state passes when it is within 5 percent of C_cir.
 
 | cell | state | C_cir (fF) | C_well (fF) | AC VGND from VPWR (fF) | AC VPWR from VGND (fF) | step VGND from VPWR (fF) | step VPWR from VGND (fF) | step C_cir (fF) | step against C_cir (%) |

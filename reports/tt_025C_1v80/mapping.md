@@ -1,6 +1,6 @@
 # Yosys mapping of small_design
 
-Made by `scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt.lib build/reports/tt_025C_1v80/mapping.md` at commit feba30930258.
+Made by `scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt.lib build/reports/tt_025C_1v80/mapping.md` at commit 478f43d54755.
 
 | cell | count | area (um2) |
 | --- | --- | --- |

@@ -85,6 +85,8 @@ Cache
 
 Each point's reduced result is cached under the SHA-256 of the deck text, with the models and netlist replaced by digests of their content, the ngspice version, the thresholds and window rule, and the digest of the measurement sources (src/char/measure.cpp and .h, src/char/waveform.cpp and .h, src/spice/wrdata.cpp and .h, hashed at build time). A change to any of these runs the point again. The cache holds the reduced waveforms of each point and never a raw waveform file.
 
+The fits and compact parameters (src/char/ibulk, scaling and compact) and the refinement with the interpolation it judges against (src/char/characterise and src/views/nldm) are made from cached points when ``char`` writes a database. Their sources are hashed at build time into the database's inputs hash and never into a point's key, so a change there makes every database stale for ``lib`` while its points are read back from the cache.
+
 The cache lives in the build folder, BUILD/cache for ``char --build BUILD``. ``--cache`` names another folder, and ``UNRIPPLE_CACHE`` does so when ``--cache`` is not given. The energy and scaling checks have no build folder, so by default they use build/cache under the working folder, which is the cache of a ``char`` run with the default build folder. Their ``--workdir`` moves only their run folders and netlists, and ``--cache`` and ``UNRIPPLE_CACHE`` act on them as on ``char``.
 
 ``char`` and both checks test the cache folder before they run anything. An existing folder must take a file, which is written and removed at once. A folder that does not exist yet must have a writable folder as its nearest existing parent, and it is made by the first entry written. A folder that cannot be made (a file stands at its path or above it) or written is an error of one line that names it, and every status, database and report is left as it was. ``--no-cache`` skips the test. A cache write that fails later in a run never fails the point, whose result is kept and used. The run then prints one warning that names the folder and the first error, however many writes fail.
@@ -140,7 +142,7 @@ A hidden event runs its whole transition grid at every load of the kit's load in
 Grids and refinement
 ~~~~~~~~~~~~~~~~~~~~
 
-Each arc (input pin to output) starts on the kit's index_1 and index_2 for the cell, and each hidden group on the kit's input-pin power index. In a cell with two outputs (fa_1) each arc sweeps the load of its own output and holds the other output at its reference load, the smallest value of the load index (0.0005 pF at tt). The char report names these loads, and so does a comment in the cell's Liberty. Every grid point and the centre of every grid cell are simulated. The delay and slew tables are judged as the Liberty writer groups them, one pair for each sense and output edge with the slowest side state of that sense. Where bilinear interpolation of such a table, or of an event's internal energy, misses the centre by more than 60 percent of the sign-off bound (3 percent or 1.2 ps, 3 percent or 1.2 fJ), the interval is split in the axis whose curvature explains the miss. Up to four rounds run, and an axis holds at most 16 points. A miss that remains is written in the database and the report.
+Each arc (input pin to output) starts on the kit's index_1 and index_2 for the cell, and each hidden group on the kit's input-pin power index. In a cell with two outputs (fa_1) each arc sweeps the load of its own output and holds the other output at its reference load, the smallest value of the load index (0.0005 pF at tt). The char report names these loads, and so does a comment in the cell's Liberty. Every grid point and the centre of every grid cell are simulated. The delay and slew tables are judged as the Liberty writer groups them, one pair for each sense and output edge with the slowest side state of that sense, and one pair for each side state of a sense that more than one state sensitises. Where bilinear interpolation of such a table, or of an event's internal energy, misses the centre by more than 60 percent of the sign-off bound (3 percent or 1.2 ps, 3 percent or 1.2 fJ), the interval is split in the axis whose curvature explains the miss. Up to four rounds run, and an axis holds at most 16 points. A miss that remains is written in the database and the report.
 
 A non-unate arc must be judged by sense. In xnor2_1 B rising with A low and B falling with A high both make Y fall, one through each sense, and their delays cross near 1.4 ns. The slower of the two changes there, and its slew drops by about 150 ps. A single table of the slowest state carried that step, and the refinement used every allowed point on it without meeting the bound (12 misses for xnor2_1, 14 for mux2i_1), although the written tables, one per sense, are smooth.
 
@@ -184,6 +186,8 @@ Library views
 ``lib`` writes one whole library a cell, CORNER/CELL.lib beside the merged library, and the merged library itself as their deterministic merge. The merged library is BUILD/lib/unripple_CORNER.lib in the ``--build`` folder unless ``-o`` names another file. The header carries the kit's units, thresholds, derate, operating conditions and voltage map for that corner. Each cell has its area from the kit's LEF, pg_pin groups, pin capacitances, the function, leakage_power per state with its when and cell_leakage_power as their mean. It also carries the inputs hash of the ``char`` run that made its database (db["inputs_hash"]) as the string attribute unripple_inputs_hash, which the header declares with ``define (unripple_inputs_hash, cell, string)`` so that OpenSTA and Yosys read it without warning.
 
 Each timing group covers one related pin and output, split by sense with a when where the arc is not unate. A table entry is the slowest side state that the group allows at that point, with that state's slew. Switching power is internal_power under the output with related_pin, one group per sensitising side state (with when) where there are several. Hidden power is internal_power under the input pin, one group per side state that leaves the outputs still.
+
+Where more than one side state sensitises a sense of an arc, each state also has a timing group of its own, whose when and sdf_cond name the state and whose tables hold that state's delay and slew on the arc's grid (a2bb2o_1 A1_N has ``when : "!A2_N&!B1&!B2"`` and ``sdf_cond : "A2_N == 1'b0 && B1 == 1'b0 && B2 == 1'b0"``, among others). OpenSTA disables a group whose when is false under constant inputs and the group without a condition when another group's when is true, so a path whose side inputs are tied is timed from its state's group and a path whose side inputs are free from the slowest state. A non-unate sense of several states (fa_1 SUM) has only its states' groups, because a sense group's when would hold beside its state's and OpenSTA would take the slower of the two. A sense of one state keeps a single group, with the state's when and sdf_cond (xnor2_1, mux2i_1 S).
 
 OpenSTA adds every internal_power group that an event triggers, so an event that switches two outputs must not carry its whole energy under both (row 3 of the design review). The output that the most events switch is the primary one (SUM in fa_1, which every input toggle switches). Its group holds the event's internal energy with the other output at its reference load. The other output's group holds only the change with its own load, E(t, C_SUM,ref, C_COUT) - E(t, C_SUM,ref, C_COUT,ref), which is zero at the reference load and may be negative. The two groups then add up to the event by superposition, E(t, C_SUM, C_COUT) = E(t, C_SUM, C_COUT,ref) + E(t, C_SUM,ref, C_COUT) - E(t, C_SUM,ref, C_COUT,ref). The error of that sum is the coupling between the two loads, which the energy check measures with both outputs loaded off their reference loads.
 

@@ -15,6 +15,7 @@
 
 #include "fit_hash.h"
 #include "measure_hash.h"
+#include "refine_hash.h"
 
 #include <algorithm>
 #include <atomic>
@@ -90,6 +91,23 @@ CellSetup make_setup(const std::string& cell, const Corner& corner, const Libert
     return setup;
 }
 
+namespace {
+
+std::string describe(const Event& event)
+{
+    std::string text = event.pin + " " + edge_name(event.edge);
+    for (const auto& [pin, value] : event.side)
+        text += " " + pin + "=" + std::to_string(value);
+    return text;
+}
+
+double midpoint(double a, double b)
+{
+    return 0.5 * (a + b);
+}
+
+}
+
 std::map<std::pair<Sense, Edge>, ArcWorst> slowest_by_sense(const std::vector<const Event*>& events,
                                                            const std::vector<const PointResult*>& results,
                                                            const std::string& output)
@@ -127,6 +145,150 @@ double midpoint_error_estimate(const std::vector<double>& x, const std::vector<d
         worst = std::max(worst, std::fabs(second) * h * h / 4);
     }
     return worst;
+}
+
+std::vector<ArcState> conditional_states(const std::vector<const Event*>& events, const std::string& output)
+{
+    std::vector<ArcState> states;
+    for (size_t k = 0; k < events.size(); ++k) {
+        if (!events[k]->switching.count(output))
+            continue;
+        Sense sense = arc_sense(*events[k], output);
+        auto same = std::find_if(states.begin(), states.end(), [&](const ArcState& state) {
+            return state.sense == sense && state.side == events[k]->side;
+        });
+        if (same == states.end())
+            states.push_back({sense, events[k]->side, {k}});
+        else
+            same->events.push_back(k);
+    }
+
+    // a state alone in its sense is the sense's own group already
+    std::map<Sense, int> per_sense;
+    for (const ArcState& state : states)
+        ++per_sense[state.sense];
+    states.erase(std::remove_if(states.begin(), states.end(),
+                                [&](const ArcState& state) { return per_sense[state.sense] < 2; }),
+                 states.end());
+    return states;
+}
+
+ArcJudgement judge_arc_tables(const std::vector<const Event*>& events, const std::string& output,
+                              const std::vector<double>& transition, const std::vector<double>& load,
+                              const ArcPoint& result, double time_scale, double cap_scale)
+{
+    size_t n1 = transition.size(), n2 = load.size();
+    std::string column = "v(" + lower(output) + ")";
+    auto empty_table = [&] {
+        return Table2{transition, load, std::vector<std::vector<double>>(n1, std::vector<double>(n2))};
+    };
+    auto worst_at = [&](double t, double c) {
+        std::vector<const PointResult*> results;
+        for (size_t k = 0; k < events.size(); ++k)
+            results.push_back(result(k, t, c));
+        return slowest_by_sense(events, results, output);
+    };
+
+    // tables of the slowest side state per sense and output edge, of each conditional state's
+    // events, and of each event's energy
+    using Group = std::pair<Sense, Edge>;
+    std::map<Group, Table2> delay, slew;
+    std::map<size_t, Table2> state_delay, state_slew, energy;
+    std::vector<size_t> conditional;
+    for (const ArcState& state : conditional_states(events, output))
+        for (size_t k : state.events) {
+            conditional.push_back(k);
+            state_delay[k] = empty_table();
+            state_slew[k] = empty_table();
+        }
+    for (size_t k = 0; k < events.size(); ++k)
+        energy[k] = empty_table();
+    for (size_t i = 0; i < n1; ++i)
+        for (size_t j = 0; j < n2; ++j) {
+            for (const auto& [group, worst] : worst_at(transition[i], load[j])) {
+                for (auto* tables : {&delay, &slew})
+                    if (!tables->count(group))
+                        (*tables)[group] = empty_table();
+                delay[group].values[i][j] = worst.delay;
+                slew[group].values[i][j] = worst.slew;
+            }
+            for (size_t k = 0; k < events.size(); ++k)
+                energy[k].values[i][j] = result(k, transition[i], load[j])->internal_energy;
+            for (size_t k : conditional) {
+                const PointResult* point = result(k, transition[i], load[j]);
+                state_delay[k].values[i][j] = point->delay.at(column);
+                state_slew[k].values[i][j] = point->slew.at(column);
+            }
+        }
+
+    // centres against bilinear interpolation
+    ArcJudgement judgement;
+    auto timing_bound = [](double value) {
+        return std::max(refine_share * 0.05 * std::fabs(value), refine_share * 2e-12);
+    };
+    for (size_t i = 0; i + 1 < n1; ++i)
+        for (size_t j = 0; j + 1 < n2; ++j) {
+            double t = midpoint(transition[i], transition[i + 1]);
+            double c = midpoint(load[j], load[j + 1]);
+            std::vector<std::pair<const Table2*, double>> checks;   // table, simulated
+            std::vector<double> bounds;
+            std::vector<std::string> names;
+            for (const auto& [group, worst] : worst_at(t, c)) {
+                std::string name = std::string(sense_name(group.first)) + " " + edge_name(group.second);
+                checks.push_back({&delay.at(group), worst.delay});
+                bounds.push_back(timing_bound(worst.delay));
+                names.push_back(name + " delay");
+                checks.push_back({&slew.at(group), worst.slew});
+                bounds.push_back(timing_bound(worst.slew));
+                names.push_back(name + " slew");
+            }
+            for (size_t k : conditional) {
+                const PointResult* point = result(k, t, c);
+                double d = point->delay.at(column), s = point->slew.at(column);
+                checks.push_back({&state_delay.at(k), d});
+                bounds.push_back(timing_bound(d));
+                names.push_back(describe(*events[k]) + " delay");
+                checks.push_back({&state_slew.at(k), s});
+                bounds.push_back(timing_bound(s));
+                names.push_back(describe(*events[k]) + " slew");
+            }
+            for (size_t k = 0; k < events.size(); ++k) {
+                double value = result(k, t, c)->internal_energy;
+                checks.push_back({&energy.at(k), value});
+                bounds.push_back(std::max(refine_share * 0.05 * std::fabs(value), refine_share * 2e-15));
+                names.push_back(describe(*events[k]) + " energy");
+            }
+            for (size_t k = 0; k < checks.size(); ++k) {
+                const Table2& table = *checks[k].first;
+                double error = std::fabs(table.lookup(t, c) - checks[k].second);
+                if (error <= bounds[k])
+                    continue;
+
+                // split the axis whose curvature explains the miss, or both when they compare
+                std::vector<double> along_transition(n1), along_load(n2);
+                double e1 = 0, e2 = 0;
+                for (size_t jj : {j, j + 1}) {
+                    for (size_t ii = 0; ii < n1; ++ii)
+                        along_transition[ii] = table.values[ii][jj];
+                    e1 = std::max(e1, midpoint_error_estimate(table.index_1, along_transition, i));
+                }
+                for (size_t ii : {i, i + 1}) {
+                    for (size_t jj = 0; jj < n2; ++jj)
+                        along_load[jj] = table.values[ii][jj];
+                    e2 = std::max(e2, midpoint_error_estimate(table.index_2, along_load, j));
+                }
+                if (e1 >= 0.5 * e2 || n2 < 3)
+                    judgement.split_transition.insert(i);
+                if (e2 >= 0.5 * e1 || n1 < 3)
+                    judgement.split_load.insert(j);
+                std::ostringstream text;
+                text << (events.empty() ? "" : events.front()->pin) << "-" << output << " " << names[k]
+                     << " between points at " << t / time_scale << " ns, " << c / cap_scale
+                     << " pF: interpolation off by " << error << " (bound " << bounds[k] << ")";
+                judgement.misses.push_back(text.str());
+            }
+        }
+    return judgement;
 }
 
 namespace {
@@ -169,18 +331,6 @@ struct CellRun {
     std::string undefined_level;
 };
 
-std::string describe(const Event& event)
-{
-    std::string text = event.pin + " " + edge_name(event.edge);
-    for (const auto& [pin, value] : event.side)
-        text += " " + pin + "=" + std::to_string(value);
-    return text;
-}
-
-double midpoint(double a, double b)
-{
-    return 0.5 * (a + b);
-}
 
 PointSpec make_point(const CellRun& run, size_t event_index, double transition, const std::string& varied,
                      double load)
@@ -222,7 +372,7 @@ std::string inputs_hash(const CellSetup& setup, const CellGrids& grids, const st
     std::ostringstream text;
     text << "cell " << setup.cell << "\ncorner " << setup.corner.name << "\nnetlist " << netlist_kind << " "
          << setup.netlist_digest << "\nmodels " << setup.model_digest << "\nngspice " << ngspice_version()
-         << "\nmeasure " << UNRIPPLE_MEASURE_HASH << "\nfit " << UNRIPPLE_FIT_HASH << "\ndc " << sha256_hex(deck_template("dc")) << "\ntran "
+         << "\nmeasure " << UNRIPPLE_MEASURE_HASH << "\nfit " << UNRIPPLE_FIT_HASH << "\nrefine code " << UNRIPPLE_REFINE_HASH << "\ndc " << sha256_hex(deck_template("dc")) << "\ntran "
          << sha256_hex(deck_template("tran")) << "\nac " << sha256_hex(deck_template("ac")) << "\nrefine "
          << refine_share << " " << refine_rounds << " "
          << max_index_points << " "  << settle_transitions << " " << switching_ramps << " " << hidden_ramps << " " << switching_floor << " " << hidden_floor << " "
@@ -355,103 +505,27 @@ static std::vector<double> with_midpoints(const std::vector<double>& axis)
 
 bool CharRun::judge_arc(CellRun& run, ArcGrid& arc, bool last_round)
 {
-    size_t n1 = arc.transition.size(), n2 = arc.load.size();
-
-    // tables of the slowest side state per sense and output edge, and each event's own energy
-    using Group = std::pair<Sense, Edge>;
-    std::map<Group, Table2> delay, slew;
-    std::map<size_t, Table2> energy;
     std::vector<const Event*> members;
-    for (size_t e : arc.events) {
-        energy[e] = {arc.transition, arc.load, std::vector<std::vector<double>>(n1, std::vector<double>(n2))};
+    for (size_t e : arc.events)
         members.push_back(&run.events[e]);
-    }
-    auto worst_at = [&](double transition, double load) {
-        std::vector<const PointResult*> results;
-        for (size_t e : arc.events)
-            results.push_back(result(run, e, transition, arc.output, load));
-        return slowest_by_sense(members, results, arc.output);
-    };
-    for (size_t i = 0; i < n1; ++i)
-        for (size_t j = 0; j < n2; ++j) {
-            for (const auto& [group, worst] : worst_at(arc.transition[i], arc.load[j])) {
-                for (auto* tables : {&delay, &slew})
-                    if (!tables->count(group))
-                        (*tables)[group] = {arc.transition, arc.load,
-                                            std::vector<std::vector<double>>(n1, std::vector<double>(n2))};
-                delay[group].values[i][j] = worst.delay;
-                slew[group].values[i][j] = worst.slew;
-            }
-            for (size_t e : arc.events)
-                energy[e].values[i][j] = result(run, e, arc.transition[i], arc.output, arc.load[j])->internal_energy;
-        }
-
-    // centres against bilinear interpolation
-    std::set<size_t> split_transition, split_load;
-    for (size_t i = 0; i + 1 < n1; ++i)
-        for (size_t j = 0; j + 1 < n2; ++j) {
-            double t = midpoint(arc.transition[i], arc.transition[i + 1]);
-            double c = midpoint(arc.load[j], arc.load[j + 1]);
-            std::vector<std::pair<const Table2*, double>> checks;   // table, simulated
-            std::vector<double> bounds;
-            std::vector<std::string> names;
-            for (const auto& [group, worst] : worst_at(t, c)) {
-                std::string name = std::string(sense_name(group.first)) + " " + edge_name(group.second);
-                checks.push_back({&delay.at(group), worst.delay});
-                bounds.push_back(std::max(refine_share * 0.05 * std::fabs(worst.delay), refine_share * 2e-12));
-                names.push_back(name + " delay");
-                checks.push_back({&slew.at(group), worst.slew});
-                bounds.push_back(std::max(refine_share * 0.05 * std::fabs(worst.slew), refine_share * 2e-12));
-                names.push_back(name + " slew");
-            }
-            for (size_t e : arc.events) {
-                double value = result(run, e, t, arc.output, c)->internal_energy;
-                checks.push_back({&energy[e], value});
-                bounds.push_back(std::max(refine_share * 0.05 * std::fabs(value), refine_share * 2e-15));
-                names.push_back(describe(run.events[e]) + " energy");
-            }
-            for (size_t k = 0; k < checks.size(); ++k) {
-                const Table2& table = *checks[k].first;
-                double error = std::fabs(table.lookup(t, c) - checks[k].second);
-                if (error <= bounds[k])
-                    continue;
-
-                // split the axis whose curvature explains the miss, or both when they compare
-                std::vector<double> along_transition(n1), along_load(n2);
-                double e1 = 0, e2 = 0;
-                for (size_t jj : {j, j + 1}) {
-                    for (size_t ii = 0; ii < n1; ++ii)
-                        along_transition[ii] = table.values[ii][jj];
-                    e1 = std::max(e1, midpoint_error_estimate(table.index_1, along_transition, i));
-                }
-                for (size_t ii : {i, i + 1}) {
-                    for (size_t jj = 0; jj < n2; ++jj)
-                        along_load[jj] = table.values[ii][jj];
-                    e2 = std::max(e2, midpoint_error_estimate(table.index_2, along_load, j));
-                }
-                if (e1 >= 0.5 * e2 || n2 < 3)
-                    split_transition.insert(i);
-                if (e2 >= 0.5 * e1 || n1 < 3)
-                    split_load.insert(j);
-                if (last_round) {
-                    std::ostringstream text;
-                    text << arc.pin << "-" << arc.output << " " << names[k] << " between points at " << t / time_scale_
-                         << " ns, " << c / cap_scale_ << " pF: interpolation off by " << error << " (bound "
-                         << bounds[k] << ")";
-                    run.misses.push_back(text.str());
-                }
-            }
-        }
-    if (last_round)
+    ArcJudgement judgement = judge_arc_tables(
+        members, arc.output, arc.transition, arc.load,
+        [&](size_t k, double transition, double load) {
+            return result(run, arc.events.at(k), transition, arc.output, load);
+        },
+        time_scale_, cap_scale_);
+    if (last_round) {
+        run.misses.insert(run.misses.end(), judgement.misses.begin(), judgement.misses.end());
         return false;
+    }
 
     bool changed = false;
-    for (size_t i : split_transition)
+    for (size_t i : judgement.split_transition)
         if (arc.transition.size() < max_index_points) {
             arc.transition.push_back(midpoint(arc.transition[i], arc.transition[i + 1]));
             changed = true;
         }
-    for (size_t j : split_load)
+    for (size_t j : judgement.split_load)
         if (arc.load.size() < max_index_points) {
             arc.load.push_back(midpoint(arc.load[j], arc.load[j + 1]));
             changed = true;

@@ -6,7 +6,9 @@
 
 #include <nlohmann/json.hpp>
 
+#include <functional>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -85,6 +87,29 @@ struct ArcWorst {
 std::map<std::pair<Sense, Edge>, ArcWorst> slowest_by_sense(const std::vector<const Event*>& events,
                                                            const std::vector<const PointResult*>& results,
                                                            const std::string& output);
+
+// A side state that sensitises an arc and shares its sense with another such state, so that the
+// Liberty writer gives it a timing group of its own. events holds the positions of its events in
+// the list given, and the states come in the order of their first event.
+struct ArcState {
+    Sense sense = Sense::positive;
+    std::map<std::string, int> side;
+    std::vector<size_t> events;
+};
+std::vector<ArcState> conditional_states(const std::vector<const Event*>& events, const std::string& output);
+
+// Every table that Liberty holds for an arc against the point at the centre of each cell of its
+// grid: the slowest side state per sense and output edge, each conditional state's own delay and
+// slew, and each event's energy. result gives the point of the k-th event; a miss names its
+// centre in the library's units of time and capacitance.
+struct ArcJudgement {
+    std::set<size_t> split_transition, split_load;
+    std::vector<std::string> misses;
+};
+using ArcPoint = std::function<const PointResult*(size_t k, double transition, double load)>;
+ArcJudgement judge_arc_tables(const std::vector<const Event*>& events, const std::string& output,
+                              const std::vector<double>& transition, const std::vector<double>& load,
+                              const ArcPoint& result, double time_scale, double cap_scale);
 
 // estimate of error in the middle of an interval from the second divided difference of
 // three neighbouring points

@@ -356,4 +356,20 @@ std::string state_condition(const std::vector<std::string>& inputs, const std::m
     return text.empty() ? "1" : text;
 }
 
+std::string sdf_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state)
+{
+    for (const auto& [name, value] : state)
+        if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+            throw Error("state names " + name + ", which is not an input");
+
+    std::string text;
+    for (const std::string& name : inputs) {
+        auto found = state.find(name);
+        if (found == state.end())
+            continue;
+        text += (text.empty() ? "" : " && ") + name + (found->second ? " == 1'b1" : " == 1'b0");
+    }
+    return text.empty() ? "1'b1" : text;
+}
+
 }

@@ -54,4 +54,8 @@ std::vector<Event> enumerate_events(const TruthTable& table);
 // Liberty when text of a side state, in input order: "!B&C"; "1" when there is no other input
 std::string state_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state);
 
+// the same state in SDF's condition syntax, as sdf_cond holds it: "B == 1'b0 && C == 1'b1";
+// "1'b1" when there is no other input
+std::string sdf_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state);
+
 }

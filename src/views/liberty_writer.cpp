@@ -1,5 +1,6 @@
 #include "views/liberty_writer.h"
 #include "char/boolexpr.h"
+#include "char/characterise.h"
 #include "char/logic.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -327,6 +328,7 @@ LibraryParts cell_library(const LibertyHeader& header, const std::string& librar
         Event parsed;
         parsed.pin = event.at("pin");
         parsed.edge = edge_of(event.at("edge"));
+        parsed.side = event.at("side").get<std::map<std::string, int>>();
         for (const auto& [output, edge] : event.at("switching").items())
             parsed.switching[output] = edge_of(edge);
         switching_events.push_back(parsed);
@@ -456,33 +458,60 @@ LibraryParts cell_library(const LibertyHeader& header, const std::string& librar
                 text << "      }\n";
             }
 
-            // timing, split by sense where the arc is not unate
+            // Timing, split by sense where the arc is not unate, with a group per side state where
+            // a sense has several. A non-unate sense then has no group of its own, because its when
+            // would hold beside the state's and OpenSTA would take the slower of the two.
             std::map<std::string, std::vector<size_t>> by_sense;
             for (size_t e : members) {
                 const nlohmann::json& event = events.at(e);
                 bool same = event.at("edge") == event.at("switching").at(output);
                 by_sense[same ? "positive_unate" : "negative_unate"].push_back(e);
             }
+            std::vector<const Event*> member_events;
+            for (size_t e : members)
+                member_events.push_back(&switching_events.at(e));
+            std::vector<ArcState> conditional = conditional_states(member_events, output);
+            struct TimingGroup {
+                std::string sense, when, sdf_cond;
+                std::vector<size_t> events;
+            };
+            std::vector<TimingGroup> groups;
+            for (const auto& [sense, sense_events] : by_sense) {
+                std::vector<const ArcState*> states;
+                for (const ArcState& state : conditional)
+                    if (sense_name(state.sense) == sense)
+                        states.push_back(&state);
+                if (by_sense.size() == 1) {
+                    groups.push_back({sense, "", "", sense_events});
+                } else if (states.empty()) {
+                    std::map<std::string, int> side = switching_events.at(sense_events.front()).side;
+                    groups.push_back({sense, states_condition(others, {side}), sdf_condition(inputs, side), sense_events});
+                }
+                for (const ArcState* state : states) {
+                    std::vector<size_t> state_events;
+                    for (size_t k : state->events)
+                        state_events.push_back(members.at(k));
+                    groups.push_back({sense, state_condition(inputs, state->side), sdf_condition(inputs, state->side),
+                                      state_events});
+                }
+            }
             std::string delay_name = delay_template(transition.size(), load.size());
             add_template(delay_name, "lu_table_template", transition.size(), load.size());
-            for (const auto& [sense, sense_events] : by_sense) {
+            for (const TimingGroup& group : groups) {
                 text << "      timing () {\n"
                      << "        related_pin : " << quoted(pin) << ";\n"
-                     << "        timing_sense : " << sense << ";\n"
+                     << "        timing_sense : " << group.sense << ";\n"
                      << "        timing_type : combinational;\n";
-                if (by_sense.size() > 1) {
-                    std::vector<std::map<std::string, int>> sense_states;
-                    for (size_t e : sense_events)
-                        sense_states.push_back(events.at(e).at("side").get<std::map<std::string, int>>());
-                    text << "        when : " << quoted(states_condition(others, sense_states)) << ";\n";
-                }
+                if (!group.when.empty())
+                    text << "        when : " << quoted(group.when) << ";\n"
+                         << "        sdf_cond : " << quoted(group.sdf_cond) << ";\n";
                 for (Edge edge : {Edge::rise, Edge::fall}) {
                     std::vector<std::vector<double>> delay(transition.size()), slew(transition.size());
                     bool any = false;
                     for (size_t i = 0; i < transition.size(); ++i)
                         for (double c : load) {
                             double worst_delay = -1e300, worst_slew = 0;
-                            for (size_t e : sense_events) {
+                            for (size_t e : group.events) {
                                 const nlohmann::json& event = events.at(e);
                                 if (edge_of(event.at("switching").at(output)) != edge)
                                     continue;

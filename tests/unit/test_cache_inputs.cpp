@@ -8,6 +8,7 @@
 
 #include "fit_hash.h"
 #include "measure_hash.h"
+#include "refine_hash.h"
 
 #include <gtest/gtest.h>
 
@@ -31,6 +32,11 @@ const std::vector<std::string> measure_sources = {"src/char/measure.cpp",  "src/
 // the sources of the fits and compact parameters, which enter a database's inputs hash only
 const std::vector<std::string> fit_sources = {"src/char/ibulk.cpp",   "src/char/ibulk.h",    "src/char/scaling.cpp",
                                               "src/char/scaling.h",   "src/char/compact.cpp", "src/char/compact.h"};
+
+// the sources of the refinement and the interpolation it judges against, which enter a database's
+// inputs hash only
+const std::vector<std::string> refine_sources = {"src/char/characterise.cpp", "src/char/characterise.h",
+                                                 "src/views/nldm.cpp", "src/views/nldm.h"};
 
 std::string measure_hash_of(const std::vector<std::pair<std::string, std::string>>& files)
 {
@@ -107,6 +113,26 @@ TEST(CacheInputs, FitHashFollowsItsSourcesAndStaysOutOfPointKeys)
     // a planted fault in the scaling rule must not change any point's cache key
     for (const std::string& source : fit_sources)
         EXPECT_EQ(std::find(measure_sources.begin(), measure_sources.end(), source), measure_sources.end()) << source;
+}
+
+TEST(CacheInputs, RefineHashFollowsItsSourcesAndStaysOutOfPointKeys)
+{
+    std::string lists = read_file(source_dir + "/CMakeLists.txt");
+    std::smatch match;
+    ASSERT_TRUE(std::regex_search(lists, match, std::regex(R"(set\(REFINE_SOURCES([^)]*)\))")));
+    std::vector<std::string> listed;
+    for (std::string word : split_words(match[1].str()))
+        listed.push_back(word.substr(std::string("${CMAKE_SOURCE_DIR}/").size()));
+    EXPECT_EQ(listed, refine_sources);
+    EXPECT_EQ(measure_hash_of(measure_files(refine_sources)), UNRIPPLE_REFINE_HASH);
+    EXPECT_NE(std::string(UNRIPPLE_REFINE_HASH), UNRIPPLE_FIT_HASH);
+
+    // the refinement judges the tables that Liberty holds, so a database made by an older one
+    // is stale for lib, while every point it simulated stays in the cache under its key
+    for (const std::string& source : refine_sources)
+        EXPECT_EQ(std::find(measure_sources.begin(), measure_sources.end(), source), measure_sources.end()) << source;
+    EXPECT_NE(read_file(source_dir + "/src/char/characterise.cpp").find("UNRIPPLE_REFINE_HASH"), std::string::npos);
+    EXPECT_EQ(read_file(source_dir + "/src/char/simulate.cpp").find("REFINE_HASH"), std::string::npos);
 }
 
 TEST(CacheInputs, PointKeyFollowsThresholdsAndCorner)

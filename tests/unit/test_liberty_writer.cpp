@@ -115,6 +115,7 @@ std::map<std::string, const LibGroup*> groups_by_sense(const LibGroup& written)
     for (const LibGroup* group : written.child("pin", "Y")->children("timing")) {
         std::string sense = group->value("timing_sense");
         EXPECT_EQ(group->value("when"), sense == "positive_unate" ? "(B)" : "(!B)");
+        EXPECT_EQ(group->value("sdf_cond"), sense == "positive_unate" ? "B == 1'b1" : "B == 1'b0");
         EXPECT_EQ(groups.count(sense), 0u) << sense;
         groups[sense] = group;
     }
@@ -284,20 +285,29 @@ TEST(LibertyWriter, TableTakesTheSlowestSideState)
         db["leakage"].push_back({{"row", row}, {"when", "1"}, {"power", 1e-12}});
 
     for (bool slower_first : {true, false}) {
+        SCOPED_TRACE(slower_first ? "slower first" : "quicker first");
         json quick = event("rise", "fall", {{"B", slower_first ? 1 : 0}}, 10, 50, 1);
         json slow = event("rise", "fall", {{"B", slower_first ? 0 : 1}}, 25, 20, 2);
         db["events"] = slower_first ? json{slow, quick} : json{quick, slow};
         db["arcs"][0]["events"] = {0, 1};
 
+        // the group without a condition holds the slower state, and each state has its own
         LibGroup written = written_cell(db);
+        std::string slow_when = slower_first ? "!B" : "B";
         std::vector<const LibGroup*> timing = written.child("pin", "Y")->children("timing");
-        ASSERT_EQ(timing.size(), 1u);
+        ASSERT_EQ(timing.size(), 3u);
+        EXPECT_FALSE(timing[0]->has("when"));
+        EXPECT_FALSE(timing[0]->has("sdf_cond"));
         expect_table(timing[0]->child("cell_fall", "unripple_delay_2x2"), 25);
         expect_table(timing[0]->child("fall_transition", "unripple_delay_2x2"), 20);
         EXPECT_EQ(timing[0]->child("cell_rise", "unripple_delay_2x2"), nullptr);
+        for (size_t k = 1; k < 3; ++k) {
+            bool slow_state = timing[k]->value("when") == slow_when;
+            expect_table(timing[k]->child("cell_fall", "unripple_delay_2x2"), slow_state ? 25 : 10);
+            expect_table(timing[k]->child("fall_transition", "unripple_delay_2x2"), slow_state ? 20 : 50);
+        }
 
         // switching power keeps a group per side state
-        std::string slow_when = slower_first ? "!B" : "B";
         std::vector<const LibGroup*> power = written.child("pin", "Y")->children("internal_power");
         ASSERT_EQ(power.size(), 2u);
         for (const LibGroup* group : power)
@@ -324,10 +334,10 @@ TEST(LibertyWriter, NonUnateArcSplitsBySense)
     }
 }
 
-TEST(LibertyWriter, NonUnateSenseTakesItsSlowestSideState)
+TEST(LibertyWriter, NonUnateSenseOfSeveralSideStatesHasAGroupPerState)
 {
-    // xnor of A and B, with C changing only the delay; within each sense the slower state of C
-    // is given the sharper edge, so a table of the larger slews would not match
+    // xnor of A and B, with C changing only the delay: each sense has two states of C, so each
+    // state has its own group and neither sense has a group whose when covers both
     json db = xnor_database({"A", "B", "C"});
 
     for (bool slower_first : {true, false}) {
@@ -340,17 +350,28 @@ TEST(LibertyWriter, NonUnateSenseTakesItsSlowestSideState)
                                     : json{along_quick, along_slow, against_quick, against_slow};
         db["arcs"][0]["events"] = {0, 1, 2, 3};
 
+        struct Expected {
+            std::string sense, edge;
+            double delay, slew;
+        };
+        std::map<std::string, Expected> expected = {{"B&!C", {"positive_unate", "rise", 20, 40}},
+                                                    {"B&C", {"positive_unate", "rise", 26, 30}},
+                                                    {"!B&C", {"negative_unate", "fall", 10, 36}},
+                                                    {"!B&!C", {"negative_unate", "fall", 14, 33}}};
         LibGroup written = written_cell(db);
-        std::map<std::string, const LibGroup*> groups = groups_by_sense(written);
-        ASSERT_EQ(groups.size(), 2u);
-        for (const auto& [sense, group] : groups) {
-            bool positive = sense == "positive_unate";
-            std::string edge = positive ? "rise" : "fall";
-            std::string other = positive ? "fall" : "rise";
-            expect_table(group->child("cell_" + edge, "unripple_delay_2x2"), positive ? 26 : 14);
-            expect_table(group->child(edge + "_transition", "unripple_delay_2x2"), positive ? 30 : 33);
-            EXPECT_EQ(group->child("cell_" + other, "unripple_delay_2x2"), nullptr);
+        std::vector<const LibGroup*> timing = written.child("pin", "Y")->children("timing");
+        ASSERT_EQ(timing.size(), 4u);
+        for (const LibGroup* group : timing) {
+            ASSERT_TRUE(group->has("when"));
+            std::string when = group->value("when");
+            ASSERT_EQ(expected.count(when), 1u) << when;
+            const Expected& state = expected.at(when);
+            EXPECT_EQ(group->value("timing_sense"), state.sense) << when;
+            expect_table(group->child("cell_" + state.edge, "unripple_delay_2x2"), state.delay);
+            expect_table(group->child(state.edge + "_transition", "unripple_delay_2x2"), state.slew);
+            expected.erase(when);
         }
+        EXPECT_TRUE(expected.empty());
     }
 }
 

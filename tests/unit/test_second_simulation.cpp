@@ -7,6 +7,8 @@
 #include "kit/liberty_parse.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
+#include "views/liberty_writer.h"
+#include "views/nldm.h"
 
 #include <gtest/gtest.h>
 
@@ -409,4 +411,111 @@ TEST(SecondSimulation, Fa1TwoOutputEnergyMatchesASeparateDeck)
     EXPECT_FALSE(agrees(sum_group.joules, internal, share, floor));
     EXPECT_FALSE(agrees(both.joules + sum_group.joules, internal, share, floor));
     EXPECT_FALSE(agrees(both.joules + cout_group.joules, internal, share, floor));
+}
+
+namespace {
+
+// a table of a written timing group in the library's units, read through the index it carries
+Table2 written_table(const LibGroup& group, const std::string& kind)
+{
+    const LibGroup* table = group.children(kind).empty() ? nullptr : group.children(kind).front();
+    if (!table)
+        throw Error("the timing group lacks " + kind);
+    Table2 read{parse_number_list(table->value("index_1")), parse_number_list(table->value("index_2")), {}};
+    for (const std::string& row : table->find("values")->values)
+        read.values.push_back(parse_number_list(row));
+    check_table(read);
+    return read;
+}
+
+// a check of a2bb2o_1's conditional group against the deck, in the deck's figures
+struct StateCheck {
+    std::string input_edge, figure, table;
+    bool spread;   // the slowest state lies more than 5 percent away
+};
+
+// The conditional group of a2bb2o_1's A1_N with A2_N=B1=B2=0, written from a database of char
+// (tests/fixtures/a2bb2o_1_a1n_database.json, the A1_N arc's grid points alone), against a separate
+// deck at a point off the grid in both axes. The group without a condition holds the slowest
+// state, B2=1, which the checks expect to lie more than 0.5 percent from the deck.
+void check_a2bb2o_state(const std::vector<StateCheck>& checks)
+{
+    const std::string a2bb2o = "sky130_fd_sc_hd__a2bb2o_1";
+    TempFolder folder;
+    unripple_test::KitCell kit = unripple_test::kit_cell(a2bb2o, "tt_025C_1v80", folder.path());
+    const CellSetup& setup = kit.setup;
+    ASSERT_DOUBLE_EQ(setup.corner.vdd, 1.8);
+    ASSERT_DOUBLE_EQ(setup.thresholds.input_fall, 0.5);
+    ASSERT_DOUBLE_EQ(setup.thresholds.slew_lower_rise, 0.2);
+    ASSERT_DOUBLE_EQ(setup.thresholds.slew_upper_fall, 0.8);
+    ASSERT_DOUBLE_EQ(setup.thresholds.derate, 1.0);
+    ASSERT_EQ(setup.subckt.inputs, (std::vector<std::string>{"A1_N", "A2_N", "B1", "B2"}));
+
+    // the deck's point in the library's ns and pF, inside a cell of the arc's grid
+    constexpr double transition = 0.035, load = 0.0008;
+    Kit cell_kit = kit_for_cell(a2bb2o);
+    LibertyHeader header = read_header(parse_liberty_file_cells(cell_kit.liberty("tt_025C_1v80"), {a2bb2o}));
+    ASSERT_EQ(header.time_unit, "1ns");
+    ASSERT_EQ(header.capacitive_load_unit, "pf");
+    nlohmann::json db = nlohmann::json::parse(read_file("tests/fixtures/a2bb2o_1_a1n_database.json"));
+    LibGroup library = parse_liberty(render_library(cell_library(header, "a2bb2o_state", db, 8.76)), "written.lib");
+    const LibGroup* cell = library.child("cell", a2bb2o);
+    ASSERT_NE(cell, nullptr);
+    const LibGroup *state = nullptr, *slowest = nullptr;
+    for (const LibGroup* group : cell->child("pin", "X")->children("timing")) {
+        if (group->value("related_pin") != "A1_N")
+            continue;
+        if (!group->has("when"))
+            slowest = group;
+        else if (group->value("when") == "!A2_N&!B1&!B2")
+            state = group;
+    }
+    ASSERT_NE(state, nullptr);
+    ASSERT_NE(slowest, nullptr);
+    EXPECT_EQ(state->value("sdf_cond"), "A2_N == 1'b0 && B1 == 1'b0 && B2 == 1'b0");
+    auto off_grid = [](const std::vector<double>& axis, double value) {
+        bool inside = value > axis.front() && value < axis.back();
+        for (double point : axis)
+            inside = inside && std::fabs(value - point) > 0.1 * value;
+        return inside;
+    };
+    Table2 grid = written_table(*state, "cell_rise");
+    ASSERT_TRUE(off_grid(grid.index_1, transition));
+    ASSERT_TRUE(off_grid(grid.index_2, load));
+
+    double step = char_step(setup, transition * 1e-9, Edge::fall);
+    write_atomic(folder / "direct/state.sp", rendered_deck("tests/cases/a2bb2o_a1n_state.sp", setup, step));
+    run_ngspice(folder / "direct", "state.sp", {});
+    std::map<std::string, double> values = measurements(read_file(folder / "direct/state.log"));
+
+    for (const StateCheck& check : checks) {
+        SCOPED_TRACE("A1_N " + check.input_edge + " " + check.figure);
+        std::string name = check.input_edge + "_" + check.figure;
+        ASSERT_TRUE(values.count(name)) << name;
+        double direct = values.at(name) * 1e9;
+        double own = written_table(*state, check.table).lookup(transition, load);
+        double slowest_state = written_table(*slowest, check.table).lookup(transition, load);
+        report("a2bb2o_1 A1_N " + check.input_edge + " A2_N=B1=B2=0 " + check.figure, own * 1e-9, direct * 1e-9, 1e-12,
+               "ps");
+        report("a2bb2o_1 A1_N " + check.input_edge + " slowest " + check.figure, slowest_state * 1e-9, direct * 1e-9,
+               1e-12, "ps");
+        EXPECT_TRUE(agrees(own, direct, 0.005, 0));
+        EXPECT_FALSE(agrees(slowest_state, direct, 0.005, 0));
+        EXPECT_EQ(!agrees(slowest_state, direct, 0.05, 0), check.spread);
+    }
+}
+
+}
+
+// Row 36 of the design review. For A1_N falling, X rising, the slowest state is 3 percent slower
+// and its slew 11 percent larger, so a group holding it fails in the slew.
+TEST(SecondSimulation, A2bb2oStateTableMatchesASeparateDeck)
+{
+    check_a2bb2o_state({{"fall", "delay", "cell_rise", false}, {"fall", "slew", "rise_transition", true}});
+}
+
+// For A1_N rising, X falling, the slowest state is 45 percent slower and its slew 33 percent larger.
+TEST(SecondSimulation, A2bb2oStateTableOfTheOtherEdgeMatchesASeparateDeck)
+{
+    check_a2bb2o_state({{"rise", "delay", "cell_fall", true}, {"rise", "slew", "fall_transition", true}});
 }

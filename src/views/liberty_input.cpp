@@ -3,7 +3,9 @@
 #include "char/boolexpr.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "views/sdf_condition.h"
 
+#include <algorithm>
 #include <map>
 #include <vector>
 
@@ -186,6 +188,128 @@ private:
 
 }
 
+// one timing group with a when, of one arc
+struct Conditional {
+    const LibAttr* when;
+    std::vector<const LibGroup*> path;
+};
+
+// the input vectors over the inputs that two conditions name, every other input at 0
+class Vectors {
+public:
+    Vectors(const std::map<std::string, int>& inputs, const std::string& first, const std::string& second)
+        : values_(inputs)
+    {
+        std::vector<std::string> used = condition_names(first + " " + second);
+        for (const auto& [name, value] : inputs)
+            if (std::find(used.begin(), used.end(), name) != used.end())
+                names_.push_back(name);
+    }
+
+    size_t count() const { return size_t(1) << names_.size(); }
+
+    const std::map<std::string, int>& at(size_t vector)
+    {
+        for (size_t k = 0; k < names_.size(); ++k)
+            values_[names_[k]] = int(vector >> (names_.size() - 1 - k) & 1);
+        return values_;
+    }
+
+    std::string text(size_t vector) const
+    {
+        if (names_.empty())
+            return "every input";
+        std::string result;
+        for (size_t k = 0; k < names_.size(); ++k)
+            result += (k == 0 ? "" : " ") + names_[k] + "=" + std::to_string(vector >> (names_.size() - 1 - k) & 1);
+        return result;
+    }
+
+private:
+    std::map<std::string, int> values_;
+    std::vector<std::string> names_;
+};
+
+std::string quoted(const LibAttr& attr)
+{
+    return "\"" + attr.values.front() + "\"";
+}
+
+// An sdf_cond must hold in exactly the input vectors where its when holds, and two whens of one
+// arc (related pin, output, sense and type) must never hold together, because OpenSTA takes every
+// conditional group whose when holds and keeps the slowest.
+void check_conditions(const LibGroup& cell, const std::map<std::string, int>& inputs, const std::string& origin)
+{
+    std::map<std::string, std::vector<Conditional>> arcs;
+    std::vector<std::pair<const LibGroup*, std::vector<const LibGroup*>>> pins;
+    for (const LibGroup& group : cell.groups)
+        if (group.type == "pin")
+            pins.push_back({&group, {&cell, &group}});
+        else if (group.type == "bus" || group.type == "bundle")
+            for (const LibGroup& member : group.groups)
+                if (member.type == "pin")
+                    pins.push_back({&member, {&cell, &group, &member}});
+
+    for (const auto& [pin, around] : pins) {
+        for (const LibGroup& timing : pin->groups) {
+            if (timing.type != "timing")
+                continue;
+            std::vector<const LibGroup*> here = around;
+            here.push_back(&timing);
+            Place place{origin, liberty_groups(here)};
+            const LibAttr* when = timing.find("when");
+            const LibAttr* sdf = timing.find("sdf_cond");
+            if (sdf && sdf->values.size() != 1)
+                place.fail(sdf->line, "sdf_cond holds " + std::to_string(sdf->values.size()) + " values, not one");
+            if (sdf && !when)
+                place.fail(sdf->line, "sdf_cond " + quoted(*sdf) + " has no when beside it");
+            if (!when)
+                continue;
+
+            std::string sense = timing.find("timing_sense") ? timing.value("timing_sense") : "";
+            std::string type = timing.find("timing_type") ? timing.value("timing_type") : "combinational";
+            std::string related = timing.find("related_pin") ? timing.value("related_pin") : "";
+            std::string arc_name = " to " + pin->args.front() + (sense.empty() ? "" : ", " + sense) + ", " + type;
+
+            if (sdf) {
+                Vectors vectors(inputs, when->values.front(), sdf->values.front());
+                for (size_t vector = 0; vector < vectors.count(); ++vector) {
+                    bool state = false, condition = false;
+                    try {
+                        state = eval_bool(when->values.front(), vectors.at(vector));
+                        condition = eval_sdf_condition(sdf->values.front(), vectors.at(vector));
+                    } catch (const Error& error) {
+                        place.fail(sdf->line, std::string("sdf_cond: ") + error.what());
+                    }
+                    if (state != condition)
+                        place.fail(sdf->line, "arc " + related + arc_name + ": sdf_cond " + quoted(*sdf) +
+                                                  (condition ? " holds" : " does not hold") + " at " +
+                                                  vectors.text(vector) + ", where when " + quoted(*when) +
+                                                  (state ? " holds" : " does not"));
+                }
+            }
+            for (const std::string& from : split_words(related))
+                arcs[from + arc_name].push_back({when, here});
+        }
+    }
+
+    for (const auto& [arc, groups] : arcs)
+        for (size_t second = 1; second < groups.size(); ++second)
+            for (size_t first = 0; first < second; ++first) {
+                const LibAttr& earlier = *groups[first].when;
+                const LibAttr& later = *groups[second].when;
+                Vectors vectors(inputs, earlier.values.front(), later.values.front());
+                for (size_t vector = 0; vector < vectors.count(); ++vector)
+                    if (eval_bool(earlier.values.front(), vectors.at(vector)) &&
+                        eval_bool(later.values.front(), vectors.at(vector)))
+                        Place{origin, liberty_groups(groups[second].path)}.fail(
+                            later.line, "arc " + arc + ": when " + quoted(later) + " overlaps when " +
+                                            quoted(earlier) + " at line " + std::to_string(earlier.line) +
+                                            ", both hold at " + vectors.text(vector));
+            }
+}
+
+
 std::string liberty_groups(const std::vector<const LibGroup*>& path)
 {
     std::string text;
@@ -206,6 +330,7 @@ void check_liberty_cell(const LibGroup& library, const LibGroup& cell, const std
     CellNames names;
     collect_names(cell, names);
     Checker(library, origin, names).walk(cell);
+    check_conditions(cell, names.inputs, origin);
 }
 
 LibertyHeader read_liberty_header(const LibGroup& library, const std::string& origin)

@@ -11,7 +11,9 @@ namespace unripple {
 // Throws one line, "FILE:LINE: cell (NAME), pin (PIN), GROUP: fault", on the first when or
 // function that is not a boolean expression of the cell's pins (a when names inputs only), and
 // on the first table whose index or values are not numbers in the shape of its index. The index
-// of a table is its own or else its template's; a table with neither holds one value.
+// of a table is its own or else its template's; a table with neither holds one value. Of the
+// timing groups, an sdf_cond must hold in exactly the input vectors of its when, and no two whens
+// of one arc (related pin, output, sense and timing type) may hold in one input vector.
 void check_liberty_cell(const LibGroup& library, const LibGroup& cell, const std::string& origin);
 
 // "cell (NAME), pin (PIN), GROUP", the groups around a fault from the outermost

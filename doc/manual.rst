@@ -246,7 +246,7 @@ Energy check
 
 After the truth table is known, and before any transient, the check makes sure that every point loads each output that an event switches, and that each output an event switches (or, for a hidden event, its input pin) has exactly one internal_power group that the event triggers. A missing group or a second one would drop or double part of the event's energy. Either failure prints one line that starts with ``energy check failed:`` and names the event, and the check exits 1. Every event of the cell is then run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and exits 1 when it misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
 
-The library is read whole before the truth table is run, and one that cannot be read is bad input, never a failed check. A syntax error, a when or function that is not a boolean expression of the cell's own pins (a when may name input pins only), a table entry that is not a number, an index that does not rise, and values that differ in shape from their index each stop the check with one line that names the file, the line, the cell, the pin and the group that holds the attribute, for example ``fa_1.lib:515: cell (sky130_fd_sc_hd__fa_1), pin (SUM), internal_power: when: bad boolean expression "!B&&!CIN": operand missing before '&' at column 4``. No ngspice run starts and no report is written. The index of a table is given in the table or else by its template. The values must hold one quoted row for each point of every index but the last, each row as long as the last index, and a table without an index holds exactly one value.
+The library is read whole before the truth table is run, and one that cannot be read is bad input, never a failed check. A syntax error, a when or function that is not a boolean expression of the cell's own pins (a when may name input pins only), a table entry that is not a number, an index that does not rise, and values that differ in shape from their index each stop the check with one line that names the file, the line, the cell, the pin and the group that holds the attribute, for example ``fa_1.lib:515: cell (sky130_fd_sc_hd__fa_1), pin (SUM), internal_power: when: bad boolean expression "!B&&!CIN": operand missing before '&' at column 4``. A timing group with a when is a conditional group of its arc (related pin, output, sense and timing_type). Two conditional groups of one arc whose whens hold in a common input vector, and an sdf_cond that holds in another set of vectors than the when beside it, are refused in the same form, with the two conditions and the first such vector (``when "!A2_N&!B2" overlaps when "!A2_N&!B1&!B2" at line 548, both hold at A2_N=0 B1=0 B2=0``). Both conditions are evaluated over every vector of the inputs that they name. An sdf_cond is read as an SDF COND expression, with Verilog's operators and precedence and the constants 0, 1, 1'b0 and 1'b1, and one without a when is refused. A group without a when never overlaps, and the two sense groups of a non-unate arc are two arcs. No ngspice run starts and no report is written. The index of a table is given in the table or else by its template. The values must hold one quoted row for each point of every index but the last, each row as long as the last index, and a table without an index holds exactly one value.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +280,15 @@ Energy is compared between the kinds alone, at every entry of the plain library'
 A cell's kit median is the median magnitude of its delay and slew errors against the kit, taken together. With ``--kit-limit 10`` the report exits 1 when a cell of the extracted library is above 10 percent, the specification's bound for extracted netlists. With ``--release lib/cells_extracted.txt`` only the listed cells must meet it, a cell above it outside the list is reported as left out with its figure, and a cell within it outside the list fails, so the list and the figures never disagree. A plain cell missing from the extracted library is allowed only outside the list. ``make lib`` runs the report on the extracted library of every cell and writes the release from the list, and CI runs it on the release library it has just built.
 
 The report gives the median and the worst (largest magnitude, with its sign) per cell and figure, one line over every cell, and a row for every timing table. It names its command and the commit, ``git rev-parse --short HEAD`` of the source folder unless ``--commit`` gives one. A garbled Liberty, a missing table or group, a cell of the extracted library missing from the plain one, other units in one library and a kit value of zero each fail with one line, and no report is written.
+
+State-dependent timing
+----------------------
+
+OpenSTA 3.1 keeps, for each arc of an instance, the conditional groups whose when its constant inputs do not make false, and drops the unconditional group once one conditional group's when holds. A chain tied to one state is therefore timed from that state's group, and a free chain from every group, whose largest delay at each entry is the unconditional group's. The output slew is different: OpenSTA takes the largest slew of every group into the output, the conditional groups that it drops for the delay included, and with the side arcs of pins that have a slew of their own. Side inputs tied by Verilog constants have no slew, while a tie cell, ``set_case_analysis 0`` and ``set_logic_zero`` give them slew 0, so their arcs' transitions join that largest slew. tests/cases/a2bb2o_chain.v and a2bb2o_chain.tcl hold three a2bb2o_1 stages through A1_N, tied in each of these ways and free, and StateChain tests each arrival of report_checks against these rules to 0.003 ps.
+
+The tied chain (0.05 ns input transition, 5 fF load) arrives in OpenSTA at 0.4944 ns with out rising and 0.4594 ns with out falling, against 0.4881 and 0.4574 ns from tests/cases/a2bb2o_chain_tied.sp in ngspice (1.3 and 0.4 percent slow), and the free chain at 0.5678 and 0.5923 ns. Most of the gap is the slew, because OpenSTA hands the next stage the slowest state's slew (30.4 ps falling at u1/X against 22.5 ps in ngspice). With the state's own slews the tables give 0.4909 and 0.4559 ns (0.6 percent slow, 0.3 percent fast). The rest is the Liberty pin capacitance standing in for the next stage's gate and a ramp standing in for its edge.
+
+``unripple report states --lib LIB -o FILE`` counts the conditional groups of every cell, and the arcs (related pin, output and sense) that hold two or more of them. At every index point that all the state tables of such an arc hold, each state's cell_rise and cell_fall is compared with the slowest state's there, so no value is interpolated. The report gives, for each cell, the largest shortfall of a state from the slowest state as a share of the slowest state's delay, in picoseconds and percent, with its arc, table, state, slowest state and point. Of equal shares the first in library order is kept. A library that cannot be read as the energy check reads one, and an arc whose state tables have no index point in common, fail with one line, and no report is written. It names its command and the commit, ``git rev-parse --short HEAD`` unless ``--commit`` gives one.
 
 Mapping
 -------

@@ -8,6 +8,7 @@
 #include "views/library.h"
 #include "views/netlist_report.h"
 #include "views/plot.h"
+#include "views/states_report.h"
 
 #include <CLI/CLI.hpp>
 
@@ -173,6 +174,13 @@ int main(int argc, char** argv)
     change_command->add_option("--commit", change.commit, "commit to name, the source folder's HEAD by default");
     change_command->add_option("-o,--output", change.output, "markdown report")->required();
 
+    StatesReportOptions states;
+    auto* states_command = report_command->add_subcommand(
+        "states", "conditional timing groups per cell and the largest spread of a state from the slowest");
+    states_command->add_option("--lib", states.liberty, "Liberty to read")->required();
+    states_command->add_option("--commit", states.commit, "commit to name, the source folder's HEAD by default");
+    states_command->add_option("-o,--output", states.output, "markdown report")->required();
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::CallForHelp& help) {
@@ -230,6 +238,12 @@ int main(int argc, char** argv)
             change.command = command;
             run_change_report(change);
             std::cout << "report: " << change.output << std::endl;
+            return 0;
+        }
+        if (*states_command) {
+            states.command = command;
+            run_states_report(states);
+            std::cout << "report: " << states.output << std::endl;
             return 0;
         }
         if (*extract_command) {

@@ -26,6 +26,7 @@ The project is signed off by the machine's `signoff` command, which the project 
     unripple plot --cell sky130_fd_sc_hd__fa_1 --arc CIN
     unripple report netlists --plain LIB --extracted LIB --corner tt_025C_1v80 [--build build] [--kit-limit 10 --release lib/cells_extracted.txt] -o FILE
     unripple report change --before LIB --after LIB -o FILE
+    unripple report states --lib LIB -o FILE
     unripple extract --cells FILE [--build build]
     scripts/map_design.py tests/cases/small_design.v LIB REPORT
 
@@ -37,6 +38,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | check scaling | a macro library and its timing library, the unseen transitions, signoff/pending, the kit's or signoff's netlist and models | per cell, the unseen points at which the scaled waveform is not closer to the direct run than the unscaled one and the events left out without a pending row, an optional markdown table |
 | report change | two versions of a library of the same cells | the largest change per cell in delay, slew and energy at the index points that both hold (reports/tt_025C_1v80/gmin_change.md) |
+| report states | a written Liberty | per cell, the conditional timing groups and the largest spread of a state's delay from the slowest state's at the index points, with its arc, state and point |
 | report netlists | the plain and extracted libraries, the corner's kit Liberty, both kinds of database in BUILD/char/CORNER | a markdown report of delay, slew, energy and C_cir per cell, plain against extracted and each against the kit, and each cell's kit median, with its command and commit; exit 1 when a cell of the release list is above `--kit-limit` or the list leaves out a cell within it |
 | extract | a cell list, the kit's GDS and magicrc | build/netlists/extracted/CELL.spice for each cell, from one Magic run |
 | plot | characterisation database | build/plots/CELL_PIN.csv and CELL_PIN.png (CELL_PIN_extracted with `--netlist extracted`), drawn by scripts/plot_currents.py with Debian's matplotlib |

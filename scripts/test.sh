@@ -11,7 +11,23 @@ corner=tt_025C_1v80
 
 cmake -S . -B build -DCMAKE_BUILD_TYPE=Release > /dev/null
 cmake --build build -j "$jobs"
-(cd build && ctest -j "$jobs" --output-on-failure)
+# A unit test that fails and stays in stands on signoff/pending as plan:test:SUITE.NAME. It runs
+# apart, is printed as a listed miss, and fails this script once it passes, so that its row goes.
+listed=$(sed -n 's/^plan:test:\([A-Za-z0-9_]*\.[A-Za-z0-9_]*\)[[:space:]].*/\1/p' signoff/pending)
+if [ -n "$listed" ]; then
+  (cd build && ctest -j "$jobs" --output-on-failure -E "^($(echo $listed | tr ' ' '|'))\$")
+  for name in $listed; do
+    if build/unripple_tests --gtest_filter="$name" > "build/listed_miss_$name.log" 2>&1; then
+      echo "test: $name passes now; remove its plan:test row from signoff/pending"
+      exit 1
+    fi
+    grep -q "^\[  FAILED  \] $name" "build/listed_miss_$name.log" ||
+      { echo "test: listed miss $name did not run"; cat "build/listed_miss_$name.log"; exit 1; }
+    echo "test: listed miss $name still fails (build/listed_miss_$name.log)"
+  done
+else
+  (cd build && ctest -j "$jobs" --output-on-failure)
+fi
 
 # characterised afresh: no cache, database, library or report of an earlier run is kept
 rm -rf build/cache build/char build/lib build/runs build/reports build/check build/netlists

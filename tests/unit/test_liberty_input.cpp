@@ -159,7 +159,7 @@ TEST(LibertyInput, WhenNamingAnOutputOrAnAbsentPinFails)
 TEST(LibertyInput, TableValueThatIsNotANumberFails)
 {
     std::string entry = first_power_entry(read_file(inv8_file));
-    for (const std::string bad : {std::string("GARBAGE"), "- " + entry, entry + "x", std::string()}) {
+    for (const std::string& bad : {std::string("GARBAGE"), "- " + entry, entry + "x", std::string()}) {
         std::string text = read_file(inv8_file);
         int line = replace_after(text, "rise_power", "\"" + entry + ", ", "\"" + bad + ", ");
         std::string message = fault(text, inv8);

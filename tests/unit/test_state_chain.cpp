@@ -208,11 +208,10 @@ TEST(StateChain, OpenStaTakesTheTiedStatesGroupInTheFixture)
     expect_groups_taken(fixture);
 }
 
-// the same once lib writes the conditional groups into the committed file
+// the same on the committed file that lib writes
 TEST(StateChain, OpenStaTakesTheTiedStatesGroupInTheCommittedLibrary)
 {
-    if (conditional_groups_of_a1_n(read_cell(committed)) == 0)
-        GTEST_SKIP() << committed << " holds no conditional group of A1_N yet";
+    ASSERT_EQ(conditional_groups_of_a1_n(read_cell(committed)), 3u) << committed;
     expect_groups_taken(committed);
 }
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off. Rows 50 to 59 came from runs of ``lib --release``, ``lib -o``, ``char``, ``check energy`` and scripts/map_design.py on a clone at commit 0af459f, as a new user would make them, and are numbered by their case in that report (row 50 is case 1). Row 60 was found while rows 50 and 58 were merged.
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off. Rows 50 to 59 came from runs of ``lib --release``, ``lib -o``, ``char``, ``check energy`` and scripts/map_design.py on a clone at commit 0af459f, as a new user would make them, and are numbered by their case in that report (row 50 is case 1). Row 60 was found while rows 50 and 58 were merged. Rows 61 to 63 were found while the state-dependent timing groups were built.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +190,8 @@ The plan had one round of review, which hunted failures in ordinary operation, i
    * - 36
      - an a2bb2o_1 ring runs at 3.754 ns in one side state and 4.640 ns in another, while the tables hold the slowest state
      - serious
-     - timing groups per sensitising state with when and sdf_cond beside the slowest unconditional group
-     - not built yet; the state-dependent timing of the fifth step
+     - timing groups per sensitising state with ``when`` and ``sdf_cond`` beside the slowest unconditional group; a non-unate sense of several states gets its state groups in place of the sense group, because OpenSTA keeps every group whose ``when`` does not evaluate to 0 and would take the slower; the refinement judges every state's tables, and its code enters the database's inputs hash
+     - covered: StateGroups.* (no conditional group for an arc of one sensitising state, three for a2bb2o_1 A1_N, the slowest state with unequal delays in either order, ``when`` against ``sdf_cond`` over every input vector), SecondSimulation.A2bb2oStateTableMatchesASeparateDeck (A1_N falling with A2_N=B1=B2=0 at 0.035 ns and 0.8 fF: 161.62 against 161.74 ps and 17.823 against 17.826 ps, the slowest state's slew 10.8 percent above), StateChain.OpenStaTakesTheTiedStatesGroupInTheCommittedLibrary and StateChain.TiedChainAgreesWithNgspice (a three-stage chain tied and free); the rising edge's test misses (plan:test row on signoff/pending)
    * - 37
      - the Liberty pin capacitance averages every state and puts a nand3_2 ring 16 percent fast
      - serious
@@ -312,3 +312,18 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - minor
      - one table and number checker (src/views/liberty_input.cpp) serves both; the release merge calls it on every cell and keeps only the checks particular to the files that lib writes
      - covered: LibRelease.CommittedFileWithAGarbledWhenOrFunctionIsRefused, LibertyInput.TableHoldsOneRowForEachPointOfItsFirstIndex
+   * - 61
+     - two conditional groups of one arc whose ``when`` strings hold together make OpenSTA keep the slower, and an ``sdf_cond`` unlike its ``when`` annotates another state
+     - serious
+     - check_liberty_cell refuses both over every input vector, in check energy, check scaling, report netlists, report states and the release merge, in one line naming the file, line, cell, arc and states
+     - covered: LibertyConditions.* and SdfCondition.*
+   * - 62
+     - OpenSTA 3.1 takes an output's slew as the largest over every group into it, the conditional groups that it left out for the delay included, so a tied a2bb2o_1 chain comes out 1.3 percent slow (30.4 against 22.5 ps at X falling)
+     - minor
+     - the manual says so; the ring check's allowance must hold it
+     - covered: StateChain.OpenStaTakesTheTiedStatesGroupInTheFixture rebuilds each arrival from the tables under this rule to 0.003 ps
+   * - 63
+     - the spread between side states was known only from rings measured by hand
+     - minor
+     - ``unripple report states`` gives each cell's conditional groups and its largest spread from the slowest state at the index points
+     - covered: StatesReport.*; reports/tt_025C_1v80/states.md

@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608;
-    unripple_inputs_hash : "aa4a469fc48df0885f53b023a6e5de7f0adf3684307a92a2ba83f05ca1254256";
+    unripple_inputs_hash : "5f6d7d5725d67113a8c30791b259316cb7dea244186d626968ebbc6d2b39ccc2";
     cell_leakage_power : 0.0118104782;
     leakage_power () {
       value : 0.00179908331;

@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    unripple_inputs_hash : "37fad1b16fb3db1cda8d0e9b6b617873f784373b5b9282e902791e15ee976589";
+    unripple_inputs_hash : "8a7e3ce80fd8c6f0f08dc07c8f405896a72675935883691b46a8f46287a54a09";
     cell_leakage_power : 0.00148981336;
     leakage_power () {
       value : 6.198006e-05;

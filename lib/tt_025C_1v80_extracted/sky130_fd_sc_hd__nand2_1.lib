@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    unripple_inputs_hash : "7aa4105efcab6cddb7544e61af1a1ccdd134a4c7f85aaf221a32d9f7dd64c0c1";
+    unripple_inputs_hash : "0249319360a21eef176a6af6580a655a6bc5f2ca7be554237361afb2ce4a7b15";
     cell_leakage_power : 0.00145365715;
     leakage_power () {
       value : 2.09942e-05;

@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__nand3_2") {
     area : 10.0096;
-    unripple_inputs_hash : "5a7bdf9e2ddde32b835d1fc0b715b046e8caaab9d44eaf372649eb45d527ca09";
+    unripple_inputs_hash : "be18ccbb726b5cb65a83c7dd251626442a26447081eaa67d6561465012729a74";
     cell_leakage_power : 0.00218788774;
     leakage_power () {
       value : 2.64615999e-05;

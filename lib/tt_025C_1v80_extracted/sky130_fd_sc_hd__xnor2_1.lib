@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__xnor2_1") {
     area : 8.7584;
-    unripple_inputs_hash : "18b74920f1047c2bf91bc867e865f41f08251f6ec1c27ac61fab3301acba7721";
+    unripple_inputs_hash : "a059911ac3387fc580728a943c3033e132f66ce87f18af93a773332ca218b6e4";
     cell_leakage_power : 0.00365092195;
     leakage_power () {
       value : 0.00033982358;
@@ -179,6 +179,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "(!B)";
+        sdf_cond : "B == 1'b0";
         cell_rise (unripple_delay_9x10) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
@@ -237,6 +238,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "(B)";
+        sdf_cond : "B == 1'b1";
         cell_rise (unripple_delay_9x10) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
@@ -355,6 +357,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "(!A)";
+        sdf_cond : "A == 1'b0";
         cell_rise (unripple_delay_9x10) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
@@ -413,6 +416,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "(A)";
+        sdf_cond : "A == 1'b1";
         cell_rise (unripple_delay_9x10) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
           index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");

@@ -1,6 +1,6 @@
 # Compact parameters at tt_025C_1v80, extracted netlists
 
-Made by `unripple char --cells lib/cells.txt --corner tt_025C_1v80 --netlist extracted -j 3 --report reports/tt_025C_1v80/char_extracted.md --scaling-report reports/tt_025C_1v80/scaling_extracted.md --compact-report reports/tt_025C_1v80/compact_extracted.md` at commit 3f06f120f13d.
+Made by `unripple char --cells lib/cells.txt --corner tt_025C_1v80 --netlist extracted -j 3 --report reports/tt_025C_1v80/char_extracted.md --scaling-report reports/tt_025C_1v80/scaling_extracted.md --compact-report reports/tt_025C_1v80/compact_extracted.md` at commit 3a1c16ae4c40.
 
 C_cir is the capacitance between VPWR and VGND and C_well the capacitance between VPB and VNB. Each is the mean of both orders of the capacitance matrix that an AC analysis at 1 MHz gives, with every input of the state tied to its rail. A 10 mV step on VPWR gives the charge into VGND, and a later step on VGND the charge into VPWR. Each charge, less the pin's final dc current over its window and divided by the step, measures one order of the matrix, and the two are given beside the AC matrix's own elements. The step C_cir is their mean, and a state passes when it is within 5 percent of C_cir.
 

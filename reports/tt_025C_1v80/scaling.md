@@ -1,6 +1,6 @@
 # Scaling rule and charge closure at tt_025C_1v80, plain netlists
 
-Made by `unripple char --cells lib/cells.txt --corner tt_025C_1v80 --netlist plain -j 3 --report reports/tt_025C_1v80/char_plain.md --scaling-report reports/tt_025C_1v80/scaling.md --compact-report reports/tt_025C_1v80/compact.md` at commit 3f06f120f13d.
+Made by `unripple char --cells lib/cells.txt --corner tt_025C_1v80 --netlist plain -j 3 --report reports/tt_025C_1v80/char_plain.md --scaling-report reports/tt_025C_1v80/scaling.md --compact-report reports/tt_025C_1v80/compact.md` at commit 3a1c16ae4c40.
 
 Each event's reference waveform, at the smallest input transition, is scaled in time and amplitude by a factor beta fitted at each load on the widths of its strongest pg pin at 0.01, 0.0531329 and 0.122474 ns. The project's rule fits width_ref and a slope by least squares, and the paper's rule holds the slope at 1 (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, section 4). Both are compared with the direct runs at 0.0230506, 0.282311, 0.650743 and 1.5 ns, which the fit never used, and so is the unscaled reference waveform. An event is kept when the project's fit holds at every load and its scaled waveform has a lower normalised RMS error than the unscaled one at every unseen point. The paper's rule is reported and never gated.
 

@@ -336,11 +336,16 @@ std::vector<Event> enumerate_events(const TruthTable& table)
     return events;
 }
 
-std::string state_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state)
+static void check_state_names(const std::vector<std::string>& inputs, const std::map<std::string, int>& state)
 {
     for (const auto& [name, value] : state)
         if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
             throw Error("state names " + name + ", which is not an input");
+}
+
+std::string state_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state)
+{
+    check_state_names(inputs, state);
 
     std::string text;
     for (const std::string& name : inputs) {
@@ -358,9 +363,7 @@ std::string state_condition(const std::vector<std::string>& inputs, const std::m
 
 std::string sdf_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state)
 {
-    for (const auto& [name, value] : state)
-        if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
-            throw Error("state names " + name + ", which is not an input");
+    check_state_names(inputs, state);
 
     std::string text;
     for (const std::string& name : inputs) {

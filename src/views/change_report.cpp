@@ -12,14 +12,6 @@ namespace unripple {
 
 namespace {
 
-std::optional<size_t> position_in(const std::vector<double>& index, double x)
-{
-    for (size_t i = 0; i < index.size(); ++i)
-        if (std::fabs(index[i] - x) <= 1e-9 * std::max(std::fabs(x), std::fabs(index[i])))
-            return i;
-    return std::nullopt;
-}
-
 void keep_larger(Change& change, double difference, double before, const std::string& where)
 {
     ++change.count;
@@ -39,13 +31,13 @@ void compare_tables(const LibertyTable& before, const LibertyTable& after, doubl
         throw Error(where + " has one axis in one library and two in the other");
     size_t common = 0;
     for (size_t i = 0; i < after.index_1.size(); ++i) {
-        std::optional<size_t> earlier_i = position_in(before.index_1, after.index_1[i]);
+        std::optional<size_t> earlier_i = index_of(before.index_1, after.index_1[i]);
         if (!earlier_i)
             continue;
         size_t columns = after.index_2.empty() ? 1 : after.index_2.size();
         for (size_t j = 0; j < columns; ++j) {
             std::optional<size_t> earlier_j =
-                after.index_2.empty() ? std::optional<size_t>(0) : position_in(before.index_2, after.index_2[j]);
+                after.index_2.empty() ? std::optional<size_t>(0) : index_of(before.index_2, after.index_2[j]);
             if (!earlier_j)
                 continue;
             ++common;

@@ -54,14 +54,6 @@ std::vector<double> joined_numbers(const LibAttr& attr)
     return parse_number_list(text);
 }
 
-std::optional<size_t> index_of(const std::vector<double>& index, double x)
-{
-    for (size_t i = 0; i < index.size(); ++i)
-        if (std::fabs(index[i] - x) <= 1e-9 * std::max(std::fabs(x), std::fabs(index[i])))
-            return i;
-    return std::nullopt;
-}
-
 std::string optional_value(const LibGroup& group, const std::string& name)
 {
     return group.has(name) ? group.value(name) : "";
@@ -131,6 +123,14 @@ const PowerGroup* find_group(const CellTables& cell, const PowerGroup& group, co
             same_condition(other.when, group.when, inputs, cell.name))
             return &other;
     return nullptr;
+}
+
+std::optional<size_t> index_of(const std::vector<double>& index, double x)
+{
+    for (size_t i = 0; i < index.size(); ++i)
+        if (std::fabs(index[i] - x) <= 1e-9 * std::max(std::fabs(x), std::fabs(index[i])))
+            return i;
+    return std::nullopt;
 }
 
 Spread spread_of(const std::vector<Figure>& figures)

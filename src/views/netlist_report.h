@@ -3,6 +3,7 @@
 #include "kit/liberty_parse.h"
 
 #include <map>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -49,6 +50,9 @@ struct LibertyTable {
     std::vector<std::vector<double>> values;
 };
 LibertyTable read_table(const LibGroup& group, const std::string& where);
+
+// the position of x in an index, within one part in 1e9
+std::optional<size_t> index_of(const std::vector<double>& index, double x);
 
 // The value at an index point, taken from the table's own entry when both coordinates are index
 // points within one part in 1e9, and interpolated bilinearly otherwise, which sets interpolated.

@@ -13,14 +13,6 @@ namespace unripple {
 
 namespace {
 
-std::optional<size_t> position_in(const std::vector<double>& index, double x)
-{
-    for (size_t i = 0; i < index.size(); ++i)
-        if (std::fabs(index[i] - x) <= 1e-9 * std::max(std::fabs(x), std::fabs(index[i])))
-            return i;
-    return std::nullopt;
-}
-
 double share(double spread, double slowest)
 {
     return slowest > 0 ? spread / slowest : 0;
@@ -54,9 +46,9 @@ void compare_states(const std::vector<const TimingArc*>& states, const std::stri
         for (size_t j = 0; j < columns; ++j) {
             std::vector<double> values;
             for (const LibertyTable* table : tables) {
-                std::optional<size_t> row = position_in(table->index_1, first.index_1[i]);
+                std::optional<size_t> row = index_of(table->index_1, first.index_1[i]);
                 std::optional<size_t> column =
-                    first.index_2.empty() ? std::optional<size_t>(0) : position_in(table->index_2, first.index_2[j]);
+                    first.index_2.empty() ? std::optional<size_t>(0) : index_of(table->index_2, first.index_2[j]);
                 if (!row || !column || table->index_2.empty() != first.index_2.empty())
                     break;
                 values.push_back(table->values[*row][*column] * time_scale);

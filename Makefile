@@ -2,7 +2,7 @@ BUILD ?= build
 JOBS ?= 2
 CORNER ?= tt_025C_1v80
 
-.PHONY: all deps build lib lib-plain lib-extracted test
+.PHONY: all deps build lib lib-plain lib-extracted rings test
 
 all: deps lib
 
@@ -24,7 +24,7 @@ lib-plain: build
 	  --report reports/$(CORNER)/char_plain.md --scaling-report reports/$(CORNER)/scaling.md \
 	  --compact-report reports/$(CORNER)/compact.md
 	$(BUILD)/unripple lib --cells lib/cells.txt --corner $(CORNER) -o lib/unripple_tt.lib \
-	  --macro $(BUILD)/lib/unripple_tt_macro.lib
+	  --macro $(BUILD)/lib/unripple_tt_macro.lib --verilog verilog
 
 lib-extracted: build
 	$(BUILD)/unripple char --cells lib/cells.txt --corner $(CORNER) --netlist extracted -j $(JOBS) \
@@ -33,7 +33,11 @@ lib-extracted: build
 	$(BUILD)/unripple lib --netlist extracted --cells lib/cells.txt --corner $(CORNER) \
 	  -o $(BUILD)/lib/unripple_tt_extracted_all.lib --macro $(BUILD)/lib/unripple_tt_extracted_all_macro.lib
 	$(BUILD)/unripple lib --netlist extracted --cells lib/cells_extracted.txt --corner $(CORNER) \
-	  -o lib/unripple_tt_extracted.lib --macro $(BUILD)/lib/unripple_tt_extracted_macro.lib
+	  -o lib/unripple_tt_extracted.lib --macro $(BUILD)/lib/unripple_tt_extracted_macro.lib --verilog verilog/extracted
+
+# the rings of tests/cases/rings.txt on the committed library, each transistor ring run too
+rings: build
+	scripts/read_rings.sh lib/unripple_tt.lib tests/cases/rings.txt reports/$(CORNER)/rings.md --all-spice
 
 test:
 	JOBS=$(JOBS) scripts/test.sh

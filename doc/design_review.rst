@@ -16,12 +16,12 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - OpenSTA cuts a closed 13-stage mux2i_1 ring itself, only a three-stage path reaches stage 0, and input slews read 0
      - serious
      - OpenSTA times chain.v, the ring opened at stage 0 with ports, set_load and set_input_transition
-     - not built yet; the ring check of the fifth step (OpenSTA period within 10 percent of ngspice on two cells)
+     - partly covered: ro writes chain.v, and scripts/read_rings.sh has OpenSTA read every CI ring's chain with its SPEF and SDF with no warning and every arc from the ring pin annotated; RingViews.SdfStageDelayMatchesOpenStaOnTheChain times stage 0 on chain.v; the period within 10 percent of ngspice waits for the ring check (plan:check_ring)
    * - 2
      - an Icarus ring of structural instances stays at x, and ngspice starts from a mid-rail operating point
      - serious
-     - stage 0 forced low for longer than one stage delay, .ic in ngspice, periods counted from the first full-swing edge, no edge an error
-     - not built yet; the fifth step (edge counter unit test on a ring that never starts, and a ring that starts)
+     - stage 0 forced low for one predicted period, longer than the ring's whole delay, because an x released after one stage delay keeps going round; alternating .ic in ngspice, periods counted from the first full-swing edges, too few edges an error
+     - covered: RingEdges.* (a square wave, swings short of a rail, a flat ring and a run one edge short), RingSpice.ThreeStageInverterRingOscillates and RingSpice.RingWithoutInitialConditionsIsReportedInOneLine; in CI every ring's Icarus run must give 8 rising edges and the mux2i_1 transistor ring must oscillate
    * - 3
      - fa_1 A rising with B high and CIN low switches SUM and COUT, and writing the event under both groups counts 87 fJ against 55 fJ
      - serious
@@ -195,8 +195,8 @@ The plan had one round of review, which hunted failures in ordinary operation, i
    * - 37
      - the Liberty pin capacitance averages every state and puts a nand3_2 ring 16 percent fast
      - serious
-     - a ring stage's load is the ring event's own input charge, with the excess in ring.spef
-     - not built yet; the fifth step
+     - a ring stage's load is the ring event's own input charge, from the charge file that lib writes beside each per-cell Liberty, with the excess in ring.spef
+     - covered: RingLoad.Nand3RingLoadMatchesASeparateDeck (4.1127 fF against 4.1129 fF from tests/cases/nand3_ring_load.sp, the Liberty 3.1956 fF), SteadyState.* (each edge at its own load, a charge below the Liberty value)
    * - 38
      - OpenSTA's report_power weights the internal_power groups of one related pin equally whatever their when
      - serious
@@ -205,13 +205,13 @@ The plan had one round of review, which hunted failures in ordinary operation, i
    * - 39
      - a single-value slew fixed point puts an xnor2_1 ring 10 to 15 percent off
      - serious
-     - the steady slew is a rise and fall pair
-     - not built yet; the fifth step
+     - the steady slew is a rise and fall pair, fall_transition read at the rise slew and rise_transition at the fall slew
+     - covered: SteadySlews.* (a hand-solved pair from an off-grid start, a fixed point in the last interval of both axes, a pair that never settles, a slew off the index), RingViews.SdfDelaysAreTheStateTablesAtTheSteadySlews
    * - 40
      - an SDF COND is matched only to sdf_cond by OpenSTA and rejected or ignored by Icarus
      - serious
      - no COND in ring.sdf, and any SDF ERROR or WARNING from vvp fails the check
-     - not built yet; the fifth step
+     - covered: RingViews.SdfStageDelayMatchesOpenStaOnTheChain (no COND, TIMESCALE 1ns), scripts/read_rings.sh in CI (every arc from the ring pin annotated in OpenSTA, no warning from vvp)
    * - 41
      - the paper's scaling rule (width grows one for one with the transition) leaves nearly every sky130 event out, and a peak-based width jumps on fa_1's two-hump VGND current
      - serious

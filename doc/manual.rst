@@ -1,7 +1,7 @@
 unripple reference manual
 =========================
 
-unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` for the eight cells of the first release at tt_025C_1v80 on the kit's plain netlists and on netlists that Magic extracts from the kit's layout, the supply-current waveforms with their amplitude-time scaling rule and compact parameters, the macro library, ``plot``, the energy and scaling checks, and the mapping of a small design with Yosys.
+unripple turns sky130_fd_sc_hd transistor netlists into Liberty views by simulating each cell with ngspice and measuring the results. The design follows the plan in the project's architecture, and the reference paper is High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies. This manual describes what is built: ``char`` and ``lib`` for the eight cells of the first release at tt_025C_1v80 on the kit's plain netlists and on netlists that Magic extracts from the kit's layout, the supply-current waveforms with their amplitude-time scaling rule and compact parameters, the macro library, ``plot``, the Verilog models, the ring views with their transistor ring, the energy and scaling checks, and the mapping of a small design with Yosys.
 
 Characterisation
 ----------------
@@ -197,6 +197,37 @@ Every output path is checked before anything is written. An ``-o`` or ``--macro`
 
 CI characterises only the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and xnor2_1). ``lib --release lib/cells.txt --committed lib/unripple_tt.lib`` then writes the library of the whole release: each sample cell from its fresh database, and each other release cell as its committed per-cell file (lib/CORNER/CELL.lib), copied unchanged beside the merge. Each committed file is first read with the project's own Liberty reader. A file is refused, with one line naming the file (and the line, where there is one), when it holds anything but exactly the one cell it is named for, when a value is not a number where Liberty wants one (area, capacitances, leakage values, header figures, every index and values entry), when the area is not positive, and when a table names a template that the library lacks or gives its own index with another length than the template's. Each cell is then read as ``check energy`` reads a library, so a garbled when or function, an index that does not rise, and values of another shape than their index are refused in the same one-line form. Its unripple_inputs_hash must then equal the hash that ``char`` would use for the cell now, from the cell's netlist, the kit's models and grids, the decks and the code. A file without the hash, or with another one, is refused with a line that names the cell and asks for it to be characterised again, so a change to the netlist of a committed cell stops the release just as it stops a sample cell. A release cell with neither source, a sample cell outside the release, and a sample cell that ``lib`` would leave out are errors, so a failed run never falls back to committed figures. signoff therefore simulates every cell of the release on each landing, and its rebuilt check holds the committed per-cell files of the sample to the fresh ones.
 
+Verilog models
+~~~~~~~~~~~~~~
+
+``lib`` writes a Verilog model of every cell of the merged library, CELL.v in build/verilog/CORNER (CORNER_extracted for extracted netlists) unless ``--verilog`` names another folder. Each model is made from the merged text as it is read back, so a release cell taken from its committed per-cell file gets its model in the same way as a fresh cell. The first line names ``unripple lib`` and the library file, and the timescale is 1ns/1ps. A library whose time_unit is not 1ns is refused.
+
+The module has the cell's signal pins and no pg pins, outputs first and then inputs in Liberty order, as in the kit's own Verilog (``module sky130_fd_sc_hd__fa_1 (COUT, SUM, A, B, CIN)``). Each output is a continuous assignment of its Liberty function, written with ``!``, ``&``, ``|`` and ``^``. Liberty binds xor tighter than and, while Verilog binds ``&`` tighter than ``^``, so every operand that is joined by another operator than its parent's is put in parentheses.
+
+The specify block holds one path for each timing group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing group
+     - path
+     - example
+   * - with a when
+     - state-dependent path under the when
+     - ``if (!A2_N & !B1 & !B2) (A1_N -=> X) = (0.2011, 0.1660);``
+   * - without a when, beside groups with one
+     - ``ifnone`` path, which holds the slowest state
+     - ``ifnone (A1_N -=> X) = (0.2074, 0.2318);``
+   * - without a when, alone on its pins
+     - plain path
+     - ``(A -=> Y) = (0.0725, 0.0546);``
+
+Verilog allows ``ifnone`` only beside state-dependent paths of the same pins, which is why a pin pair with no conditional group (inv_8, nand2_1, nand3_2, buf_1) has a plain path. Each sense of a non-unate arc (xnor2_1, fa_1 SUM, mux2i_1 S) is a path of its own under its state's condition. The polarity follows timing_sense, ``-=>`` for negative_unate, ``+=>`` for positive_unate and ``=>`` otherwise. Icarus Verilog 13 with ``-gspecify`` compiles both polarities without a warning and takes the path whose condition holds, which VerilogModel.IcarusTakesThePathOfTheState checks to the picosecond.
+
+The rise and fall delays of a path are its group's cell_rise and cell_fall at one point for the whole library, 0.05 ns input transition and 0.005 pF load, which a comment in each module names. They are read bilinearly between index points and written in ns with four decimals. The template's variable_1 and variable_2 say which index holds the load, and a table without its own index takes its template's. The point is never extrapolated. A table whose index does not span it, a negative delay, and a missing or garbled cell_rise or cell_fall stop ``lib`` before any file is written, with one line that names the library, the cell, the arc and the table. The Verilog folder and every model are checked with the other output paths, staged and renamed with the other files, and the model of a cell left out is removed with its per-cell file.
+
+``make lib`` writes the models of the plain library to verilog/ and those of the extracted release to verilog/extracted/, and both folders are committed. signoff's logic check simulates each model through every input vector, and its liberty check holds every specify delay within the range of its tables. VerilogModel.CommittedModelsAreWhatLibWrites holds the committed models to what the writer makes of lib/unripple_tt.lib and lib/unripple_tt_extracted.lib.
+
 Macro library
 ~~~~~~~~~~~~~
 
@@ -293,6 +324,70 @@ OpenSTA 3.1 keeps, for each arc of an instance, the conditional groups whose whe
 The tied chain (0.05 ns input transition, 5 fF load) arrives in OpenSTA at 0.4944 ns with out rising and 0.4594 ns with out falling, against 0.4881 and 0.4574 ns from tests/cases/a2bb2o_chain_tied.sp in ngspice (1.3 and 0.4 percent slow), and the free chain at 0.5678 and 0.5923 ns. Most of the gap is the slew, because OpenSTA hands the next stage the slowest state's slew (30.4 ps falling at u1/X against 22.5 ps in ngspice). With the state's own slews the tables give 0.4909 and 0.4559 ns (0.6 percent slow, 0.3 percent fast). The rest is the Liberty pin capacitance standing in for the next stage's gate and a ramp standing in for its edge.
 
 ``unripple report states --lib LIB -o FILE`` counts the conditional groups of every cell, and the arcs (related pin, output and sense) that hold two or more of them. At every index point that all the state tables of such an arc hold, each state's cell_rise and cell_fall is compared with the slowest state's there, so no value is interpolated. The report gives, for each cell, the largest shortfall of a state from the slowest state as a share of the slowest state's delay, in picoseconds and percent, with its arc, table, state, slowest state and point. Of equal shares the first in library order is kept. A library that cannot be read as the energy check reads one, and an arc whose state tables have no index point in common, fail with one line, and no report is written. It names its command and the commit, ``git rev-parse --short HEAD`` unless ``--commit`` gives one.
+
+Rings
+-----
+
+``unripple ro --cell CELL --stages N`` writes build/ro/NAME/, the views of a ring oscillator of N stages of one cell. NAME is ro{N}_{cell without library prefix and drive} (ro13_mux2i) unless ``--name`` gives another, and N must be odd and at least 3. The ring runs through the first input pin, in Liberty order, through which the cell inverts for some side state, and in the first such state in truth-table order (the first other input the most significant), unless ``--pin`` or ``--state`` (``A2_N=0,B1=0,B2=1``) names them. The output is the first in Liberty order that inverts the pin in that state, so fa_1 rings through A to SUM with B low and CIN high. Side inputs are tied to the rails in every view, and an output that the ring leaves open (fa_1's COUT) carries its reference load, the smallest load of the index, in every view. ``--lib`` names the Liberty, lib/unripple_tt.lib by default, and ``--wire-cap`` a wire capacitance in pF on every stage's output.
+
+The timing group of the ring is the pin's negative_unate group whose when holds in the ring's state, or the unconditional one where no conditional group holds, as OpenSTA takes it for tied inputs.
+
+Stage load
+~~~~~~~~~~
+
+Each stage drives the next stage's pin, and that pin's input charge in the ring's own event is larger than the Liberty pin capacitance, which averages every side state at the smallest transition and the reference load (nand3_2 A: 4.113 fF in the ring against 3.196 fF). ``lib`` therefore writes beside every per-cell Liberty a charge file, CELL.charge.json, with the input charge over the supply of each switching event at every grid point of its arc, and copies a committed cell's file with its Liberty in a release. The charge file must carry the inputs hash of the cell in the Liberty that ``ro`` reads.
+
+The ring load is the mean over both edges of the next pin's charge, each read bilinearly at the ring's steady slew of that edge and at the load that its own stage drives, never extrapolated. The part above the Liberty pin capacitance, with the wire, goes into ring.spef as a lumped capacitance on each net, so that OpenSTA, the SDF lookup and later the Icarus current all see the same load. A rising output therefore drives rise_capacitance plus that part, and a falling one fall_capacitance plus it. Where the charge lies below the Liberty value (inv_8 and xnor2_1, by less than 0.01 fF, because neither has a hidden state to average in) the net carries the wire alone and every view takes the Liberty value. ring.json records both figures.
+
+Steady slews
+~~~~~~~~~~~~
+
+An inverting stage turns a rising input into a falling output, so the slew that repeats around a ring is a pair. fall_transition is read at the rise slew and the fall load, and rise_transition at the fall slew and the rise load, from the smallest transition of the index until both slews move by less than 0.1 ps, within 100 rounds. The load and the slews are iterated together until the load moves by less than one part in a million. cell_rise is then read at the fall slew and cell_fall at the rise slew. A pair that has not settled, and a slew or load outside a table's index, stop ``ro`` with one line.
+
+Views
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+     - written
+   * - ring.v
+     - the closed ring, stage\ *k* driving net n\ *k*, with no ports
+     - always
+   * - chain.v
+     - the same instances opened at stage 0's input, with ports in and out, for OpenSTA
+     - always
+   * - ring.spef
+     - the lumped capacitance of each net of the chain, and of each open output
+     - always
+   * - ring.json
+     - cell, pin, output, side state, timing group, loads, slew pair, each stage's SDF delays, the predicted period, the Liberty with its SHA-256, the charge file and the commit
+     - always
+   * - ring.sdf
+     - SDF 3.0, one IOPATH a stage from the ring pin to each output that moves with it in the ring's state, with no COND
+     - ``--emit sdf``
+   * - ring_cells.v, ring_tb.v
+     - the cell's Verilog model with specify, and an Icarus testbench that annotates ring.sdf
+     - ``--emit specify``
+   * - ring.sp
+     - the transistor ring on the library's netlist kind and the corner's device models
+     - ``--emit spice``
+
+The SDF holds no COND, because Icarus 13 drops a whole file with ``COND !B`` and applies nothing for ``COND B==1'b0`` while vvp still exits 0, and OpenSTA matches a COND only against an sdf_cond. An unconditional IOPATH is applied by both to every arc of its pins, and the tied side inputs select the state. fa_1's ring also has an IOPATH from A to COUT at COUT's reference load, so that every arc from the ring pin is annotated.
+
+OpenSTA takes a SPEF node without a pin as a missing pin, and leaves out the capacitance of a net whose load pin no resistor reaches, so each net's capacitance sits on its driver's pin and one resistor of a milliohm joins the driver to the load. RingViews.SdfStageDelayMatchesOpenStaOnTheChain holds stage 0's IOPATH of a three-stage xnor2_1 ring (B low) to OpenSTA's own delay calculation on chain.v with the SPEF and the slew pair, within 0.5 percent, where rise and fall differ by 42 percent.
+
+A structural ring has no start, because every Verilog net starts at x. The testbench forces stage 0's output low for one predicted period, which is longer than the whole ring's delay, releases it, runs for 10 predicted periods and prints each rising edge of stage 0. The transistor ring solves its operating point with alternating initial conditions (n\ *k* at 0 for even *k* and at the supply for odd *k*), which leave exactly one stage against its input, because without them the ring sits at mid-rail and never starts. It runs for 10 predicted periods on one thread, with the transient deck's options and a 2 ps largest step.
+
+``unripple check ring NAME`` runs ring.sp in ngspice in build/runs and writes spice.json beside ring.json. A rising edge of stage 0 counts when it swings from below 10 percent of the supply to above 90 percent, and the period is the mean over 5 cycles after the first 2 such edges. The supply current is the mean of I(VPWR) and I(VPB) over the same cycles. A ring that gives fewer than 8 such edges fails with one line that names the count, never with a period of zero. The predictions of OpenSTA and Icarus and their gates against this period belong to the ring check, which is not built yet (plan:check_ring).
+
+``unripple report rings --ring FOLDER ... -o FILE`` writes a table of the rings from their ring.json, and of their transistor rings where spice.json is there. reports/tt_025C_1v80/rings.md holds the rings of tests/cases/rings.txt on the committed library, each also run in ngspice.
+
+Bad input stops ``ro`` with one line before anything is written, and an earlier folder of the same name is replaced only once the new one is written whole: an even stage count or fewer than 3 stages, a cell that inverts through no pin (buf_1), a pin that is not an input of the cell or does not invert, a state that does not make the pin invert, names a pin twice, leaves a side input out or names the ring pin, a cell that the Liberty lacks, an unknown ``--emit`` kind, a negative wire capacitance, and a NAME that is empty, starts with a dot or holds anything but letters, digits, dots, dashes and underscores, so that it stays inside build/ro.
+
+CI builds the 13-stage rings of tests/cases/rings.txt on the library it has just written: every inverting cell of the release, a2bb2o_1 a second time in its slowest state (A2_N=0, B1=0, B2=1) and nand2_1 with 0.005 pF of wire. scripts/read_rings.sh has OpenSTA read each chain with its SPEF and SDF and fails on any warning or error, on a net that the SPEF leaves unannotated and on an arc from the ring pin that ``report_annotated_delay -report_unannotated`` lists. Icarus compiles each ring with its cell model and testbench under ``-gspecify``, and any warning or error from vvp, ``SDF ERROR`` and ``SDF WARNING`` among them, fails, as do fewer than 8 rising edges. The mux2i_1 transistor ring runs in ngspice.
 
 Mapping
 -------

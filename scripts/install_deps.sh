@@ -8,6 +8,6 @@ sudo=""
 export DEBIAN_FRONTEND=noninteractive
 $sudo apt-get update -q
 $sudo apt-get install -y -q --no-install-recommends $packages
-for tool in ngspice sta yosys signoff; do
+for tool in ngspice sta yosys iverilog vvp signoff; do
   command -v $tool > /dev/null || { echo "install_deps: $tool is not on PATH; it must come with the machine"; exit 1; }
 done

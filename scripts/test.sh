@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # The project's test command: unit tests, the CI sample characterised afresh on plain and on
 # extracted netlists and merged with the committed files of the other cells, every Liberty and
-# macro library read by OpenSTA and Yosys, the small design mapped with the plain library, a plot
-# of each sample cell, the kit median of each extracted cell, and the whole sign-off of both
-# configurations (with their energy and scaling benches) and the pending list.
+# macro library read by OpenSTA and Yosys, the small design mapped with the plain library, the
+# rings of every inverting cell, a plot of each sample cell, the kit median of each extracted
+# cell, and the whole sign-off of both configurations (with their energy and scaling benches)
+# and the pending list.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-2}
@@ -30,7 +31,7 @@ else
 fi
 
 # characterised afresh: no cache, database, library or report of an earlier run is kept
-rm -rf build/cache build/char build/lib build/runs build/reports build/check build/netlists
+rm -rf build/cache build/char build/lib build/runs build/reports build/check build/netlists build/ro build/verilog
 build/unripple char --cells tests/cases/ci_cells.txt --corner $corner --netlist plain -j "$jobs" \
   --report build/reports/$corner/char_ci_sample.md --scaling-report build/reports/$corner/scaling_ci_sample.md \
   --compact-report build/reports/$corner/compact_ci_sample.md
@@ -38,6 +39,9 @@ build/unripple lib --cells tests/cases/ci_cells.txt --release lib/cells.txt --co
   --corner $corner -o build/lib/unripple_tt.lib --macro build/lib/unripple_tt_macro.lib
 scripts/read_views.sh build/lib/unripple_tt.lib build/lib/$corner/*.lib build/lib/unripple_tt_macro.lib
 scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt.lib build/reports/$corner/mapping.md
+# a 13-stage ring of every inverting cell on that library: OpenSTA reads each chain with its SPEF
+# and SDF, Icarus runs each ring with its SDF, and the mux2i_1 transistor ring runs in ngspice
+scripts/read_rings.sh build/lib/unripple_tt.lib tests/cases/rings.txt build/reports/$corner/rings_ci.md
 
 for cell in $(grep -v '^#' tests/cases/ci_cells.txt); do
   build/unripple plot --cell "$cell" --arc A

@@ -3,6 +3,9 @@
 #include "char/scaling_check.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "ring/ring.h"
+#include "ring/rings_report.h"
+#include "ring/spice_ring.h"
 #include "spice/process.h"
 #include "views/change_report.h"
 #include "views/library.h"
@@ -86,6 +89,9 @@ int main(int argc, char** argv)
     lib_command->add_option("--macro", lib_options.macro,
                             "macro library of current waveforms, BUILD/lib/unripple_CORNER_macro.lib by default "
                             "(unripple_CORNER_extracted_macro.lib on extracted netlists)");
+    lib_command->add_option("--verilog", lib_options.verilog,
+                            "folder of the cells' Verilog models, BUILD/verilog/CORNER by default "
+                            "(CORNER_extracted on extracted netlists)");
     double reference_slew = 0;
     auto* reference_slew_option = lib_command->add_option(
         "--ref-slew", reference_slew, "grid transition, in library time units, at which the macro library's "
@@ -93,6 +99,7 @@ int main(int argc, char** argv)
     lib_command->final_callback([&] {
         lib_options.output = library_path(lib_options);
         lib_options.macro = macro_library_path(lib_options);
+        lib_options.verilog = verilog_folder(lib_options);
         if (reference_slew_option->count())
             lib_options.reference_slew = reference_slew;
     });
@@ -181,6 +188,30 @@ int main(int argc, char** argv)
     states_command->add_option("--commit", states.commit, "commit to name, the source folder's HEAD by default");
     states_command->add_option("-o,--output", states.output, "markdown report")->required();
 
+    RingOptions ring;
+    auto* ro_command = app.add_subcommand("ro", "write the views of a ring oscillator of one cell into BUILD/ro/NAME");
+    ro_command->add_option("--cell", ring.cell, "cell")->required();
+    ro_command->add_option("--stages", ring.stages, "odd number of stages, three or more")->required();
+    ro_command->add_option("--pin", ring.pin, "input pin of the ring, the first through which the cell inverts by default");
+    ro_command->add_option("--state", ring.state, "side state such as A2_N=0,B1=0,B2=1, the first that inverts by default");
+    ro_command->add_option("--wire-cap", ring.wire_cap, "wire capacitance on each stage's output, in pF");
+    ro_command->add_option("--name", ring.name, "folder name under BUILD/ro, ro{N}_{cell} by default");
+    ro_command->add_option("--lib", ring.lib, "Liberty whose cell and charge file the ring takes");
+    ro_command->add_option("--emit", ring.emit, "views beside ring.v, chain.v, ring.spef and ring.json: sdf, specify, spice");
+    ro_command->add_option("--build", ring.build, "build folder");
+
+    std::string ring_name, ring_build = "build";
+    auto* ring_command =
+        check_command->add_subcommand("ring", "the transistor ring of BUILD/ro/NAME in ngspice: period and supply current");
+    ring_command->add_option("name", ring_name, "ring folder name under BUILD/ro")->required();
+    ring_command->add_option("--build", ring_build, "build folder");
+
+    RingsReportOptions rings_report;
+    auto* rings_command = report_command->add_subcommand("rings", "pin, state, load, slews and SDF delays of rings");
+    rings_command->add_option("--ring", rings_report.rings, "ring folder, such as build/ro/ro13_mux2i")->required();
+    rings_command->add_option("--commit", rings_report.commit, "commit to name, the source folder's HEAD by default");
+    rings_command->add_option("-o,--output", rings_report.output, "markdown report")->required();
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::CallForHelp& help) {
@@ -196,7 +227,7 @@ int main(int argc, char** argv)
                 energy.report.empty() && scaling.report.empty()
             ? ""
             : source_commit();
-    if (*char_command || *energy_command || *scaling_command)
+    if (*char_command || *energy_command || *scaling_command || *ring_command)
         catch_stop_signals();
     try {
         if (*char_command) {
@@ -226,6 +257,8 @@ int main(int argc, char** argv)
             for (const std::string& part : outcome.macro_left_out)
                 std::cout << "lib: macro library leaves out " << part << std::endl;
             std::cout << "lib: " << outcome.written.size() << " cells written to " << lib_options.macro << std::endl;
+            std::cout << "lib: " << outcome.verilog_models << " Verilog models written to " << lib_options.verilog
+                      << std::endl;
             return 0;
         }
         if (*netlists_command) {
@@ -244,6 +277,28 @@ int main(int argc, char** argv)
             states.command = command;
             run_states_report(states);
             std::cout << "report: " << states.output << std::endl;
+            return 0;
+        }
+        if (*ro_command) {
+            ring.command = command;
+            std::string folder = write_ring(ring);
+            std::cout << "ro: " << folder << std::endl;
+            return 0;
+        }
+        if (*ring_command) {
+            check_ring_name(ring_name);
+            std::string folder = ring_build + "/ro/" + ring_name;
+            RingCheck check = run_ring_check(folder, ring_build);
+            std::cout << "check ring: " << ring_name << ": ngspice period " << format_number(check.spice.period / 1e-9)
+                      << " ns over " << measured_cycles << " cycles, supply current "
+                      << format_number(check.spice.current / 1e-3) << " mA; SDF period "
+                      << format_number(check.predicted_period / 1e-9) << " ns" << std::endl;
+            return 0;
+        }
+        if (*rings_command) {
+            rings_report.command = command;
+            run_rings_report(rings_report);
+            std::cout << "report: " << rings_report.output << std::endl;
             return 0;
         }
         if (*extract_command) {

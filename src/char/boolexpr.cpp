@@ -26,19 +26,74 @@ std::string one_line(std::string text)
     return "\"" + text + "\"";
 }
 
+// the truth of an expression under one assignment of its names
+class Evaluation {
+public:
+    using Value = bool;
+
+    explicit Evaluation(const std::map<std::string, int>& values) : values_(values) {}
+
+    bool constant(bool value) const { return value; }
+    bool name(const std::string& text, const std::string& expression) const
+    {
+        auto found = values_.find(text);
+        if (found == values_.end())
+            throw Error("unknown name '" + text + "' in boolean expression " + one_line(expression));
+        return found->second != 0;
+    }
+    bool negation(bool operand) const { return !operand; }
+    bool binary(char op, bool left, bool right) const
+    {
+        return op == '&' ? left && right : op == '|' ? left || right : left != right;
+    }
+
+private:
+    const std::map<std::string, int>& values_;
+};
+
+// Verilog text, with the operator that joins it at the top (0 for a name, constant or negation)
+struct VerilogTerm {
+    std::string text;
+    char op = 0;
+};
+
+// Liberty binds xor tighter than and, and Verilog binds & tighter than ^, so every operand that
+// is joined by another operator than its parent's is put in parentheses.
+class Translation {
+public:
+    using Value = VerilogTerm;
+
+    VerilogTerm constant(bool value) const { return {value ? "1'b1" : "1'b0", 0}; }
+    VerilogTerm name(const std::string& text, const std::string&) const { return {text, 0}; }
+    VerilogTerm negation(const VerilogTerm& operand) const { return {"!" + enclosed(operand, 0), 0}; }
+    VerilogTerm binary(char op, const VerilogTerm& left, const VerilogTerm& right) const
+    {
+        return {enclosed(left, op) + " " + op + " " + enclosed(right, op), op};
+    }
+
+private:
+    static std::string enclosed(const VerilogTerm& term, char op)
+    {
+        return term.op && term.op != op ? "(" + term.text + ")" : term.text;
+    }
+};
+
+template <typename Semantics>
 class Parser {
 public:
-    Parser(const std::string& text, const std::map<std::string, int>& values)
-        : text_(text), values_(values)
+    using Value = typename Semantics::Value;
+
+    Parser(const std::string& text, const Semantics& semantics)
+        : text_(text), semantics_(semantics)
     {
     }
 
-    bool parse()
+    Value parse()
     {
         skip_space();
         if (at_end())
             throw Error("empty boolean expression " + one_line(text_));
-        bool result = parse_or();
+        Value result = parse_or();
         skip_space();
         if (!at_end())
             fail(std::string("unexpected '") + text_[position_] + "'");
@@ -46,22 +101,23 @@ public:
     }
 
 private:
-    bool parse_or()
+    Value parse_or()
     {
-        bool result = parse_and();
+        Value result = parse_and();
         while (true) {
             skip_space();
             if (at_end() || (peek() != '|' && peek() != '+'))
                 return result;
             ++position_;
-            result = parse_and() | result;
+            Value right = parse_and();
+            result = semantics_.binary('|', result, right);
         }
     }
 
     // two operands side by side, with or without a space, are an and
-    bool parse_and()
+    Value parse_and()
     {
-        bool result = parse_xor();
+        Value result = parse_xor();
         while (true) {
             skip_space();
             if (at_end())
@@ -71,40 +127,42 @@ private:
                 ++position_;
             else if (!(c == '!' || c == '(' || name_start(c)))
                 return result;
-            result = parse_xor() & result;
+            Value right = parse_xor();
+            result = semantics_.binary('&', result, right);
         }
     }
 
-    bool parse_xor()
+    Value parse_xor()
     {
-        bool result = parse_not();
+        Value result = parse_not();
         while (true) {
             skip_space();
             if (at_end() || peek() != '^')
                 return result;
             ++position_;
-            result = parse_not() ^ result;
+            Value right = parse_not();
+            result = semantics_.binary('^', result, right);
         }
     }
 
-    bool parse_not()
+    Value parse_not()
     {
         skip_space();
         if (!at_end() && peek() == '!') {
             ++position_;
-            return !parse_not();
+            return semantics_.negation(parse_not());
         }
-        bool result = parse_primary();
+        Value result = parse_primary();
         while (true) {
             skip_space();
             if (at_end() || peek() != '\'')
                 return result;
             ++position_;
-            result = !result;
+            result = semantics_.negation(result);
         }
     }
 
-    bool parse_primary()
+    Value parse_primary()
     {
         skip_space();
         if (at_end())
@@ -113,7 +171,7 @@ private:
         char c = peek();
         if (c == '(') {
             ++position_;
-            bool result = parse_or();
+            Value result = parse_or();
             skip_space();
             if (at_end() || peek() != ')')
                 fail("unbalanced '('");
@@ -128,14 +186,10 @@ private:
             ++position_;
         std::string name = text_.substr(start, position_ - start);
         if (name == "0" || name == "1")
-            return name == "1";
+            return semantics_.constant(name == "1");
         if (std::isdigit(static_cast<unsigned char>(name[0])))
             fail("bad constant '" + name + "'");
-
-        auto found = values_.find(name);
-        if (found == values_.end())
-            throw Error("unknown name '" + name + "' in boolean expression " + one_line(text_));
-        return found->second != 0;
+        return semantics_.name(name, text_);
     }
 
     void skip_space()
@@ -154,7 +208,7 @@ private:
     }
 
     const std::string& text_;
-    const std::map<std::string, int>& values_;
+    const Semantics& semantics_;
     size_t position_ = 0;
 };
 
@@ -162,7 +216,14 @@ private:
 
 bool eval_bool(const std::string& expression, const std::map<std::string, int>& values)
 {
-    return Parser(expression, values).parse();
+    Evaluation evaluation(values);
+    return Parser<Evaluation>(expression, evaluation).parse();
+}
+
+std::string verilog_expression(const std::string& expression)
+{
+    Translation translation;
+    return Parser<Translation>(expression, translation).parse().text;
 }
 
 }

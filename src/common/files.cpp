@@ -243,4 +243,11 @@ std::string source_commit()
     return status != 0 || text.empty() ? "unknown" : text;
 }
 
+std::string fixed_number(double value, int decimals)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    return text;
+}
+
 }

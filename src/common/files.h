@@ -48,5 +48,7 @@ std::string source_commit();
 double parse_spice_number(const std::string& text);
 // shortest text that reads back to the same double
 std::string format_number(double value);
+// a fixed count of decimals, for tables and views
+std::string fixed_number(double value, int decimals);
 
 }

@@ -8,7 +8,9 @@
 #include "kit/liberty_header.h"
 #include "views/liberty_writer.h"
 #include "views/library_check.h"
+#include "views/charge_file.h"
 #include "views/macro_writer.h"
+#include "views/verilog_writer.h"
 
 #include <algorithm>
 #include <cerrno>
@@ -36,6 +38,13 @@ std::string macro_library_path(const LibOptions& options)
     if (!options.macro.empty())
         return options.macro;
     return options.build + "/lib/unripple_" + cell_folder_name(options.corner, options.netlist_kind) + "_macro.lib";
+}
+
+std::string verilog_folder(const LibOptions& options)
+{
+    if (!options.verilog.empty())
+        return options.verilog;
+    return options.build + "/verilog/" + cell_folder_name(options.corner, options.netlist_kind);
 }
 
 std::string cell_folder_name(const std::string& corner, const std::string& netlist_kind)
@@ -152,6 +161,10 @@ LibOutcome write_library(const LibOptions& options)
     if (fs::exists(cell_folder, taken) && !fs::is_directory(cell_folder, taken))
         throw Error("the per-cell folder " + cell_folder + " is taken by a file");
     check_folder(cell_folder, cell_folder);
+    std::string model_folder = verilog_folder(options);
+    if (fs::exists(model_folder, taken) && !fs::is_directory(model_folder, taken))
+        throw Error("the Verilog folder " + model_folder + " is taken by a file");
+    check_folder(model_folder, model_folder);
 
     std::string folder = options.build + "/char/" + options.corner + "/" + options.netlist_kind;
     std::vector<std::string> cells = options.cells;
@@ -185,15 +198,30 @@ LibOutcome write_library(const LibOptions& options)
         cell_files.push_back(cell_folder + "/" + cell + ".lib");
     for (const std::string& cell : release_only)
         cell_files.push_back(cell_folder + "/" + cell + ".lib");
+    size_t liberty_files = cell_files.size();
+    for (size_t i = 0; i < liberty_files; ++i)
+        cell_files.push_back(cell_files[i].substr(0, cell_files[i].size() - 4) + charge_file_suffix);
     for (const std::string& path : cell_files) {
         std::error_code error;
         if (fs::exists(path, error) && !fs::is_regular_file(path, error))
             throw Error("the per-cell file " + path + " is taken by a folder or another kind of file");
     }
+    std::vector<std::string> model_files;
+    for (const std::string& cell : cells)
+        model_files.push_back(model_folder + "/" + cell + ".v");
+    for (const std::string& cell : release_only)
+        model_files.push_back(model_folder + "/" + cell + ".v");
+    for (const std::string& path : model_files) {
+        std::error_code error;
+        if (fs::exists(path, error) && !fs::is_regular_file(path, error))
+            throw Error("the Verilog model " + path + " is taken by a folder or another kind of file");
+    }
     std::vector<std::pair<std::string, std::string>> roles = {{output.string(), "the library"},
                                                               {macro_file.string(), "the macro library"}};
     for (const std::string& path : cell_files)
         roles.push_back({path, "a per-cell file"});
+    for (const std::string& path : model_files)
+        roles.push_back({path, "a Verilog model"});
     std::map<fs::path, std::string> targets;
     for (const auto& [path, role] : roles) {
         auto [at, added] = targets.emplace(fs::weakly_canonical(fs::absolute(path)), role);
@@ -218,6 +246,7 @@ LibOutcome write_library(const LibOptions& options)
     // every cell's text before any file is touched
     LibOutcome outcome;
     std::vector<std::string> texts, origins, stale_files;
+    std::vector<std::pair<std::string, std::string>> charges;
     for (const std::string& cell : cells) {
         std::string status_file = status_path(options.build, options.corner, options.netlist_kind, cell);
         std::string db_file = database_path(options.build, options.corner, options.netlist_kind, cell);
@@ -245,6 +274,8 @@ LibOutcome write_library(const LibOptions& options)
         if (!reason.empty()) {
             outcome.left_out.push_back(cell + ": " + reason);
             stale_files.push_back(cell_file);
+            stale_files.push_back(model_folder + "/" + cell + ".v");
+            stale_files.push_back(cell_folder + "/" + cell + charge_file_suffix);
             continue;
         }
         double area = lef_cell_area(kit.lef(), cell);
@@ -262,6 +293,11 @@ LibOutcome write_library(const LibOptions& options)
             outcome.macro_left_out.insert(outcome.macro_left_out.end(), macro.left_out.begin(), macro.left_out.end());
         } catch (const std::exception& error) {
             throw Error("cannot make the macro library of " + cell + " from " + db_file + ": " + error.what());
+        }
+        try {
+            charges.push_back({cell_folder + "/" + cell + charge_file_suffix, charge_file_text(db)});
+        } catch (const std::exception& error) {
+            throw Error("cannot make the charge file of " + cell + " from " + db_file + ": " + error.what());
         }
         origins.push_back(cell_file);
         outcome.written.push_back(cell);
@@ -301,6 +337,19 @@ LibOutcome write_library(const LibOptions& options)
             if (hash != cell_inputs(cell, corner, header, kit_library, options.build, options.netlist_kind).hash)
                 throw Error(file + ": " + cell + " was made from other code, decks, models, netlist or grids "
                             "than the current ones; characterise it again with unripple char");
+
+            // the charge file goes with its Liberty, made from the same database
+            std::string charge_path = committed_folder + "/" + cell + charge_file_suffix;
+            if (!file_exists(charge_path))
+                throw Error(cell + " is committed as " + file + " without its charge file " + charge_path +
+                            "; write both again with unripple lib");
+            std::string charge = read_file(charge_path);
+            ChargeFile committed_charge = read_charge_file(charge, charge_path);
+            if (committed_charge.cell != cell || committed_charge.inputs_hash != hash)
+                throw Error(charge_path + " was made from other inputs than " + file + "; write both again with "
+                            "unripple lib");
+            charges.push_back({cell_folder + "/" + cell + charge_file_suffix, charge});
+
             texts.push_back(text);
             origins.push_back(cell_folder + "/" + cell + ".lib");
             sources.push_back(file);
@@ -310,9 +359,15 @@ LibOutcome write_library(const LibOptions& options)
     std::string merged = merge_libraries(texts, sources);
     std::string macro = render_library(macro_parts);
     outcome.kept = kept_cells;
-    outcome.library_cells = read_written_library(merged, "the merged text of " + output.string())
-                                .children("cell")
-                                .size();
+    LibGroup merged_library = read_written_library(merged, "the merged text of " + output.string());
+    outcome.library_cells = merged_library.children("cell").size();
+
+    // Verilog models from the merged text, so committed cells get theirs as fresh ones do
+    std::vector<std::pair<std::string, std::string>> models;
+    for (const LibGroup* cell : merged_library.children("cell"))
+        models.push_back({model_folder + "/" + cell->args.front() + ".v",
+                          verilog_model(merged_library, *cell, output.string())});
+    outcome.verilog_models = models.size();
 
     // files, now that every text is made; the merged library is staged with the rest, so no
     // per-cell file changes unless its write will succeed
@@ -321,6 +376,10 @@ LibOutcome write_library(const LibOptions& options)
         staged.write(origins[i], texts[i]);
     staged.write(output.string(), merged);
     staged.write(macro_file.string(), macro);
+    for (const auto& [path, text] : models)
+        staged.write(path, text);
+    for (const auto& [path, text] : charges)
+        staged.write(path, text);
     staged.rename_all();
 
     // a left-out cell's own file would still carry its older figures

@@ -58,6 +58,46 @@ printf 'panel,event\nloads,A rise\n' > "$work/header.csv"
 expect fail "plot_currents: a wrong header" /usr/bin/python3 scripts/plot_currents.py "$work/header.csv" "$work/header.png"
 expect fail "plot_currents: a missing table" /usr/bin/python3 scripts/plot_currents.py "$work/absent.csv" "$work/absent.png"
 
+# ring views: a three-stage inv_8 ring, and copies of it with one fault each
+ring=$work/build/ro/r3
+if build/unripple ro --cell sky130_fd_sc_hd__inv_8 --stages 3 --name r3 --build "$work/build" --lib lib/unripple_tt.lib \
+    > "$work/ro.log" 2>&1; then
+  expect pass "check_ring_views: a ring as ro wrote it" scripts/check_ring_views.sh "$ring" lib/unripple_tt.lib
+  faulty() { rm -rf "$work/faulty"; cp -r "$ring" "$work/faulty"; }
+  period=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["period_ns"])' "$ring/ring.json")
+  run_for() { python3 -c 'import sys; print("%.6f" % (float(sys.argv[1]) * int(sys.argv[2])))' "$period" "$1"; }
+  # the testbench runs 10 periods after its release and gives 11 rising edges; 7 periods give 8 and 6 give 7
+  faulty; sed -i "s/^    #$(run_for 10);/    #$(run_for 7);/" "$work/faulty/ring_tb.v"
+  expect pass "check_ring_views: 8 rising edges in Icarus" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
+  faulty; sed -i "s/^    #$(run_for 10);/    #$(run_for 6);/" "$work/faulty/ring_tb.v"
+  expect fail "check_ring_views: 7 rising edges in Icarus" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
+  faulty; sed -i '/(IOPATH/d' "$work/faulty/ring.sdf"
+  expect fail "check_ring_views: an SDF without the ring pin's IOPATH" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
+  faulty; sed -i 's/(IOPATH A Y/(COND !A (IOPATH A Y/; s/^\(        (COND .*\))$/\1))/' "$work/faulty/ring.sdf"
+  expect fail "check_ring_views: an SDF with a COND" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
+  faulty; sed -i '/^\*RES$/,/^\*END$/{/^\*END$/!d}' "$work/faulty/ring.spef"
+  expect fail "check_ring_views: a SPEF whose nets reach no load pin" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
+  faulty; rm "$work/faulty/ring.sdf"
+  expect fail "check_ring_views: a missing SDF" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
+  faulty; printf '{"name": ' > "$work/faulty/ring.json"
+  expect fail "check_ring_views: a garbled ring.json" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
+  expect fail "check_ring_views: a missing library" scripts/check_ring_views.sh "$ring" "$work/absent.lib"
+else
+  echo "FAIL check_ring_views: unripple ro wrote no ring:"; cat "$work/ro.log"; failures=$((failures + 1))
+fi
+printf 'scripts_test_inv sky130_fd_sc_hd__inv_8 no\n' > "$work/rings.txt"
+expect pass "read_rings: one ring" scripts/read_rings.sh lib/unripple_tt.lib "$work/rings.txt" "$work/rings.md"
+grep -q '^| scripts_test_inv | sky130_fd_sc_hd__inv_8 | A to Y |' "$work/rings.md" ||
+  { echo "FAIL read_rings: the report lacks the ring"; failures=$((failures + 1)); }
+rm -rf build/ro/scripts_test_inv
+printf 'scripts_test_inv sky130_fd_sc_hd__inv_8\n' > "$work/rings_short.txt"
+expect fail "read_rings: a row without yes or no" scripts/read_rings.sh lib/unripple_tt.lib "$work/rings_short.txt" "$work/rings.md"
+printf '# no ring\n' > "$work/rings_none.txt"
+expect fail "read_rings: a list with no ring" scripts/read_rings.sh lib/unripple_tt.lib "$work/rings_none.txt" "$work/rings.md"
+expect fail "read_rings: a missing list" scripts/read_rings.sh lib/unripple_tt.lib "$work/absent.txt" "$work/rings.md"
+expect fail "read_rings: a missing library" scripts/read_rings.sh "$work/absent.lib" "$work/rings.txt" "$work/rings.md"
+expect fail "read_rings: an unknown option" scripts/read_rings.sh lib/unripple_tt.lib "$work/rings.txt" "$work/rings.md" --all
+
 # Yosys mapping on the committed library
 library=lib/unripple_tt.lib
 expect pass "map_design: the small design" scripts/map_design.py tests/cases/small_design.v $library "$work/map.md"

@@ -10,6 +10,7 @@
 #include "spice/netlist.h"
 
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
 #include <algorithm>
 #include <cmath>
@@ -220,6 +221,29 @@ inline KitCell kit_cell(const std::string& cell, const std::string& corner_name,
 inline std::vector<std::string> written_vectors(const unripple::CellSetup& setup)
 {
     return unripple::saved_vectors(setup);
+}
+
+
+// the 2x2 inv_8 database of tests/fixtures under the cell's name, stamped with the cell's current
+// inputs, and its status, as char would leave them in build
+inline void write_fixture_database(const std::string& build, const std::string& cell,
+                                   const std::string& corner = "tt_025C_1v80")
+{
+    nlohmann::json db = nlohmann::json::parse(unripple::read_file("tests/fixtures/inv_8_database.json"));
+    db["cell"] = cell;
+    db["inputs_hash"] = kit_cell(cell, corner, build).inputs_hash;
+    unripple::write_atomic(unripple::database_path(build, corner, "plain", cell), db.dump(1) + "\n");
+    nlohmann::json status = {{"cell", cell}, {"inputs_hash", db["inputs_hash"]}, {"status", "ok"}};
+    unripple::write_atomic(unripple::status_path(build, corner, "plain", cell), status.dump(2) + "\n");
+}
+
+// a refusal as every command gives it: exit 2 and one line, which is returned
+inline std::string one_line_error(const CommandResult& result)
+{
+    EXPECT_EQ(result.status, 2) << result.out << result.err;
+    std::vector<std::string> lines = text_lines(result.err);
+    EXPECT_EQ(lines.size(), 1u) << result.err;
+    return lines.empty() ? "" : lines.front();
 }
 
 }

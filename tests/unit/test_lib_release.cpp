@@ -3,6 +3,7 @@
 #include "char/characterise.h"
 #include "common/files.h"
 #include "kit/kit.h"
+#include "views/charge_file.h"
 #include "views/liberty_writer.h"
 #include "views/library.h"
 #include "views/library_check.h"
@@ -17,6 +18,7 @@
 
 using namespace unripple;
 using unripple_test::CommandResult;
+using unripple_test::one_line_error;
 using unripple_test::shell_quote;
 using unripple_test::snapshot;
 using unripple_test::TempFolder;
@@ -48,15 +50,9 @@ int line_at(const std::string& text, size_t position)
     return 1 + int(std::count(text.begin(), text.begin() + long(position), '\n'));
 }
 
-// the 2x2 inv_8 database under the cell's name, stamped with the cell's current inputs
 void write_fresh(const std::string& build, const std::string& cell = inv8)
 {
-    nlohmann::json db = nlohmann::json::parse(read_file("tests/fixtures/inv_8_database.json"));
-    db["cell"] = cell;
-    db["inputs_hash"] = current_hash(build, cell);
-    write_atomic(database_path(build, corner, "plain", cell), db.dump(1) + "\n");
-    nlohmann::json status = {{"cell", cell}, {"inputs_hash", db["inputs_hash"]}, {"status", "ok"}};
-    write_atomic(status_path(build, corner, "plain", cell), status.dump(2) + "\n");
+    unripple_test::write_fixture_database(build, cell, corner);
 }
 
 std::string cell_list(const std::string& path, const std::vector<std::string>& cells)
@@ -68,23 +64,16 @@ std::string cell_list(const std::string& path, const std::vector<std::string>& c
     return path;
 }
 
-std::string one_line_error(const CommandResult& result)
-{
-    EXPECT_EQ(result.status, 2) << result.out << result.err;
-    std::vector<std::string> lines = text_lines(result.err);
-    EXPECT_EQ(lines.size(), 1u) << result.err;
-    return lines.empty() ? "" : lines.front();
-}
-
-// A fresh inv_8 database, and a committed library whose nand2_1 file is inv_8's fresh file under
-// nand2_1's name, carrying nand2_1's own inputs hash. The release output holds an earlier lib.
+// A fresh inv_8 database, and a committed library whose nand2_1 files are inv_8's fresh files
+// under nand2_1's name, carrying nand2_1's own inputs hash. The release output holds an earlier lib.
 struct Release {
     TempFolder folder;
     std::string build = folder / "build";
     std::string committed = folder / "committed/unripple_tt.lib";
     std::string nand2_file = folder / ("committed/" + corner + "/" + nand2 + ".lib");
+    std::string nand2_charge_file = folder / ("committed/" + corner + "/" + nand2 + charge_file_suffix);
     std::string output = folder / "release/unripple_tt.lib";
-    std::string nand2_text;
+    std::string nand2_text, nand2_charge;
 
     Release()
     {
@@ -93,15 +82,22 @@ struct Release {
         fresh.build = build;
         fresh.output = folder / "fresh/unripple_tt.lib";
         write_library(fresh);
-        std::string text = read_file(folder / ("fresh/" + corner + "/" + inv8 + ".lib"));
-        text = replaced(text, current_hash(build, inv8), current_hash(build, nand2));
-        nand2_text = replaced(text, inv8, nand2);
+        auto as_nand2 = [&](std::string text) {
+            text = replaced(text, current_hash(build, inv8), current_hash(build, nand2));
+            return replaced(text, inv8, nand2);
+        };
+        nand2_text = as_nand2(read_file(folder / ("fresh/" + corner + "/" + inv8 + ".lib")));
+        nand2_charge = as_nand2(read_file(folder / ("fresh/" + corner + "/" + inv8 + charge_file_suffix)));
         write_atomic(committed, "committed merge, never read\n");
         write_atomic(nand2_file, nand2_text);
+        write_atomic(nand2_charge_file, nand2_charge);
 
         write_atomic(output, "earlier merged library\n");
-        for (const std::string& cell : {inv8, nand2})
-            write_atomic(folder / ("release/" + corner + "/" + cell + ".lib"), "earlier figures of " + cell + "\n");
+        for (const std::string& cell : {inv8, nand2}) {
+            std::string stem = folder / ("release/" + corner + "/" + cell);
+            write_atomic(stem + ".lib", "earlier figures of " + cell + "\n");
+            write_atomic(stem + charge_file_suffix, "earlier charges of " + cell + "\n");
+        }
     }
 
     LibOptions options() const
@@ -119,6 +115,7 @@ struct Release {
     {
         std::map<std::string, std::string> files = snapshot(folder / "release");
         files.merge(snapshot(build + "/lib"));
+        files.merge(snapshot(build + "/verilog"));
         return files;
     }
 
@@ -126,6 +123,11 @@ struct Release {
     std::string refused(const std::string& committed_text)
     {
         write_atomic(nand2_file, committed_text);
+        return refused();
+    }
+
+    std::string refused()
+    {
         std::map<std::string, std::string> before = outputs();
         std::string message;
         try {
@@ -386,6 +388,54 @@ TEST(LibRelease, CommittedFileOfAChangedNetlistIsRefused)
     EXPECT_NE(message.find("characterise it again"), std::string::npos) << message;
 }
 
+TEST(LibRelease, CommittedChargeFileIsCopiedUnchanged)
+{
+    Release release;
+
+    // laid out otherwise than lib writes it, so a file made afresh would differ
+    std::string committed_charge = nlohmann::json::parse(release.nand2_charge).dump(4) + "\n";
+    ASSERT_NE(committed_charge, release.nand2_charge);
+    write_atomic(release.nand2_charge_file, committed_charge);
+
+    write_library(release.options());
+    std::string cells = release.folder / ("release/" + corner + "/");
+    EXPECT_EQ(read_file(cells + nand2 + charge_file_suffix), committed_charge);
+    nlohmann::json db = nlohmann::json::parse(read_file(database_path(release.build, corner, "plain", inv8)));
+    EXPECT_EQ(read_file(cells + inv8 + charge_file_suffix), charge_file_text(db));
+}
+
+TEST(LibRelease, CommittedFileWithoutItsChargeFileIsRefused)
+{
+    Release release;
+    fs::remove(release.nand2_charge_file);
+    std::string message = release.refused();
+    EXPECT_EQ(message.rfind(nand2 + " is committed as " + release.nand2_file + " without its charge file " +
+                                release.nand2_charge_file,
+                            0),
+              0u)
+        << message;
+}
+
+TEST(LibRelease, ChargeFileOfOtherInputsIsRefused)
+{
+    Release release;
+
+    // inv_8's charge file copied without its hash replaced
+    std::string other = replaced(release.nand2_charge, current_hash(release.build, nand2),
+                                 current_hash(release.build, inv8));
+    ASSERT_NE(other, release.nand2_charge);
+    write_atomic(release.nand2_charge_file, other);
+    std::string message = release.refused();
+    EXPECT_EQ(message.rfind(release.nand2_charge_file + " was made from other inputs than " + release.nand2_file, 0),
+              0u)
+        << message;
+
+    // and one that does not read is refused by its name
+    write_atomic(release.nand2_charge_file, release.nand2_charge.substr(0, release.nand2_charge.size() / 2));
+    message = release.refused();
+    EXPECT_EQ(message.rfind(release.nand2_charge_file + ": ", 0), 0u) << message;
+}
+
 namespace {
 
 // fresh inv_8 and nand2_1, a failed xnor2_1, and the files of an earlier lib in lib/ and under
@@ -539,4 +589,31 @@ TEST(LibCells, NamedCellWithoutStatusOrDatabaseWritesNothing)
     EXPECT_NE(result.out.find("lib: 1 cells written to " + earlier.library), std::string::npos) << result.out;
     EXPECT_FALSE(fs::exists(earlier.folder / ("lib/" + corner + "/" + xnor2 + ".lib")));
     EXPECT_TRUE(fs::exists(earlier.folder / ("lib/" + corner + "/" + never + ".lib")));
+}
+
+TEST(LibCharge, FileBesideEachPerCellFileIsMadeFromItsDatabase)
+{
+    EarlierLib earlier;
+    for (const std::string& cell : {inv8, nand2}) {
+        nlohmann::json db = nlohmann::json::parse(read_file(database_path(earlier.build, corner, "plain", cell)));
+        std::string path = earlier.folder / ("lib/" + corner + "/" + cell + charge_file_suffix);
+        ASSERT_TRUE(file_exists(path)) << path;
+        EXPECT_EQ(read_file(path), charge_file_text(db)) << path;
+        EXPECT_EQ(read_charge_file(read_file(path), path).cell, cell);
+    }
+}
+
+TEST(LibCharge, LeftOutCellLosesItsChargeFile)
+{
+    EarlierLib earlier;
+    std::string stem = earlier.folder / ("lib/" + corner + "/");
+    write_atomic(stem + xnor2 + charge_file_suffix, "earlier charges of " + xnor2 + "\n");
+
+    CommandResult result = earlier.lib({"-o", earlier.library});
+    ASSERT_EQ(result.status, 0) << result.err;
+    EXPECT_NE(result.out.find("lib: left out " + xnor2), std::string::npos) << result.out;
+    EXPECT_FALSE(fs::exists(stem + xnor2 + ".lib"));
+    EXPECT_FALSE(fs::exists(stem + xnor2 + charge_file_suffix));
+    for (const std::string& cell : {inv8, nand2})
+        EXPECT_TRUE(fs::exists(stem + cell + charge_file_suffix)) << cell;
 }

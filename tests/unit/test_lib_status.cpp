@@ -5,6 +5,7 @@
 #include "kit/kit.h"
 #include "kit/liberty_header.h"
 #include "common/files.h"
+#include "views/charge_file.h"
 #include "views/library.h"
 
 #include <gtest/gtest.h>
@@ -176,9 +177,13 @@ TEST(LibStatus, MatchingHashIsWritten)
 
     EXPECT_NE(read_file(options.output).find(good_cell), std::string::npos);
 
-    // stale hash and no other cell, so lib fails and leaves both files as they were
+    // stale hash and no other cell, so lib fails and leaves every file as it was
     std::map<std::string, std::string> before = snapshot(folder / "lib");
-    ASSERT_EQ(before.size(), 2u);
+    std::string cell_stem = folder / ("lib/" + corner + "/" + good_cell);
+    ASSERT_EQ(before.size(), 3u);
+    ASSERT_TRUE(before.count(options.output));
+    ASSERT_TRUE(before.count(cell_stem + ".lib"));
+    ASSERT_TRUE(before.count(cell_stem + charge_file_suffix));
     write_status(build, good_cell, "ok", one_digit_off(good.at("inputs_hash")));
     EXPECT_THROW(write_library(options), Error);
     EXPECT_EQ(snapshot(folder / "lib"), before);
@@ -325,10 +330,10 @@ namespace {
 
 const std::string nand3 = "sky130_fd_sc_hd__nand3_2";
 
-// a committed library folder: nand3_2 as inv_8's fresh file renamed, and an inv_8 file that
+// a committed library folder: nand3_2 as inv_8's fresh files renamed, and inv_8 files that
 // a fresh inv_8 must replace
 struct Committed {
-    std::string library, folder, nand3_text;
+    std::string library, folder, nand3_text, nand3_charge;
 
     Committed(const TempFolder& scratch, const std::string& build)
     {
@@ -336,19 +341,25 @@ struct Committed {
         fresh.build = build;
         fresh.output = scratch / "fresh/unripple_tt.lib";
         write_library(fresh);
-        std::string text = read_file(scratch / ("fresh/" + corner + "/" + good_cell + ".lib"));
-        size_t at;
-        while ((at = text.find(good_cell)) != std::string::npos)
-            text.replace(at, good_cell.size(), nand3);
-        std::string hash = current_hash(build);
-        text.replace(text.find(hash), hash.size(), current_hash(build, nand3));
-        nand3_text = text;
+        auto as_nand3 = [&](std::string text) {
+            size_t at;
+            while ((at = text.find(good_cell)) != std::string::npos)
+                text.replace(at, good_cell.size(), nand3);
+            std::string hash = current_hash(build);
+            text.replace(text.find(hash), hash.size(), current_hash(build, nand3));
+            return text;
+        };
+        std::string fresh_stem = scratch / ("fresh/" + corner + "/" + good_cell);
+        nand3_text = as_nand3(read_file(fresh_stem + ".lib"));
+        nand3_charge = as_nand3(read_file(fresh_stem + charge_file_suffix));
 
         library = scratch / "committed/unripple_tt.lib";
         folder = scratch / ("committed/" + corner);
         write_atomic(library, "committed merge, never read\n");
         write_atomic(folder + "/" + nand3 + ".lib", nand3_text);
+        write_atomic(folder + "/" + nand3 + charge_file_suffix, nand3_charge);
         write_atomic(folder + "/" + good_cell + ".lib", "committed inv_8, older than the fresh one\n");
+        write_atomic(folder + "/" + good_cell + charge_file_suffix, "committed inv_8 charges, older than the fresh\n");
     }
 };
 
@@ -390,10 +401,14 @@ TEST(LibStatus, ReleaseTakesFreshCellsAndCommittedFilesOfTheRest)
     EXPECT_EQ(outcome.written, std::vector<std::string>{good_cell});
     EXPECT_EQ(outcome.kept, std::vector<std::string>{nand3});
 
-    // the fresh file wins; the committed file of a cell outside the sample is copied unchanged
-    std::string fresh_file = read_file(folder / ("release/" + corner + "/" + good_cell + ".lib"));
-    EXPECT_EQ(fresh_file, read_file(folder / ("fresh/" + corner + "/" + good_cell + ".lib")));
+    // the fresh files win; the committed files of a cell outside the sample are copied unchanged
+    for (const std::string& suffix : {std::string(".lib"), std::string(charge_file_suffix)}) {
+        std::string fresh_file = read_file(folder / ("release/" + corner + "/" + good_cell + suffix));
+        EXPECT_EQ(fresh_file, read_file(folder / ("fresh/" + corner + "/" + good_cell + suffix))) << suffix;
+    }
     EXPECT_EQ(read_file(folder / ("release/" + corner + "/" + nand3 + ".lib")), release.committed->nand3_text);
+    EXPECT_EQ(read_file(folder / ("release/" + corner + "/" + nand3 + charge_file_suffix)),
+              release.committed->nand3_charge);
     std::string merged = read_file(release.output);
     EXPECT_NE(merged.find("cell (\"" + good_cell + "\")"), std::string::npos);
     EXPECT_NE(merged.find("cell (\"" + nand3 + "\")"), std::string::npos);

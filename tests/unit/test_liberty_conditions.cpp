@@ -4,6 +4,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "kit/liberty_parse.h"
+#include "views/charge_file.h"
 #include "views/liberty_input.h"
 #include "views/library.h"
 #include "views/library_check.h"
@@ -259,7 +260,7 @@ TEST(LibertyConditions, EnergyCheckOfOverlappingGroupsIsAnInputError)
 
 // A committed per-cell file whose conditional groups overlap or whose sdf_cond differs from its
 // when. The file is inv_8's fresh file under nand2_1's name, as the release tests make it, with
-// the conditions added to its one timing group.
+// the conditions added to its one timing group, and its charge file is renamed the same way.
 TEST(LibertyConditions, ReleaseMergeOfConditionalGroupsThatDisagreeIsRefused)
 {
     TempFolder folder;
@@ -278,9 +279,11 @@ TEST(LibertyConditions, ReleaseMergeOfConditionalGroupsThatDisagreeIsRefused)
     options.output = folder / "fresh/unripple_tt.lib";
     write_library(options);
     std::string text = read_file(folder / ("fresh/" + corner + "/" + inv8 + ".lib"));
-    for (const auto& [from, to] : {std::pair{inv8_hash, nand2_hash}, std::pair{inv8, nand2}})
-        for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-            text.replace(at, from.size(), to);
+    std::string charge = read_file(folder / ("fresh/" + corner + "/" + inv8 + charge_file_suffix));
+    for (std::string* file : {&text, &charge})
+        for (const auto& [from, to] : {std::pair{inv8_hash, nand2_hash}, std::pair{inv8, nand2}})
+            for (size_t at = file->find(from); at != std::string::npos; at = file->find(from, at + to.size()))
+                file->replace(at, from.size(), to);
     const std::string related = "        related_pin : \"A\";\n";
     size_t timing = text.find("      timing () {\n" + related);
     ASSERT_NE(timing, std::string::npos);
@@ -297,6 +300,7 @@ TEST(LibertyConditions, ReleaseMergeOfConditionalGroupsThatDisagreeIsRefused)
     options.committed = folder / "committed/unripple_tt.lib";
     std::string committed = folder / ("committed/" + corner + "/" + nand2 + ".lib");
     write_atomic(options.committed, "committed merge, never read\n");
+    write_atomic(folder / ("committed/" + corner + "/" + nand2 + charge_file_suffix), charge);
 
     // two states and the unconditional group are merged
     std::string both = text.substr(0, timing) + conditional("A", "A == 1'b1") + conditional("!A", "A == 1'b0") +

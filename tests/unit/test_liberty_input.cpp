@@ -107,7 +107,8 @@ TEST(LibertyInput, CommittedLibrariesAndTheKitsCellsReadClean)
     std::vector<std::string> paths = {"lib/unripple_tt.lib", "lib/unripple_tt_extracted.lib"};
     for (const char* folder : {"lib/tt_025C_1v80", "lib/tt_025C_1v80_extracted"})
         for (const auto& entry : std::filesystem::directory_iterator(folder))
-            paths.push_back(entry.path().string());
+            if (entry.path().extension() == ".lib")
+                paths.push_back(entry.path().string());
     size_t cells = 0;
     for (const std::string& path : paths) {
         LibGroup library = parse_liberty_file(path);

@@ -1,6 +1,6 @@
 # unripple
 
-unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. It also writes the supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 and 4): each event's pg current waveforms with a fitted amplitude-time scaling rule, and the capacitances between the supply pins of each state, in a macro library in Liberty's composite current source power syntax. The ring-oscillator predictions follow in later steps of the plan.
+unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. It also writes the supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 and 4): each event's pg current waveforms with a fitted amplitude-time scaling rule, and the capacitances between the supply pins of each state, in a macro library in Liberty's composite current source power syntax. `unripple ro` writes the views of a ring oscillator of one cell (structural Verilog, an opened chain for OpenSTA, SDF, SPEF, the cell's Verilog model with specify, an Icarus testbench and the transistor ring for ngspice), with each stage loaded by the next stage's own input charge in the ring's event and the slews that repeat around the ring. The ring check that compares OpenSTA, Icarus and ngspice on period and supply current follows in a later step of the plan.
 
 This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). Each is characterised twice, on the kit's plain netlist (lib/unripple_tt.lib) and on the netlist that Magic extracts from the kit's layout with its junction areas and capacitors. The library of extracted netlists (lib/unripple_tt_extracted.lib) holds the six cells of lib/cells_extracted.txt, whose kit median meets the specification's 10 percent for extracted netlists. a2bb2o_1 (10.68 percent) and buf_1 (10.15 percent) are left out of it and stand on signoff/pending. reports/tt_025C_1v80/netlists.md compares the two kinds, and each with the kit's tables. An arc that more than one side state sensitises has a timing group per state, with `when` and `sdf_cond`, beside the group without a condition that holds the slowest state, so that OpenSTA times a circuit with tied side inputs from that state's tables (reports/tt_025C_1v80/states.md gives each cell's groups and its largest spread from the slowest state). fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the plain library. What is not built yet is listed row by row in signoff/pending.
 
@@ -9,7 +9,7 @@ This release characterises the eight sky130_fd_sc_hd cells of the first release 
 Two commands do all the set-up on a fresh Debian machine that has the EDA tools of the chip image (ngspice 45, OpenSTA, Yosys, Magic, Icarus Verilog, the sky130A PDK in $PDK_ROOT and the `signoff` command):
 
     make          # installs the Debian packages, builds, characterises lib/cells.txt on both netlist kinds and writes lib/
-    make test     # unit tests, the CI sample characterised afresh, views read, a design mapped, own checks, signoff run
+    make test     # unit tests, the CI sample characterised afresh, views read, a design mapped, rings read and run, own checks, signoff run
 
 `make` needs root, or sudo, for its apt-get step. CI characterises the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and the non-unate xnor2_1) and takes every other cell of lib/cells.txt from its committed per-cell file, so that each landing signs off the whole library within CI's time. The sample was chosen from the per-cell wall times on two workers in reports/tt_025C_1v80/char_plain.md, and reports/tt_025C_1v80/char_ci_sample.md gives the CI run's own. On extracted netlists CI characterises a fixed subset of that sample, inv_8 and nand3_2 (tests/cases/ci_cells_extracted.txt), and takes the rest of the extracted library from lib/tt_025C_1v80_extracted/. With xnor2_1 as well, a CI run pinned to two cores (taskset -c 0,1) at 4ce5847 had spent 43 minutes when it reached the two sign-off runs, which leaves too little of CI's 60 minutes. nand3_2 stays in the subset because the hidden-power fault is planted in it, and inv_8 because the scaling fault is judged on it. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
 
@@ -20,10 +20,13 @@ The project is signed off by the machine's `signoff` command, which the project 
 ## Commands
 
     unripple char --cells FILE --corner tt_025C_1v80 --netlist plain|extracted [-j 2] [--scaling-report FILE] [--compact-report FILE]
-    unripple lib [--netlist plain|extracted] [-o FILE] [--cells FILE] [--release FILE --committed LIB] [--macro FILE] [--ref-slew T]
+    unripple lib [--netlist plain|extracted] [-o FILE] [--cells FILE] [--release FILE --committed LIB] [--macro FILE] [--ref-slew T] [--verilog DIR]
     unripple check energy --cell CELL --lib LIB --points tests/cases/energy_unseen.txt
     unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt
     unripple plot --cell sky130_fd_sc_hd__fa_1 --arc CIN
+    unripple ro --cell sky130_fd_sc_hd__mux2i_1 --stages 13 [--pin PIN] [--state A1=0,S=0] [--wire-cap PF] [--name NAME] [--lib LIB] [--emit sdf,specify,spice]
+    unripple check ring ro13_mux2i
+    unripple report rings --ring build/ro/ro13_mux2i ... -o FILE
     unripple report netlists --plain LIB --extracted LIB --corner tt_025C_1v80 [--build build] [--kit-limit 10 --release lib/cells_extracted.txt] -o FILE
     unripple report change --before LIB --after LIB -o FILE
     unripple report states --lib LIB -o FILE
@@ -33,10 +36,13 @@ The project is signed off by the machine's `signoff` command, which the project 
 | command | reads | writes |
 | --- | --- | --- |
 | char | cell list, kit netlist (plain) or kit GDS and magicrc through Magic (extracted) and device models, the corner's kit Liberty header and index grids, tests/cases/beta_unseen.txt | build/char/CORNER/NETLIST/CELL.json (figures, reduced pg and side-input waveforms of the grid points, scaling fits, charge closure, compact parameters) and CELL.status.json, build/cache, build/netlists/NETLIST/CELL.spice; with `--scaling-report` and `--compact-report` the reports of the scaling rule and closure and of C_cir and C_well |
-| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file), one whole library a cell in CORNER/ beside it (CORNER_extracted/ for extracted netlists), and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib, or unripple_CORNER_extracted_macro.lib on extracted netlists, unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T` |
-| lib --release | as lib, and the committed per-cell files of release cells outside --cells, each read and checked, with the inputs hash that char would use now | the library of the whole release, fresh cells and committed files merged; a committed file that holds another cell, a value that is not a number, a table of another shape or another inputs hash is refused by name |
+| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file), one whole library a cell in CORNER/ beside it (CORNER_extracted/ for extracted netlists) with the cell's charge file (CELL.charge.json, the input charge of each switching event at its grid points, which `ro` reads), and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib, or unripple_CORNER_extracted_macro.lib on extracted netlists, unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T`, and a Verilog model of each cell (build/verilog/CORNER/CELL.v, or CORNER_extracted/ on extracted netlists, unless `--verilog` names another folder) with the function and a specify path per timing group at 0.05 ns and 0.005 pF. `make lib` writes the committed models to verilog/ and verilog/extracted/ |
+| lib --release | as lib, and the committed per-cell files of release cells outside --cells, each read and checked, with the inputs hash that char would use now | the library of the whole release, fresh cells and committed files merged, each committed file with its committed charge file, with a Verilog model of every cell; a committed file that holds another cell, a value that is not a number, a table of another shape or another inputs hash is refused by name |
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | check scaling | a macro library and its timing library, the unseen transitions, signoff/pending, the kit's or signoff's netlist and models | per cell, the unseen points at which the scaled waveform is not closer to the direct run than the unscaled one and the events left out without a pending row, an optional markdown table |
+| ro | a Liberty with its charge files beside it (lib/unripple_tt.lib by default), the kit's netlist or the extracted one and the corner's device models | build/ro/NAME/: ring.v, chain.v, ring.spef and ring.json, and with `--emit` ring.sdf, ring_cells.v with ring_tb.v, and ring.sp; NAME is ro{N}_{cell} unless `--name` gives another |
+| check ring | build/ro/NAME/ring.sp and ring.json | the transistor ring's period over 5 cycles and its mean supply current, printed and written to spice.json beside ring.json; a ring that does not oscillate fails |
+| report rings | the ring.json and spice.json of each folder | a markdown table of pin, side state, Liberty and ring load, slew pair, SDF delays and periods (reports/tt_025C_1v80/rings.md) |
 | report change | two versions of a library of the same cells | the largest change per cell in delay, slew and energy at the index points that both hold (reports/tt_025C_1v80/gmin_change.md) |
 | report states | a written Liberty | reports/tt_025C_1v80/states.md: per cell, the conditional timing groups and the largest spread of a state's delay from the slowest state's at the index points, with its arc, state and point |
 | report netlists | the plain and extracted libraries, the corner's kit Liberty, both kinds of database in BUILD/char/CORNER | a markdown report of delay, slew, energy and C_cir per cell, plain against extracted and each against the kit, and each cell's kit median, with its command and commit; exit 1 when a cell of the release list is above `--kit-limit` or the list leaves out a cell within it |

@@ -1,26 +1,26 @@
 # Characterisation at tt_025C_1v80, extracted netlists
 
-Made by `unripple char --cells lib/cells.txt --corner tt_025C_1v80 --netlist extracted -j 3 --report reports/tt_025C_1v80/char_extracted.md --scaling-report reports/tt_025C_1v80/scaling_extracted.md --compact-report reports/tt_025C_1v80/compact_extracted.md` at commit 3f06f120f13d.
+Made by `unripple char --cells lib/cells.txt --corner tt_025C_1v80 --netlist extracted -j 3 --report build/reports/full/char_extracted.md --scaling-report build/reports/full/scaling_extracted.md --compact-report build/reports/full/compact_extracted.md` at commit 44ce226a0571.
 
 | cell | switching events | hidden events | arcs | grid, transition x load | decks | points simulated | points from the cache | points with waveforms | wall time | refinement misses |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_8 | 2 | 0 | 1 | A-Y 15x16 | 11 | 1030 | 0 | 480 | 106 s | 0 |
-| sky130_fd_sc_hd__nand3_2 | 6 | 18 | 3 | A-Y 11x11, B-Y 9x11, C-Y 9x11 | 11 | 2268 | 0 | 1520 | 475 s | 0 |
-| sky130_fd_sc_hd__a2bb2o_1 | 24 | 40 | 4 | A1_N-X 7x7, A2_N-X 7x7, B1-X 8x7, B2-X 8x7 | 9 | 4492 | 0 | 3220 | 525 s | 0 |
-| sky130_fd_sc_hd__mux2i_1 | 12 | 12 | 3 | A0-Y 11x10, A1-Y 11x10, S-Y 9x9 | 12 | 3083 | 0 | 1792 | 261 s | 0 |
-| sky130_fd_sc_hd__xnor2_1 | 8 | 0 | 2 | A-Y 9x10, B-Y 9x10 | 9 | 1448 | 0 | 720 | 161 s | 0 |
-| sky130_fd_sc_hd__fa_1 | 24 | 0 | 6 | A-COUT 7x7, A-SUM 16x16, B-COUT 7x7, B-SUM 7x7, CIN-COUT 7x7, CIN-SUM 7x7 | 21 | 7261 | 0 | 3336 | 1303 s | 16 |
-| sky130_fd_sc_hd__nand2_1 | 4 | 4 | 2 | A-Y 11x12, B-Y 11x11 | 12 | 1240 | 0 | 702 | 76 s | 0 |
-| sky130_fd_sc_hd__buf_1 | 2 | 0 | 1 | A-X 8x7 | 8 | 210 | 0 | 112 | 33 s | 0 |
+| sky130_fd_sc_hd__inv_8 | 2 | 0 | 1 | A-Y 15x16 | 11 | 1030 | 0 | 480 | 68 s | 0 |
+| sky130_fd_sc_hd__nand3_2 | 6 | 18 | 3 | A-Y 11x11, B-Y 9x11, C-Y 9x11 | 11 | 2268 | 0 | 1520 | 141 s | 0 |
+| sky130_fd_sc_hd__a2bb2o_1 | 24 | 40 | 4 | A1_N-X 7x7, A2_N-X 7x7, B1-X 8x7, B2-X 8x7 | 9 | 4492 | 0 | 3220 | 338 s | 0 |
+| sky130_fd_sc_hd__mux2i_1 | 12 | 12 | 3 | A0-Y 11x10, A1-Y 11x10, S-Y 9x9 | 12 | 3083 | 0 | 1792 | 176 s | 0 |
+| sky130_fd_sc_hd__xnor2_1 | 8 | 0 | 2 | A-Y 9x10, B-Y 9x10 | 9 | 1448 | 0 | 720 | 86 s | 0 |
+| sky130_fd_sc_hd__fa_1 | 24 | 0 | 6 | A-COUT 7x7, A-SUM 16x16, B-COUT 7x7, B-SUM 8x7, CIN-COUT 7x7, CIN-SUM 9x7 | 21 | 7717 | 0 | 3504 | 767 s | 16 |
+| sky130_fd_sc_hd__nand2_1 | 4 | 4 | 2 | A-Y 11x12, B-Y 11x11 | 12 | 1240 | 0 | 702 | 52 s | 0 |
+| sky130_fd_sc_hd__buf_1 | 2 | 0 | 1 | A-X 8x7 | 8 | 210 | 0 | 112 | 25 s | 0 |
 
 | figure | value |
 | --- | --- |
 | workers | 3 |
-| truth tables, leakage and compact parameters, every cell | 0 decks, 0 s |
-| decks run | 93 |
-| points simulated | 21032 |
-| points from the cache | 8 |
-| wall time | 2965 s |
+| truth tables, leakage and compact parameters, every cell | 16 decks, 45 s |
+| decks run | 101 |
+| points simulated | 21496 |
+| points from the cache | 0 |
+| wall time | 1712 s |
 
 Each output of sky130_fd_sc_hd__fa_1 has its delay, slew and energy tables taken with the other outputs at their reference loads (COUT 0.0005 pF, SUM 0.0005 pF).
 

@@ -413,9 +413,9 @@ A cell marked dont_use or with more than one output does not count, because ABC 
 Sign-off
 --------
 
-signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, one energy bench a characterised cell and one scaling bench a cell of the CI sample, each with its spec row, two faults and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. A scaling row holds ``failures`` at zero.
+signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, one energy bench a characterised cell and one scaling bench a cell of the CI sample, each with its spec row, two faults and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. A scaling row holds ``failures`` at zero. The rebuilt pairs hold the committed per-cell files and charge files of the CI sample to the fresh ones, and every committed Verilog model to the one that ``lib`` writes in CI, from a fresh database or from a committed per-cell file. ``verilog = "verilog/{cell}.v"`` has signoff's logic check simulate the committed models and its liberty check hold their delays within the tables' range.
 
-signoff/unripple_extracted.toml includes the locked signoff/unripple_extracted.limits.toml and signs off the extracted library in the same way, with the same benches, spec rows, faults and rebuilt pairs on lib/unripple_tt_extracted.lib, its macro library and the per-cell files in lib/tt_025C_1v80_extracted/. Its ``netlist`` key names build/netlists/extracted/CELL.spice, so signoff simulates the very netlists that ``char`` used, and its reference check holds the kit median to 10 percent. Each cell's own kit median on extracted netlists is held to the same 10 percent by ``report netlists --kit-limit 10`` in ``make lib`` and in CI. Events left out of the extracted macro library stand on the pending list as ``macro_extracted:CELL/EVENT/present``.
+signoff/unripple_extracted.toml includes the locked signoff/unripple_extracted.limits.toml and signs off the extracted library in the same way, with the same benches, spec rows, faults and rebuilt pairs and the models in verilog/extracted/ on lib/unripple_tt_extracted.lib, its macro library and the per-cell files in lib/tt_025C_1v80_extracted/. Its ``netlist`` key names build/netlists/extracted/CELL.spice, so signoff simulates the very netlists that ``char`` used, and its reference check holds the kit median to 10 percent. Each cell's own kit median on extracted netlists is held to the same 10 percent by ``report netlists --kit-limit 10`` in ``make lib`` and in CI. Events left out of the extracted macro library stand on the pending list as ``macro_extracted:CELL/EVENT/present``.
 
 .. list-table::
    :header-rows: 1

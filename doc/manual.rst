@@ -383,7 +383,7 @@ A structural ring has no start, because every Verilog net starts at x. The testb
 
 ``unripple check ring NAME`` runs ring.sp in ngspice in build/runs and writes spice.json beside ring.json. A rising edge of stage 0 counts when it swings from below 10 percent of the supply to above 90 percent, and the period is the mean over 5 cycles after the first 2 such edges. The supply current is the mean of I(VPWR) and I(VPB) over the same cycles. A ring that gives fewer than 8 such edges fails with one line that names the count, never with a period of zero. The predictions of OpenSTA and Icarus and their gates against this period belong to the ring check, which is not built yet (plan:check_ring).
 
-``unripple report rings --ring FOLDER ... -o FILE`` writes a table of the rings from their ring.json, and of their transistor rings where spice.json is there. reports/tt_025C_1v80/rings.md holds the rings of tests/cases/rings.txt on the committed library, each also run in ngspice.
+``unripple report rings --ring FOLDER ... -o FILE`` writes a table of the rings from their ring.json, and of their transistor rings where spice.json is there. ``make rings`` writes reports/tt_025C_1v80/rings.md, the rings of tests/cases/rings.txt on the committed library with every transistor ring run in ngspice.
 
 Bad input stops ``ro`` with one line before anything is written, and an earlier folder of the same name is replaced only once the new one is written whole: an even stage count or fewer than 3 stages, a cell that inverts through no pin (buf_1), a pin that is not an input of the cell or does not invert, a state that does not make the pin invert, names a pin twice, leaves a side input out or names the ring pin, a cell that the Liberty lacks, an unknown ``--emit`` kind, a negative wire capacitance, and a NAME that is empty, starts with a dot or holds anything but letters, digits, dots, dashes and underscores, so that it stays inside build/ro.
 

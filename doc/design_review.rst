@@ -16,12 +16,12 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - OpenSTA cuts a closed 13-stage mux2i_1 ring itself, only a three-stage path reaches stage 0, and input slews read 0
      - serious
      - OpenSTA times chain.v, the ring opened at stage 0 with ports, set_load and set_input_transition
-     - partly covered: ro writes chain.v, and scripts/read_rings.sh has OpenSTA read every CI ring's chain with its SPEF and SDF with no warning and every arc from the ring pin annotated; RingViews.SdfStageDelayMatchesOpenStaOnTheChain times stage 0 on chain.v; the period within 10 percent of ngspice waits for the ring check (plan:check_ring)
+     - covered: scripts/read_rings.sh has OpenSTA read every CI ring's chain with its SPEF and SDF with no warning and every arc from the ring pin annotated; RingViews.SdfStageDelayMatchesOpenStaOnTheChain times stage 0 on chain.v; ``unripple check`` times the chain with and without the SDF, and the ring benches of signoff/unripple.toml hold both OpenSTA periods of all eight rings of tests/cases/rings.txt, seven cells among them, within 10 percent of ngspice (spec rows ring_NAME_period); RingCheck.IcarusPeriodIsTheSumOfTheSdfStageDelays and RingCheck.OpenStaWarningIsRefused
    * - 2
      - an Icarus ring of structural instances stays at x, and ngspice starts from a mid-rail operating point
      - serious
      - stage 0 forced low for one predicted period, longer than the ring's whole delay, because an x released after one stage delay keeps going round; alternating .ic in ngspice, periods counted from the first full-swing edges, too few edges an error
-     - covered: RingEdges.* (a square wave, swings short of a rail, a flat ring and a run one edge short), RingSpice.ThreeStageInverterRingOscillates and RingSpice.RingWithoutInitialConditionsIsReportedInOneLine; in CI every ring's Icarus run must give 8 rising edges and the mux2i_1 transistor ring must oscillate
+     - covered: RingEdges.* (a square wave, swings short of a rail, a flat ring and a run one edge short), RingCheck.WaveThatNeverCrossesMidRailHasNoPeriod, RingCheck.PeriodNeedsSkippedAndMeasuredEdgesAndOneMore, RingCheck.RisingAndFallingCrossingsAreKeptApart, RingCheck.IcarusEdgesCountOnlyFullLevelChanges, RingCheck.RingThatNeverStartsIsRefused, RingSpice.ThreeStageInverterRingOscillates and RingSpice.RingWithoutInitialConditionsIsReportedInOneLine; in CI every ring's Icarus run must give 8 rising edges, and every ring bench runs Icarus and the transistor ring
    * - 3
      - fa_1 A rising with B high and CIN low switches SUM and COUT, and writing the event under both groups counts 87 fJ against 55 fJ
      - serious
@@ -200,8 +200,8 @@ The plan had one round of review, which hunted failures in ordinary operation, i
    * - 38
      - OpenSTA's report_power weights the internal_power groups of one related pin equally whatever their when
      - serious
-     - ro writes ring_cells.lib with the ring pin's groups cut to its state
-     - not built yet; the fifth step
+     - ro writes ring_cells.lib with the ring pin's groups cut to its state, and tcl/ring_sta.tcl sets every input's activity to 0, the chain's input to 2 transitions a period, and each side input's duty to its level, because OpenSTA takes a tied pin as an input of duty 0.5 and then halves the activity at every stage of a nand2_1 ring (a current 91.8 percent low, found while the ring benches were first run)
+     - covered: RingCheck.CellLibraryKeepsTheGroupsOfTheSideState, RingCheck.CellLibraryDropsTheRingPinsHiddenPowerOutsideTheState, RingCheck.CellLibraryRefusesAWhenOnTheRingPinAndAMissingCell, RingCheck.IcarusAndStaCurrentsMatchTheStatesEnergiesByHand (xnor2_1 through A with B low, against the state's own groups by hand), and the current spec rows ring_NAME_current of signoff/unripple.toml
    * - 39
      - a single-value slew fixed point puts an xnor2_1 ring 10 to 15 percent off
      - serious

@@ -337,7 +337,7 @@ Stage load
 
 Each stage drives the next stage's pin, and that pin's input charge in the ring's own event is larger than the Liberty pin capacitance, which averages every side state at the smallest transition and the reference load (nand3_2 A: 4.113 fF in the ring against 3.196 fF). ``lib`` therefore writes beside every per-cell Liberty a charge file, CELL.charge.json, with the input charge over the supply of each switching event at every grid point of its arc, and copies a committed cell's file with its Liberty in a release. The charge file must carry the inputs hash of the cell in the Liberty that ``ro`` reads.
 
-The ring load is the mean over both edges of the next pin's charge, each read bilinearly at the ring's steady slew of that edge and at the load that its own stage drives, never extrapolated. The part above the Liberty pin capacitance, with the wire, goes into ring.spef as a lumped capacitance on each net, so that OpenSTA, the SDF lookup and later the Icarus current all see the same load. A rising output therefore drives rise_capacitance plus that part, and a falling one fall_capacitance plus it. Where the charge lies below the Liberty value (inv_8 and xnor2_1, by less than 0.01 fF, because neither has a hidden state to average in) the net carries the wire alone and every view takes the Liberty value. ring.json records both figures.
+The ring load is the mean over both edges of the next pin's charge, each read bilinearly at the ring's steady slew of that edge and at the load that its own stage drives, never extrapolated. The part above the Liberty pin capacitance, with the wire, goes into ring.spef as a lumped capacitance on each net, so that OpenSTA, the SDF lookup and the Icarus current all see the same load. A rising output therefore drives rise_capacitance plus that part, and a falling one fall_capacitance plus it. Where the charge lies below the Liberty value (inv_8 and xnor2_1, by less than 0.01 fF, because neither has a hidden state to average in) the net carries the wire alone and every view takes the Liberty value. ring.json records both figures.
 
 Steady slews
 ~~~~~~~~~~~~
@@ -368,8 +368,11 @@ Views
    * - ring.sdf
      - SDF 3.0, one IOPATH a stage from the ring pin to each output that moves with it in the ring's state, with no COND
      - ``--emit sdf``
+   * - ring_cells.lib
+     - the cell alone, with the ring pin's internal_power groups cut to the ring's state, for OpenSTA's report_power
+     - always
    * - ring_cells.v, ring_tb.v
-     - the cell's Verilog model with specify, and an Icarus testbench that annotates ring.sdf
+     - the cell's Verilog model with specify at a 1 fs precision, and an Icarus testbench that annotates ring.sdf
      - ``--emit specify``
    * - ring.sp
      - the transistor ring on the library's netlist kind and the corner's device models
@@ -379,15 +382,47 @@ The SDF holds no COND, because Icarus 13 drops a whole file with ``COND !B`` and
 
 OpenSTA takes a SPEF node without a pin as a missing pin, and leaves out the capacitance of a net whose load pin no resistor reaches, so each net's capacitance sits on its driver's pin and one resistor of a milliohm joins the driver to the load. RingViews.SdfStageDelayMatchesOpenStaOnTheChain holds stage 0's IOPATH of a three-stage xnor2_1 ring (B low) to OpenSTA's own delay calculation on chain.v with the SPEF and the slew pair, within 0.5 percent, where rise and fall differ by 42 percent.
 
-A structural ring has no start, because every Verilog net starts at x. The testbench forces stage 0's output low for one predicted period, which is longer than the whole ring's delay, releases it, runs for 10 predicted periods and prints each rising edge of stage 0. The transistor ring solves its operating point with alternating initial conditions (n\ *k* at 0 for even *k* and at the supply for odd *k*), which leave exactly one stage against its input, because without them the ring sits at mid-rail and never starts. It runs for 10 predicted periods on one thread, with the transient deck's options and a 2 ps largest step.
+OpenSTA 3.1's report_power weights the internal_power groups of an output that share a related pin equally, whatever their when, so an xnor2_1 ring through A with B low reads 0.0680 mA against 0.0593 mA in ngspice with the whole library. ring_cells.lib therefore holds, of the ring pin's groups, only those whose when holds in the ring's state: the output pins' groups related to the pin and the pin's own hidden-power groups. Every other group, timing and leakage among them, is as in the library. A when that names the ring pin itself, or a cut that leaves an output no group of the pin, stops ``ro`` with one line.
 
-``unripple check ring NAME`` runs ring.sp in ngspice in build/runs and writes spice.json beside ring.json. A rising edge of stage 0 counts when it swings from below 10 percent of the supply to above 90 percent, and the period is the mean over 5 cycles after the first 2 such edges. The supply current is the mean of I(VPWR) and I(VPB) over the same cycles. A ring that gives fewer than 8 such edges fails with one line that names the count, never with a period of zero. The predictions of OpenSTA and Icarus and their gates against this period belong to the ring check, which is not built yet (plan:check_ring).
+A structural ring has no start, because every Verilog net starts at x. The testbench forces stage 0's output low for one predicted period, which is longer than the whole ring's delay, releases it, runs for 10 predicted periods and prints every edge of every net (``edge NET VALUE TIME``). Its timescale and the cell model's are 1 ns with a 1 fs precision, so that Icarus keeps the SDF's six decimals of a nanosecond. The transistor ring solves its operating point with alternating initial conditions (n\ *k* at 0 for even *k* and at the supply for odd *k*), which leave exactly one stage against its input, because without them the ring sits at mid-rail and never starts. It runs for 10 predicted periods on one thread, with the transient deck's options and a 2 ps largest step, and saves every stage's output and both supplies.
 
-``unripple report rings --ring FOLDER ... -o FILE`` writes a table of the rings from their ring.json, and of their transistor rings where spice.json is there. ``make rings`` writes reports/tt_025C_1v80/rings.md, the rings of tests/cases/rings.txt on the committed library with every transistor ring run in ngspice.
+Ring check
+~~~~~~~~~~
+
+``unripple check NAME`` reads build/ro/NAME/ (``--build`` names another build folder) and predicts the ring's period and average supply current three ways, each against the transistor ring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - prediction
+     - period
+     - average supply current
+   * - OpenSTA with the SDF
+     - chain.v with ring.spef and ring.sdf, stage 0's Liberty pin capacitance as the rise and fall load of port out and the slew pair as its input transitions, the rise path plus the fall path from in to out (tcl/ring_sta.tcl)
+     - report_power on ring_cells.lib with that period as the clock, every input at activity 0, port in at 2 transitions a period and each side input at the duty of its level
+   * - OpenSTA's own delay calculation
+     - the same paths without ring.sdf, so that OpenSTA's own table lookup and slew propagation are judged
+     - as above, at its own period
+   * - Icarus with -gspecify
+     - the mean time between rising edges of stage 0 over 5 cycles after 2 rising edges, with ring.sdf annotated
+     - the rises and falls of every net in those cycles times the energies of ring_cells.lib at the slew pair and the net's load, plus C V\ :sup:`2` of the net's rise load on each rise, over VDD and the time, plus the leakage of each stage averaged over the two states of its ring pin
+   * - ngspice
+     - the mean period over 5 cycles after 2 full-swing rising edges of stage 0
+     - the mean of I(VPWR) plus I(VPB) over the same cycles
+
+OpenSTA cannot time the closed ring, because a ring has no start point and its levelizer cuts the loop where it likes, so the chain opened at stage 0's input is timed. OpenSTA takes a pin tied to a rail as an input of duty 0.5, and its activity propagation then halves the activity at every stage of a nand2_1 ring (a current 91.8 percent low), so the script sets each side input's duty to its level. A rising or falling edge in the transistor ring counts when it swings from beyond 10 percent of the supply on one side to beyond 90 percent on the other. A ring that gives fewer than 8 rising edges of stage 0, in Icarus or in ngspice, fails with one line that names the count, never with a period of zero.
+
+Each prediction's error against ngspice must lie within 10 percent, the specification's bound for whole timed paths, for the period and for the current. check prints a table of the four periods and currents with the errors, a histogram of the error of each stage's SDF rise and fall delay against the delay between the 50 percent crossings of the stage's input and output in ngspice, and the figures ``PREDICTION_period_error_pct``, ``PREDICTION_current_error_pct``, ``period_error_pct`` and ``current_error_pct`` (the largest magnitudes) as a signoff bench reads them. It writes check.json beside ring.json once every run has ended, and exits 1 when a figure misses the bound (0 with ``--report-only``). ``--header`` and ``--netlist-file`` run the transistor ring on another model header and netlist, as a signoff bench does, in place of ring.sp's, and ``--workdir`` names the run folder (build/runs/check.NAME.PID by default, removed after the check).
+
+A NAME without a folder, a folder without one of its views, a ring.json that does not read, a transistor ring that never starts, and an OpenSTA, iverilog or vvp run that fails, warns or errs stop check with one line and leave an earlier check.json as it was. vvp exits 0 after dropping an SDF that it cannot parse, so any ``SDF ERROR`` or ``SDF WARNING`` in its output fails the check.
+
+signoff/unripple.toml holds one command bench a ring of tests/cases/rings.txt (scripts/ring_bench.sh), which builds the ring in the bench's own folder on build/lib/unripple_tt.lib and checks it with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and two spec rows a ring, the period and the current, each at most 10 percent at tt_025C_1v80.
+
+``unripple report rings --ring FOLDER ... -o FILE`` writes a table of the rings from their ring.json, and of their predictions and errors where check.json is there, with the stage delay histogram of the first checked ring (``--histogram NAME`` for another). ``make rings`` writes reports/tt_025C_1v80/rings.md, the rings of tests/cases/rings.txt on the committed library, each checked.
 
 Bad input stops ``ro`` with one line before anything is written, and an earlier folder of the same name is replaced only once the new one is written whole: an even stage count or fewer than 3 stages, a cell that inverts through no pin (buf_1), a pin that is not an input of the cell or does not invert, a state that does not make the pin invert, names a pin twice, leaves a side input out or names the ring pin, a cell that the Liberty lacks, an unknown ``--emit`` kind, a negative wire capacitance, and a NAME that is empty, starts with a dot or holds anything but letters, digits, dots, dashes and underscores, so that it stays inside build/ro.
 
-CI builds the 13-stage rings of tests/cases/rings.txt on the library it has just written: every inverting cell of the release, a2bb2o_1 a second time in its slowest state (A2_N=0, B1=0, B2=1) and nand2_1 with 0.005 pF of wire. scripts/read_rings.sh has OpenSTA read each chain with its SPEF and SDF and fails on any warning or error, on a net that the SPEF leaves unannotated and on an arc from the ring pin that ``report_annotated_delay -report_unannotated`` lists. Icarus compiles each ring with its cell model and testbench under ``-gspecify``, and any warning or error from vvp, ``SDF ERROR`` and ``SDF WARNING`` among them, fails, as do fewer than 8 rising edges. The mux2i_1 transistor ring runs in ngspice.
+CI builds the 13-stage rings of tests/cases/rings.txt on the library it has just written: every inverting cell of the release, a2bb2o_1 a second time in its slowest state (A2_N=0, B1=0, B2=1) and nand2_1 with 0.005 pF of wire. scripts/read_rings.sh has OpenSTA read each chain with its SPEF and SDF and fails on any warning or error, on a net that the SPEF leaves unannotated and on an arc from the ring pin that ``report_annotated_delay -report_unannotated`` lists. Icarus compiles each ring with its cell model and testbench under ``-gspecify``, and any warning or error from vvp, ``SDF ERROR`` and ``SDF WARNING`` among them, fails, as do fewer than 8 rising edges. ``unripple check ro13_mux2i`` runs there as well, and signoff's eight ring benches check every ring.
 
 Mapping
 -------

@@ -39,7 +39,7 @@ if ! iverilog -gspecify -o "$folder/ring.vvp" "$folder/ring_tb.v" "$folder/ring.
 elif grep -Eq 'SDF ERROR|SDF WARNING|[Ww]arning|[Ee]rror' "$folder/icarus.log"; then
   echo "check_ring_views: Icarus reported on $name:"; grep -E 'SDF|[Ww]arning|[Ee]rror' "$folder/icarus.log"; status=1
 else
-  rises=$(grep -c '^rise ' "$folder/icarus.log")
+  rises=$(grep -c '^edge n0 1 ' "$folder/icarus.log")
   if [ "$rises" -lt 8 ]; then
     echo "check_ring_views: the Icarus ring $name gave $rises rising edges of stage 0, fewer than 8"; status=1
   fi

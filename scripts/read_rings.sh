@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Builds every ring of a list with unripple ro on one library, checks each ring's views with
-# check_ring_views.sh, runs the transistor rings that the list marks (all of them with
-# --all-spice) and writes the rings report.
+# check_ring_views.sh, runs unripple check (OpenSTA, Icarus and the transistor ring) on the rings
+# that the list marks (all of them with --all-spice) and writes the rings report.
 set -u
 usage="usage: read_rings.sh LIB LIST REPORT [--all-spice]"
 [ $# -ge 3 ] && [ $# -le 4 ] || { echo "$usage"; exit 2; }
@@ -25,7 +25,7 @@ while read -r name cell spice options <&3; do
   folders+=(--ring "build/ro/$name")
   scripts/check_ring_views.sh "build/ro/$name" "$lib" || status=1
   if [ "$spice" = yes ] || [ -n "$all_spice" ]; then
-    $unripple check ring "$name" < /dev/null || { echo "read_rings: the transistor ring $name failed"; status=1; }
+    $unripple check "$name" < /dev/null || { echo "read_rings: the ring check of $name failed"; status=1; }
   fi
 done 3< "$list"
 

@@ -3,7 +3,7 @@
 # extracted netlists and merged with the committed files of the other cells, every Liberty and
 # macro library read by OpenSTA and Yosys, the small design mapped with the plain library, the
 # rings of every inverting cell, a plot of each sample cell, the kit median of each extracted
-# cell, and the whole sign-off of both configurations (with their energy and scaling benches)
+# cell, and the whole sign-off of both configurations (with their energy, scaling and ring benches)
 # and the pending list.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -40,7 +40,8 @@ build/unripple lib --cells tests/cases/ci_cells.txt --release lib/cells.txt --co
 scripts/read_views.sh build/lib/unripple_tt.lib build/lib/$corner/*.lib build/lib/unripple_tt_macro.lib
 scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt.lib build/reports/$corner/mapping.md
 # a 13-stage ring of every inverting cell on that library: OpenSTA reads each chain with its SPEF
-# and SDF, Icarus runs each ring with its SDF, and the mux2i_1 transistor ring runs in ngspice
+# and SDF, Icarus runs each ring with its SDF, and unripple check runs on the mux2i_1 ring; the
+# ring benches of signoff/unripple.toml check every ring
 scripts/read_rings.sh build/lib/unripple_tt.lib tests/cases/rings.txt build/reports/$corner/rings_ci.md
 
 for cell in $(grep -v '^#' tests/cases/ci_cells.txt); do

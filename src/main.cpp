@@ -1,11 +1,11 @@
 #include "char/characterise.h"
-#include "char/energy_check.h"
-#include "char/scaling_check.h"
+#include "checks/energy_check.h"
+#include "checks/ring_check.h"
+#include "checks/scaling_check.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "ring/ring.h"
 #include "ring/rings_report.h"
-#include "ring/spice_ring.h"
 #include "spice/process.h"
 #include "views/change_report.h"
 #include "views/library.h"
@@ -106,7 +106,7 @@ int main(int argc, char** argv)
 
     EnergyCheckOptions energy;
     auto* check_command = app.add_subcommand("check", "the project's own checks against direct ngspice runs");
-    check_command->require_subcommand(1);
+    check_command->require_subcommand(0, 1);
     auto* energy_command = check_command->add_subcommand("energy", "switching and hidden energy at unseen points");
     energy_command->add_option("--cell", energy.cell, "cell")->required();
     energy_command->add_option("--lib", energy.liberty, "Liberty to judge")->required();
@@ -200,16 +200,21 @@ int main(int argc, char** argv)
     ro_command->add_option("--emit", ring.emit, "views beside ring.v, chain.v, ring.spef and ring.json: sdf, specify, spice");
     ro_command->add_option("--build", ring.build, "build folder");
 
-    std::string ring_name, ring_build = "build";
-    auto* ring_command =
-        check_command->add_subcommand("ring", "the transistor ring of BUILD/ro/NAME in ngspice: period and supply current");
-    ring_command->add_option("name", ring_name, "ring folder name under BUILD/ro")->required();
-    ring_command->add_option("--build", ring_build, "build folder");
+    RingCheckOptions ring_check;
+    check_command->add_option("name", ring_check.name,
+                              "ring under BUILD/ro: OpenSTA, Icarus and ngspice on its period and supply current");
+    check_command->add_option("--build", ring_check.build, "build folder of the ring");
+    check_command->add_option("--header", ring_check.header, "model header in place of ring.sp's models");
+    check_command->add_option("--netlist-file", ring_check.netlist, "netlist in place of ring.sp's subckt");
+    check_command->add_option("--workdir", ring_check.workdir, "run folder, kept after the check");
+    check_command->add_flag("--report-only", ring_check.report_only, "exit 0 whatever the figures, for a signoff bench");
 
     RingsReportOptions rings_report;
-    auto* rings_command = report_command->add_subcommand("rings", "pin, state, load, slews and SDF delays of rings");
+    auto* rings_command = report_command->add_subcommand("rings", "pin, state, load, slews, SDF delays and the predictions of rings");
     rings_command->add_option("--ring", rings_report.rings, "ring folder, such as build/ro/ro13_mux2i")->required();
     rings_command->add_option("--commit", rings_report.commit, "commit to name, the source folder's HEAD by default");
+    rings_command->add_option("--histogram", rings_report.histogram,
+                              "ring whose stage delay histogram is drawn, the first checked one by default");
     rings_command->add_option("-o,--output", rings_report.output, "markdown report")->required();
 
     try {
@@ -227,7 +232,7 @@ int main(int argc, char** argv)
                 energy.report.empty() && scaling.report.empty()
             ? ""
             : source_commit();
-    if (*char_command || *energy_command || *scaling_command || *ring_command)
+    if (*char_command || *energy_command || *scaling_command || *check_command)
         catch_stop_signals();
     try {
         if (*char_command) {
@@ -285,15 +290,10 @@ int main(int argc, char** argv)
             std::cout << "ro: " << folder << std::endl;
             return 0;
         }
-        if (*ring_command) {
-            check_ring_name(ring_name);
-            std::string folder = ring_build + "/ro/" + ring_name;
-            RingCheck check = run_ring_check(folder, ring_build);
-            std::cout << "check ring: " << ring_name << ": ngspice period " << format_number(check.spice.period / 1e-9)
-                      << " ns over " << measured_cycles << " cycles, supply current "
-                      << format_number(check.spice.current / 1e-3) << " mA; SDF period "
-                      << format_number(check.predicted_period / 1e-9) << " ns" << std::endl;
-            return 0;
+        if (*check_command && check_command->get_subcommands().empty()) {
+            if (ring_check.name.empty())
+                throw Error("check needs a ring name or one of its checks: energy, scaling");
+            return run_ring_check(ring_check);
         }
         if (*rings_command) {
             rings_report.command = command;

@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608;
-    unripple_inputs_hash : "5f6d7d5725d67113a8c30791b259316cb7dea244186d626968ebbc6d2b39ccc2";
+    unripple_inputs_hash : "22037d0f0e905e1dda042811b4faf0893c8cdf6407296cfd20c8a8de32639a5a";
     cell_leakage_power : 0.0118104782;
     leakage_power () {
       value : 0.00179908331;

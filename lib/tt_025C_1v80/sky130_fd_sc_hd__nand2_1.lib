@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    unripple_inputs_hash : "8a7e3ce80fd8c6f0f08dc07c8f405896a72675935883691b46a8f46287a54a09";
+    unripple_inputs_hash : "71d26efedd5266cb5392beafaa486bb64e629060f6c6f2cc644f9c892b185742";
     cell_leakage_power : 0.00148981336;
     leakage_power () {
       value : 6.198006e-05;

@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608;
-    unripple_inputs_hash : "4c6d1aa6569d86128900f121607e090d82afd1efd9261bdc3df40dd7b38a0ba4";
+    unripple_inputs_hash : "b2e58bf3fa3111c68578f548f1f127425b86539f19762636d4714514d113e02f";
     cell_leakage_power : 0.0116690915;
     leakage_power () {
       value : 0.00165814386;

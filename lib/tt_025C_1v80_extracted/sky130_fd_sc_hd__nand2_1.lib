@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    unripple_inputs_hash : "0249319360a21eef176a6af6580a655a6bc5f2ca7be554237361afb2ce4a7b15";
+    unripple_inputs_hash : "e3001c639567d40a398b109008c34f304fcd2cf55106ee0c46e2e8b05dec3c51";
     cell_leakage_power : 0.00145365715;
     leakage_power () {
       value : 2.09942e-05;

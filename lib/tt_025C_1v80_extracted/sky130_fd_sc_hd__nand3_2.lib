@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__nand3_2") {
     area : 10.0096;
-    unripple_inputs_hash : "be18ccbb726b5cb65a83c7dd251626442a26447081eaa67d6561465012729a74";
+    unripple_inputs_hash : "04c36eccb788f08a8b3e250dc53a7dcdeadb62f575da8c1008a9d0e261d5a360";
     cell_leakage_power : 0.00218788774;
     leakage_power () {
       value : 2.64615999e-05;

@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__xnor2_1") {
     area : 8.7584;
-    unripple_inputs_hash : "a059911ac3387fc580728a943c3033e132f66ce87f18af93a773332ca218b6e4";
+    unripple_inputs_hash : "56fcf6647957d52fc7c67397d22049e855be4cbf1f2ccd507f81075a6f349a31";
     cell_leakage_power : 0.00365092195;
     leakage_power () {
       value : 0.00033982358;

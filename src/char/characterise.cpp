@@ -2,6 +2,7 @@
 #include "char/compact.h"
 #include "char/ibulk.h"
 #include "char/logic.h"
+#include "char/nldm.h"
 #include "char/scaling.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -11,7 +12,6 @@
 #include "spice/extract.h"
 #include "spice/pool.h"
 #include "spice/process.h"
-#include "views/nldm.h"
 
 #include "fit_hash.h"
 #include "measure_hash.h"

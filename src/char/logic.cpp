@@ -361,6 +361,12 @@ std::string state_condition(const std::vector<std::string>& inputs, const std::m
     return text.empty() ? "1" : text;
 }
 
+std::string event_name(const Event& event, const std::vector<std::string>& inputs)
+{
+    return event.pin + " " + edge_name(event.edge) +
+           (event.side.empty() ? "" : " " + state_condition(inputs, event.side)) + (event.hidden() ? " hidden" : "");
+}
+
 std::string sdf_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state)
 {
     check_state_names(inputs, state);

@@ -54,6 +54,9 @@ std::vector<Event> enumerate_events(const TruthTable& table);
 // Liberty when text of a side state, in input order: "!B&C"; "1" when there is no other input
 std::string state_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state);
 
+// "A rise !B&CIN", with " hidden" for an event that switches no output
+std::string event_name(const Event& event, const std::vector<std::string>& inputs);
+
 // the same state in SDF's condition syntax, as sdf_cond holds it: "B == 1'b0 && C == 1'b1";
 // "1'b1" when there is no other input
 std::string sdf_condition(const std::vector<std::string>& inputs, const std::map<std::string, int>& state);

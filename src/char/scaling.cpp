@@ -1,5 +1,4 @@
 #include "char/scaling.h"
-#include "char/energy_check.h"
 #include "char/ibulk.h"
 #include "char/logic.h"
 #include "common/error.h"

@@ -1,7 +1,6 @@
 #include "ring/ring.h"
 
 #include "char/boolexpr.h"
-#include "char/characterise.h"
 #include "char/simulate.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -9,7 +8,7 @@
 #include "kit/kit.h"
 #include "kit/liberty_parse.h"
 #include "views/charge_file.h"
-#include "views/library.h"
+#include "views/liberty_writer.h"
 #include "views/netlist_report.h"
 #include "views/verilog_writer.h"
 
@@ -159,6 +158,109 @@ std::string folder_of_library(const LibGroup& library, const std::string& cell, 
     return name.substr(prefix.size());
 }
 
+bool holds(const std::string& when, const std::map<std::string, int>& side, const std::string& pin,
+           const std::string& where)
+{
+    std::string text = trim(when);
+    if (text.size() >= 2 && text.front() == '"' && text.back() == '"')
+        text = text.substr(1, text.size() - 2);
+    std::map<std::string, int> values = side;
+    try {
+        values[pin] = 0;
+        bool low = eval_bool(text, values);
+        values[pin] = 1;
+        if (eval_bool(text, values) != low)
+            throw Error(where + ": when \"" + text + "\" names the ring pin " + pin);
+        return low;
+    } catch (const Error&) {
+        throw;
+    } catch (const std::exception& failure) {
+        throw Error(where + ": when \"" + text + "\" does not read: " + failure.what());
+    }
+}
+
+std::string quoted_value(const std::string& line)
+{
+    size_t open = line.find('"'), close = line.rfind('"');
+    if (open == std::string::npos || close == open)
+        return "";
+    return line.substr(open + 1, close - open - 1);
+}
+
+}
+
+std::string ring_cell_library(const std::string& library_text, const std::string& origin, const std::string& cell,
+                              const std::string& pin, const std::map<std::string, int>& side)
+{
+    LibraryParts parts = split_library(library_text, origin);
+    auto found = parts.cells.find(cell);
+    if (found == parts.cells.end())
+        throw Error(cell + " is not a cell of " + origin);
+
+    // the cell's groups, line by line: an internal_power group is held back until its end
+    std::vector<std::string> lines = split_lines(found->second);
+    std::string body, current_pin, group;
+    std::string group_indent;
+    int kept = 0, cut = 0;
+    std::string related, when;
+    for (size_t i = 0; i < lines.size(); ++i) {
+        const std::string& line = lines[i];
+        std::string text = trim(line);
+        if (!group_indent.empty()) {
+            group += line + "\n";
+            if (text.rfind("related_pin", 0) == 0)
+                related = quoted_value(text);
+            else if (text.rfind("when", 0) == 0)
+                when = quoted_value(text);
+            if (line == group_indent + "}") {
+                bool ours = current_pin == pin ? related.empty() || related == pin : related == pin;
+                std::string where = origin + ": " + cell + " pin " + current_pin + " internal_power" +
+                                    (related.empty() ? "" : " of " + related);
+                if (!ours || when.empty() || holds(when, side, pin, where)) {
+                    body += group;
+                    kept += ours && current_pin != pin;
+                } else
+                    ++cut;
+                group_indent.clear();
+            }
+            continue;
+        }
+        if (text.rfind("pin (", 0) == 0)
+            current_pin = quoted_value(text);
+        if (text == "internal_power () {") {
+            group_indent = line.substr(0, line.find_first_not_of(' '));
+            group = line + "\n";
+            related.clear();
+            when.clear();
+            continue;
+        }
+        body += line + "\n";
+    }
+    if (!group_indent.empty())
+        throw Error(origin + ": " + cell + " ends inside an internal_power group");
+    if (kept == 0)
+        throw Error(origin + ": " + cell + " has no internal_power group of an output related to " + pin +
+                    " that holds in the ring's state");
+
+    // the header, a note of the cut, the templates that the cell names
+    LibraryParts ring;
+    std::vector<std::string> header = split_lines(parts.header);
+    if (header.empty())
+        throw Error(origin + ": the library has no header");
+    std::string state;
+    for (const auto& [input, value] : side)
+        state += (state.empty() ? "" : ", ") + input + "=" + std::to_string(value);
+    ring.header = header.front() + "\n  /* cut by unripple ro for report_power on a ring through " + pin + " with " +
+                  (state.empty() ? "no side input" : state) + ": " + std::to_string(cut) +
+                  (cut == 1 ? " internal_power group" : " internal_power groups") + " of " + pin +
+                  " whose when does not hold left out */\n";
+    for (size_t i = 1; i < header.size(); ++i)
+        ring.header += header[i] + "\n";
+    for (const auto& [name, template_text] : parts.templates)
+        if (body.find("(" + name + ")") != std::string::npos)
+            ring.templates[name] = template_text;
+    ring.cells[cell] = body;
+    return render_library(ring);
 }
 
 std::string short_cell_name(const std::string& cell)
@@ -384,6 +486,7 @@ Ring plan_ring(const RingOptions& options)
 
     // the cell's own views
     ring.cell_verilog = verilog_model(library, *cell, options.lib);
+    ring.cell_library = ring_cell_library(read_file(options.lib), options.lib, options.cell, ring.pin, ring.side);
     Kit kit = kit_for_cell(options.cell);
     if (ring.netlist_kind == "plain")
         ring.subckt = read_subckt(kit.netlist(), options.cell);

@@ -37,6 +37,18 @@ struct OpenPath {
     double rise = 0, fall = 0;               // library units
 };
 
+// What the transistor ring needs besides the device models and the cell's subckt. ro fills it from
+// its plan and check from ring.json, so that a bench can run the same ring on its own models.
+struct RingShape {
+    std::string name, cell, pin, output, corner, netlist_kind;
+    int stages = 0;
+    std::map<std::string, int> side;
+    std::map<std::string, double> unused;        // farads on each open output
+    double wire = 0;                             // farads on each stage's output net
+    double vdd = 0;
+    double stop = 0;                             // seconds of transient
+};
+
 struct Ring {
     std::string name, cell, pin, output;
     int stages = 0;
@@ -55,9 +67,22 @@ struct Ring {
     std::string cell_verilog;                    // the cell's module with specify
     Subckt subckt;                               // for ring.sp, of the library's netlist kind
     std::string models;                          // deck lines of the corner's device models
+    std::string cell_library;                    // ring_cells.lib
 
     double period() const { return stages * (steady.delay_rise + steady.delay_fall); }
+    RingShape shape() const;
 };
+
+// The transistor ring of ring.sp on the given model lines and subckt. Every stage output is saved,
+// so that check can take each stage's delay as well as the period.
+std::string transistor_ring(const RingShape& shape, const std::string& models, const Subckt& subckt);
+
+// The cell of a library alone, with the header, the templates that it uses, and only those
+// internal_power groups of the ring pin that hold in the side state: the output pins' groups
+// related to the pin and the pin's own groups. Throws one line when a when names the pin itself
+// or does not parse, and when no output group of the pin is left.
+std::string ring_cell_library(const std::string& library_text, const std::string& origin, const std::string& cell,
+                              const std::string& pin, const std::map<std::string, int>& side);
 
 // "mux2i" from sky130_fd_sc_hd__mux2i_1
 std::string short_cell_name(const std::string& cell);

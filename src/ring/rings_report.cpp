@@ -1,14 +1,20 @@
 #include "ring/rings_report.h"
 
+#include "checks/ring_check.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "ring/ring.h"
 
 #include <nlohmann/json.hpp>
-
 
 namespace unripple {
 
 namespace {
+
+std::string signed_percent(double value)
+{
+    return (value > 0 ? "+" : "") + fixed_number(value, 2) + " %";
+}
 
 std::string side_text(const nlohmann::json& side)
 {
@@ -23,7 +29,7 @@ std::string side_text(const nlohmann::json& side)
 std::string rings_report(const RingsReportOptions& options)
 {
     std::string commit = options.commit.empty() ? source_commit() : options.commit;
-    std::string rows, spice_rows;
+    std::string rows, period_rows, current_rows, histogram, histogram_ring;
     for (const std::string& folder : options.rings) {
         std::string path = folder + "/ring.json";
         if (!file_exists(path))
@@ -44,14 +50,28 @@ std::string rings_report(const RingsReportOptions& options)
                     fixed_number(first.at("rise_ns").get<double>() * 1e3, 1) + " / " +
                     fixed_number(first.at("fall_ns").get<double>() * 1e3, 1) + " | " +
                     fixed_number(ring.at("period_ns").get<double>(), 4) + " |\n";
-            std::string spice = folder + "/spice.json";
-            if (file_exists(spice)) {
-                nlohmann::json result = nlohmann::json::parse(read_file(spice));
-                double period = result.at("period_ns").get<double>();
-                double predicted = ring.at("period_ns").get<double>();
-                spice_rows += "| " + ring.at("name").get<std::string>() + " | " + fixed_number(predicted, 4) + " | " +
-                              fixed_number(period, 4) + " | " + fixed_number(100 * (predicted - period) / period, 1) + " | " +
-                              fixed_number(result.at("supply_current_ma").get<double>(), 4) + " |\n";
+            std::string check_path = folder + "/check.json";
+            if (file_exists(check_path)) {
+                nlohmann::json check = nlohmann::json::parse(read_file(check_path));
+                std::string name = ring.at("name").get<std::string>();
+                const nlohmann::json& spice = check.at("ngspice");
+                std::string period_row = "| " + name + " | " + fixed_number(spice.at("period_ns").get<double>(), 4);
+                std::string current_row = "| " + name + " | " + fixed_number(spice.at("current_ma").get<double>(), 5);
+                for (const char* key : {"sta_sdf", "sta_own", "icarus"}) {
+                    const nlohmann::json& prediction = check.at(key);
+                    period_row += " | " + fixed_number(prediction.at("period_ns").get<double>(), 4) + " (" +
+                                  signed_percent(prediction.at("period_error_pct").get<double>()) + ")";
+                    current_row += " | " + fixed_number(prediction.at("current_ma").get<double>(), 5) + " (" +
+                                   signed_percent(prediction.at("current_error_pct").get<double>()) + ")";
+                }
+                std::string verdict = check.at("passed").get<bool>() ? "within" : "outside";
+                period_rows += period_row + " | " + verdict + " | " + check.at("commit").get<std::string>() + " |\n";
+                current_rows += current_row + " | " + verdict + " |\n";
+                if (histogram.empty() && (options.histogram.empty() || options.histogram == name)) {
+                    histogram_ring = name;
+                    for (const nlohmann::json& line : check.at("stage_error_histogram"))
+                        histogram += line.get<std::string>() + "\n";
+                }
             }
         } catch (const Error&) {
             throw;
@@ -70,10 +90,29 @@ std::string rings_report(const RingsReportOptions& options)
     text += "| ring | cell | arc | side state | timing group | stages | Liberty pin | ring charge, rise / fall | ring load "
             "| wire | slew, rise / fall | SDF delay, rise / fall | SDF period, ns |\n"
             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n" + rows;
-    if (!spice_rows.empty())
-        text += "\nThe transistor rings in ngspice (`unripple check ring`), with the period and the mean supply "
-                "current over the measured cycles:\n\n| ring | SDF period, ns | ngspice period, ns | SDF against "
-                "ngspice, percent | ngspice supply current, mA |\n| --- | --- | --- | --- | --- |\n" + spice_rows;
+    if (!options.histogram.empty() && histogram.empty())
+        throw Error("--histogram " + options.histogram + " names no ring with a check.json among the folders");
+    if (!period_rows.empty()) {
+        text += "\n## Predictions\n\n`unripple check NAME` predicts each ring's period and average supply current "
+                "three ways and compares each with the transistor ring in ngspice. OpenSTA times chain.v, the ring "
+                "opened at stage 0's input, and the period is the rise path plus the fall path, with ring.sdf and with "
+                "OpenSTA's own delay calculation. report_power reads ring_cells.lib at that period, with the chain's "
+                "input at two transitions a period and each side input still at the duty of its level. Icarus runs the "
+                "ring with ring.sdf annotated, and its current is the toggle count of every net times the Liberty "
+                "energies of the ring's state, plus C V squared on each rise, over VDD and time, plus leakage. ngspice "
+                "gives the mean period over " + std::to_string(measured_cycles) + " cycles after " +
+                std::to_string(skipped_edges) + " rising edges of stage 0 and the mean of I(VPWR) plus I(VPB) over "
+                "them. Each error against ngspice is bounded by " + format_number(ring_bound_pct) +
+                " percent, the specification's bound for whole timed paths.\n\n";
+        text += "| ring | ngspice period, ns | OpenSTA with the SDF | OpenSTA's own delay calculation | Icarus with "
+                "-gspecify | the bound | checked at |\n| --- | --- | --- | --- | --- | --- | --- |\n" + period_rows;
+        text += "\n| ring | ngspice current, mA | OpenSTA with the SDF | OpenSTA's own delay calculation | Icarus with "
+                "-gspecify | the bound |\n| --- | --- | --- | --- | --- | --- |\n" + current_rows;
+        text += "\nEach prediction is given with its error against ngspice in percent.\n";
+        text += "\n## Stage delays of " + histogram_ring + "\n\nThe error of each stage's SDF delay against the "
+                "delay between 50 percent crossings of the stage's input and output in the transistor ring, over the "
+                "measured cycles, one count a stage and edge:\n\n```\n" + histogram + "```\n";
+    }
     return text;
 }
 

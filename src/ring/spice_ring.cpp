@@ -6,18 +6,12 @@
 #include "ring/ring.h"
 #include "spice/ngspice.h"
 
-#include <nlohmann/json.hpp>
-
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
-#include <unistd.h>
-
-namespace fs = std::filesystem;
 
 namespace unripple {
 
-std::vector<double> full_swing_rises(const std::vector<double>& time, const std::vector<double>& value, double vdd)
+Crossings full_swing_crossings(const std::vector<double>& time, const std::vector<double>& value, double vdd)
 {
     if (time.size() != value.size() || time.size() < 2)
         throw Error("a waveform needs two or more samples and a value for each time");
@@ -38,86 +32,103 @@ std::vector<double> full_swing_rises(const std::vector<double>& time, const std:
         }
     }
 
-    std::vector<double> rises;
+    Crossings out;
     for (size_t c = 0; c < crossings.size(); ++c) {
-        if (!crossings[c].rising)
-            continue;
         size_t from = c > 0 ? crossings[c - 1].index : 0;
         size_t to = c + 1 < crossings.size() ? crossings[c + 1].index : time.size();
-        double least = *std::min_element(value.begin() + long(from), value.begin() + long(crossings[c].index));
-        double most = *std::max_element(value.begin() + long(crossings[c].index), value.begin() + long(to));
-        if (least < low && most > high)
-            rises.push_back(crossings[c].at);
+        auto before = std::minmax_element(value.begin() + long(from), value.begin() + long(crossings[c].index));
+        auto after = std::minmax_element(value.begin() + long(crossings[c].index), value.begin() + long(to));
+        if (crossings[c].rising && *before.first < low && *after.second > high)
+            out.rises.push_back(crossings[c].at);
+        if (!crossings[c].rising && *before.second > high && *after.first < low)
+            out.falls.push_back(crossings[c].at);
     }
-    return rises;
+    return out;
 }
 
-SpiceRing measure_spice_ring(const Waveforms& waves, double vdd)
+PeriodWindow period_window(const std::vector<double>& rises, const std::string& what)
+{
+    size_t needed = size_t(skipped_edges + measured_cycles + 1);
+    if (rises.size() < needed)
+        throw Error(what + " gave " + std::to_string(rises.size()) + " rising edges of stage 0, fewer than the " +
+                    std::to_string(needed) + " that the period needs, so the ring did not oscillate");
+    PeriodWindow window;
+    window.start = rises[skipped_edges];
+    window.end = rises[skipped_edges + measured_cycles];
+    window.period = (window.end - window.start) / measured_cycles;
+    return window;
+}
+
+namespace {
+
+// the mean time from the latest input edge before each output edge in the window
+double mean_delay(const std::vector<double>& outputs, const std::vector<double>& inputs, const PeriodWindow& window,
+                  int stage, const char* edge)
+{
+    double sum = 0;
+    int count = 0;
+    for (double at : outputs) {
+        if (at < window.start || at >= window.end)
+            continue;
+        auto after = std::lower_bound(inputs.begin(), inputs.end(), at);
+        if (after == inputs.begin())
+            continue;
+        sum += at - *(after - 1);
+        ++count;
+    }
+    if (count == 0)
+        throw Error("stage " + std::to_string(stage) + " has no " + edge + " output edge after an input edge in the measured cycles");
+    return sum / count;
+}
+
+}
+
+std::vector<StageDelay> stage_delays(const std::vector<Crossings>& nets, const PeriodWindow& window)
+{
+    std::vector<StageDelay> delays;
+    int stages = int(nets.size());
+    for (int k = 0; k < stages; ++k) {
+        const Crossings& input = nets[size_t((k + stages - 1) % stages)];
+        const Crossings& output = nets[size_t(k)];
+        delays.push_back({mean_delay(output.rises, input.falls, window, k, "rising"),
+                          mean_delay(output.falls, input.rises, window, k, "falling")});
+    }
+    return delays;
+}
+
+std::vector<std::string> ring_columns(int stages)
+{
+    std::vector<std::string> names;
+    for (int k = 0; k < stages; ++k)
+        names.push_back("v(n" + std::to_string(k) + ")");
+    names.push_back("i(vvpwr)");
+    names.push_back("i(vvpb)");
+    return names;
+}
+
+SpiceRing measure_spice_ring(const Waveforms& waves, double vdd, int stages)
 {
     SpiceRing ring;
-    ring.rises = full_swing_rises(waves.time, waves.column("v(n0)"), vdd);
-    size_t needed = size_t(skipped_edges + measured_cycles + 1);
-    if (ring.rises.size() < needed)
-        throw Error("stage 0 of the transistor ring gave " + std::to_string(ring.rises.size()) +
-                    " full-swing rising edges in " + format_number(waves.time.back() / 1e-9) + " ns, fewer than the " +
-                    std::to_string(needed) + " that the period needs, so the ring did not oscillate");
-    double start = ring.rises[skipped_edges], end = ring.rises[skipped_edges + measured_cycles];
-    ring.period = (end - start) / measured_cycles;
+    std::vector<Crossings> nets;
+    for (int k = 0; k < stages; ++k)
+        nets.push_back(full_swing_crossings(waves.time, waves.column("v(n" + std::to_string(k) + ")"), vdd));
+    ring.rises = nets.front().rises;
+    ring.window = period_window(ring.rises, "the transistor ring, in " + format_number(waves.time.back() / 1e-9) + " ns,");
+    ring.stages = stage_delays(nets, ring.window);
 
     std::vector<double> supply(waves.time.size());
     const std::vector<double>& vpwr = waves.column("i(vvpwr)");
     const std::vector<double>& vpb = waves.column("i(vvpb)");
     for (size_t i = 0; i < supply.size(); ++i)
         supply[i] = -(vpwr[i] + vpb[i]);
-    ring.current = integrate(waves.time, supply, start, end) / (end - start);
+    ring.current = integrate(waves.time, supply, ring.window.start, ring.window.end) / (ring.window.end - ring.window.start);
     return ring;
 }
 
-SpiceRing run_spice_ring(const std::string& folder, const std::string& build, double vdd)
+SpiceRing run_spice_ring(const std::string& run, double vdd, int stages)
 {
-    std::string deck = folder + "/ring.sp";
-    if (!file_exists(deck))
-        throw Error("no transistor ring " + deck + "; write it with unripple ro --emit spice");
-    std::string run = build + "/runs/ring." + fs::path(folder).filename().string() + "." + std::to_string(::getpid());
-    std::error_code error;
-    fs::remove_all(run, error);
-    fs::create_directories(run, error);
-    if (error)
-        throw Error("cannot make the run folder " + run + ": " + error.message());
-    fs::copy_file(deck, run + "/ring.sp", fs::copy_options::overwrite_existing, error);
-    if (error)
-        throw Error("cannot copy " + deck + " to " + run + ": " + error.message());
-
     run_ngspice(run, "ring.sp", SpiceOptions{});
-    SpiceRing ring = measure_spice_ring(read_wrdata(run + "/ring_spice.dat", {"v(n0)", "i(vvpwr)", "i(vvpb)"}), vdd);
-    fs::remove_all(run, error);
-    return ring;
-}
-
-RingCheck run_ring_check(const std::string& folder, const std::string& build)
-{
-    std::string json_path = folder + "/ring.json";
-    if (!file_exists(json_path))
-        throw Error("no ring " + folder + "; write it with unripple ro");
-    RingCheck check;
-    double vdd = 0;
-    try {
-        nlohmann::json ring = nlohmann::json::parse(read_file(json_path));
-        vdd = ring.at("vdd").get<double>();
-        check.predicted_period = ring.at("period_ns").get<double>() * 1e-9;
-    } catch (const std::exception& error) {
-        throw Error(json_path + " does not read as ro wrote it: " + error.what());
-    }
-    check.spice = run_spice_ring(folder, build, vdd);
-    nlohmann::json result = {{"period_ns", check.spice.period / 1e-9},
-                             {"supply_current_ma", check.spice.current / 1e-3},
-                             {"measured_cycles", measured_cycles},
-                             {"skipped_edges", skipped_edges},
-                             {"rises_ns", nlohmann::json::array()}};
-    for (double rise : check.spice.rises)
-        result["rises_ns"].push_back(rise / 1e-9);
-    write_atomic(folder + "/spice.json", result.dump(2) + "\n");
-    return check;
+    return measure_spice_ring(read_wrdata(run + "/ring_spice.dat", ring_columns(stages)), vdd, stages);
 }
 
 }

@@ -7,30 +7,49 @@
 
 namespace unripple {
 
-// The 50 percent crossings, in time order, of each rising edge of value that swings from below 10
-// percent of vdd (since the last falling 50 percent crossing) to above 90 percent (before the next).
-std::vector<double> full_swing_rises(const std::vector<double>& time, const std::vector<double>& value, double vdd);
+// the 50 percent crossings of a net's edges, rising and falling kept apart, each in time order
+struct Crossings {
+    std::vector<double> rises, falls;
+};
+
+// The crossings of each edge of value that swings from beyond 10 percent of vdd on one side (since
+// the crossing before) to beyond 90 percent on the other (before the next crossing).
+Crossings full_swing_crossings(const std::vector<double>& time, const std::vector<double>& value, double vdd);
+
+// the measured cycles of a ring: from stage 0's rising edge after skipped_edges of them, over
+// measured_cycles cycles
+struct PeriodWindow {
+    double start = 0, end = 0, period = 0;
+};
+
+// Throws one line naming what gave them when the rising edges are fewer than skipped_edges +
+// measured_cycles + 1, so that a ring that never starts is an error and never a period.
+PeriodWindow period_window(const std::vector<double>& rises, const std::string& what);
+
+// a stage's delay to its output's rising and falling edge, seconds
+struct StageDelay {
+    double rise = 0, fall = 0;
+};
+
+// Each stage's mean delay over the window, from its input's crossing to the next opposite crossing
+// of its output, for the output edges that fall in the window. nets[k] is stage k's output, and
+// stage k's input is nets[k - 1], stage 0's the last. Throws when a stage has no edge of either kind.
+std::vector<StageDelay> stage_delays(const std::vector<Crossings>& nets, const PeriodWindow& window);
 
 struct SpiceRing {
     std::vector<double> rises;       // stage 0's full-swing rising edges, seconds
-    double period = 0;               // seconds, mean over the measured cycles
-    double current = 0;              // amperes, mean of I(VPWR) plus I(VPB) out of the supply over them
+    PeriodWindow window;
+    double current = 0;              // amperes, mean of I(VPWR) plus I(VPB) out of the supply over the window
+    std::vector<StageDelay> stages;
 };
 
-// From ring.sp's wrdata columns v(n0), i(vvpwr) and i(vvpb). Throws one line naming the edges seen
-// when stage 0 gives fewer full-swing rising edges than skipped_edges + measured_cycles + 1.
-SpiceRing measure_spice_ring(const Waveforms& waves, double vdd);
+// the wrdata column names of a ring of that many stages: every stage output, then the supplies
+std::vector<std::string> ring_columns(int stages);
 
-// Runs folder/ring.sp in a run folder of its own under build/runs, one thread, and measures it;
-// the run folder is removed unless the run failed.
-SpiceRing run_spice_ring(const std::string& folder, const std::string& build, double vdd);
+// from ring.sp's wrdata columns
+SpiceRing measure_spice_ring(const Waveforms& waves, double vdd, int stages);
 
-struct RingCheck {
-    SpiceRing spice;
-    double predicted_period = 0;     // seconds, from the SDF's stage delays in ring.json
-};
-
-// the transistor ring of a folder that ro wrote, with spice.json written beside ring.json
-RingCheck run_ring_check(const std::string& folder, const std::string& build);
+// Runs ring.sp of the run folder in ngspice, one thread, and measures it.
+SpiceRing run_spice_ring(const std::string& run, double vdd, int stages);
 
 }

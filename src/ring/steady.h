@@ -1,6 +1,6 @@
 #pragma once
 
-#include "views/nldm.h"
+#include "char/nldm.h"
 
 #include <string>
 

@@ -1,7 +1,7 @@
 #pragma once
 
 #include "char/logic.h"
-#include "views/nldm.h"
+#include "char/nldm.h"
 
 #include <nlohmann/json.hpp>
 

@@ -1,6 +1,5 @@
 #include "views/macro_writer.h"
 #include "char/characterise.h"
-#include "char/energy_check.h"
 #include "char/logic.h"
 #include "char/waveform.h"
 #include "common/error.h"

@@ -2,13 +2,13 @@
 
 #include "char/boolexpr.h"
 #include "char/characterise.h"
-#include "char/energy_check.h"
+#include "char/nldm.h"
+#include "checks/energy_check.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "kit/kit.h"
 #include "kit/liberty_header.h"
 #include "views/liberty_input.h"
-#include "views/nldm.h"
 
 #include <nlohmann/json.hpp>
 

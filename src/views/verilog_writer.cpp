@@ -1,11 +1,11 @@
 #include "views/verilog_writer.h"
 
 #include "char/boolexpr.h"
+#include "char/nldm.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "kit/liberty_header.h"
 #include "views/netlist_report.h"
-#include "views/nldm.h"
 
 #include <algorithm>
 #include <cmath>

@@ -98,6 +98,17 @@ expect fail "read_rings: a missing list" scripts/read_rings.sh lib/unripple_tt.l
 expect fail "read_rings: a missing library" scripts/read_rings.sh "$work/absent.lib" "$work/rings.txt" "$work/rings.md"
 expect fail "read_rings: an unknown option" scripts/read_rings.sh lib/unripple_tt.lib "$work/rings.txt" "$work/rings.md" --all
 
+# the ring bench of signoff: its variables, its ring, the library and signoff's netlist must be there
+expect fail "ring_bench: no signoff variables" env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
+  scripts/ring_bench.sh ro13_inv lib/unripple_tt.lib
+printf '* no model\n' > "$work/header.spice"
+printf '* no cell\n' > "$work/cells.spice"
+bench() { env SIGNOFF_DIR="$work/bench" SIGNOFF_HEADER="$work/header.spice" SIGNOFF_NETLIST="$work/cells.spice" "$@"; }
+expect fail "ring_bench: a ring not in the list" bench scripts/ring_bench.sh nosuch_ring lib/unripple_tt.lib
+expect fail "ring_bench: a missing library" bench scripts/ring_bench.sh ro13_inv "$work/absent.lib"
+expect fail "ring_bench: a netlist without the cell" bench scripts/ring_bench.sh ro13_inv lib/unripple_tt.lib
+expect fail "ring_bench: one argument" bench scripts/ring_bench.sh ro13_inv
+
 # Yosys mapping on the committed library
 library=lib/unripple_tt.lib
 expect pass "map_design: the small design" scripts/map_design.py tests/cases/small_design.v $library "$work/map.md"

@@ -36,7 +36,7 @@ const std::vector<std::string> fit_sources = {"src/char/ibulk.cpp",   "src/char/
 // the sources of the refinement and the interpolation it judges against, which enter a database's
 // inputs hash only
 const std::vector<std::string> refine_sources = {"src/char/characterise.cpp", "src/char/characterise.h",
-                                                 "src/views/nldm.cpp", "src/views/nldm.h"};
+                                                 "src/char/nldm.cpp", "src/char/nldm.h"};
 
 std::string measure_hash_of(const std::vector<std::pair<std::string, std::string>>& files)
 {

@@ -1,5 +1,5 @@
 #include "char/boolexpr.h"
-#include "char/energy_check.h"
+#include "checks/energy_check.h"
 #include "common/error.h"
 #include "common/files.h"
 

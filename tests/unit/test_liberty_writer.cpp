@@ -1,6 +1,6 @@
 #include "header_test_support.h"
-#include "char/energy_check.h"
 #include "char/logic.h"
+#include "checks/energy_check.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "kit/liberty_parse.h"

@@ -1,9 +1,9 @@
 #include "sim_test_support.h"
 
 #include "char/characterise.h"
-#include "char/energy_check.h"
 #include "char/scaling.h"
-#include "char/scaling_check.h"
+#include "checks/energy_check.h"
+#include "checks/scaling_check.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "kit/liberty_parse.h"

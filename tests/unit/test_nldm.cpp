@@ -1,5 +1,5 @@
+#include "char/nldm.h"
 #include "common/error.h"
-#include "views/nldm.h"
 
 #include <gtest/gtest.h>
 

@@ -173,15 +173,19 @@ TEST(RingInput, ThreeStagesAreTaken)
 TEST(RingEdges, FullSwingRisesOfASquareWave)
 {
     Waveforms waves = square_wave(1e-9, 10e-9, 1.8, 0);
-    std::vector<double> rises = full_swing_rises(waves.time, waves.column("v(n0)"), 1.8);
+    std::vector<double> rises = full_swing_crossings(waves.time, waves.column("v(n0)"), 1.8).rises;
     // the level steps between the samples at 0.49 and 0.5 of each period
     ASSERT_EQ(rises.size(), 10u);
     for (size_t k = 0; k < rises.size(); ++k)
         EXPECT_NEAR(rises[k], (double(k) + 0.495) * 1e-9, 1e-15);
 
-    SpiceRing ring = measure_spice_ring(waves, 1.8);
-    EXPECT_NEAR(ring.period, 1e-9, 1e-15);
+    // one stage drives its own input, so both of its delays are half the period
+    SpiceRing ring = measure_spice_ring(waves, 1.8, 1);
+    EXPECT_NEAR(ring.window.period, 1e-9, 1e-15);
     EXPECT_NEAR(ring.current, 1.01e-4, 1e-9);
+    ASSERT_EQ(ring.stages.size(), 1u);
+    EXPECT_NEAR(ring.stages[0].rise, 0.5e-9, 1e-15);
+    EXPECT_NEAR(ring.stages[0].fall, 0.5e-9, 1e-15);
 }
 
 TEST(RingEdges, SwingsShortOfEitherRailAreNotEdges)
@@ -191,10 +195,14 @@ TEST(RingEdges, SwingsShortOfEitherRailAreNotEdges)
     std::vector<double>& value = waves.columns[0];
     for (size_t i = 0; i < value.size(); ++i)
         value[i] = 0.9 + (value[i] > 0.9 ? 0.02 : -0.02);
-    EXPECT_TRUE(full_swing_rises(waves.time, value, 1.8).empty());
+    Crossings ripple = full_swing_crossings(waves.time, value, 1.8);
+    EXPECT_TRUE(ripple.rises.empty());
+    EXPECT_TRUE(ripple.falls.empty());
     for (size_t i = 0; i < value.size(); ++i)
         value[i] = value[i] > 0.9 ? 1.7 : 0.3;    // reaches 90 percent but never 10 percent
-    EXPECT_TRUE(full_swing_rises(waves.time, value, 1.8).empty());
+    Crossings half = full_swing_crossings(waves.time, value, 1.8);
+    EXPECT_TRUE(half.rises.empty());
+    EXPECT_TRUE(half.falls.empty());
 }
 
 TEST(RingEdges, TooFewEdgesFailInOneLineAndNeverGiveAPeriodOfZero)
@@ -203,20 +211,26 @@ TEST(RingEdges, TooFewEdgesFailInOneLineAndNeverGiveAPeriodOfZero)
     for (double& value : flat.columns[0])
         value = 0.9;
     try {
-        measure_spice_ring(flat, 1.8);
+        measure_spice_ring(flat, 1.8, 1);
         FAIL() << "a flat ring gave a period";
     } catch (const Error& error) {
         std::string message = error.what();
-        EXPECT_NE(message.find("gave 0 full-swing rising edges"), std::string::npos) << message;
+        EXPECT_NE(message.find("gave 0 rising edges"), std::string::npos) << message;
+        EXPECT_NE(message.find("did not oscillate"), std::string::npos) << message;
         EXPECT_EQ(message.find('\n'), std::string::npos);
     }
 
     // one edge short of the count
     Waveforms short_run = square_wave(1e-9, 7.2e-9, 1.8, 0);
-    ASSERT_EQ(full_swing_rises(short_run.time, short_run.column("v(n0)"), 1.8).size(), 7u);
-    EXPECT_THROW(measure_spice_ring(short_run, 1.8), Error);
+    std::vector<double> rises = full_swing_crossings(short_run.time, short_run.column("v(n0)"), 1.8).rises;
+    ASSERT_EQ(rises.size(), 7u);
+    EXPECT_THROW(period_window(rises, "the short run"), Error);
+    EXPECT_THROW(measure_spice_ring(short_run, 1.8, 1), Error);
     Waveforms long_enough = square_wave(1e-9, 8.2e-9, 1.8, 0);
-    EXPECT_NO_THROW(measure_spice_ring(long_enough, 1.8));
+    EXPECT_NO_THROW(measure_spice_ring(long_enough, 1.8, 1));
+    PeriodWindow window =
+        period_window(full_swing_crossings(long_enough.time, long_enough.column("v(n0)"), 1.8).rises, "the long run");
+    EXPECT_NEAR(window.period, 1e-9, 1e-15);
 }
 
 namespace {
@@ -371,20 +385,25 @@ TEST(RingLoad, Nand3RingLoadMatchesASeparateDeck)
 TEST(RingSpice, ThreeStageInverterRingOscillates)
 {
     TempFolder folder;
-    CommandResult result = ro(folder, {"--cell", "sky130_fd_sc_hd__inv_8", "--stages", "3", "--emit", "spice"});
+    CommandResult result = ro(folder, {"--cell", "sky130_fd_sc_hd__inv_8", "--stages", "3"});
     ASSERT_EQ(result.status, 0) << result.err;
-    RingCheck check = run_ring_check(folder / "build/ro/ro3_inv", folder / "build");
-    EXPECT_GE(check.spice.rises.size(), size_t(skipped_edges + measured_cycles + 1));
-    EXPECT_GT(check.spice.period, 0.5 * check.predicted_period);
-    EXPECT_LT(check.spice.period, 2 * check.predicted_period);
-    EXPECT_GT(check.spice.current, 0);
-    EXPECT_TRUE(file_exists(folder / "build/ro/ro3_inv/spice.json"));
+    CommandResult check = run_unripple({"check", "ro3_inv", "--build", folder / "build"}, folder.path());
+    ASSERT_TRUE(check.status == 0 || check.status == 1) << check.out << check.err;
+
+    std::string ring_folder = folder / "build/ro/ro3_inv";
+    ASSERT_TRUE(file_exists(ring_folder + "/check.json"));
+    nlohmann::json spice = nlohmann::json::parse(read_file(ring_folder + "/check.json")).at("ngspice");
+    double predicted = ring_json(ring_folder).at("period_ns");
+    EXPECT_GE(spice.at("rises_ns").size(), size_t(skipped_edges + measured_cycles + 1));
+    EXPECT_GT(spice.at("period_ns").get<double>(), 0.5 * predicted);
+    EXPECT_LT(spice.at("period_ns").get<double>(), 2 * predicted);
+    EXPECT_GT(spice.at("current_ma").get<double>(), 0);
 }
 
 TEST(RingSpice, RingWithoutInitialConditionsIsReportedInOneLine)
 {
     TempFolder folder;
-    CommandResult result = ro(folder, {"--cell", "sky130_fd_sc_hd__inv_8", "--stages", "3", "--emit", "spice"});
+    CommandResult result = ro(folder, {"--cell", "sky130_fd_sc_hd__inv_8", "--stages", "3"});
     ASSERT_EQ(result.status, 0) << result.err;
     std::string deck = folder / "build/ro/ro3_inv/ring.sp";
     std::string text = read_file(deck);
@@ -393,13 +412,13 @@ TEST(RingSpice, RingWithoutInitialConditionsIsReportedInOneLine)
     text.erase(at + 1, text.find('\n', at + 1) - at);
     write_atomic(deck, text);
 
-    CommandResult check = run_unripple({"check", "ring", "ro3_inv", "--build", folder / "build"}, folder.path());
+    CommandResult check = run_unripple({"check", "ro3_inv", "--build", folder / "build"}, folder.path());
     EXPECT_EQ(check.status, 2);
     std::vector<std::string> lines = text_lines(check.err);
     ASSERT_EQ(lines.size(), 1u) << check.err;
     EXPECT_NE(lines.front().find("did not oscillate"), std::string::npos) << lines.front();
     EXPECT_EQ(check.out.find("period"), std::string::npos) << check.out;
-    EXPECT_FALSE(file_exists(folder / "build/ro/ro3_inv/spice.json"));
+    EXPECT_FALSE(file_exists(folder / "build/ro/ro3_inv/check.json"));
 }
 
 // design review row 39: xnor2_1 through A with B low at 3.8 fF on both edges settles to a pair

@@ -1,7 +1,7 @@
 #include "sim_test_support.h"
 
 #include "char/logic.h"
-#include "char/scaling_check.h"
+#include "checks/scaling_check.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "kit/kit.h"

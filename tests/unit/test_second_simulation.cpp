@@ -1,14 +1,14 @@
 #include "sim_test_support.h"
 
 #include "char/characterise.h"
-#include "char/energy_check.h"
+#include "char/nldm.h"
 #include "char/simulate.h"
+#include "checks/energy_check.h"
 #include "common/files.h"
 #include "kit/liberty_parse.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 #include "views/liberty_writer.h"
-#include "views/nldm.h"
 
 #include <gtest/gtest.h>
 

@@ -1,6 +1,7 @@
 #include "sim_test_support.h"
 
 #include "char/boolexpr.h"
+#include "char/nldm.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "kit/kit.h"
@@ -8,7 +9,6 @@
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 #include "views/netlist_report.h"
-#include "views/nldm.h"
 
 #include <gtest/gtest.h>
 

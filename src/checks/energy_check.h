@@ -76,9 +76,6 @@ ModelEnergy library_energy(const LibGroup& cell, const std::string& pin, bool pi
                            double transition, const std::map<std::string, double>& loads, double time_unit,
                            double energy_unit);
 
-// "A rise !B&CIN", with " hidden" for an event that switches no output
-std::string event_name(const Event& event, const std::vector<std::string>& inputs);
-
 // returns the exit status: 0 within the bound, 1 outside it, and throws when a run fails
 int run_energy_check(const EnergyCheckOptions& options);
 

@@ -1,4 +1,4 @@
-#include "views/nldm.h"
+#include "char/nldm.h"
 #include "common/error.h"
 #include "common/files.h"
 

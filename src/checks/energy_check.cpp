@@ -1,7 +1,8 @@
-#include "char/energy_check.h"
+#include "checks/energy_check.h"
 #include "char/boolexpr.h"
 #include "char/characterise.h"
 #include "char/logic.h"
+#include "char/nldm.h"
 #include "char/simulate.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -9,7 +10,6 @@
 #include "kit/kit.h"
 #include "kit/liberty_header.h"
 #include "views/liberty_input.h"
-#include "views/nldm.h"
 
 #include <algorithm>
 #include <cmath>
@@ -179,12 +179,6 @@ std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGr
     if (points.empty())
         throw Error(path + ": no unseen point for " + name);
     return points;
-}
-
-std::string event_name(const Event& event, const std::vector<std::string>& inputs)
-{
-    return event.pin + " " + edge_name(event.edge) +
-           (event.side.empty() ? "" : " " + state_condition(inputs, event.side)) + (event.hidden() ? " hidden" : "");
 }
 
 void check_point_loads(const std::vector<UnseenPoint>& points, const std::vector<Event>& events,

@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
-# The views of one ring folder that unripple ro wrote, against their library: OpenSTA reads the
-# chain with its SPEF and SDF and must take every net from the SPEF and annotate every cell arc
-# from the ring pin, and Icarus runs the ring with specify and its SDF and must give 8 rising
-# edges of stage 0. Any warning or error fails.
+# The views of one ring folder that unripple ro wrote, against their library: OpenSTA and Yosys
+# read ring_cells.lib, OpenSTA reads the chain with its SPEF and SDF and must take every net from
+# the SPEF and annotate every cell arc from the ring pin, and Icarus runs the ring with specify and
+# its SDF and must give 8 rising edges of stage 0. Any warning or error fails.
 set -u
 [ $# -eq 2 ] || { echo "usage: check_ring_views.sh RING_FOLDER LIB"; exit 2; }
 folder=$1 lib=$2
-for file in ring.json chain.v ring.v ring.spef ring.sdf ring_cells.v ring_tb.v; do
+for file in ring.json chain.v ring.v ring.spef ring.sdf ring_cells.lib ring_cells.v ring_tb.v; do
   [ -f "$folder/$file" ] || { echo "check_ring_views: missing $folder/$file"; exit 1; }
 done
 [ -f "$lib" ] || { echo "check_ring_views: missing library $lib"; exit 1; }
@@ -14,6 +14,10 @@ read -r name pin < <(python3 -c 'import json, sys; ring = json.load(open(sys.arg
   "$folder/ring.json" 2> /dev/null)
 [ -n "${pin:-}" ] || { echo "check_ring_views: $folder/ring.json does not read as ro wrote it"; exit 1; }
 status=0
+
+# OpenSTA and Yosys: the cell library of report_power, as every Liberty written
+scripts/read_views.sh "$folder/ring_cells.lib" > "$folder/read_views.log" 2>&1 ||
+  { echo "check_ring_views: ring_cells.lib of $name is not read cleanly:"; cat "$folder/read_views.log"; status=1; }
 
 # OpenSTA: the chain, its SPEF and its SDF
 UNRIPPLE_LIB=$lib UNRIPPLE_RING=$folder UNRIPPLE_TOP=${name}_chain \

@@ -34,6 +34,7 @@ std::string rings_report(const RingsReportOptions& options)
         std::string path = folder + "/ring.json";
         if (!file_exists(path))
             throw Error("no ring.json in " + folder + "; write the ring with unripple ro");
+        std::string reading = path, writer = "ro";
         try {
             nlohmann::json ring = nlohmann::json::parse(read_file(path));
             const nlohmann::json& loads = ring.at("loads_ff");
@@ -52,6 +53,8 @@ std::string rings_report(const RingsReportOptions& options)
                     fixed_number(ring.at("period_ns").get<double>(), 4) + " |\n";
             std::string check_path = folder + "/check.json";
             if (file_exists(check_path)) {
+                reading = check_path;
+                writer = "check";
                 nlohmann::json check = nlohmann::json::parse(read_file(check_path));
                 std::string name = ring.at("name").get<std::string>();
                 const nlohmann::json& spice = check.at("ngspice");
@@ -76,7 +79,7 @@ std::string rings_report(const RingsReportOptions& options)
         } catch (const Error&) {
             throw;
         } catch (const std::exception& error) {
-            throw Error(path + " does not read as ro wrote it: " + error.what());
+            throw Error(reading + " does not read as " + writer + " wrote it: " + error.what());
         }
     }
 

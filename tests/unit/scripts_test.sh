@@ -77,6 +77,8 @@ if build/unripple ro --cell sky130_fd_sc_hd__inv_8 --stages 3 --name r3 --build 
   expect fail "check_ring_views: an SDF with a COND" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
   faulty; sed -i '/^\*RES$/,/^\*END$/{/^\*END$/!d}' "$work/faulty/ring.spef"
   expect fail "check_ring_views: a SPEF whose nets reach no load pin" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
+  faulty; sed -i '0,/internal_power () {/s//internal_power ( {/' "$work/faulty/ring_cells.lib"
+  expect fail "check_ring_views: a garbled ring_cells.lib" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
   faulty; rm "$work/faulty/ring.sdf"
   expect fail "check_ring_views: a missing SDF" scripts/check_ring_views.sh "$work/faulty" lib/unripple_tt.lib
   faulty; printf '{"name": ' > "$work/faulty/ring.json"

@@ -1,6 +1,6 @@
 # Rings
 
-Made by `unripple report rings --ring build/ro/ro13_inv --ring build/ro/ro13_nand3 --ring build/ro/ro13_a2bb2o --ring build/ro/ro13_a2bb2o_b2 --ring build/ro/ro13_mux2i --ring build/ro/ro13_xnor2 --ring build/ro/ro13_fa --ring build/ro/ro13_nand2 -o reports/tt_025C_1v80/rings.md` at commit 4cfc18a132de.
+Made by `unripple report rings --ring build/ro/ro13_inv --ring build/ro/ro13_nand3 --ring build/ro/ro13_a2bb2o --ring build/ro/ro13_a2bb2o_b2 --ring build/ro/ro13_mux2i --ring build/ro/ro13_xnor2 --ring build/ro/ro13_fa --ring build/ro/ro13_nand2 --histogram ro13_xnor2 -o reports/tt_025C_1v80/rings.md` at commit 1a5c780bd5ac.
 
 Every stage of a ring drives the next stage's pin, and the ring load is that pin's input charge over the supply in the ring's own rising and falling events, from the charge file beside the Liberty, taken at the ring's steady slews and loads and averaged over the two edges. The Liberty pin capacitance averages every side state. The slew pair is the rise and fall slew that repeat around the ring, and the SDF delays are the state's cell_rise at the fall slew and cell_fall at the rise slew. The SDF period is the sum of every stage's rise and fall delay. Loads are in fF and times in ps unless a column says ns.
 
@@ -15,15 +15,46 @@ Every stage of a ring drives the next stage's pin, and the ring load is that pin
 | ro13_fa | sky130_fd_sc_hd__fa_1 | A to SUM | B=0, CIN=1 | !B&CIN | 13 | 3.887 | 3.920 / 3.869 | 3.894 | 0.000 | 56.0 / 46.5 | 371.9 / 279.2 | 8.4654 |
 | ro13_nand2 | sky130_fd_sc_hd__nand2_1 | A to Y | B=1 | unconditional | 13 | 1.750 | 2.057 / 2.055 | 2.056 | 5.000 | 83.3 / 61.6 | 93.2 / 77.5 | 2.2197 |
 
-The transistor rings in ngspice (`unripple check ring`), with the period and the mean supply current over the measured cycles:
+## Predictions
 
-| ring | SDF period, ns | ngspice period, ns | SDF against ngspice, percent | ngspice supply current, mA |
-| --- | --- | --- | --- | --- |
-| ro13_inv | 0.6917 | 0.6884 | 0.5 | 0.8254 |
-| ro13_nand3 | 1.1337 | 1.1725 | -3.3 | 0.1428 |
-| ro13_a2bb2o | 3.7888 | 3.7545 | 0.9 | 0.0427 |
-| ro13_a2bb2o_b2 | 4.7091 | 4.6460 | 1.4 | 0.0370 |
-| ro13_mux2i | 1.7832 | 1.7395 | 2.5 | 0.0619 |
-| ro13_xnor2 | 2.7630 | 2.7234 | 1.5 | 0.0592 |
-| ro13_fa | 8.4654 | 8.4080 | 0.7 | 0.0397 |
-| ro13_nand2 | 2.2197 | 2.3560 | -5.8 | 0.0829 |
+`unripple check NAME` predicts each ring's period and average supply current three ways and compares each with the transistor ring in ngspice. OpenSTA times chain.v, the ring opened at stage 0's input, and the period is the rise path plus the fall path, with ring.sdf and with OpenSTA's own delay calculation. report_power reads ring_cells.lib at that period, with the chain's input at two transitions a period and each side input still at the duty of its level. Icarus runs the ring with ring.sdf annotated, and its current is the toggle count of every net times the Liberty energies of the ring's state, plus C V squared on each rise, over VDD and time, plus leakage. ngspice gives the mean period over 5 cycles after 2 rising edges of stage 0 and the mean of I(VPWR) plus I(VPB) over them. Each error against ngspice is bounded by 10 percent, the specification's bound for whole timed paths.
+
+| ring | ngspice period, ns | OpenSTA with the SDF | OpenSTA's own delay calculation | Icarus with -gspecify | the bound | checked at |
+| --- | --- | --- | --- | --- | --- | --- |
+| ro13_inv | 0.6884 | 0.6917 (+0.47 %) | 0.6917 (+0.47 %) | 0.6917 (+0.47 %) | within | 1a5c780bd5ac |
+| ro13_nand3 | 1.1725 | 1.1337 (-3.31 %) | 1.1337 (-3.31 %) | 1.1337 (-3.31 %) | within | 1a5c780bd5ac |
+| ro13_a2bb2o | 3.7545 | 3.7888 (+0.91 %) | 3.8320 (+2.07 %) | 3.7888 (+0.91 %) | within | 1a5c780bd5ac |
+| ro13_a2bb2o_b2 | 4.6460 | 4.7091 (+1.36 %) | 4.7091 (+1.36 %) | 4.7091 (+1.36 %) | within | 1a5c780bd5ac |
+| ro13_mux2i | 1.7395 | 1.7832 (+2.51 %) | 1.8079 (+3.93 %) | 1.7832 (+2.51 %) | within | 1a5c780bd5ac |
+| ro13_xnor2 | 2.7234 | 2.7630 (+1.45 %) | 2.7630 (+1.45 %) | 2.7630 (+1.45 %) | within | 1a5c780bd5ac |
+| ro13_fa | 8.4080 | 8.4654 (+0.68 %) | 8.5379 (+1.55 %) | 8.4654 (+0.68 %) | within | 1a5c780bd5ac |
+| ro13_nand2 | 2.3560 | 2.2197 (-5.79 %) | 2.2197 (-5.79 %) | 2.2197 (-5.79 %) | within | 1a5c780bd5ac |
+
+| ring | ngspice current, mA | OpenSTA with the SDF | OpenSTA's own delay calculation | Icarus with -gspecify | the bound |
+| --- | --- | --- | --- | --- | --- |
+| ro13_inv | 0.82537 | 0.82606 (+0.08 %) | 0.82606 (+0.08 %) | 0.82605 (+0.08 %) | within |
+| ro13_nand3 | 0.14281 | 0.14879 (+4.19 %) | 0.14879 (+4.19 %) | 0.14782 (+3.51 %) | within |
+| ro13_a2bb2o | 0.04265 | 0.04239 (-0.61 %) | 0.04191 (-1.73 %) | 0.04237 (-0.67 %) | within |
+| ro13_a2bb2o_b2 | 0.03703 | 0.03659 (-1.18 %) | 0.03659 (-1.18 %) | 0.03653 (-1.36 %) | within |
+| ro13_mux2i | 0.06189 | 0.06032 (-2.54 %) | 0.05950 (-3.87 %) | 0.06045 (-2.33 %) | within |
+| ro13_xnor2 | 0.05916 | 0.05909 (-0.11 %) | 0.05909 (-0.11 %) | 0.05909 (-0.12 %) | within |
+| ro13_fa | 0.03967 | 0.03957 (-0.27 %) | 0.03923 (-1.12 %) | 0.03959 (-0.22 %) | within |
+| ro13_nand2 | 0.08294 | 0.08814 (+6.27 %) | 0.08814 (+6.27 %) | 0.08800 (+6.10 %) | within |
+
+Each prediction is given with its error against ngspice in percent.
+
+## Stage delays of ro13_xnor2
+
+The error of each stage's SDF delay against the delay between 50 percent crossings of the stage's input and output in the transistor ring, over the measured cycles, one count a stage and edge:
+
+```
+  -2 to -1 %    ############# 13
+  -1 to 0 %     0
+  0 to +1 %     0
+  +1 to +2 %    0
+  +2 to +3 %    0
+  +3 to +4 %    0
+  +4 to +5 %    0
+  +5 to +6 %    0
+  +6 to +7 %    ############# 13
+```

@@ -422,7 +422,7 @@ signoff/unripple.toml holds one command bench a ring of tests/cases/rings.txt (s
 
 Bad input stops ``ro`` with one line before anything is written, and an earlier folder of the same name is replaced only once the new one is written whole: an even stage count or fewer than 3 stages, a cell that inverts through no pin (buf_1), a pin that is not an input of the cell or does not invert, a state that does not make the pin invert, names a pin twice, leaves a side input out or names the ring pin, a cell that the Liberty lacks, an unknown ``--emit`` kind, a negative wire capacitance, and a NAME that is empty, starts with a dot or holds anything but letters, digits, dots, dashes and underscores, so that it stays inside build/ro.
 
-CI builds the 13-stage rings of tests/cases/rings.txt on the library it has just written: every inverting cell of the release, a2bb2o_1 a second time in its slowest state (A2_N=0, B1=0, B2=1) and nand2_1 with 0.005 pF of wire. scripts/read_rings.sh has OpenSTA read each chain with its SPEF and SDF and fails on any warning or error, on a net that the SPEF leaves unannotated and on an arc from the ring pin that ``report_annotated_delay -report_unannotated`` lists. Icarus compiles each ring with its cell model and testbench under ``-gspecify``, and any warning or error from vvp, ``SDF ERROR`` and ``SDF WARNING`` among them, fails, as do fewer than 8 rising edges. ``unripple check ro13_mux2i`` runs there as well, and signoff's eight ring benches check every ring.
+CI builds the 13-stage rings of tests/cases/rings.txt on the library it has just written: every inverting cell of the release, a2bb2o_1 a second time in its slowest state (A2_N=0, B1=0, B2=1) and nand2_1 with 0.005 pF of wire. scripts/read_rings.sh has OpenSTA read each chain with its SPEF and SDF and fails on any warning or error, on a net that the SPEF leaves unannotated and on an arc from the ring pin that ``report_annotated_delay -report_unannotated`` lists. Icarus compiles each ring with its cell model and testbench under ``-gspecify``, and any warning or error from vvp, ``SDF ERROR`` and ``SDF WARNING`` among them, fails, as do fewer than 8 rising edges. signoff's eight ring benches then run ``unripple check`` on every ring.
 
 Mapping
 -------

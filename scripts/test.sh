@@ -40,8 +40,8 @@ build/unripple lib --cells tests/cases/ci_cells.txt --release lib/cells.txt --co
 scripts/read_views.sh build/lib/unripple_tt.lib build/lib/$corner/*.lib build/lib/unripple_tt_macro.lib
 scripts/map_design.py tests/cases/small_design.v build/lib/unripple_tt.lib build/reports/$corner/mapping.md
 # a 13-stage ring of every inverting cell on that library: OpenSTA reads each chain with its SPEF
-# and SDF, Icarus runs each ring with its SDF, and unripple check runs on the mux2i_1 ring; the
-# ring benches of signoff/unripple.toml check every ring
+# and SDF and Icarus runs each ring with its SDF; the ring benches of signoff/unripple.toml run
+# unripple check on every ring
 scripts/read_rings.sh build/lib/unripple_tt.lib tests/cases/rings.txt build/reports/$corner/rings_ci.md
 
 for cell in $(grep -v '^#' tests/cases/ci_cells.txt); do

@@ -20,7 +20,6 @@
 #include <iomanip>
 #include <iostream>
 #include <sstream>
-#include <sys/wait.h>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -55,17 +54,15 @@ std::string run_tool(const std::vector<std::string>& arguments, const std::strin
     throw_if_stopped();
     std::string path = folder + "/" + log;
     std::string text = file_exists(path) ? read_file(path) : "";
-    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+    std::string how = failure_text(status);
+    if (!how.empty()) {
         std::string first;
         for (const std::string& line : split_lines(text))
             if (!trim(line).empty()) {
                 first = trim(line);
                 break;
             }
-        throw Error(what + " failed (" +
-                    (WIFEXITED(status) ? "exit " + std::to_string(WEXITSTATUS(status))
-                                       : "signal " + std::to_string(WTERMSIG(status))) +
-                    ")" + (first.empty() ? "" : ": " + first) + "; see " + path);
+        throw Error(what + " failed (" + how + ")" + (first.empty() ? "" : ": " + first) + "; see " + path);
     }
     return text;
 }
@@ -124,14 +121,16 @@ RingFile read_ring_file(const std::string& folder)
         ring.pin_fall_ff = json_number(loads, "liberty_pin_fall");
         ring.output_rise_ff = json_number(loads, "output_rise");
         ring.output_fall_ff = json_number(loads, "output_fall");
-        ring.wire_ff = json_number(loads, "wire");
-        ring.unused_ff = loads.at("unused_outputs").get<std::map<std::string, double>>();
+        ring.wire = json_number(loads, "wire") * 1e-15;
+        for (const auto& [name, load] : loads.at("unused_outputs").get<std::map<std::string, double>>())
+            ring.unused[name] = load * 1e-15;
         for (const nlohmann::json& path_json : json.at("open_output_delays"))
             ring.unused_positive[path_json.at("output").get<std::string>()] =
                 path_json.at("sense").get<std::string>() == "positive_unate";
         for (const nlohmann::json& stage : json.at("stage_delays"))
             ring.sdf_ns.push_back({json_number(stage, "rise_ns"), json_number(stage, "fall_ns")});
         ring.period_ns = json_number(json, "period_ns");
+        ring.stop = run_periods * ring.period_ns * 1e-9;
     } catch (const std::exception& error) {
         throw Error(path + " does not read as ro wrote it: " + error.what());
     }
@@ -279,7 +278,7 @@ RingEnergies ring_energies(const RingFile& ring)
     ring_edge.load = ring.output_rise_ff * 1e-15;
     for (int k = 0; k < ring.stages; ++k)
         energies.nets[ring_net(k)] = ring_edge;
-    for (const auto& [name, load_ff] : ring.unused_ff) {
+    for (const auto& [name, load] : ring.unused) {
         auto sense = ring.unused_positive.find(name);
         if (sense == ring.unused_positive.end())
             continue;
@@ -287,9 +286,9 @@ RingEnergies ring_energies(const RingFile& ring)
         NetEnergy open;
         double rise_input = sense->second ? ring.slew_rise_ns : ring.slew_fall_ns;
         double fall_input = sense->second ? ring.slew_fall_ns : ring.slew_rise_ns;
-        open.rise = energy(group, "rise_power", rise_input, load_ff);
-        open.fall = energy(group, "fall_power", fall_input, load_ff);
-        open.load = load_ff * 1e-15;
+        open.rise = energy(group, "rise_power", rise_input, load / 1e-15);
+        open.fall = energy(group, "fall_power", fall_input, load / 1e-15);
+        open.load = load;
         for (int k = 0; k < ring.stages; ++k)
             energies.nets[open_net(k, name)] = open;
     }
@@ -420,20 +419,6 @@ std::string spice_deck(const RingFile& ring, const RingCheckOptions& options)
 {
     if (options.header.empty() && options.netlist.empty())
         return read_file(ring.folder + "/ring.sp");
-    RingShape shape;
-    shape.name = ring.name;
-    shape.cell = ring.cell;
-    shape.pin = ring.pin;
-    shape.output = ring.output;
-    shape.corner = ring.corner;
-    shape.netlist_kind = ring.netlist_kind;
-    shape.stages = ring.stages;
-    shape.side = ring.side;
-    for (const auto& [name, load] : ring.unused_ff)
-        shape.unused[name] = load * 1e-15;
-    shape.wire = ring.wire_ff * 1e-15;
-    shape.vdd = ring.vdd;
-    shape.stop = run_periods * ring.period_ns * 1e-9;
     Kit kit = kit_for_cell(ring.cell);
     std::string models = options.header.empty() ? "" : header_model_lines(options.header);
     if (models.empty())
@@ -441,7 +426,7 @@ std::string spice_deck(const RingFile& ring, const RingCheckOptions& options)
     if (options.netlist.empty() && ring.netlist_kind != "plain")
         throw Error("--header on a ring of " + ring.netlist_kind + " netlists needs --netlist-file");
     Subckt subckt = read_subckt(options.netlist.empty() ? kit.netlist() : options.netlist, ring.cell);
-    return transistor_ring(shape, models, subckt);
+    return transistor_ring(ring, models, subckt);
 }
 
 nlohmann::json prediction_json(const Prediction& prediction)

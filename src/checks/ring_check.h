@@ -1,5 +1,6 @@
 #pragma once
 
+#include "ring/ring.h"
 #include "ring/spice_ring.h"
 
 #include <map>
@@ -12,17 +13,12 @@ namespace unripple {
 // average supply current must meet against the transistor ring.
 constexpr double ring_bound_pct = 10.0;
 
-// what check reads of ring.json, in its own units
-struct RingFile {
-    std::string folder, name, cell, pin, output, corner, netlist_kind, commit;
-    int stages = 0;
-    std::map<std::string, int> side;
-    double vdd = 0;
+// what check reads of ring.json: the transistor ring's shape, and the rest in the units of ring.json
+struct RingFile : RingShape {
+    std::string folder, commit;
     double slew_rise_ns = 0, slew_fall_ns = 0;
     double pin_rise_ff = 0, pin_fall_ff = 0;             // the next stage's Liberty pin, for set_load
     double output_rise_ff = 0, output_fall_ff = 0;       // what a rising and a falling stage output drives
-    double wire_ff = 0;
-    std::map<std::string, double> unused_ff;             // open outputs at their reference load
     std::map<std::string, bool> unused_positive;         // an open output that follows the pin
     std::vector<StageDelay> sdf_ns;                      // the SDF's delay of each stage
     double period_ns = 0;

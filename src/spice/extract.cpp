@@ -7,7 +7,6 @@
 #include <algorithm>
 #include <filesystem>
 #include <tuple>
-#include <sys/wait.h>
 
 namespace fs = std::filesystem;
 
@@ -104,11 +103,9 @@ void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const 
     int status = wait_child(start_child(command));
     throw_if_stopped();
     std::string log = options.run_folder + "/magic.log";
-    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw Error("Magic failed (" +
-                    (WIFEXITED(status) ? "exit " + std::to_string(WEXITSTATUS(status))
-                                       : "signal " + std::to_string(WTERMSIG(status))) +
-                    ") extracting " + cells.front() + (cells.size() > 1 ? " and others" : "") + "; see " + log);
+    std::string how = failure_text(status);
+    if (!how.empty())
+        throw Error("Magic failed (" + how + ") extracting " + cells.front() + (cells.size() > 1 ? " and others" : "") + "; see " + log);
 
     // every netlist is read and checked before any is written
     std::vector<std::string> texts;

@@ -6,7 +6,6 @@
 #include <array>
 #include <cstdio>
 #include <mutex>
-#include <sys/wait.h>
 
 namespace unripple {
 
@@ -46,11 +45,10 @@ void run_ngspice(const std::string& folder, const std::string& deck, const Spice
 
     std::string log_path = folder + "/" + log_name;
     std::string log = file_exists(log_path) ? read_file(log_path) : "";
-    bool failed = !WIFEXITED(status) || WEXITSTATUS(status) != 0;
+    std::string how = failure_text(status);
+    bool failed = !how.empty();
     std::string error = first_error(log, failed);
     if (failed) {
-        std::string how = WIFEXITED(status) ? "exit " + std::to_string(WEXITSTATUS(status))
-                                            : "signal " + std::to_string(WTERMSIG(status));
         throw Error("ngspice failed on " + folder + "/" + deck + " (" + how + ")" +
                     (error.empty() ? "" : ": " + error));
     }

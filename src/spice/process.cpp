@@ -196,4 +196,11 @@ int wait_child(pid_t pid)
     return status;
 }
 
+std::string failure_text(int status)
+{
+    if (WIFEXITED(status))
+        return WEXITSTATUS(status) == 0 ? "" : "exit " + std::to_string(WEXITSTATUS(status));
+    return "signal " + std::to_string(WTERMSIG(status));
+}
+
 }

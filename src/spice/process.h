@@ -44,4 +44,7 @@ pid_t start_child(const ChildCommand& command);
 // waits for a child of start_child and returns its wait status
 int wait_child(pid_t pid);
 
+// "exit 3" or "signal 9" for a wait status, and empty for an exit with status 0
+std::string failure_text(int status);
+
 }

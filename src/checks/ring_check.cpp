@@ -235,63 +235,42 @@ RingEnergies ring_energies(const RingFile& ring)
     double energy_unit = header.capacitance_scale() * header.voltage_scale() * header.voltage_scale();
     double time_unit = header.time_scale(), cap_unit = header.capacitance_scale();
 
-    // the one internal_power group of a pin that is left for the ring pin, or none on the pin itself
-    auto ring_group = [&](const std::string& pin_name, bool own) -> const LibGroup* {
-        const LibGroup* pin = cell->child("pin", pin_name);
-        if (!pin)
-            throw Error(path + ": " + ring.cell + " has no pin " + pin_name);
-        const LibGroup* chosen = nullptr;
-        for (const LibGroup* group : pin->children("internal_power")) {
-            std::string related = group->has("related_pin") ? group->value("related_pin") : "";
-            if (own ? !related.empty() : related != ring.pin)
+    // the internal energy of a stage's event: every output group that the ring pin's edge triggers
+    auto event_energy = [&](bool input_rises) {
+        std::map<std::string, int> state = ring.side;
+        state[ring.pin] = input_rises ? 0 : 1;
+        std::map<std::string, std::string> switching = {{ring.output, input_rises ? "fall" : "rise"}};
+        std::map<std::string, double> loads = {
+            {ring.output, (input_rises ? ring.output_fall_ff : ring.output_rise_ff) * 1e-15 / cap_unit}};
+        for (const auto& [name, load] : ring.unused) {
+            auto follows = ring.unused_positive.find(name);
+            if (follows == ring.unused_positive.end())
                 continue;
-            if (chosen)
-                throw Error(path + ": pin " + pin_name + " holds more than one internal_power group of " + ring.pin +
-                            "; ro writes one for the ring's state");
-            chosen = group;
+            switching[name] = follows->second == input_rises ? "rise" : "fall";
+            loads[name] = load / cap_unit;
         }
-        if (!chosen && !own)
-            throw Error(path + ": pin " + pin_name + " has no internal_power group of " + ring.pin);
-        return chosen;
-    };
-    auto energy = [&](const LibGroup* group, const char* table, double transition_ns, double load_ff) {
-        if (!group)
-            return 0.0;
-        const LibGroup* values = nullptr;
-        for (const LibGroup& child : group->groups)
-            if (child.type == table)
-                values = &child;
-        if (!values)
-            throw Error(path + ": an internal_power group at line " + std::to_string(group->line) + " has no " + table);
-        return table_lookup(*values, transition_ns * 1e-9 / time_unit, load_ff * 1e-15 / cap_unit) * energy_unit;
+        ModelEnergy energy = library_energy(*cell, ring.pin, input_rises, state, switching,
+                                            (input_rises ? ring.slew_rise_ns : ring.slew_fall_ns) * 1e-9, loads,
+                                            time_unit, energy_unit);
+        if (energy.groups != int(switching.size()))
+            throw Error(path + ": the outputs that " + ring.pin + (input_rises ? " rising" : " falling") +
+                        " switches need one internal_power group each, and " + std::to_string(energy.groups) +
+                        " hold in the ring's state");
+        return energy.joules;
     };
 
-    // a ring net's driver rises as its input falls, and the next stage's pin sees the same edge
+    // a ring net rises as its driver's input falls, and its driver's open outputs move with it
     RingEnergies energies;
-    const LibGroup* output = ring_group(ring.output, false);
-    const LibGroup* own = ring_group(ring.pin, true);
     NetEnergy ring_edge;
-    ring_edge.rise = energy(output, "rise_power", ring.slew_fall_ns, ring.output_rise_ff) +
-                     energy(own, "rise_power", ring.slew_rise_ns, 0);
-    ring_edge.fall = energy(output, "fall_power", ring.slew_rise_ns, ring.output_fall_ff) +
-                     energy(own, "fall_power", ring.slew_fall_ns, 0);
+    ring_edge.rise = event_energy(false);
+    ring_edge.fall = event_energy(true);
     ring_edge.load = ring.output_rise_ff * 1e-15;
     for (int k = 0; k < ring.stages; ++k)
         energies.nets[ring_net(k)] = ring_edge;
-    for (const auto& [name, load] : ring.unused) {
-        auto sense = ring.unused_positive.find(name);
-        if (sense == ring.unused_positive.end())
-            continue;
-        const LibGroup* group = ring_group(name, false);
-        NetEnergy open;
-        double rise_input = sense->second ? ring.slew_rise_ns : ring.slew_fall_ns;
-        double fall_input = sense->second ? ring.slew_fall_ns : ring.slew_rise_ns;
-        open.rise = energy(group, "rise_power", rise_input, load / 1e-15);
-        open.fall = energy(group, "fall_power", fall_input, load / 1e-15);
-        open.load = load;
-        for (int k = 0; k < ring.stages; ++k)
-            energies.nets[open_net(k, name)] = open;
-    }
+    for (const auto& [name, load] : ring.unused)
+        if (ring.unused_positive.count(name))
+            for (int k = 0; k < ring.stages; ++k)
+                energies.nets[open_net(k, name)] = NetEnergy{0, 0, load};
 
     // leakage of the two states that each stage spends half its time in
     double sum = 0;

@@ -55,9 +55,9 @@ struct NetEnergy {
     double load = 0;                                     // farads, charged on a rise
 };
 
-// From ring_cells.lib: each ring net (by name n0 ...) and open output net, with the ring pin's own
-// internal energy on the next stage added, and the leakage of one stage averaged over the two
-// states of the ring pin, in watts.
+// From ring_cells.lib, by library_energy on the ring's events: each ring net (n0 ...) with the
+// internal energy of every output of its driver's event, each open output net with its load alone,
+// and the leakage of the ring's stages, each averaged over the two states of its ring pin, in watts.
 struct RingEnergies {
     std::map<std::string, NetEnergy> nets;
     double leakage = 0;

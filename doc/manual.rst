@@ -13,6 +13,10 @@ A cell is named by its kit name, and the prefix selects the library (sky130_fd_s
 
 A cell list (``--cells``, ``--release``) holds one kit name a line. ``#`` starts a comment, and blank lines are skipped. Every list that unripple reads (cell lists, the unseen transitions, the energy check's points and the pending list) may begin with a UTF-8 byte-order mark, which is skipped because some editors write one. A mark anywhere else is an error that names the file and line, and so is a list written in UTF-16.
 
+A carriage return ends a line whether or not a newline follows it, so a list saved with Windows or classic Mac line ends reads as one saved with newlines.
+
+Every command checks its option values and output paths before it reads or runs anything. A netlist kind other than plain or extracted, a corner not of the kit's form, a report or library path that names a folder or lies in a folder that cannot be written, two outputs given one path, and an output path that names one of the command's own inputs, links resolved (``report states --lib X.lib -o X.lib``), are each bad input. The command then exits 2 with one line that names the option or path, and writes nothing.
+
 Netlists
 ~~~~~~~~
 
@@ -183,7 +187,7 @@ A transient in the same deck checks every state with two steps of 10 mV in 10 ps
 Library views
 -------------
 
-``lib`` writes one whole library a cell, CORNER/CELL.lib beside the merged library, and the merged library itself as their deterministic merge. The merged library is BUILD/lib/unripple_CORNER.lib in the ``--build`` folder unless ``-o`` names another file. The header carries the kit's units, thresholds, derate, operating conditions and voltage map for that corner. Each cell has its area from the kit's LEF, pg_pin groups, pin capacitances, the function, leakage_power per state with its when and cell_leakage_power as their mean. It also carries the inputs hash of the ``char`` run that made its database (db["inputs_hash"]) as the string attribute unripple_inputs_hash, which the header declares with ``define (unripple_inputs_hash, cell, string)`` so that OpenSTA and Yosys read it without warning.
+``lib`` writes one whole library a cell, CORNER/CELL.lib beside the merged library, and the merged library itself as their deterministic merge. The merged library is BUILD/lib/unripple_CORNER.lib in the ``--build`` folder on plain netlists and BUILD/lib/unripple_CORNER_extracted.lib on extracted ones, unless ``-o`` names another file, so the two kinds never share a default file. The header carries the kit's units, thresholds, derate, operating conditions and voltage map for that corner. Each cell has its area from the kit's LEF, pg_pin groups, pin capacitances, the function, leakage_power per state with its when and cell_leakage_power as their mean. It also carries the inputs hash of the ``char`` run that made its database (db["inputs_hash"]) as the string attribute unripple_inputs_hash, which the header declares with ``define (unripple_inputs_hash, cell, string)`` so that OpenSTA and Yosys read it without warning.
 
 Each timing group covers one related pin and output, split by sense with a when where the arc is not unate. A table entry is the slowest side state that the group allows at that point, with that state's slew. Switching power is internal_power under the output with related_pin, one group per sensitising side state (with when) where there are several. Hidden power is internal_power under the input pin, one group per side state that leaves the outputs still.
 
@@ -312,7 +316,7 @@ Netlist comparison
 
 Energy is compared between the kinds alone, at every entry of the plain library's internal_power tables. The kit's rise_power and fall_power rise and fall with load by about half of V squared per unit of load, so each of its edges carries half of the load's switching energy, which ours leave out, and the kit has no group per side state. Entries that are zero in both kinds, which the split of fa_1's two-output events leaves at the reference load, are counted apart, and a zero beside a nonzero value is an error. C_cir and C_well are the means over every state of db["compact"] in BUILD/char/CORNER/plain/CELL.json and .../extracted/CELL.json. A cell without a database of one kind or of both, as a release built from a sample takes the other cells from committed files and the two kinds have different samples, has a row that names what is missing.
 
-A cell's kit median is the median magnitude of its delay and slew errors against the kit, taken together. With ``--kit-limit 10`` the report exits 1 when a cell of the extracted library is above 10 percent, the specification's bound for extracted netlists. With ``--release lib/cells_extracted.txt`` only the listed cells must meet it, a cell above it outside the list is reported as left out with its figure, and a cell within it outside the list fails, so the list and the figures never disagree. A plain cell missing from the extracted library is allowed only outside the list. ``make lib`` runs the report on the extracted library of every cell and writes the release from the list, and CI runs it on the release library it has just built.
+A cell's kit median is the median magnitude of its delay and slew errors against the kit, taken together. With ``--kit-limit 10`` the report exits 1 when a cell of the extracted library is above 10 percent, the specification's bound for extracted netlists. The limit must be a number above zero. Zero, a negative number, nan and inf would leave the gate off, so they are bad input. With ``--release lib/cells_extracted.txt`` only the listed cells must meet it, a cell above it outside the list is reported as left out with its figure, and a cell within it outside the list fails, so the list and the figures never disagree. A plain cell missing from the extracted library is allowed only outside the list. ``make lib`` runs the report on the extracted library of every cell and writes the release from the list, and CI runs it on the release library it has just built.
 
 The report gives the median and the worst (largest magnitude, with its sign) per cell and figure, one line over every cell, and a row for every timing table. It names its command and the commit, ``git rev-parse --short HEAD`` of the source folder unless ``--commit`` gives one. A garbled Liberty, a missing table or group, a cell of the extracted library missing from the plain one, other units in one library and a kit value of zero each fail with one line, and no report is written.
 

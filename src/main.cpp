@@ -4,6 +4,7 @@
 #include "checks/scaling_check.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "kit/corner.h"
 #include "ring/ring.h"
 #include "ring/rings_report.h"
 #include "spice/process.h"
@@ -16,6 +17,7 @@
 #include <CLI/CLI.hpp>
 
 #include <array>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <iostream>
@@ -23,6 +25,36 @@
 using namespace unripple;
 
 namespace {
+
+// An enumerated value is checked as the command line is parsed, so a misspelt one exits 2 with
+// one line before anything runs.
+CLI::Validator netlist_kind_value()
+{
+    return CLI::Validator(
+        [](std::string& value) -> std::string {
+            try {
+                check_netlist_kind(value);
+            } catch (const Error& error) {
+                return error.what();
+            }
+            return "";
+        },
+        "plain|extracted", "netlist kind");
+}
+
+CLI::Validator corner_value()
+{
+    return CLI::Validator(
+        [](std::string& value) -> std::string {
+            try {
+                parse_corner(value);
+            } catch (const Error& error) {
+                return error.what();
+            }
+            return "";
+        },
+        "CORNER", "corner");
+}
 
 std::string command_line(int argc, char** argv)
 {
@@ -54,8 +86,9 @@ int main(int argc, char** argv)
     std::string cell_list;
     auto* char_command = app.add_subcommand("char", "characterise cells with ngspice");
     char_command->add_option("--cells", cell_list, "cell list, one a line")->required();
-    char_command->add_option("--corner", char_options.corner, "kit corner, such as tt_025C_1v80");
-    char_command->add_option("--netlist", char_options.netlist_kind, "netlist kind: plain or extracted");
+    char_command->add_option("--corner", char_options.corner, "kit corner, such as tt_025C_1v80")->check(corner_value());
+    char_command->add_option("--netlist", char_options.netlist_kind, "netlist kind: plain or extracted")
+        ->check(netlist_kind_value());
     char_command->add_option("-j,--jobs", char_options.workers, "ngspice processes at once")->check(CLI::Range(1, 256));
     char_command->add_option("--build", char_options.build, "build folder");
     char_command->add_option("--cache", char_options.cache,
@@ -74,10 +107,11 @@ int main(int argc, char** argv)
     std::string lib_cells;
     auto* lib_command = app.add_subcommand("lib", "write Liberty from the characterisation database");
     lib_command->add_option("-o,--output", lib_options.output,
-                            "merged library, BUILD/lib/unripple_CORNER.lib by default; per-cell files go in CORNER/ "
-                            "beside it");
-    lib_command->add_option("--corner", lib_options.corner, "kit corner");
-    lib_command->add_option("--netlist", lib_options.netlist_kind, "netlist kind: plain or extracted");
+                            "merged library, BUILD/lib/unripple_CORNER.lib by default (unripple_CORNER_extracted.lib on "
+                            "extracted netlists); per-cell files go in CORNER/ (CORNER_extracted/) beside it");
+    lib_command->add_option("--corner", lib_options.corner, "kit corner")->check(corner_value());
+    lib_command->add_option("--netlist", lib_options.netlist_kind, "netlist kind: plain or extracted")
+        ->check(netlist_kind_value());
     lib_command->add_option("--cells", lib_cells, "cell list; default every characterised cell");
     lib_command->add_option("--build", lib_options.build, "build folder");
     std::string release_cells;
@@ -96,13 +130,6 @@ int main(int argc, char** argv)
     auto* reference_slew_option = lib_command->add_option(
         "--ref-slew", reference_slew, "grid transition, in library time units, at which the macro library's "
                                       "waveforms are taken; the smallest by default");
-    lib_command->final_callback([&] {
-        lib_options.output = library_path(lib_options);
-        lib_options.macro = macro_library_path(lib_options);
-        lib_options.verilog = verilog_folder(lib_options);
-        if (reference_slew_option->count())
-            lib_options.reference_slew = reference_slew;
-    });
 
     EnergyCheckOptions energy;
     auto* check_command = app.add_subcommand("check", "the project's own checks against direct ngspice runs");
@@ -132,8 +159,9 @@ int main(int argc, char** argv)
     auto* plot_command = app.add_subcommand("plot", "draw a pin's supply currents, scaled and direct");
     plot_command->add_option("--cell", plot.cell, "cell")->required();
     plot_command->add_option("--arc", plot.pin, "input pin whose events are drawn")->required();
-    plot_command->add_option("--corner", plot.corner, "kit corner");
-    plot_command->add_option("--netlist", plot.netlist_kind, "netlist kind: plain or extracted");
+    plot_command->add_option("--corner", plot.corner, "kit corner")->check(corner_value());
+    plot_command->add_option("--netlist", plot.netlist_kind, "netlist kind: plain or extracted")
+        ->check(netlist_kind_value());
     plot_command->add_option("--build", plot.build, "build folder");
 
     ScalingCheckOptions scaling;
@@ -162,11 +190,11 @@ int main(int argc, char** argv)
         report_command->add_subcommand("netlists", "plain against extracted netlists and both against the kit");
     netlists_command->add_option("--plain", netlists.plain, "Liberty of plain netlists")->required();
     netlists_command->add_option("--extracted", netlists.extracted, "Liberty of extracted netlists")->required();
-    netlists_command->add_option("--corner", netlists.corner, "kit corner");
+    netlists_command->add_option("--corner", netlists.corner, "kit corner")->check(corner_value());
     netlists_command->add_option("--build", netlists.build, "build folder that holds both kinds of database");
     netlists_command->add_option("--kit-lib", netlists.kit_liberty, "Liberty to compare against, the kit's own by default");
     netlists_command->add_option("--commit", netlists.commit, "commit to name, the source folder's HEAD by default");
-    netlists_command->add_option("--kit-limit", netlists.kit_limit_pct,
+    auto* kit_limit_option = netlists_command->add_option("--kit-limit", netlists.kit_limit_pct,
                                  "percent; fail when a cell's extracted kit median is above it");
     netlists_command->add_option("--release", netlists.release,
                                  "cell list of the extracted release, whose cells alone must meet --kit-limit");
@@ -234,7 +262,79 @@ int main(int argc, char** argv)
             : source_commit();
     if (*char_command || *energy_command || *scaling_command || *check_command)
         catch_stop_signals();
+
+    // every output path of the command, before it reads or runs anything
+    auto check_command_paths = [&] {
+        if (*char_command)
+            check_outputs({{char_options.report, "report"},
+                           {char_options.scaling_report, "scaling report"},
+                           {char_options.compact_report, "compact report"}},
+                          {{cell_list, "cell list"}, {char_options.unseen, "list of unseen transitions"}});
+        if (*lib_command) {
+            lib_options.output = library_path(lib_options);
+            lib_options.macro = macro_library_path(lib_options);
+            lib_options.verilog = verilog_folder(lib_options);
+            check_outputs({{lib_options.output, "library"}, {lib_options.macro, "macro library"}},
+                          {{lib_cells, "cell list"},
+                           {release_cells, "release list"},
+                           {release_cells.empty() ? "" : lib_options.committed, "committed library"}});
+            check_output_folder(lib_options.verilog, "Verilog folder");
+        }
+        if (*energy_command)
+            check_outputs({{energy.report, "report"}}, {{energy.liberty, "library"},
+                                                       {energy.points, "list of unseen points"},
+                                                       {energy.header, "model header"},
+                                                       {energy.netlist, "netlist"}});
+        if (*scaling_command)
+            check_outputs({{scaling.report, "report"}}, {{scaling.macro, "macro library"},
+                                                        {scaling.liberty, "library"},
+                                                        {scaling.points, "list of unseen transitions"},
+                                                        {scaling.pending, "pending list"},
+                                                        {scaling.header, "model header"},
+                                                        {scaling.netlist, "netlist"}});
+        if (*netlists_command) {
+            if (kit_limit_option->count() && !(std::isfinite(netlists.kit_limit_pct) && netlists.kit_limit_pct > 0))
+                throw Error("--kit-limit " + format_number(netlists.kit_limit_pct) +
+                            " is no limit; the kit median gate needs a percentage above 0");
+            check_outputs({{netlists.output, "report"}}, {{netlists.plain, "plain library"},
+                                                          {netlists.extracted, "extracted library"},
+                                                          {netlists.kit_liberty, "kit library"},
+                                                          {netlists.release, "release list"}});
+        }
+        if (*change_command)
+            check_outputs({{change.output, "report"}}, {{change.before, "earlier library"}, {change.after, "later library"}});
+        if (*states_command)
+            check_outputs({{states.output, "report"}}, {{states.liberty, "library"}});
+        if (*rings_command) {
+            std::vector<PathRole> inputs;
+            for (const std::string& folder : rings_report.rings) {
+                inputs.push_back({folder + "/ring.json", "ring description"});
+                inputs.push_back({folder + "/check.json", "check result"});
+            }
+            check_outputs({{rings_report.output, "report"}}, inputs);
+        }
+        if (*check_command && check_command->get_subcommands().empty() && !ring_check.name.empty()) {
+            check_outputs({{ring_check.build + "/ro/" + ring_check.name + "/check.json", "check result"}},
+                          {{ring_check.header, "model header"}, {ring_check.netlist, "netlist"}});
+            if (!ring_check.workdir.empty())
+                check_output_folder(ring_check.workdir, "run folder");
+        }
+        if (*char_command) {
+            check_output_folder(char_options.build + "/char", "database folder");
+            check_output_folder(char_options.build + "/runs", "run folder");
+        }
+        if (*energy_command)
+            check_output_folder(energy.workdir, "run folder");
+        if (*scaling_command)
+            check_output_folder(scaling.workdir, "run folder");
+        if (*extract_command)
+            check_output_folder(extract_build + "/netlists/extracted", "netlist folder");
+        if (*ro_command)
+            check_output_folder(ring.build + "/ro", "ring folder");
+    };
+
     try {
+        check_command_paths();
         if (*char_command) {
             auto started = std::filesystem::file_time_type::clock::now();
             int status = run_char(read_cell_list(cell_list), char_options);
@@ -248,6 +348,8 @@ int main(int argc, char** argv)
             return status;
         }
         if (*lib_command) {
+            if (reference_slew_option->count())
+                lib_options.reference_slew = reference_slew;
             if (!lib_cells.empty())
                 lib_options.cells = read_cell_list(lib_cells);
             if (!release_cells.empty())

@@ -42,25 +42,101 @@ bool file_exists(const std::string& path)
 void write_atomic(const std::string& path, const std::string& text)
 {
     fs::path target(path);
-    if (target.has_parent_path())
-        fs::create_directories(target.parent_path());
+    std::error_code error;
+    if (target.has_parent_path()) {
+        fs::create_directories(target.parent_path(), error);
+        if (error)
+            throw Error("cannot write " + path + ": " + error.message());
+    }
+    if (fs::is_directory(target, error))
+        throw Error("cannot write " + path + ", because it is a folder");
+
+    // messages name the target, never the temporary file
     std::ostringstream suffix;
     suffix << ::getpid() << "." << std::this_thread::get_id();
     std::string temporary = path + ".tmp." + suffix.str();
     {
         std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
         if (!out)
-            throw Error("cannot write " + temporary + ": " + std::strerror(errno));
+            throw Error("cannot write " + path + ": " + std::strerror(errno));
         out << text;
         out.flush();
-        if (!out)
-            throw Error("cannot write " + temporary);
+        if (!out) {
+            out.close();
+            fs::remove(temporary, error);
+            throw Error("cannot write " + path);
+        }
     }
-    std::error_code error;
     fs::rename(temporary, target, error);
     if (error) {
-        fs::remove(temporary);
-        throw Error("cannot rename " + temporary + " to " + path + ": " + error.message());
+        std::error_code ignored;
+        fs::remove(temporary, ignored);
+        throw Error("cannot write " + path + ": " + error.message());
+    }
+}
+
+namespace {
+
+// the nearest folder of a path that exists must be a folder that can be written
+void check_folder(const fs::path& folder, const std::string& target)
+{
+    std::error_code error;
+    fs::path at = fs::absolute(folder.empty() ? fs::path(".") : folder);
+    while (!fs::exists(at, error) && at.has_relative_path())
+        at = at.parent_path();
+    if (!fs::is_directory(at, error))
+        throw Error("cannot write " + target + ", because " + at.string() + " is not a folder");
+    if (::access(at.c_str(), W_OK) != 0)
+        throw Error("cannot write " + target + ", because " + at.string() + " is not writable");
+}
+
+bool same_file(const std::string& first, const std::string& second)
+{
+    std::error_code error;
+    if (fs::exists(first, error) && fs::exists(second, error))
+        return fs::equivalent(first, second, error);
+    return fs::weakly_canonical(fs::absolute(first), error) == fs::weakly_canonical(fs::absolute(second), error);
+}
+
+}
+
+void check_output_file(const std::string& path, const std::string& role)
+{
+    fs::path target(path);
+    std::error_code error;
+    if (path.empty())
+        throw Error("the " + role + " path is empty");
+    if (!target.has_filename() || fs::is_directory(target, error))
+        throw Error("the " + role + " path " + path + " names a folder; give the file to write");
+    if (fs::exists(target, error) && !fs::is_regular_file(target, error))
+        throw Error("the " + role + " path " + path + " exists and is not a file");
+    check_folder(target.parent_path(), path);
+}
+
+void check_output_folder(const std::string& path, const std::string& role)
+{
+    std::error_code error;
+    if (fs::exists(path, error) && !fs::is_directory(path, error))
+        throw Error("the " + role + " " + path + " is taken by a file");
+    check_folder(path, path);
+}
+
+void check_outputs(const std::vector<PathRole>& outputs, const std::vector<PathRole>& inputs)
+{
+    for (size_t i = 0; i < outputs.size(); ++i) {
+        const PathRole& output = outputs[i];
+        if (output.path.empty())
+            continue;
+        for (const PathRole& input : inputs)
+            if (!input.path.empty() && same_file(output.path, input.path))
+                throw Error("the " + output.role + " " + output.path + " is the " + input.role +
+                            (input.path == output.path ? "" : " " + input.path) +
+                            " that the command reads; give it another path");
+        for (size_t j = 0; j < i; ++j)
+            if (!outputs[j].path.empty() && same_file(output.path, outputs[j].path))
+                throw Error(output.path + " is named as the " + outputs[j].role + " and as the " + output.role +
+                            "; each needs its own file");
+        check_output_file(output.path, output.role);
     }
 }
 
@@ -139,6 +215,11 @@ std::vector<std::string> list_lines(const std::string& path)
         throw Error(path + " is UTF-16 text, and lists are read as UTF-8");
     if (text.compare(0, byte_order_mark.size(), byte_order_mark) == 0)
         text.erase(0, byte_order_mark.size());
+
+    // a carriage return alone ends a line too, as in lists saved with classic Mac line ends
+    for (size_t at = text.find('\r'); at != std::string::npos; at = text.find('\r', at + 1))
+        if (at + 1 == text.size() || text[at + 1] != '\n')
+            text[at] = '\n';
     std::vector<std::string> lines = split_lines(text);
     for (size_t i = 0; i < lines.size(); ++i)
         if (lines[i].find(byte_order_mark) != std::string::npos)

@@ -11,6 +11,19 @@ bool file_exists(const std::string& path);
 // written to a temporary name beside the target and renamed, so a reader never sees half a file
 void write_atomic(const std::string& path, const std::string& text);
 
+struct PathRole {
+    std::string path;
+    std::string role;
+};
+
+// The files a command writes, checked before it reads or runs anything. Each must be a file (or
+// not exist yet) in a folder that can be written, no two may be one file, and none may be one of
+// the command's inputs, links resolved. Empty paths are skipped.
+void check_outputs(const std::vector<PathRole>& outputs, const std::vector<PathRole>& inputs = {});
+void check_output_file(const std::string& path, const std::string& role);
+// a folder that is written into: it, or the nearest part of its path that exists, is a writable folder
+void check_output_folder(const std::string& path, const std::string& role);
+
 // An exclusive lock on a folder for the life of the object, held through a file in it. A second
 // holder, in this process or another, is refused with an Error that names the folder and the
 // process that holds it. The lock goes with the process, so a killed run leaves none behind.

@@ -334,6 +334,14 @@ Ring plan_ring(const RingOptions& options)
                                      : options.name;
     check_ring_name(ring.name);
 
+    // the ring folder is replaced whole, so the library must lie outside it
+    fs::path ring_folder = fs::weakly_canonical(fs::absolute(fs::path(options.build) / "ro" / ring.name));
+    fs::path library_file = fs::weakly_canonical(fs::absolute(options.lib));
+    if (std::mismatch(ring_folder.begin(), ring_folder.end(), library_file.begin(), library_file.end()).first ==
+        ring_folder.end())
+        throw Error("the library " + options.lib + " lies in the ring folder " + (fs::path(options.build) / "ro" / ring.name).string() +
+                    ", which ro replaces whole; give a library outside it");
+
     // the cell in the library
     if (!file_exists(options.lib))
         throw Error("no library " + options.lib);

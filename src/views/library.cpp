@@ -30,7 +30,7 @@ std::string library_path(const LibOptions& options)
 {
     if (!options.output.empty())
         return options.output;
-    return options.build + "/lib/unripple_" + options.corner + ".lib";
+    return options.build + "/lib/unripple_" + cell_folder_name(options.corner, options.netlist_kind) + ".lib";
 }
 
 std::string macro_library_path(const LibOptions& options)
@@ -54,32 +54,6 @@ std::string cell_folder_name(const std::string& corner, const std::string& netli
 }
 
 namespace {
-
-// the nearest folder of a path that exists must be a folder that can be written
-void check_folder(const fs::path& folder, const std::string& target)
-{
-    std::error_code error;
-    fs::path at = fs::absolute(folder.empty() ? fs::path(".") : folder);
-    while (!fs::exists(at, error) && at.has_relative_path())
-        at = at.parent_path();
-    if (!fs::is_directory(at, error))
-        throw Error("cannot write " + target + ", because " + at.string() + " is not a folder");
-    if (::access(at.c_str(), W_OK) != 0)
-        throw Error("cannot write " + target + ", because " + at.string() + " is not writable");
-}
-
-void check_output_file(const std::string& path, const std::string& role)
-{
-    fs::path target(path);
-    std::error_code error;
-    if (path.empty())
-        throw Error("the " + role + " path is empty");
-    if (!target.has_filename() || fs::is_directory(target, error))
-        throw Error("the " + role + " path " + path + " names a folder; give the file to write");
-    if (fs::exists(target, error) && !fs::is_regular_file(target, error))
-        throw Error("the " + role + " path " + path + " exists and is not a file");
-    check_folder(target.parent_path(), path);
-}
 
 // Every file of one run is written to a hidden name beside its target and renamed only once all
 // of them are written, so a failed write leaves each earlier file as it was. Messages name the
@@ -157,14 +131,9 @@ LibOutcome write_library(const LibOptions& options)
     check_output_file(macro_file.string(), "macro library");
     std::string cell_folder = (output.has_parent_path() ? output.parent_path().string() + "/" : "") +
                               cell_folder_name(options.corner, options.netlist_kind);
-    std::error_code taken;
-    if (fs::exists(cell_folder, taken) && !fs::is_directory(cell_folder, taken))
-        throw Error("the per-cell folder " + cell_folder + " is taken by a file");
-    check_folder(cell_folder, cell_folder);
+    check_output_folder(cell_folder, "per-cell folder");
     std::string model_folder = verilog_folder(options);
-    if (fs::exists(model_folder, taken) && !fs::is_directory(model_folder, taken))
-        throw Error("the Verilog folder " + model_folder + " is taken by a file");
-    check_folder(model_folder, model_folder);
+    check_output_folder(model_folder, "Verilog folder");
 
     std::string folder = options.build + "/char/" + options.corner + "/" + options.netlist_kind;
     std::vector<std::string> cells = options.cells;

@@ -10,6 +10,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <functional>
 
 using namespace unripple;
@@ -104,6 +105,35 @@ TEST(ListFiles, CellListLedByAByteOrderMarkReadsAsWithout)
     // a mark before a comment on the first line
     Lists commented("# cells", buf1 + "\n");
     EXPECT_EQ(read_cell_list(commented.led), std::vector<std::string>{buf1});
+}
+
+TEST(ListFiles, CarriageReturnsAloneEndLinesAsNewlinesDo)
+{
+    TempFolder folder;
+    const std::string text = "# the release\n" + buf1 + "\n" + inv8 + "\n";
+    std::string mac = text, windows;
+    std::replace(mac.begin(), mac.end(), '\n', '\r');
+    for (char c : text)
+        windows += c == '\n' ? std::string("\r\n") : std::string(1, c);
+    write_atomic(folder / "unix.txt", text);
+    write_atomic(folder / "mac.txt", mac);
+    write_atomic(folder / "windows.txt", windows);
+    write_atomic(folder / "mixed.txt", "# the release\r" + buf1 + "\r\n" + inv8 + "\n");
+
+    for (const char* name : {"mac.txt", "windows.txt", "mixed.txt"}) {
+        SCOPED_TRACE(name);
+        EXPECT_EQ(list_lines(folder / name), list_lines(folder / "unix.txt"));
+        EXPECT_EQ(read_cell_list(folder / name), (std::vector<std::string>{buf1, inv8}));
+    }
+
+    // a bad cell on a line of its own is named without the carriage returns
+    write_atomic(folder / "bad.txt", buf1 + "\rsky130_fd_sc_hd__nokit_1\r");
+    CommandResult result = unripple_test::run_unripple({"extract", "--cells", folder / "bad.txt", "--build",
+                                                        folder / "build"},
+                                                       folder.path());
+    std::string line = unripple_test::one_line_error(result);
+    EXPECT_EQ(line.find('\r'), std::string::npos);
+    EXPECT_NE(line.find("sky130_fd_sc_hd__nokit_1"), std::string::npos) << line;
 }
 
 TEST(ListFiles, UnseenTransitionsLedByAByteOrderMarkReadAsWithout)

@@ -388,6 +388,29 @@ TEST(NetlistReport, CellWithADatabaseOfOneKindIsReportedSo)
               std::string::npos);
 }
 
+// a limit of zero, below zero or not a number would leave the gate off
+TEST(NetlistReport, KitLimitThatIsNotAPositiveNumberIsRefused)
+{
+    Databases databases;
+    databases.write("plain", nand2, {4e-15});
+    databases.write("extracted", nand2, {4e-15});
+    std::string report = databases.folder / "netlists.md";
+    for (const char* limit : {"0", "-5", "nan", "inf", "-inf"}) {
+        SCOPED_TRACE(limit);
+        CommandResult result = run_report(databases, library(nand2_cell(1.2)), library(nand2_cell(1.1001)),
+                                          library(nand2_cell(1.0)), {"--kit-limit", limit});
+        std::string line = unripple_test::one_line_error(result);
+        EXPECT_NE(line.find("--kit-limit"), std::string::npos) << line;
+        EXPECT_FALSE(file_exists(report));
+    }
+
+    // just above zero is a limit, and the gate is on
+    CommandResult small = run_report(databases, library(nand2_cell(1.2)), library(nand2_cell(1.1001)),
+                                     library(nand2_cell(1.0)), {"--kit-limit", "0.001"});
+    EXPECT_EQ(small.status, 1) << small.err;
+    EXPECT_NE(read_file(report).find("above 0.001"), std::string::npos);
+}
+
 // every entry of the extracted library 10.01 and 9.99 percent above the kit
 TEST(NetlistReport, ExtractedKitMedianJustPastTheLimitFails)
 {

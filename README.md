@@ -36,7 +36,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 | command | reads | writes |
 | --- | --- | --- |
 | char | cell list, kit netlist (plain) or kit GDS and magicrc through Magic (extracted) and device models, the corner's kit Liberty header and index grids, tests/cases/beta_unseen.txt | build/char/CORNER/NETLIST/CELL.json (figures, reduced pg and side-input waveforms of the grid points, scaling fits, charge closure, compact parameters) and CELL.status.json, build/cache, build/netlists/NETLIST/CELL.spice; with `--scaling-report` and `--compact-report` the reports of the scaling rule and closure and of C_cir and C_well |
-| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib unless `-o` names another file), one whole library a cell in CORNER/ beside it (CORNER_extracted/ for extracted netlists) with the cell's charge file (CELL.charge.json, the input charge of each switching event at its grid points, which `ro` reads), and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib, or unripple_CORNER_extracted_macro.lib on extracted netlists, unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T`, and a Verilog model of each cell (build/verilog/CORNER/CELL.v, or CORNER_extracted/ on extracted netlists, unless `--verilog` names another folder) with the function and a specify path per timing group at 0.05 ns and 0.005 pF. `make lib` writes the committed models to verilog/ and verilog/extracted/ |
+| lib | characterisation database, kit LEF for area | the merged library (build/lib/unripple_CORNER.lib, or unripple_CORNER_extracted.lib on extracted netlists, unless `-o` names another file), one whole library a cell in CORNER/ beside it (CORNER_extracted/ for extracted netlists) with the cell's charge file (CELL.charge.json, the input charge of each switching event at its grid points, which `ro` reads), and the macro library of current waveforms (build/lib/unripple_CORNER_macro.lib, or unripple_CORNER_extracted_macro.lib on extracted netlists, unless `--macro` names another file), whose waveforms are taken at grid transition T with `--ref-slew T`, and a Verilog model of each cell (build/verilog/CORNER/CELL.v, or CORNER_extracted/ on extracted netlists, unless `--verilog` names another folder) with the function and a specify path per timing group at 0.05 ns and 0.005 pF. `make lib` writes the committed models to verilog/ and verilog/extracted/ |
 | lib --release | as lib, and the committed per-cell files of release cells outside --cells, each read and checked, with the inputs hash that char would use now | the library of the whole release, fresh cells and committed files merged, each committed file with its committed charge file, with a Verilog model of every cell; a committed file that holds another cell, a value that is not a number, a table of another shape or another inputs hash is refused by name |
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | check scaling | a macro library and its timing library, the unseen transitions, signoff/pending, the kit's or signoff's netlist and models | per cell, the unseen points at which the scaled waveform is not closer to the direct run than the unscaled one and the events left out without a pending row, an optional markdown table |

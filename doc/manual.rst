@@ -303,7 +303,7 @@ Scaling check
 Plot
 ----
 
-``unripple plot --cell CELL --arc PIN`` draws the events of one input pin from the characterisation database. The left column holds every pg current at the reference transition over the loads of the event's fit, and the right column the strongest pin at each unseen transition, the direct run beside the unscaled reference and the waveforms that both rules scale from it, at the event's first load. unripple writes the rows to BUILD/plots/CELL_PIN.csv (CELL_PIN_extracted.csv with ``--netlist extracted``), and scripts/plot_currents.py, run with Debian's /usr/bin/python3 and its matplotlib, draws the PNG of the same name. A cell without a database, a pin that the cell lacks, a database without its scaling section and a failed script are each an error of one line.
+``unripple plot --cell CELL --arc PIN`` draws the events of one input pin from the characterisation database. The left column holds every pg current at the reference transition over the loads of the event's fit, and the right column the strongest pin at each unseen transition, the direct run beside the unscaled reference and the waveforms that both rules scale from it, at the event's first load. unripple writes the rows to BUILD/plots/CELL_PIN.csv (CELL_PIN_extracted.csv with ``--netlist extracted``), and scripts/plot_currents.py, run with Debian's /usr/bin/python3 and its matplotlib, draws the PNG of the same name. The script is started with its own argument list, never through a shell, so a build folder may hold spaces and quotes, and its output goes to BUILD/runs/plot.PID/plot.log. Both files are written under temporary names in BUILD/plots and renamed only once the picture is made, so a failed plot removes them and leaves the earlier CSV and PNG as they were. The cell must be a cell of the kit, as ``char`` takes it, and a name with a path separator is refused. A cell without a database, a pin that the cell lacks, a database without its scaling section, a CSV or PNG path that is a folder and a failed script are each an error of one line, and a failed script's line names its log.
 
 Netlist comparison
 ------------------

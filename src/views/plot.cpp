@@ -4,12 +4,20 @@
 #include "char/waveform.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "kit/kit.h"
+#include "spice/netlist.h"
+#include "spice/process.h"
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
+#include <cstring>
 #include <filesystem>
+#include <fstream>
 #include <sstream>
+
+#include <unistd.h>
 
 namespace fs = std::filesystem;
 
@@ -44,6 +52,49 @@ void rows(std::ostringstream& out, const std::string& panel, const std::string& 
         out << panel << "," << event << "," << pin << "," << curve << "," << number(transition * 1e9) << ","
             << number(load * 1e12) << "," << number(wave.time[i] * 1e9) << "," << number(wave.current[i] * 1e3)
             << "\n";
+}
+
+// files removed when the plot ends, whether it was made or not
+class Temporaries {
+public:
+    Temporaries() = default;
+    Temporaries(const Temporaries&) = delete;
+    Temporaries& operator=(const Temporaries&) = delete;
+    ~Temporaries()
+    {
+        for (const std::string& path : paths_) {
+            std::error_code ignored;
+            fs::remove(path, ignored);
+        }
+    }
+
+    std::string add(const std::string& path)
+    {
+        paths_.push_back(path);
+        return path;
+    }
+
+private:
+    std::vector<std::string> paths_;
+};
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path, std::ios::binary | std::ios::trunc);
+    if (!out)
+        throw Error("cannot write " + path + ": " + std::strerror(errno));
+    out << text;
+    out.flush();
+    if (!out)
+        throw Error("cannot write " + path);
+}
+
+void rename_into(const std::string& from, const std::string& to)
+{
+    std::error_code error;
+    fs::rename(from, to, error);
+    if (error)
+        throw Error("cannot write " + to + ": " + error.message());
 }
 
 double first_load(const json& loads)
@@ -119,6 +170,12 @@ std::string plot_csv(const json& db, const std::string& pin)
 
 std::string run_plot(const PlotOptions& options)
 {
+    // a kit cell, as char takes it, because the name goes into the output paths
+    if (options.cell.find('/') != std::string::npos)
+        throw Error("cell name '" + options.cell + "' holds a path separator");
+    read_subckt(kit_for_cell(options.cell).netlist(), options.cell);
+    check_netlist_kind(options.netlist_kind);
+
     std::string database = database_path(options.build, options.corner, options.netlist_kind, options.cell);
     if (!file_exists(database))
         throw Error("no characterisation database for " + options.cell + " at " + options.corner + " on " +
@@ -131,32 +188,58 @@ std::string run_plot(const PlotOptions& options)
     }
     std::string csv = plot_csv(db, options.pin);
 
-    std::string stem = options.build + "/plots/" + options.cell + "_" + options.pin +
+    // outputs checked before anything is written
+    std::string folder = options.build + "/plots";
+    std::string stem = folder + "/" + options.cell + "_" + options.pin +
                        (options.netlist_kind == "plain" ? "" : "_" + options.netlist_kind);
-    write_atomic(stem + ".csv", csv);
-    std::string script = std::string(UNRIPPLE_SOURCE_DIR) + "/scripts/plot_currents.py";
-    std::string title = options.cell + " " + options.pin + " at " + options.corner + ", " + options.netlist_kind +
-                        " netlist";
-    std::string picture = stem + ".png", partial = stem + ".part.png";
-    std::string command = options.python + " '" + script + "' '" + stem + ".csv' '" + partial + "' --title '" +
-                          title + "' 2>&1";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        throw Error("cannot start " + options.python);
-    std::string said;
-    char buffer[256];
-    while (fgets(buffer, sizeof buffer, pipe))
-        said += buffer;
-    int status = pclose(pipe);
-    if (status != 0 || !file_exists(partial)) {
-        std::error_code ignored;
-        fs::remove(partial, ignored);
-        std::string line = trim(said);
-        if (line.find('\n') != std::string::npos)
-            line = trim(line.substr(line.rfind('\n')));
-        throw Error("plot_currents.py failed" + (line.empty() ? std::string() : ": " + line));
+    std::string table = stem + ".csv", picture = stem + ".png";
+    if (fs::exists(folder) && !fs::is_directory(folder))
+        throw Error("plot folder " + folder + " is a file");
+    for (const std::string& output : {table, picture})
+        if (fs::is_directory(fs::symlink_status(output)))
+            throw Error("plot output " + output + " is a folder");
+    if (!file_exists(options.python))
+        throw Error("plot needs " + options.python + " with matplotlib (Debian's python3-matplotlib)");
+
+    // The pair is made under temporary names and renamed only once the picture exists. The
+    // temporary picture keeps its .png ending, because matplotlib takes the format from the name.
+    std::string tag = ".part." + std::to_string(::getpid());
+    Temporaries temporaries;
+    std::string new_table = temporaries.add(stem + tag + ".csv");
+    std::string new_picture = temporaries.add(stem + tag + ".png");
+    fs::create_directories(folder);
+    write_file(new_table, csv);
+
+    std::string run = options.build + "/runs/plot." + std::to_string(::getpid());
+    fs::remove_all(run);
+    fs::create_directories(run);
+    ChildCommand command;
+    command.arguments = {options.python,
+                         std::string(UNRIPPLE_SOURCE_DIR) + "/scripts/plot_currents.py",
+                         fs::absolute(new_table).string(),
+                         fs::absolute(new_picture).string(),
+                         "--title",
+                         options.cell + " " + options.pin + " at " + options.corner + ", " + options.netlist_kind +
+                             " netlist"};
+    command.folder = run;
+    command.output = "plot.log";
+    int status = wait_child(start_child(command));
+    throw_if_stopped();
+
+    std::string log = run + "/plot.log";
+    std::string how = failure_text(status);
+    if (!how.empty() || !file_exists(new_picture)) {
+        std::string last;
+        for (const std::string& line : split_lines(file_exists(log) ? read_file(log) : ""))
+            if (!trim(line).empty())
+                last = trim(line);
+        throw Error("plot_currents.py failed (" + (how.empty() ? "no picture" : how) + ")" +
+                    (last.empty() ? "" : ": " + last) + "; see " + log);
     }
-    fs::rename(partial, picture);
+
+    rename_into(new_picture, picture);
+    rename_into(new_table, table);
+    fs::remove_all(run);
     return picture;
 }
 

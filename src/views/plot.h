@@ -22,7 +22,8 @@ struct PlotOptions {
 // when the cell has no such input, and on a database without its scaling section.
 std::string plot_csv(const nlohmann::json& db, const std::string& pin);
 
-// writes BUILD/plots/CELL_PIN.csv and .png; returns the picture's path
+// Writes BUILD/plots/CELL_PIN.csv and .png as a pair, or leaves the earlier pair as it was, and
+// returns the picture's path. The script's output goes to BUILD/runs/plot.PID/plot.log.
 std::string run_plot(const PlotOptions& options);
 
 }

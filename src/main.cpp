@@ -20,40 +20,37 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
 #include <iostream>
 
 using namespace unripple;
 
 namespace {
 
-// An enumerated value is checked as the command line is parsed, so a misspelt one exits 2 with
-// one line before anything runs.
-CLI::Validator netlist_kind_value()
+// An enumerated value is checked as the command line is parsed, by the check that the command
+// itself makes, so a misspelt one exits 2 with one line before anything runs.
+CLI::Validator checked_value(const std::function<void(const std::string&)>& check, const std::string& kind)
 {
     return CLI::Validator(
-        [](std::string& value) -> std::string {
+        [check](std::string& value) -> std::string {
             try {
-                check_netlist_kind(value);
+                check(value);
             } catch (const Error& error) {
                 return error.what();
             }
             return "";
         },
-        "plain|extracted", "netlist kind");
+        kind, kind);
+}
+
+CLI::Validator netlist_kind_value()
+{
+    return checked_value(check_netlist_kind, "netlist kind");
 }
 
 CLI::Validator corner_value()
 {
-    return CLI::Validator(
-        [](std::string& value) -> std::string {
-            try {
-                parse_corner(value);
-            } catch (const Error& error) {
-                return error.what();
-            }
-            return "";
-        },
-        "CORNER", "corner");
+    return checked_value([](const std::string& name) { parse_corner(name); }, "corner");
 }
 
 std::string command_line(int argc, char** argv)

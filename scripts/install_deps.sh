@@ -2,7 +2,7 @@
 # Debian packages that unripple builds and runs with; ngspice, OpenSTA, Yosys, Magic,
 # Icarus and signoff come with the machine
 set -euo pipefail
-packages="cmake g++ make libcli11-dev nlohmann-json3-dev libssl-dev libeigen3-dev libgtest-dev python3 python3-matplotlib"
+packages="cmake g++ make ccache libcli11-dev nlohmann-json3-dev libssl-dev libeigen3-dev libgtest-dev python3 python3-matplotlib"
 sudo=""
 [ "$(id -u)" -eq 0 ] || sudo="sudo"
 export DEBIAN_FRONTEND=noninteractive

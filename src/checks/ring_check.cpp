@@ -12,6 +12,8 @@
 #include "spice/netlist.h"
 #include "spice/process.h"
 
+#include "source_dir.h"
+
 #include <nlohmann/json.hpp>
 
 #include <algorithm>

@@ -1,6 +1,8 @@
 #include "common/files.h"
 #include "common/error.h"
 
+#include "source_dir.h"
+
 #include <openssl/evp.h>
 
 #include <array>

@@ -2,6 +2,8 @@
 #include "common/error.h"
 #include "common/files.h"
 
+#include "source_dir.h"
+
 #include <cstdlib>
 #include <set>
 

@@ -12,6 +12,8 @@
 #include "views/macro_writer.h"
 #include "views/verilog_writer.h"
 
+#include "source_dir.h"
+
 #include <algorithm>
 #include <cerrno>
 #include <cmath>

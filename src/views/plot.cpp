@@ -5,6 +5,8 @@
 #include "common/error.h"
 #include "common/files.h"
 
+#include "source_dir.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh Debian machine that has the EDA tools 
     make          # installs the Debian packages, builds, characterises lib/cells.txt on both netlist kinds and writes lib/
     make test     # unit tests, the CI sample characterised afresh, views read, a design mapped, rings read and run, own checks, signoff run
 
-`make` needs root, or sudo, for its apt-get step. CI characterises the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and the non-unate xnor2_1) and takes every other cell of lib/cells.txt from its committed per-cell file, so that each landing signs off the whole library within CI's time. The sample was chosen from the per-cell wall times on two workers in reports/tt_025C_1v80/char_plain.md, and reports/tt_025C_1v80/char_ci_sample.md gives the CI run's own. On extracted netlists CI characterises a fixed subset of that sample, inv_8 and nand3_2 (tests/cases/ci_cells_extracted.txt), and takes the rest of the extracted library from lib/tt_025C_1v80_extracted/. With xnor2_1 as well, a CI run pinned to two cores (taskset -c 0,1) at 4ce5847 had spent 43 minutes when it reached the two sign-off runs, which leaves too little of CI's 60 minutes. nand3_2 stays in the subset because the hidden-power fault is planted in it, and inv_8 because the scaling fault is judged on it. `make test` is what .ci/run calls after installing the same packages. `JOBS=N` sets the number of ngspice processes (two by default).
+`make` needs root, or sudo, for its apt-get step. CI characterises the sample in tests/cases/ci_cells.txt (inv_8, nand3_2 and the non-unate xnor2_1) and takes every other cell of lib/cells.txt from its committed per-cell file, so that each landing signs off the whole library within CI's time. The sample was chosen from the per-cell wall times on two workers in reports/tt_025C_1v80/char_plain.md, and reports/tt_025C_1v80/char_ci_sample.md gives the CI run's own. On extracted netlists CI characterises a fixed subset of that sample, inv_8 and nand3_2 (tests/cases/ci_cells_extracted.txt), and takes the rest of the extracted library from lib/tt_025C_1v80_extracted/. With xnor2_1 as well, a CI run pinned to two cores (taskset -c 0,1) at 4ce5847 had spent 43 minutes when it reached the two sign-off runs, which leaves too little of CI's 60 minutes. The two faults of the sign-off break code that both netlist kinds share, so they are planted in signoff/unripple.toml only, the hidden-power fault in nand3_2 and the scaling fault judged on inv_8. `make test` is what .ci/run calls after installing the same packages. The build goes through Debian's ccache when it is installed, with its cache in build/ccache, so that each fault build in signoff's copy of the project compiles afresh only what its patch touches and the five files that hold the source folder's path. `JOBS=N` sets the number of ngspice processes (two by default).
 
 ## Sign-off
 

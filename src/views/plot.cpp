@@ -8,6 +8,8 @@
 #include "spice/netlist.h"
 #include "spice/process.h"
 
+#include "source_dir.h"
+
 #include <algorithm>
 #include <cerrno>
 #include <cmath>

@@ -85,7 +85,7 @@ The plan had one round of review, which hunted failures in ordinary operation, i
    * - 15
      - a fault rebuilt in the copied CMake build folder compiled the original tree and exited 0
      - serious
-     - the fault build configures a fresh tree inside the copy (``cmake -S . -B build/fault``)
+     - the fault build configures a fresh tree inside the copy (``cmake -S . -B fault_build``)
      - covered: the nand3_hidden_when fault fails the energy check in CI's signoff run; see row 22
    * - 16
      - the scaling-rule gate cannot fail, because failing events are left out before it judges, so an upside-down factor passes on an empty set

@@ -454,7 +454,9 @@ Sign-off
 
 signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, one energy bench a characterised cell and one scaling bench a cell of the CI sample, each with its spec row, two faults and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. A scaling row holds ``failures`` at zero. The rebuilt pairs hold the committed per-cell files and charge files of the CI sample to the fresh ones, and every committed Verilog model to the one that ``lib`` writes in CI, from a fresh database or from a committed per-cell file. ``verilog = "verilog/{cell}.v"`` has signoff's logic check simulate the committed models and its liberty check hold their delays within the tables' range.
 
-signoff/unripple_extracted.toml includes the locked signoff/unripple_extracted.limits.toml and signs off the extracted library in the same way, with the same benches, spec rows, faults and rebuilt pairs and the models in verilog/extracted/ on lib/unripple_tt_extracted.lib, its macro library and the per-cell files in lib/tt_025C_1v80_extracted/. Its ``netlist`` key names build/netlists/extracted/CELL.spice, so signoff simulates the very netlists that ``char`` used, and its reference check holds the kit median to 10 percent. Each cell's own kit median on extracted netlists is held to the same 10 percent by ``report netlists --kit-limit 10`` in ``make lib`` and in CI. Events left out of the extracted macro library stand on the pending list as ``macro_extracted:CELL/EVENT/present``.
+signoff/unripple_extracted.toml includes the locked signoff/unripple_extracted.limits.toml and signs off the extracted library in the same way, with the same benches, spec rows and rebuilt pairs and the models in verilog/extracted/ on lib/unripple_tt_extracted.lib, its macro library and the per-cell files in lib/tt_025C_1v80_extracted/. Its ``netlist`` key names build/netlists/extracted/CELL.spice, so signoff simulates the very netlists that ``char`` used, and its reference check holds the kit median to 10 percent. Each cell's own kit median on extracted netlists is held to the same 10 percent by ``report netlists --kit-limit 10`` in ``make lib`` and in CI. Events left out of the extracted macro library stand on the pending list as ``macro_extracted:CELL/EVENT/present``.
+
+It lists no fault, because the code that both faults break is shared by the two netlist kinds, and signoff reports its faults check as not applicable.
 
 .. list-table::
    :header-rows: 1
@@ -469,4 +471,4 @@ signoff/unripple_extracted.toml includes the locked signoff/unripple_extracted.l
      - the scaling rule: scale_waveform divides time by beta and multiplies the current by it
      - the scaling_inv_8 spec row, whose scaled waveforms then lie further from the direct runs than the unscaled ones
 
-Each fault's build configures a fresh tree in the copy, because a copied CMake build folder holds absolute paths and would compile the original sources. The first then rewrites the copy's library, and the second copies its binary over the copy's build/unripple, so that the bench that signoff runs again uses it.
+Each fault's build configures a fresh tree, fault_build, in the copy, because a copied CMake build folder holds absolute paths and would compile the original sources. The build goes through ccache when it is installed, with its base folder at the source folder and its cache in build/ccache, which signoff copies with the project. fault_build lies at the depth of build, so the copied cache is found under the same relative paths, and a fault build compiles afresh only the files that its patch changes and the five files that include the generated source_dir.h. The first then rewrites the copy's library, and the second copies its binary over the copy's build/unripple, so that the bench that signoff runs again uses it.

@@ -277,7 +277,7 @@ An event that the scaling fit left out, an event without a fit, and compact para
 Energy check
 ------------
 
-``unripple check energy`` judges a written library against direct ngspice runs at the unseen points of tests/cases/energy_unseen.txt. These lie off the kit's grids and off every added point, and each cell has one point in the last interval of both axes. A line holds the cell, the input transition and the load as plain numbers in the library's time and capacitance units (ns and pF for sky130). A cell with two outputs names each load (``sky130_fd_sc_hd__fa_1 0.42 SUM=0.015 COUT=0.04``), and its points load both outputs off their reference loads. A number with a suffix or unit is an error on any line, and so is an unknown output, a plain load for a cell with two outputs, and a point of the checked cell outside the index range of any of its rise_transition, fall_transition, rise_power or fall_power tables (a load is held to its own output's tables). These are reported with the file and line before ngspice runs.
+``unripple check energy`` judges a written library against direct ngspice runs at the unseen points of tests/cases/energy_unseen.txt. These lie off the kit's grids and off every added point, and each cell has one point in the last interval of both axes. A line holds the cell, the input transition and the load as plain numbers in the library's time and capacitance units (ns and pF for sky130). A cell with two outputs names each load (``sky130_fd_sc_hd__fa_1 0.42 SUM=0.015 COUT=0.04``), and its points load both outputs off their reference loads. A number with a suffix or unit is an error on any line, and so is an unknown output, a plain load for a cell with two outputs, and a point of the checked cell outside the index range of any of its rise_transition, fall_transition, rise_power or fall_power tables (a load is held to its own output's tables). A point of the checked cell that is listed twice is an error, and so is one at an entry of its rise_power or fall_power tables, where the library holds a characterised value (the transition on index_1 and, for a table with index_2, the load of that table's output on index_2). A value lies on an index value within 0.1 percent of it, and two points are the same when every number agrees within 0.1 percent, which is the rule by which ``check scaling`` places its unseen transitions on the index. These are reported with the file and line before ngspice runs.
 
 After the truth table is known, and before any transient, the check makes sure that every point loads each output that an event switches, and that each output an event switches (or, for a hidden event, its input pin) has exactly one internal_power group that the event triggers. A missing group or a second one would drop or double part of the event's energy. Either failure prints one line that starts with ``energy check failed:`` and names the event, and the check exits 1. Every event of the cell is then run at every point. The library's energy for an event is the sum of every internal_power group that the event triggers, chosen by related pin and by evaluating each group's when on the state that is simulated. The error of one comparison is the difference divided by the larger of the direct energy and 40 fJ, so the specification's bound of 5 percent or 2 fJ reads as 5 percent. The check prints ``worst_error_pct`` and exits 1 when it misses. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and ``--report-only`` leaves the verdict to the spec rows.
 
@@ -298,7 +298,7 @@ The library is read whole before the truth table is run, and one that cannot be 
 Scaling check
 -------------
 
-``unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt`` judges a written macro library against direct ngspice runs. The truth table of the netlist that it simulates gives the fixed list of every event of the cell. An event that the macro library holds is run at each unseen transition and at each load of its vectors, with the other outputs at the smallest load of the timing library's tables, and its scaled waveform, from the vector's own width_ref and slope, must have a strictly lower normalised RMS error than the unscaled reference waveform. The error is taken over the pg pins that the macro library holds, VPWR and VGND on plain netlists and all four on extracted ones, and the check prints them with ``pins``. A library of extracted netlists needs ``--netlist-file`` with the extracted netlist, because the kit's netlist is the plain one. An event that the macro library leaves out must stand in signoff/pending (``--pending``) as ``macro:CELL/PIN_EDGE_SIDE=VALUE.../present`` with its reason. The check prints ``points``, ``points_not_closer``, ``events_left_out``, ``events_unlisted``, ``worst_ratio`` (the largest ratio of the scaled to the unscaled error) and ``failures``, the sum of the points not closer and the events not listed, and exits 1 when ``failures`` is not zero. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and ``--report-only`` leaves the verdict to the spec row. The macro library's cell and the timing library's cell are read as the energy check reads its library, and a fault in either exits 2 with one line naming its file and line before anything runs.
+``unripple check scaling --cell CELL --macro MACRO --lib LIB --points tests/cases/beta_unseen.txt`` judges a written macro library against direct ngspice runs. The truth table of the netlist that it simulates gives the fixed list of every event of the cell. An event that the macro library holds is run at each unseen transition and at each load of its vectors, with the other outputs at the smallest load of the timing library's tables, and its scaled waveform, from the vector's own width_ref and slope, must have a strictly lower normalised RMS error than the unscaled reference waveform. The error is taken over the pg pins that the macro library holds, VPWR and VGND on plain netlists and all four on extracted ones, and the check prints them with ``pins``. A library of extracted netlists needs ``--netlist-file`` with the extracted netlist, because the kit's netlist is the plain one. An event that the macro library leaves out must stand in signoff/pending (``--pending``) as ``macro:CELL/PIN_EDGE_SIDE=VALUE.../present`` with its reason. The check prints ``points``, ``points_not_closer``, ``events_left_out``, ``events_unlisted``, ``worst_ratio`` (the largest ratio of the scaled to the unscaled error) and ``failures``, the sum of the points not closer and the events not listed, and exits 1 when ``failures`` is not zero. Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and ``--report-only`` leaves the verdict to the spec row. The macro library's cell and the timing library's cell are read as the energy check reads its library, and a fault in either exits 2 with one line naming its file and line before anything runs. The macro cell must then have the timing cell's input and output pins, and each of its events must switch exactly the outputs, in the directions, that the timing library's functions give. A macro library of another cell, or one without the named cell, therefore exits 2 with one line before any run, rather than leaving every event of the truth table out.
 
 Plot
 ----
@@ -308,7 +308,7 @@ Plot
 Netlist comparison
 ------------------
 
-``unripple report netlists --plain LIB --extracted LIB -o FILE`` compares the libraries of the two netlist kinds with each other and with the kit's Liberty of the corner (``--kit-lib`` names another). Every cell of the extracted library must be in the plain one and in the kit, and every timing and internal_power group of one library must be in the other with the same tables. Delay (cell_rise, cell_fall) and slew (rise_transition, fall_transition) are compared at the kit's own index points. Each of our values is read from the entry of its own table at that point, with index values equal to one part in 1e9, and is interpolated bilinearly only where its table lacks the point, which the report counts. Each compared cell of the three libraries is first read as the energy check reads its library, so a when that does not parse or a garbled table exits 2 with one line naming the file, the line and the group. The error against the kit is our value less the kit's, divided by the magnitude of the kit's, and the error between the kinds is extracted / plain - 1. A timing group without a when is compared with the largest of the kit's groups of the same related pin and sense at each entry, because it holds the slowest side state. A group with a when takes the kit's group of an equivalent condition. Where the kit has none, the group is compared like an unconditional one when the library has no unconditional group of that pin and sense (the sense-split groups of xnor2_1), and otherwise only between the kinds.
+``unripple report netlists --plain LIB --extracted LIB -o FILE`` compares the libraries of the two netlist kinds with each other and with the kit's Liberty of the corner (``--kit-lib`` names another). ``lib`` names each library by its kind (unripple_sky130_fd_sc_hd__tt_025C_1v80, with _extracted for extracted netlists), so a library of extracted netlists given as ``--plain``, or one of plain netlists given as ``--extracted``, exits 2 with one line that says so before the cell sets are compared. Every cell of the extracted library must be in the plain one and in the kit, and every timing and internal_power group of one library must be in the other with the same tables. Delay (cell_rise, cell_fall) and slew (rise_transition, fall_transition) are compared at the kit's own index points. Each of our values is read from the entry of its own table at that point, with index values equal to one part in 1e9, and is interpolated bilinearly only where its table lacks the point, which the report counts. Each compared cell of the three libraries is first read as the energy check reads its library, so a when that does not parse or a garbled table exits 2 with one line naming the file, the line and the group. The error against the kit is our value less the kit's, divided by the magnitude of the kit's, and the error between the kinds is extracted / plain - 1. A timing group without a when is compared with the largest of the kit's groups of the same related pin and sense at each entry, because it holds the slowest side state. A group with a when takes the kit's group of an equivalent condition. Where the kit has none, the group is compared like an unconditional one when the library has no unconditional group of that pin and sense (the sense-split groups of xnor2_1), and otherwise only between the kinds.
 
 Energy is compared between the kinds alone, at every entry of the plain library's internal_power tables. The kit's rise_power and fall_power rise and fall with load by about half of V squared per unit of load, so each of its edges carries half of the load's switching energy, which ours leave out, and the kit has no group per side state. Entries that are zero in both kinds, which the split of fa_1's two-output events leaves at the reference load, are counted apart, and a zero beside a nonzero value is an error. C_cir and C_well are the means over every state of db["compact"] in BUILD/char/CORNER/plain/CELL.json and .../extracted/CELL.json. A cell without a database of one kind or of both, as a release built from a sample takes the other cells from committed files and the two kinds have different samples, has a row that names what is missing.
 

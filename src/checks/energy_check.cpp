@@ -3,6 +3,7 @@
 #include "char/characterise.h"
 #include "char/logic.h"
 #include "char/nldm.h"
+#include "char/scaling.h"
 #include "char/simulate.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -16,7 +17,6 @@
 #include <iomanip>
 #include <iostream>
 #include <sstream>
-#include <tuple>
 #include <utility>
 
 namespace unripple {
@@ -31,16 +31,18 @@ std::vector<double> joined_numbers(const LibAttr& attr)
     return parse_number_list(text);
 }
 
-// index ends of one table
+// index of one table and its ends
 struct TableSpan {
     std::string pin;
     std::string table;
+    bool power = false;
+    std::vector<double> transitions, loads;
     double transition_low = 0, transition_high = 0;
     bool has_load = false;
     double load_low = 0, load_high = 0;
 };
 
-std::pair<double, double> index_ends(const LibAttr& index, const std::string& table)
+std::vector<double> index_values(const LibAttr& index, const std::string& table)
 {
     std::vector<double> numbers;
     try {
@@ -50,8 +52,7 @@ std::pair<double, double> index_ends(const LibAttr& index, const std::string& ta
     }
     if (numbers.empty())
         throw Error(table + " has an empty " + index.name);
-    auto [low, high] = std::minmax_element(numbers.begin(), numbers.end());
-    return {*low, *high};
+    return numbers;
 }
 
 TableSpan table_span(const LibGroup& table, const std::string& cell, const std::string& pin)
@@ -59,15 +60,44 @@ TableSpan table_span(const LibGroup& table, const std::string& cell, const std::
     TableSpan span;
     span.pin = pin;
     span.table = table.type + " table of " + cell + " at Liberty line " + std::to_string(table.line);
+    span.power = table.type == "rise_power" || table.type == "fall_power";
     const LibAttr* index_1 = table.find("index_1");
     if (!index_1)
         throw Error(span.table + " lacks index_1");
-    std::tie(span.transition_low, span.transition_high) = index_ends(*index_1, span.table);
+    span.transitions = index_values(*index_1, span.table);
+    span.transition_low = *std::min_element(span.transitions.begin(), span.transitions.end());
+    span.transition_high = *std::max_element(span.transitions.begin(), span.transitions.end());
     if (const LibAttr* index_2 = table.find("index_2")) {
         span.has_load = true;
-        std::tie(span.load_low, span.load_high) = index_ends(*index_2, span.table);
+        span.loads = index_values(*index_2, span.table);
+        span.load_low = *std::min_element(span.loads.begin(), span.loads.end());
+        span.load_high = *std::max_element(span.loads.begin(), span.loads.end());
     }
     return span;
+}
+
+// on an index value, by the rule of check scaling
+bool on_index(double value, const std::vector<double>& index)
+{
+    return std::any_of(index.begin(), index.end(),
+                       [&](double entry) { return std::fabs(value - entry) <= index_tolerance * entry; });
+}
+
+bool same_value(double first, double second)
+{
+    return std::fabs(first - second) <= index_tolerance * std::max(std::fabs(first), std::fabs(second));
+}
+
+bool same_point(const UnseenPoint& first, const UnseenPoint& second)
+{
+    if (!same_value(first.transition, second.transition) || first.loads.size() != second.loads.size())
+        return false;
+    for (const auto& [output, load] : first.loads) {
+        auto other = second.loads.find(output);
+        if (other == second.loads.end() || !same_value(load, other->second))
+            return false;
+    }
+    return true;
 }
 
 // every table the check looks up: output transitions to size the runs, and the energies
@@ -174,6 +204,23 @@ std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGr
                             " lies outside index_2 (" + format_number(span.load_low) + " to " +
                             format_number(span.load_high) + ") of the " + span.table);
         }
+
+        // the library holds a characterised energy at an entry of its tables
+        for (const TableSpan& span : spans) {
+            if (!span.power || !on_index(point.transition, span.transitions))
+                continue;
+            if (!span.has_load)
+                throw Error(where + ": transition " + words[1] + " lies on index_1 of the " + span.table +
+                            ", where the library holds a characterised value, so it is not an unseen point");
+            auto load = point.loads.find(span.pin);
+            if (load != point.loads.end() && on_index(load->second, span.loads))
+                throw Error(where + ": transition " + words[1] + " and load " + format_number(load->second) +
+                            " of " + span.pin + " lie on an entry of the " + span.table +
+                            ", where the library holds a characterised value, so it is not an unseen point");
+        }
+        for (const UnseenPoint& earlier : points)
+            if (same_point(earlier, point))
+                throw Error(where + ": the point is listed twice, first at " + earlier.where);
         points.push_back(point);
     }
     if (points.empty())

@@ -46,7 +46,9 @@ struct UnseenPoint {
 // The cell's lines, plain numbers in library units: "CELL TRANSITION LOAD" for a cell with one
 // output, "CELL TRANSITION SUM=LOAD COUT=LOAD" for several. Throws naming the line on a garbled
 // number, a suffix or an unknown output on any line, and on a point of the cell off any of its
-// rise_transition, fall_transition, rise_power or fall_power tables.
+// rise_transition, fall_transition, rise_power or fall_power tables, at an entry of one of its
+// rise_power or fall_power tables, or listed twice. A value lies on an index value, and two points
+// are the same, within index_tolerance, as check scaling takes its unseen transitions.
 std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGroup& cell);
 
 // throws naming the point and the first event that switches an output the point leaves unloaded

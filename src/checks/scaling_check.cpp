@@ -1,4 +1,5 @@
 #include "checks/scaling_check.h"
+#include "char/boolexpr.h"
 #include "char/characterise.h"
 #include "char/scaling.h"
 #include "char/simulate.h"
@@ -126,6 +127,78 @@ std::string loads_text(const std::map<std::string, double>& loads)
     return text;
 }
 
+std::vector<std::string> pins_of(const LibGroup& cell, const std::string& direction)
+{
+    std::vector<std::string> names;
+    for (const LibGroup* pin : cell.children("pin"))
+        if (!pin->args.empty() && pin->has("direction") && pin->value("direction") == direction)
+            names.push_back(pin->args.front());
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
+std::string names_text(const std::vector<std::string>& names)
+{
+    std::string text;
+    for (const std::string& name : names)
+        text += (text.empty() ? "" : " ") + name;
+    return text;
+}
+
+std::string switching_text(const std::map<std::string, Edge>& switching)
+{
+    if (switching.empty())
+        return "no output";
+    std::string text;
+    for (const auto& [output, edge] : switching)
+        text += (text.empty() ? "" : " and ") + output + " " + edge_name(edge);
+    return text;
+}
+
+// Another cell's macro matches no event of the truth table, which shows only after the runs, so its
+// pins and events are held to the timing library's cell and functions first.
+void check_macro_against_timing(const MacroModel& model, const LibGroup& cell, const std::string& macro,
+                                const std::string& liberty)
+{
+    std::vector<std::string> inputs = pins_of(cell, "input"), outputs = pins_of(cell, "output");
+    std::vector<std::string> macro_inputs = model.inputs, macro_outputs = model.outputs;
+    std::sort(macro_inputs.begin(), macro_inputs.end());
+    std::sort(macro_outputs.begin(), macro_outputs.end());
+    if (macro_inputs != inputs || macro_outputs != outputs)
+        throw Error(macro + ": " + model.cell + " has inputs " + names_text(macro_inputs) + " and outputs " +
+                    names_text(macro_outputs) + ", but in " + liberty + " it has inputs " + names_text(inputs) +
+                    " and outputs " + names_text(outputs) + ", so the macro library holds another cell");
+
+    std::map<std::string, std::string> functions;
+    for (const std::string& output : outputs) {
+        const LibGroup* pin = cell.child("pin", output);
+        if (!pin->has("function"))
+            throw Error(liberty + ": " + model.cell + " pin " + output + " has no function to judge the macro "
+                        "library's events by");
+        functions[output] = pin->value("function");
+    }
+    for (const MacroEvent& macro_event : model.events) {
+        std::map<std::string, int> before = macro_event.side;
+        before[macro_event.pin] = macro_event.edge == Edge::rise ? 0 : 1;
+        std::map<std::string, int> after = before;
+        after[macro_event.pin] = 1 - before[macro_event.pin];
+        std::map<std::string, Edge> switching;
+        for (const auto& [output, function] : functions) {
+            bool was = eval_bool(function, before), now = eval_bool(function, after);
+            if (was != now)
+                switching[output] = now ? Edge::rise : Edge::fall;
+        }
+        if (switching != macro_event.switching) {
+            std::string name = macro_event.pin + " " + edge_name(macro_event.edge);
+            if (!macro_event.side.empty())
+                name += " " + state_condition(model.inputs, macro_event.side);
+            throw Error(macro + ": " + model.cell + " " + name + " switches " + switching_text(macro_event.switching) +
+                        ", but the functions of " + liberty + " switch " + switching_text(switching) +
+                        ", so the macro library holds another cell's currents");
+        }
+    }
+}
+
 }
 
 int run_scaling_check(const ScalingCheckOptions& options)
@@ -151,6 +224,7 @@ int run_scaling_check(const ScalingCheckOptions& options)
     if (!timing_cell)
         throw Error(options.liberty + " has no cell " + options.cell);
     check_liberty_cell(timing, *timing_cell, options.liberty);
+    check_macro_against_timing(model, *timing_cell, options.macro, options.liberty);
     double time_unit = header.time_scale();
     double cap_unit = header.capacitance_scale();
     TimingTables tables;

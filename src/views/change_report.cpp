@@ -4,6 +4,7 @@
 #include "common/files.h"
 #include "kit/liberty_parse.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <optional>
@@ -82,6 +83,9 @@ std::vector<CellChange> compare_versions(const LibraryTables& before, const Libr
     check_same(before.voltage_scale, after.voltage_scale, "voltage unit", before, after);
     double energy_scale = after.capacitance_scale * after.voltage_scale * after.voltage_scale;
 
+    for (const LibraryTables* library : {&before, &after})
+        if (library->cells.empty())
+            throw Error(library->origin + " holds no cell, so there is nothing to compare");
     for (const auto& [name, cell] : before.cells)
         if (!after.cells.count(name))
             throw Error(name + " is in " + before.origin + " but not in " + after.origin);
@@ -136,6 +140,13 @@ std::vector<CellChange> compare_versions(const LibraryTables& before, const Libr
                 change.unmatched.push_back("internal_power of " + group.name() + " only in " + before.origin);
         changes.push_back(change);
     }
+
+    // a timing library against a macro library shares no table
+    if (std::none_of(changes.begin(), changes.end(), [](const CellChange& change) {
+            return change.delay.count + change.slew.count + change.energy.count > 0;
+        }))
+        throw Error("no timing or internal_power table of " + after.origin + " has its like in " + before.origin +
+                    ", so there is nothing to compare");
     return changes;
 }
 

@@ -31,8 +31,9 @@ struct CellChange {
 
 // Every timing and internal_power table of a cell is compared at the index points that both
 // libraries hold, so that no value is interpolated. Of two changes of equal magnitude the positive
-// one is taken. Throws Error on other units in the two libraries, on a cell in one of them only,
-// or on a table of the two with no index point in common.
+// one is taken. Throws Error on other units in the two libraries, on a library without cells, on a
+// cell in one of them only, on a table of the two with no index point in common, and when no table
+// of one library has its like in the other.
 std::vector<CellChange> compare_versions(const LibraryTables& before, const LibraryTables& after);
 
 std::string change_report(const std::vector<CellChange>& changes, const ChangeReportOptions& options);

@@ -53,6 +53,11 @@ std::string cell_folder_name(const std::string& corner, const std::string& netli
     return netlist_kind == "plain" ? corner : corner + "_" + netlist_kind;
 }
 
+std::string library_name(const std::string& kit_library, const std::string& corner, const std::string& netlist_kind)
+{
+    return "unripple_" + kit_library + "__" + cell_folder_name(corner, netlist_kind);
+}
+
 namespace {
 
 // the nearest folder of a path that exists must be a folder that can be written
@@ -239,7 +244,7 @@ LibOutcome write_library(const LibOptions& options)
     LibGroup kit_library = parse_liberty_file_cells(kit.liberty(options.corner),
                                                     std::set<std::string>(netlist_cells.begin(), netlist_cells.end()));
     LibertyHeader header = read_header(kit_library);
-    std::string library_name = "unripple_" + kit.library + "__" + cell_folder_name(options.corner, options.netlist_kind);
+    std::string library_name = unripple::library_name(kit.library, options.corner, options.netlist_kind);
     LibraryParts macro_parts;
     macro_parts.header = macro_library_header(header, library_name + "_macro");
 

@@ -28,6 +28,9 @@ struct LibOptions {
 // extracted ones, so that the two kinds never share a file; also the library name's tail
 std::string cell_folder_name(const std::string& corner, const std::string& netlist_kind);
 
+// the name that lib gives a library: unripple_KITLIB__CORNER, with _extracted for extracted netlists
+std::string library_name(const std::string& kit_library, const std::string& corner, const std::string& netlist_kind);
+
 // the merged library that lib writes; per-cell files go to its folder/cell_folder_name()
 std::string library_path(const LibOptions& options);
 std::string macro_library_path(const LibOptions& options);

@@ -9,6 +9,7 @@
 #include "kit/kit.h"
 #include "kit/liberty_header.h"
 #include "views/liberty_input.h"
+#include "views/library.h"
 
 #include <nlohmann/json.hpp>
 
@@ -43,6 +44,14 @@ std::string fixed(double value, int decimals)
 {
     char text[48];
     std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    return text;
+}
+
+std::string cells_text(const std::vector<std::string>& cells)
+{
+    std::string text;
+    for (const std::string& cell : cells)
+        text += (text.empty() ? "" : ", ") + cell;
     return text;
 }
 
@@ -459,9 +468,14 @@ std::vector<CellComparison> compare_libraries(const LibraryTables& plain, const 
                          library->origin, plain.origin);
         check_same_scale(library->voltage_scale, plain.voltage_scale, "voltage unit", library->origin, plain.origin);
     }
+    std::vector<std::string> extracted_only;
     for (const auto& [name, cell] : extracted.cells)
         if (!plain.cells.count(name))
-            throw Error("cell " + name + " is in " + extracted.origin + " but not in " + plain.origin);
+            extracted_only.push_back(name);
+    if (!extracted_only.empty())
+        throw Error((extracted_only.size() == 1 ? "cell " : "cells ") + cells_text(extracted_only) +
+                    (extracted_only.size() == 1 ? " is" : " are") + " in " + extracted.origin + " but not in " +
+                    plain.origin);
 
     std::vector<CellComparison> comparisons;
     for (const auto& [name, ours] : plain.cells) {
@@ -609,13 +623,49 @@ void append(std::vector<Figure>& into, const std::vector<Figure>& from)
     into.insert(into.end(), from.begin(), from.end());
 }
 
+// the netlist kind that lib names a library by, empty for a name that lib does not give
+std::string named_kind(const LibGroup& library, const std::string& corner)
+{
+    std::vector<const LibGroup*> cells = library.children("cell");
+    if (library.args.empty() || cells.empty() || cells.front()->args.empty())
+        return "";
+    const std::string& cell = cells.front()->args.front();
+    size_t split = cell.find("__");
+    if (split == std::string::npos)
+        return "";
+    for (const char* kind : {"plain", "extracted"})
+        if (library.args.front() == library_name(cell.substr(0, split), corner, kind))
+            return kind;
+    return "";
+}
+
+// Swapped arguments would otherwise fail as a cell-set mismatch, because the extracted release
+// leaves cells out.
+void check_kinds(const LibGroup& plain, const LibGroup& extracted, const NetlistReportOptions& options)
+{
+    bool plain_swapped = named_kind(plain, options.corner) == "extracted";
+    bool extracted_swapped = named_kind(extracted, options.corner) == "plain";
+    if (plain_swapped && extracted_swapped)
+        throw Error("--plain " + options.plain + " is the library of extracted netlists (" + plain.args.front() +
+                    ") and --extracted " + options.extracted + " that of plain netlists (" +
+                    extracted.args.front() + "), so the two are given the other way round");
+    if (plain_swapped)
+        throw Error("--plain " + options.plain + " is a library of extracted netlists (" + plain.args.front() + ")");
+    if (extracted_swapped)
+        throw Error("--extracted " + options.extracted + " is a library of plain netlists (" +
+                    extracted.args.front() + ")");
+}
+
 }
 
 NetlistReport netlist_report(const NetlistReportOptions& options)
 {
     NetlistReport report;
-    LibraryTables plain = read_library_tables(parse_liberty_file(options.plain), options.plain);
-    LibraryTables extracted = read_library_tables(parse_liberty_file(options.extracted), options.extracted);
+    LibGroup plain_library = parse_liberty_file(options.plain);
+    LibGroup extracted_library = parse_liberty_file(options.extracted);
+    check_kinds(plain_library, extracted_library, options);
+    LibraryTables plain = read_library_tables(plain_library, options.plain);
+    LibraryTables extracted = read_library_tables(extracted_library, options.extracted);
     if (plain.cells.empty())
         throw Error(options.plain + " has no cell");
     std::set<std::string> release;

@@ -380,21 +380,26 @@ TEST(EnergyModel, UnseenPointOffTheTablesThrowsNamingTheLine)
 
 TEST(EnergyModel, UnseenPointJustInsideTheTablesReads)
 {
-    PointsFile file(inv_8 + "  1.2999  0.00081\n" + inv_8 + "  1.3  0.0008\n" + inv_8 + "  0.015  0.55\n" +
-                    "sky130_fd_sc_hd__nand3_2  5  5\n");
+    // each end is met off the other axis's index, because an entry of a power table is not unseen
+    PointsFile file(inv_8 + "  1.2999  0.00081\n" + inv_8 + "  1.3  0.05\n" + inv_8 + "  0.2  0.0008\n" + inv_8 +
+                    "  0.0151  0.55\n" + "sky130_fd_sc_hd__nand3_2  5  5\n");
     std::vector<UnseenPoint> points = read_points(file);
-    ASSERT_EQ(points.size(), 3u);
+    ASSERT_EQ(points.size(), 4u);
     EXPECT_DOUBLE_EQ(points[0].transition, 1.2999);
     EXPECT_DOUBLE_EQ(points[0].loads.at("Y"), 0.00081);
-    EXPECT_DOUBLE_EQ(points[2].loads.at("Y"), 0.55);
+    EXPECT_DOUBLE_EQ(points[1].transition, 1.3);
+    EXPECT_DOUBLE_EQ(points[2].loads.at("Y"), 0.0008);
+    EXPECT_DOUBLE_EQ(points[3].loads.at("Y"), 0.55);
 }
 
 TEST(EnergyModel, CommittedPointsLieInsideTheCommittedLibrary)
 {
-    LibGroup library = parse_liberty_file("lib/unripple_tt.lib");
-    for (const LibGroup* cell : library.children("cell")) {
-        SCOPED_TRACE(cell->args.front());
-        EXPECT_FALSE(read_unseen_points("tests/cases/energy_unseen.txt", *cell).empty());
+    for (const char* path : {"lib/unripple_tt.lib", "lib/unripple_tt_extracted.lib"}) {
+        LibGroup library = parse_liberty_file(path);
+        for (const LibGroup* cell : library.children("cell")) {
+            SCOPED_TRACE(std::string(path) + " " + cell->args.front());
+            EXPECT_FALSE(read_unseen_points("tests/cases/energy_unseen.txt", *cell).empty());
+        }
     }
 }
 

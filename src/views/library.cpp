@@ -55,6 +55,11 @@ std::string cell_folder_name(const std::string& corner, const std::string& netli
     return netlist_kind == "plain" ? corner : corner + "_" + netlist_kind;
 }
 
+std::string library_name(const std::string& kit_library, const std::string& corner, const std::string& netlist_kind)
+{
+    return "unripple_" + kit_library + "__" + cell_folder_name(corner, netlist_kind);
+}
+
 namespace {
 
 // Every file of one run is written to a hidden name beside its target and renamed only once all
@@ -210,7 +215,7 @@ LibOutcome write_library(const LibOptions& options)
     LibGroup kit_library = parse_liberty_file_cells(kit.liberty(options.corner),
                                                     std::set<std::string>(netlist_cells.begin(), netlist_cells.end()));
     LibertyHeader header = read_header(kit_library);
-    std::string library_name = "unripple_" + kit.library + "__" + cell_folder_name(options.corner, options.netlist_kind);
+    std::string library_name = unripple::library_name(kit.library, options.corner, options.netlist_kind);
     LibraryParts macro_parts;
     macro_parts.header = macro_library_header(header, library_name + "_macro");
 

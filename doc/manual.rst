@@ -80,6 +80,8 @@ Only one ``char`` run at a time may write a corner's database in a build folder.
 
 ngspice is started by fork and exec in a process group of its own, so a terminal's Ctrl-C reaches ``char`` alone. On SIGINT or SIGTERM, ``char`` and the energy check end every ngspice process they started (SIGTERM, then SIGKILL after 40 polls of 50 ms), write nothing more, and exit with 128 plus the signal number (130 for SIGINT, 143 for SIGTERM). Every status file and database is left as it was, and the points finished before the stop stay in the cache. An ngspice process is also killed when ``char`` itself is killed outright.
 
+ngspice writes the points of a deck one file each, in order. A point's file is whole once the next point's file has appeared or ngspice has ended without error, and the point is then measured and cached at once, while the deck runs on. The points finished before a stop therefore stay in the cache, and the file of the point that was running, which a stop can cut short, is never read. ``char`` then prints the true count of the stage, such as ``char: grid: 8/170 points run before the stop`` for inv_8 on one worker, and the next run takes those points from the cache. When ngspice fails on a deck, the points whose files are whole keep their results and the rest carry the failure.
+
 Cache
 ~~~~~
 

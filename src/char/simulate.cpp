@@ -579,6 +579,7 @@ std::vector<PointOutcome> Simulator::run_once(const std::vector<std::pair<const 
     size_t done = 0, printed_tenth = 0;
     std::mutex print_lock;
     auto report = [&](size_t more) {
+        std::lock_guard<std::mutex> guard(print_lock);
         done += more;
         size_t tenth = total ? done * 10 / total : 10;
         if (tenth > printed_tenth) {
@@ -590,20 +591,23 @@ std::vector<PointOutcome> Simulator::run_once(const std::vector<std::pair<const 
     for (const Deck& deck : decks) {
         jobs.push_back([&, deck](int worker) {
             std::string folder = worker_folder(run_folder_, worker);
+            auto point_file = [&](size_t n) { return folder + "/" + deck.name + "_p" + std::to_string(n) + ".txt"; };
             std::string control;
             for (size_t n = 0; n < deck.members.size(); ++n)
                 control += point_control(*deck.setup, points[deck.members[n]].second,
                                          deck.name + "_p" + std::to_string(n) + ".txt");
             for (size_t n = 0; n < deck.members.size(); ++n)
-                fs::remove(folder + "/" + deck.name + "_p" + std::to_string(n) + ".txt");
+                fs::remove(point_file(n));
             write_atomic(folder + "/" + deck.name + ".sp", transient_deck(*deck.setup, trim(control), false));
             std::string failure;
+            bool stopped = false;
             std::atomic<bool> finished{false};
             std::thread runner([&] {
                 try {
                     run_ngspice(folder, deck.name + ".sp", spice_);
                 } catch (const Stopped& error) {
                     failure = error.what();
+                    stopped = true;
                 } catch (const std::exception& error) {
                     failure = error.what();
                     keep_folder_ = true;
@@ -611,50 +615,65 @@ std::vector<PointOutcome> Simulator::run_once(const std::vector<std::pair<const 
                 finished = true;
             });
 
-            // progress from the wrdata files that have appeared so far
-            size_t seen = 0;
+            // ngspice writes the points in order, so a point's file is whole once the next one
+            // has appeared, and the file of the point still running may be cut short by a stop
+            std::vector<std::string> names = saved_vectors(*deck.setup);
+            size_t measured = 0;
+            auto measure_until = [&](size_t end) {
+                size_t first = measured;
+                for (; measured < end; ++measured) {
+                    PointOutcome& outcome = outcomes[deck.members[measured]];
+                    const PointSpec& spec = points[deck.members[measured]].second;
+                    std::string file = point_file(measured);
+                    try {
+                        Waveforms waves = read_wrdata(file, names);
+                        fs::remove(file);
+                        outcome.result = measure_point(waves, point_setup(*deck.setup, spec), deck.setup->thresholds);
+                        outcome.ok = true;
+                        cache_.put(outcome.key, to_json(outcome.result));
+                    } catch (const Unsettled& error) {
+                        outcome.error = error.what();
+                        outcome.unsettled = true;
+                        std::error_code ignored;
+                        fs::remove(file, ignored);
+                    } catch (const std::exception& error) {
+                        outcome.error = error.what();
+                        std::error_code ignored;
+                        fs::remove(file, ignored);
+                    }
+                }
+                if (measured > first)
+                    report(measured - first);
+            };
+            auto whole_files = [&] {
+                size_t written = measured;
+                while (written < deck.members.size() && file_exists(point_file(written)))
+                    ++written;
+                return written > measured ? written - 1 : measured;
+            };
             while (!finished) {
                 std::this_thread::sleep_for(std::chrono::milliseconds(500));
-                size_t count = 0;
-                for (size_t n = 0; n < deck.members.size(); ++n)
-                    count += file_exists(folder + "/" + deck.name + "_p" + std::to_string(n) + ".txt");
-                if (count > seen) {
-                    std::lock_guard<std::mutex> guard(print_lock);
-                    report(count - seen);
-                    seen = count;
-                }
+                measure_until(whole_files());
             }
             runner.join();
-            std::vector<std::string> names = saved_vectors(*deck.setup);
-            for (size_t n = 0; n < deck.members.size(); ++n) {
-                size_t index = deck.members[n];
-                const PointSpec& spec = points[index].second;
-                std::string file = folder + "/" + deck.name + "_p" + std::to_string(n) + ".txt";
-                PointOutcome& outcome = outcomes[index];
-                try {
-                    if (!failure.empty())
-                        throw Error(failure);
-                    Waveforms waves = read_wrdata(file, names);
-                    fs::remove(file);
-                    outcome.result = measure_point(waves, point_setup(*deck.setup, spec), deck.setup->thresholds);
-                    outcome.ok = true;
-                    cache_.put(outcome.key, to_json(outcome.result));
-                } catch (const Unsettled& error) {
-                    outcome.error = error.what();
-                    outcome.unsettled = true;
-                    std::error_code ignored;
-                    fs::remove(file, ignored);
-                } catch (const std::exception& error) {
-                    outcome.error = error.what();
-                    std::error_code ignored;
-                    fs::remove(file, ignored);
-                }
+
+            if (failure.empty()) {
+                measure_until(deck.members.size());
+                return;
             }
-            std::lock_guard<std::mutex> guard(print_lock);
-            report(deck.members.size() - seen);
+            measure_until(whole_files());
+            for (size_t n = measured; n < deck.members.size(); ++n) {
+                outcomes[deck.members[n]].error = failure;
+                std::error_code ignored;
+                fs::remove(point_file(n), ignored);
+            }
+            if (!stopped)
+                report(deck.members.size() - measured);
         });
     }
     run_pool(jobs, workers_);
+    if (stop_signal() && total)
+        std::cerr << label << ": " << done << "/" << total << " points run before the stop" << std::endl;
     throw_if_stopped();
     decks_run_ += int(decks.size());
     points_simulated_ += int(total);

@@ -16,7 +16,7 @@ A cell list (``--cells``, ``--release``) holds one kit name a line. ``#`` starts
 Netlists
 ~~~~~~~~
 
-``--netlist plain`` takes each cell's ``.subckt`` from the kit's SPICE (libs.ref/sky130_fd_sc_hd/spice), which has transistors alone. ``--netlist extracted`` has Magic extract every cell of the run from the kit's GDS with the kit's magicrc, using ``extract all``, ``ext2spice lvs`` and ``ext2spice cthresh 0``. The result keeps the plain devices, adds their drain and source areas and perimeters, and adds the coupling and substrate capacitors of the layout, some of them of zero value and none of them resistors. Magic reads the GDS read-only and writes its .ext and .spice files into build/runs/extract.PID, which is removed after a good run, so nothing is written beside the kit's files. One Magic run serves every cell of a ``char`` or ``lib`` run, and each netlist is checked for its pg ports before any is copied to build/netlists/extracted/CELL.spice. A netlist enters the cache key by its content, like a plain one. ``UNRIPPLE_MAGIC`` names another Magic program.
+``--netlist plain`` takes each cell's ``.subckt`` from the kit's SPICE (libs.ref/sky130_fd_sc_hd/spice), which has transistors alone. ``--netlist extracted`` has Magic extract every cell of the run from the kit's GDS with the kit's magicrc, using ``extract all``, ``ext2spice lvs`` and ``ext2spice cthresh 0``. The result keeps the plain devices, adds their drain and source areas and perimeters, and adds the coupling and substrate capacitors of the layout, some of them of zero value and none of them resistors. Magic reads the GDS read-only and writes its .ext and .spice files into build/runs/extract.PID, which is removed after a good run and after a stop, so nothing is written beside the kit's files. Before Magic starts, every cell name is checked against the kit's tt_025C_1v80 Liberty in the same way as ``char`` checks it, so an unknown cell gets the same line from ``extract`` as from ``char``. One Magic run serves every cell of a ``char``, ``lib`` or ``extract`` run. Each netlist must have exactly the ports of the cell in the kit's own netlist, pg ports included, before any is copied to build/netlists/extracted/CELL.spice, and a missing or extra port stops the run with one line that names the cell and the port. ``check energy`` and ``check scaling`` hold a netlist given with ``--netlist-file`` to the same ports before their first run. A netlist enters the cache key by its content, like a plain one. ``UNRIPPLE_MAGIC`` names another Magic program.
 
 Magic writes ports in its own order (``VNB VPB VGND VPWR C A Y B`` for nand3_2), so every deck connects a port to the node of its own name and never by position. Per-cell Liberty files of extracted netlists go to CORNER_extracted/ beside the library, and the database to build/char/CORNER/extracted/. The macro library and the scaling report carry the VNB and VPB currents (Ibulk) on extracted netlists only, where the junction areas are present.
 
@@ -78,7 +78,7 @@ One ngspice process runs one thread. ``-j N`` sets the number of workers, two by
 
 Only one ``char`` run at a time may write a corner's database in a build folder. It holds a lock on build/char/CORNER/NETLIST, and a second run on the same corner and netlist kind stops before it simulates anything, naming the process that holds the lock. Runs at other corners can share the build folder and the cache.
 
-ngspice is started by fork and exec in a process group of its own, so a terminal's Ctrl-C reaches ``char`` alone. On SIGINT or SIGTERM, ``char`` and the energy check end every ngspice process they started (SIGTERM, then SIGKILL after 40 polls of 50 ms), write nothing more, and exit with 128 plus the signal number (130 for SIGINT, 143 for SIGTERM). Every status file and database is left as it was, and the points finished before the stop stay in the cache. An ngspice process is also killed when ``char`` itself is killed outright.
+ngspice is started by fork and exec in a process group of its own, so a terminal's Ctrl-C reaches ``char`` alone. On SIGINT or SIGTERM, ``char``, ``extract`` and the energy check end every ngspice or Magic process they started (SIGTERM, then SIGKILL after 40 polls of 50 ms), write nothing more, and exit with 128 plus the signal number (130 for SIGINT, 143 for SIGTERM) and one line that names the signal. Every status file, database and netlist is left as it was, and ``extract`` removes its run folder. An ngspice process is also killed when ``char`` itself is killed outright.
 
 ngspice writes the points of a deck one file each, in order. A point's file is whole once the next point's file has appeared or ngspice has ended without error, and the point is then measured and cached at once, while the deck runs on. The points finished before a stop therefore stay in the cache, and the file of the point that was running, which a stop can cut short, is never read. ``char`` then prints the true count of the stage, such as ``char: grid: 8/170 points run before the stop`` for inv_8 on one worker, and the next run takes those points from the cache. When ngspice fails on a deck, the points whose files are whole keep their results and the rest carry the failure.
 

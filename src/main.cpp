@@ -232,7 +232,7 @@ int main(int argc, char** argv)
                 energy.report.empty() && scaling.report.empty()
             ? ""
             : source_commit();
-    if (*char_command || *energy_command || *scaling_command || *check_command)
+    if (*char_command || *extract_command || *energy_command || *scaling_command || *check_command)
         catch_stop_signals();
     try {
         if (*char_command) {

@@ -349,14 +349,15 @@ int run_energy_check(const EnergyCheckOptions& options)
 
     // the circuit and models: the kit's, or the files a sign-off run gives
     Kit kit = kit_for_cell(options.cell);
+    Subckt kit_cell = read_subckt(kit.netlist(), options.cell);
     std::string netlist = options.netlist;
     if (netlist.empty()) {
         netlist = options.workdir + "/netlists/" + options.cell + ".spice";
-        Subckt subckt = read_subckt(kit.netlist(), options.cell);
-        write_atomic(netlist, subckt.text);
+        write_atomic(netlist, kit_cell.text);
     }
     std::string models = options.header.empty() ? kit_model_lines(kit.models(), corner) : header_model_lines(options.header);
     CellSetup setup = make_setup(options.cell, corner, header, netlist, models);
+    check_kit_ports(setup.subckt, kit_cell, netlist);
 
     Simulator simulator(options.workdir + "/runs", cache, options.spice, options.workers);
     Simulator::DcResult dc = simulator.run_dc(setup);

@@ -172,13 +172,15 @@ int run_scaling_check(const ScalingCheckOptions& options)
 
     // the circuit and models: the kit's, or the files a sign-off run gives
     Kit kit = kit_for_cell(options.cell);
+    Subckt kit_cell = read_subckt(kit.netlist(), options.cell);
     std::string netlist = options.netlist;
     if (netlist.empty()) {
         netlist = options.workdir + "/netlists/" + options.cell + ".spice";
-        write_atomic(netlist, read_subckt(kit.netlist(), options.cell).text);
+        write_atomic(netlist, kit_cell.text);
     }
     std::string models = options.header.empty() ? kit_model_lines(kit.models(), corner) : header_model_lines(options.header);
     CellSetup setup = make_setup(options.cell, corner, header, netlist, models);
+    check_kit_ports(setup.subckt, kit_cell, netlist);
 
     Simulator simulator(options.workdir + "/runs", cache, options.spice, options.workers);
     std::vector<Event> events = enumerate_events(simulator.run_dc(setup).table);

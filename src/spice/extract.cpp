@@ -1,6 +1,8 @@
 #include "spice/extract.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "kit/liberty_header.h"
+#include "kit/liberty_parse.h"
 #include "spice/netlist.h"
 #include "spice/process.h"
 
@@ -91,6 +93,18 @@ void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const 
     if (options.run_folder.empty())
         throw Error("extraction needs a run folder of its own");
 
+    // cell names as char checks them, before Magic starts
+    for (const std::string& cell : cells)
+        kit_for_cell(cell);
+    check_corner_in_kit(kit, options.corner);
+    LibGroup library = parse_liberty_file_cells(kit.liberty(options.corner), {cells.begin(), cells.end()});
+    for (const std::string& cell : cells)
+        read_cell_grids(library, cell);
+    std::string kit_text = resolved_netlist_text(kit.netlist());
+    std::vector<Subckt> kit_cells;
+    for (const std::string& cell : cells)
+        kit_cells.push_back(parse_subckt(kit_text, cell, kit.netlist()));
+
     fs::remove_all(options.run_folder);
     fs::create_directories(options.run_folder);
     write_atomic(options.run_folder + "/extract.tcl", extraction_script(kit.gds(), cells));
@@ -100,8 +114,15 @@ void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const 
     command.folder = options.run_folder;
     command.output = "magic.log";
     command.environment = {"PDK_ROOT=" + kit.pdk_root, "PDK=" + kit.pdk};
-    int status = wait_child(start_child(command));
-    throw_if_stopped();
+    int status = 0;
+    try {
+        status = wait_child(start_child(command));
+        throw_if_stopped();
+    } catch (const Stopped&) {
+        std::error_code ignored;
+        fs::remove_all(options.run_folder, ignored);
+        throw;
+    }
     std::string log = options.run_folder + "/magic.log";
     std::string how = failure_text(status);
     if (!how.empty())
@@ -109,12 +130,13 @@ void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const 
 
     // every netlist is read and checked before any is written
     std::vector<std::string> texts;
-    for (const std::string& cell : cells) {
-        std::string file = options.run_folder + "/" + cell + ".spice";
+    for (size_t i = 0; i < cells.size(); ++i) {
+        std::string file = options.run_folder + "/" + cells[i] + ".spice";
         if (!file_exists(file))
-            throw Error("Magic wrote no netlist for " + cell + " (" + file + " is missing); see " + log);
+            throw Error("Magic wrote no netlist for " + cells[i] + " (" + file + " is missing); see " + log);
         std::string text = canonical_extraction(read_file(file));
-        Subckt subckt = parse_subckt(text, cell, "Magic's extraction " + file);
+        std::string origin = "Magic's extraction " + file;
+        check_kit_ports(parse_subckt(text, cells[i], origin), kit_cells[i], origin);
         texts.push_back(text);
     }
     for (size_t i = 0; i < cells.size(); ++i) {

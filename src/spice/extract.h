@@ -10,7 +10,8 @@ namespace unripple {
 // Magic's extraction of standard cells from the kit's GDS
 struct ExtractOptions {
     std::string magic = "magic";     // found on PATH unless it holds a slash
-    std::string run_folder;          // Magic's working folder, made afresh and removed after a good run
+    std::string run_folder;          // Magic's working folder, made afresh and removed after a good run or a stop
+    std::string corner = "tt_025C_1v80";   // the kit Liberty that cell names are checked against
 };
 
 // The Tcl script that Magic runs: it reads the kit's GDS read-only, and for each cell runs
@@ -19,8 +20,10 @@ std::string extraction_script(const std::string& gds, const std::vector<std::str
 
 // Extracts every cell in one Magic run with the kit's magicrc, in the run folder, and writes
 // OUT_FOLDER/CELL.spice for each. Magic writes .ext files beside what it loads, so it only ever
-// loads from the run folder. Throws Error naming the cell when Magic fails or writes no netlist,
-// or when a netlist lacks a pg port; nothing is written to OUT_FOLDER then.
+// loads from the run folder. Throws Error naming the cell when the kit lacks it, before Magic
+// starts, and when Magic fails, writes no netlist or writes ports other than the kit netlist's;
+// nothing is written to OUT_FOLDER then. A stop ends Magic, removes the run folder and throws
+// Stopped.
 void extract_cells(const Kit& kit, const std::vector<std::string>& cells, const std::string& out_folder,
                    const ExtractOptions& options);
 

@@ -147,6 +147,16 @@ Subckt read_subckt(const std::string& netlist_path, const std::string& cell)
     return parse_subckt(resolved_netlist_text(netlist_path), cell, netlist_path);
 }
 
+void check_kit_ports(const Subckt& cell, const Subckt& kit_cell, const std::string& origin)
+{
+    for (const std::string& pin : kit_cell.ports)
+        if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end())
+            throw Error("cell " + cell.name + " in " + origin + " has no " + pin + " port, which the kit's cell has");
+    for (const std::string& port : cell.ports)
+        if (std::find(kit_cell.ports.begin(), kit_cell.ports.end(), port) == kit_cell.ports.end())
+            throw Error("cell " + cell.name + " in " + origin + " has a port " + port + ", which the kit's cell lacks");
+}
+
 std::string instance_line(const Subckt& cell, const std::string& instance)
 {
     std::string line = instance;

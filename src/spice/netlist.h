@@ -27,6 +27,9 @@ std::string resolved_netlist_text(const std::string& netlist_path);
 Subckt read_subckt(const std::string& netlist_path, const std::string& cell);
 Subckt parse_subckt(const std::string& text, const std::string& cell, const std::string& origin);
 
+// throws Error naming the cell and a pin that one of the two has and the other lacks
+void check_kit_ports(const Subckt& cell, const Subckt& kit_cell, const std::string& origin);
+
 // the instance line with every port connected to the node of the same name in lower case
 std::string instance_line(const Subckt& cell, const std::string& instance);
 

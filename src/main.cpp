@@ -257,7 +257,7 @@ int main(int argc, char** argv)
                 energy.report.empty() && scaling.report.empty()
             ? ""
             : source_commit();
-    if (*char_command || *energy_command || *scaling_command || *check_command)
+    if (*char_command || *extract_command || *energy_command || *scaling_command || *check_command)
         catch_stop_signals();
 
     // every output path of the command, before it reads or runs anything

@@ -407,6 +407,8 @@ std::string spice_deck(const RingFile& ring, const RingCheckOptions& options)
     if (options.netlist.empty() && ring.netlist_kind != "plain")
         throw Error("--header on a ring of " + ring.netlist_kind + " netlists needs --netlist-file");
     Subckt subckt = read_subckt(options.netlist.empty() ? kit.netlist() : options.netlist, ring.cell);
+    if (!options.netlist.empty())
+        check_kit_ports(subckt, read_subckt(kit.netlist(), ring.cell), options.netlist);
     return transistor_ring(ring, models, subckt);
 }
 

@@ -121,6 +121,19 @@ TEST(ExtractPorts, CommandsRefuseANetlistWithoutAnInputBeforeAnyRun)
     EXPECT_NE(energy_line.find(nand2 + " in " + folder / "short.spice" + " has no B port"), std::string::npos)
         << energy_line;
     EXPECT_FALSE(fs::exists(folder / "work/runs"));
+
+    // and so does the ring check, before OpenSTA, Icarus or ngspice runs
+    CommandResult ring = unripple_test::run_unripple(
+        {"ro", "--cell", nand2, "--stages", "3", "--lib", "lib/unripple_tt.lib", "--build", build}, folder.path());
+    ASSERT_EQ(ring.status, 0) << ring.err;
+    write_atomic(folder / "header.spice", "* models\n");
+    CommandResult ring_check = unripple_test::run_unripple(
+        {"check", "ro3_nand2", "--build", build, "--header", folder / "header.spice", "--netlist-file",
+         folder / "short.spice", "--workdir", folder / "ring_run"},
+        folder.path());
+    std::string ring_line = unripple_test::one_line_error(ring_check);
+    EXPECT_NE(ring_line.find("has no B port"), std::string::npos) << ring_line;
+    EXPECT_FALSE(fs::exists(build + "/ro/ro3_nand2/check.json"));
 }
 
 // the same check of the name as char makes, before Magic starts

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off. Rows 50 to 59 came from runs of ``lib --release``, ``lib -o``, ``char``, ``check energy`` and scripts/map_design.py on a clone at commit 0af459f, as a new user would make them, and are numbered by their case in that report (row 50 is case 1). Row 60 was found while rows 50 and 58 were merged. Rows 61 to 63 were found while the state-dependent timing groups were built.
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off. Rows 50 to 59 came from runs of ``lib --release``, ``lib -o``, ``char``, ``check energy`` and scripts/map_design.py on a clone at commit 0af459f, as a new user would make them, and are numbered by their case in that report (row 50 is case 1). Row 60 was found while rows 50 and 58 were merged. Rows 61 to 63 were found while the state-dependent timing groups were built. Rows 64 to 69 are kept for the macro model and the replay. Rows 70 to 82 came from about 120 runs of every command on a clone at commit 44ce226, as a new user would make them, with a checksum of every build folder and output before and after, and are numbered by their case in that report (row 70 is case 1).
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +327,68 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - minor
      - ``unripple report states`` gives each cell's conditional groups and its largest spread from the slowest state at the index points
      - covered: StatesReport.*; reports/tt_025C_1v80/states.md
+   * - 70
+     - ``report states --lib X.lib -o X.lib``, ``report change --before X -o X``, ``report netlists --extracted X ... -o X``, ``check energy --lib X --report X`` and ``check scaling --macro X --report X`` exited 0 and left the markdown report where the library had been
+     - serious
+     - every command checks its output paths against its own inputs (libraries, lists, model header, netlist, and ``lib``'s committed library), links resolved, before it reads or runs anything, and refuses a match with one line naming both roles; ``ro`` refuses a library inside the ring folder that it replaces
+     - covered: CommandPaths.ReportOverAnInputIsRefusedBeforeAnythingIsRead (each command with the library's own path and with a link to it), CommandPaths.ListsAndCommittedLibraryAreInputsToo, CommandPaths.RingLibraryInsideTheRingFolderIsRefused
+   * - 71
+     - ``report netlists --kit-limit 0`` (also -5 and nan) exited 0 and left the limit sentence out of the report, so the kit-median gate was off
+     - serious
+     - a ``--kit-limit`` that is not a finite number above zero is bad input, exit 2 with one line, and no report is written
+     - covered: NetlistReport.KitLimitThatIsNotAPositiveNumberIsRefused (0, -5, nan, inf and -inf refused; 0.001 gates and fails)
+   * - 72
+     - ``char --report DIR`` ran the whole characterisation, replaced the database and only then exited 2 on the rename; ``check energy --report DIR`` printed "energy check passed" and exited 2; messages of a write into a folder named the temporary file
+     - serious
+     - every report and library path, and every folder that a command writes into (database, run, netlist, ring and check folders), is checked before any run, as ``lib`` did; write_atomic names the target and removes its temporary file
+     - covered: CommandPaths.OutputThatIsAFolderStopsTheCommandBeforeAnyRun (char's three reports, both checks, two reports and lib; the database is unchanged and no run or cache folder is made), CommandPaths.FolderTakenByAFileStopsTheCommandBeforeAnyRun, CommandPaths.WriteIntoAFolderNamesTheTargetAndLeavesNoTemporaryFile
+   * - 73
+     - ``lib --netlist extracted`` without ``-o`` wrote the extracted merge to build/lib/unripple_tt_025C_1v80.lib, over the plain one, while its per-cell files and macro library were kept apart by kind
+     - serious
+     - the default merged library is BUILD/lib/unripple_CORNER_extracted.lib on extracted netlists, as the per-cell folder and the macro library are named; README's table and the manual say so
+     - covered: CommandPaths.DefaultMergedLibraryNameCarriesTheNetlistKind
+   * - 74
+     - SIGINT to ``char`` after 61 of 560 grid points: the next run simulated all 560 again, and the log said "560/560 points run" after the stop, because a deck's points were read, measured and cached only once ngspice had ended
+     - serious
+     - each point is measured and cached as soon as the next point's file shows its own file whole, or once ngspice ends without error; the file of the point running at a stop is never read, and the stage's true count is printed (``char: grid: 8/170 points run before the stop``)
+     - covered: CharStop.PointsFinishedBeforeSigintComeFromTheCacheNextRun
+   * - 75
+     - ``lib --netlist extractd`` aborted with "terminate called after throwing" (exit 134), because the default paths were made in a parser callback; ``plot --netlist foo`` never named the bad kind; a list with carriage-return line ends printed raw CR characters in its message
+     - serious
+     - ``--netlist`` and ``--corner`` of every command are checked as the command line is parsed and exit 2 with one line naming the value; the default paths are made inside the command's error handling; a carriage return alone ends a line of a list
+     - covered: CommandPaths.MisspeltValueOfEveryEnumeratedOptionIsOneLine (``--netlist`` of char, lib and plot, ``--corner`` of char, lib, plot and report netlists, ro's ``--emit``, ``--pin``, ``--state`` and ``--cell``, plot's ``--arc``, ring names of check and report rings, and the checks' ``--cell``), ListFiles.CarriageReturnsAloneEndLinesAsNewlinesDo
+   * - 76
+     - ``plot --build "a';touch X;'b"`` ran ``touch X``, because plot_currents.py was started through a shell command string built with the build path, and a build folder with a quote in its name could not be plotted
+     - serious
+     - the script is started with an argument list through start_child, never through a shell; its output goes to BUILD/runs/plot.PID/plot.log, which a failure names with its exit status
+     - covered: PlotRepair.BuildFolderWithAQuoteSemicolonAndSpacePlots (a build folder whose path holds a single quote, a semicolon and a space plots, and the injected command makes no file)
+   * - 77
+     - a failed plot left the new CSV beside the old PNG, and a PNG path that was a folder failed on a rename that named a temporary file and left the CSV and a ``.part.png`` behind
+     - minor
+     - a CSV or PNG path that is a folder is refused in one line naming it before anything runs; both files are made under temporary names and renamed only once the script has exited 0 with its picture, and every failure removes the temporary files and leaves the earlier CSV and PNG as they were
+     - covered: PlotRepair.FailedScriptLeavesTheEarlierCsvAndPngAsTheyWere (a matplotlib on PYTHONPATH that writes half a picture and exits 1), PlotRepair.PictureThatIsAFolderIsRefusedBeforeAnythingRuns
+   * - 78
+     - an extracted nand2_1 whose .subckt line lacks B was copied into build/netlists/extracted and characterised to "0 switching events" and ngspice's "singular matrix: check node xdut.b" with a failed status; a made-up cell gave "Magic wrote no netlist" from ``extract`` but "is not in library" from ``char``
+     - serious
+     - extract_cells checks every cell name as ``char`` does and reads the kit netlist's cell before Magic starts, and refuses a netlist whose ports differ from the kit's cell, naming the cell and the missing or extra pin, before anything is written (exit 2); ``check energy``, ``check scaling`` and the ring check hold ``--netlist-file`` to the same ports before their first run
+     - covered: ExtractPorts.NetlistWithoutAnInputOrWithAnExtraPortIsRefused, ExtractPorts.CommandsRefuseANetlistWithoutAnInputBeforeAnyRun (extract, char, check energy and the ring check), ExtractPorts.UnknownCellIsNamedAsCharNamesIt
+   * - 79
+     - ``check scaling --cell sky130_fd_sc_hd__buf_1`` with a macro library that held inv_8's currents under buf_1's name ran the dc deck and reported both events left out, without naming the macro library as the cause; a macro library without the named cell already exited 2
+     - minor
+     - before any run, the macro cell must have the timing library cell's input and output pins, and each of its events must switch exactly the outputs, in the directions, that the timing library's functions give; otherwise the check exits 2 with one line naming the macro library, the cell and the event
+     - covered: InputRepair.ScalingCheckRefusesAMacroLibraryOfAnotherCell
+   * - 80
+     - ``check energy`` took a point listed twice and a point at an entry of the cell's power tables as unseen points, where ``check scaling`` refuses both; ``report change`` exited 0 with no rows for two libraries without cells, and with 0 entries for every figure for a timing library against a macro library; ``plot --cell ../plain/sky130_fd_sc_hd__inv_8`` wrote into build/plain/; swapped ``report netlists`` arguments were told "cell sky130_fd_sc_hd__a2bb2o_1 is in lib/unripple_tt.lib but not in lib/unripple_tt_extracted.lib"
+     - minor
+     - check energy refuses, with file and line, a point listed twice and a point on index_1 and on its output's index_2 of a rise_power or fall_power table (index_1 alone for hidden power), within check scaling's index_tolerance of 0.1 percent, and tests/cases/energy_unseen.txt passes against both committed libraries; report change refuses a library without cells and two libraries that share no timing or internal_power table, naming the files; plot refuses a cell name with a path separator and a cell that is not in the kit, as char checks it; report netlists reads the library names that lib writes (unripple_sky130_fd_sc_hd__CORNER, with _extracted for extracted netlists) and names the swapped argument, and a cell-set mismatch lists every missing cell
+     - covered: InputRepair.EnergyCheckRefusesAPointListedTwice, InputRepair.EnergyCheckRefusesAGridPoint, InputRepair.ChangeReportRefusesALibraryWithoutCells, InputRepair.ChangeReportRefusesLibrariesWithNothingToCompare, InputRepair.NetlistReportNamesSwappedLibraries, EnergyModel.CommittedPointsLieInsideTheCommittedLibrary, PlotRepair.CellNameWithAPathSeparatorIsRefused, PlotRepair.CellOutsideTheKitIsRefused
+   * - 81
+     - SIGINT during ``extract`` printed nothing and left build/runs/extract.PID with its script and log
+     - minor
+     - ``extract`` takes SIGINT and SIGTERM as ``char`` does: it ends Magic, removes its run folder and exits 130 or 143 with one line, and writes no netlist
+     - covered: ExtractStop.SignalEndsMagicAndLeavesNoRunFolder
+   * - 82
+     - CI took 3,194 s at 44ce226 and 2,458 s at e4e23a8 on two cores, and every fault build compiled the whole tree afresh in signoff's copy (faults check 295.3 s in the plain run and 267.0 s in the extracted run at e4e23a8), which left too little of the 60 minutes for the rings and the replay
+     - serious
+     - the build goes through Debian's ccache with its base folder at the source folder and its cache in build/ccache, which signoff copies with the project; fault trees lie in fault_build at the depth of build, and the source folder reaches its five users through the generated source_dir.h instead of the command line, so a fault build compiles only what its patch changes and those five files; both faults break code that the two netlist kinds share, so they are planted in signoff/unripple.toml only
+     - covered: the faults check of CI's plain signoff run catches both faults; CI's time by part is in the closing note of issue 25

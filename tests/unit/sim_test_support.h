@@ -13,13 +13,17 @@
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
+#include <csignal>
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <regex>
 #include <string>
+#include <thread>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -236,6 +240,89 @@ inline void write_fixture_database(const std::string& build, const std::string& 
     nlohmann::json status = {{"cell", cell}, {"inputs_hash", db["inputs_hash"]}, {"status", "ok"}};
     unripple::write_atomic(unripple::status_path(build, corner, "plain", cell), status.dump(2) + "\n");
 }
+
+// polls of 10 ms while a test waits for a child, counted and never timed
+constexpr int child_polls = 6000;
+
+inline bool wait_until(const std::function<bool()>& ready, int polls = child_polls)
+{
+    for (int poll = 0; poll < polls; ++poll) {
+        if (ready())
+            return true;
+        std::this_thread::sleep_for(std::chrono::milliseconds(10));
+    }
+    return ready();
+}
+
+// unripple started by fork and exec, so that the test holds its process id and can signal it;
+// SIGINT and SIGTERM are at their defaults, as in a terminal's foreground job
+struct UnrippleChild {
+    pid_t pid = -1;
+    std::string err, out;
+
+    UnrippleChild(const std::vector<std::string>& arguments, const std::string& err_file,
+                  const std::string& out_file = "/dev/null", const std::map<std::string, std::string>& environment = {},
+                  bool own_group = false)
+        : err(err_file), out(out_file)
+    {
+        std::vector<std::string> words = {UNRIPPLE_BINARY};
+        words.insert(words.end(), arguments.begin(), arguments.end());
+        std::vector<char*> argv;
+        for (std::string& word : words)
+            argv.push_back(word.data());
+        argv.push_back(nullptr);
+        std::vector<std::string> settings;
+        for (char** entry = environ; *entry; ++entry) {
+            std::string setting = *entry;
+            if (!environment.count(setting.substr(0, setting.find('='))))
+                settings.push_back(setting);
+        }
+        for (const auto& [name, value] : environment)
+            settings.push_back(name + "=" + value);
+        std::vector<char*> envp;
+        for (std::string& setting : settings)
+            envp.push_back(setting.data());
+        envp.push_back(nullptr);
+
+        pid = fork();
+        if (pid == 0) {
+            // a group of its own stands for a terminal's foreground job
+            if (own_group)
+                setpgid(0, 0);
+            signal(SIGINT, SIG_DFL);
+            signal(SIGTERM, SIG_DFL);
+            if (!freopen(err.c_str(), "w", stderr) || !freopen(out.c_str(), "w", stdout) ||
+                chdir(UNRIPPLE_SOURCE_DIR) != 0)
+                _exit(127);
+            execve(argv[0], argv.data(), envp.data());
+            _exit(127);
+        }
+        if (own_group)
+            setpgid(pid, pid);
+    }
+    UnrippleChild(const UnrippleChild&) = delete;
+    UnrippleChild& operator=(const UnrippleChild&) = delete;
+
+    std::string log() const { return unripple::file_exists(err) ? unripple::read_file(err) : ""; }
+
+    // the wait status, or -1 when the process has not ended after the polls
+    int wait_status()
+    {
+        int status = 0;
+        if (!wait_until([&] { return waitpid(pid, &status, WNOHANG) == pid; }))
+            return -1;
+        pid = -1;
+        return status;
+    }
+
+    ~UnrippleChild()
+    {
+        if (pid > 0) {
+            kill(pid, SIGKILL);
+            waitpid(pid, nullptr, 0);
+        }
+    }
+};
 
 // a refusal as every command gives it: exit 2 and one line, which is returned
 inline std::string one_line_error(const CommandResult& result)

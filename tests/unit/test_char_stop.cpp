@@ -5,18 +5,17 @@
 
 #include <gtest/gtest.h>
 
-#include <chrono>
 #include <csignal>
 #include <filesystem>
-#include <functional>
 #include <regex>
-#include <thread>
 
 #include <sys/wait.h>
 #include <unistd.h>
 
 using namespace unripple;
 using unripple_test::TempFolder;
+using unripple_test::UnrippleChild;
+using unripple_test::wait_until;
 using unripple_test::text_lines;
 
 namespace fs = std::filesystem;
@@ -24,19 +23,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const std::string inv8 = "sky130_fd_sc_hd__inv_8";
-
-constexpr int polls = 6000;
-constexpr auto poll_interval = std::chrono::milliseconds(10);
-
-bool wait_until(const std::function<bool()>& ready)
-{
-    for (int poll = 0; poll < polls; ++poll) {
-        if (ready())
-            return true;
-        std::this_thread::sleep_for(poll_interval);
-    }
-    return ready();
-}
 
 size_t cache_entries(const std::string& cache)
 {
@@ -46,53 +32,6 @@ size_t cache_entries(const std::string& cache)
             count += entry.is_regular_file() && entry.path().extension() == ".json";
     return count;
 }
-
-// char as a terminal's foreground job runs it, with SIGINT and SIGTERM at their defaults
-struct CharChild {
-    pid_t pid = -1;
-    std::string err;
-
-    CharChild(const std::vector<std::string>& arguments, const std::string& err_file) : err(err_file)
-    {
-        std::vector<std::string> words = {UNRIPPLE_BINARY};
-        words.insert(words.end(), arguments.begin(), arguments.end());
-        std::vector<char*> argv;
-        for (std::string& word : words)
-            argv.push_back(word.data());
-        argv.push_back(nullptr);
-        pid = fork();
-        if (pid == 0) {
-            signal(SIGINT, SIG_DFL);
-            signal(SIGTERM, SIG_DFL);
-            if (!freopen(err.c_str(), "w", stderr) || !freopen("/dev/null", "w", stdout) ||
-                chdir(UNRIPPLE_SOURCE_DIR) != 0)
-                _exit(127);
-            execv(argv[0], argv.data());
-            _exit(127);
-        }
-    }
-
-    std::string log() const { return file_exists(err) ? read_file(err) : ""; }
-
-    // the wait status, or -1 when the process has not ended after the polls
-    int wait_status()
-    {
-        int status = 0;
-        bool ended = wait_until([&] { return waitpid(pid, &status, WNOHANG) == pid; });
-        if (!ended)
-            return -1;
-        pid = -1;
-        return status;
-    }
-
-    ~CharChild()
-    {
-        if (pid > 0) {
-            kill(pid, SIGKILL);
-            waitpid(pid, nullptr, 0);
-        }
-    }
-};
 
 // the numbers of the first line that matches, or nothing
 std::vector<size_t> numbers_of(const std::string& log, const std::regex& pattern)
@@ -137,7 +76,7 @@ TEST(CharStop, PointsFinishedBeforeSigintComeFromTheCacheNextRun)
     // stopped a few points into the grid deck
     size_t before_grid = 0;
     {
-        CharChild run(arguments, folder / "first.txt");
+        UnrippleChild run(arguments, folder / "first.txt");
         ASSERT_TRUE(wait_until([&] { return !numbers_of(run.log(), grid_start).empty(); })) << run.log();
         before_grid = cache_entries(cache);
         ASSERT_TRUE(wait_until([&] { return cache_entries(cache) >= before_grid + 3; })) << run.log();
@@ -159,7 +98,7 @@ TEST(CharStop, PointsFinishedBeforeSigintComeFromTheCacheNextRun)
     size_t kept = cache_entries(cache) - before_grid;
 
     // the next run takes them from the cache; it is stopped as soon as it says so
-    CharChild rerun(arguments, folder / "second.txt");
+    UnrippleChild rerun(arguments, folder / "second.txt");
     ASSERT_TRUE(wait_until([&] { return !numbers_of(rerun.log(), grid_start).empty(); })) << rerun.log();
     ASSERT_EQ(kill(rerun.pid, SIGINT), 0);
     int status = rerun.wait_status();

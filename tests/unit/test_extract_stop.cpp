@@ -5,16 +5,15 @@
 #include <gtest/gtest.h>
 
 #include <cerrno>
-#include <chrono>
 #include <csignal>
 #include <filesystem>
-#include <thread>
 
 #include <sys/wait.h>
 #include <unistd.h>
 
 using namespace unripple;
 using unripple_test::TempFolder;
+using unripple_test::UnrippleChild;
 using unripple_test::text_lines;
 
 namespace fs = std::filesystem;
@@ -23,66 +22,6 @@ namespace {
 
 const std::string inv8 = "sky130_fd_sc_hd__inv_8";
 
-constexpr int polls = 3000;
-constexpr auto poll_interval = std::chrono::milliseconds(10);
-
-// extract as a terminal's foreground job runs it, with Magic named by UNRIPPLE_MAGIC
-struct ExtractChild {
-    pid_t pid = -1;
-    std::string err, out;
-
-    ExtractChild(const TempFolder& folder, const std::string& magic)
-        : err(folder / "stderr.txt"), out(folder / "stdout.txt")
-    {
-        std::vector<std::string> words = {UNRIPPLE_BINARY, "extract", "--cells", folder / "cells.txt",
-                                          "--build",       folder / "build"};
-        std::vector<char*> argv;
-        for (std::string& word : words)
-            argv.push_back(word.data());
-        argv.push_back(nullptr);
-        std::vector<std::string> settings;
-        for (char** entry = environ; *entry; ++entry)
-            if (std::string(*entry).rfind("UNRIPPLE_MAGIC=", 0) != 0)
-                settings.push_back(*entry);
-        settings.push_back("UNRIPPLE_MAGIC=" + magic);
-        std::vector<char*> environment;
-        for (std::string& setting : settings)
-            environment.push_back(setting.data());
-        environment.push_back(nullptr);
-
-        pid = fork();
-        if (pid == 0) {
-            signal(SIGINT, SIG_DFL);
-            signal(SIGTERM, SIG_DFL);
-            if (!freopen(err.c_str(), "w", stderr) || !freopen(out.c_str(), "w", stdout) ||
-                chdir(UNRIPPLE_SOURCE_DIR) != 0)
-                _exit(127);
-            execve(argv[0], argv.data(), environment.data());
-            _exit(127);
-        }
-    }
-
-    int wait_status()
-    {
-        for (int poll = 0; poll < polls; ++poll) {
-            int status = 0;
-            if (waitpid(pid, &status, WNOHANG) == pid) {
-                pid = -1;
-                return status;
-            }
-            std::this_thread::sleep_for(poll_interval);
-        }
-        return -1;
-    }
-
-    ~ExtractChild()
-    {
-        if (pid > 0) {
-            kill(pid, SIGKILL);
-            waitpid(pid, nullptr, 0);
-        }
-    }
-};
 
 }
 
@@ -101,15 +40,10 @@ TEST(ExtractStop, SignalEndsMagicAndLeavesNoRunFolder)
                                 "\nexec sleep infinity\n");
         fs::permissions(magic, fs::perms::owner_all);
 
-        ExtractChild run(folder, magic);
+        UnrippleChild run({"extract", "--cells", folder / "cells.txt", "--build", folder / "build"},
+                          folder / "stderr.txt", folder / "stdout.txt", {{"UNRIPPLE_MAGIC", magic}});
         pid_t extract_pid = run.pid;
-        bool magic_runs = false;
-        for (int poll = 0; poll < polls && !magic_runs; ++poll) {
-            magic_runs = file_exists(started);
-            if (!magic_runs)
-                std::this_thread::sleep_for(poll_interval);
-        }
-        ASSERT_TRUE(magic_runs) << read_file(run.err);
+        ASSERT_TRUE(unripple_test::wait_until([&] { return file_exists(started); })) << run.log();
         pid_t magic_pid = std::stoi(read_file(started));
         std::string run_folder = folder / ("build/runs/extract." + std::to_string(extract_pid));
         ASSERT_TRUE(fs::is_directory(run_folder));

@@ -1,4 +1,5 @@
 #include "sim_test_support.h"
+#include "macro_test_support.h"
 
 #include "common/files.h"
 #include "kit/kit.h"
@@ -23,52 +24,11 @@ namespace {
 
 const std::string inv8 = "sky130_fd_sc_hd__inv_8";
 const std::string buf1 = "sky130_fd_sc_hd__buf_1";
-constexpr double reference = 0.01e-9;
-constexpr double load = 0.0005e-12;
-
-// inv_8's two events on a plain netlist, each kept with a fit at the reference transition and load
-json inv8_database()
-{
-    json waves;
-    for (const auto& [pin, share] : std::map<std::string, double>{{"VPWR", 1.0}, {"VGND", -0.9}})
-        waves[pin] = {{"t", {-8e-12, 2e-12, 30e-12, 120e-12}}, {"i", {0.0, share * 1e-3, 0.3e-3 * share, 0.0}}};
-    json events = json::array(), fits = json::array();
-    for (const char* edge : {"rise", "fall"}) {
-        json point = {{"transition", reference}, {"loads", {{"Y", load}}}, {"probe", false}, {"grid", true},
-                      {"waves", waves}, {"side_waves", json::object()}};
-        events.push_back({{"pin", "A"}, {"edge", edge}, {"side", json::object()},
-                          {"switching", {{"Y", std::string(edge) == "rise" ? "fall" : "rise"}}}, {"points", {point}}});
-        json fit = {{"loads", {{"Y", load}}}, {"strongest", "VPWR"}, {"time_step", 1e-12}, {"widths", json::array()},
-                    {"project", {{"width_ref", 40e-12}, {"slope", 0.3}}}, {"paper", {{"width_ref", 30e-12}}},
-                    {"unseen", json::array()}};
-        fits.push_back({{"event", events.size() - 1}, {"name", std::string("A ") + edge}, {"kept", true},
-                        {"reason", ""}, {"loads", {fit}}});
-    }
-    return {{"cell", inv8},
-            {"netlist", "plain"},
-            {"inputs", {"A"}},
-            {"outputs", {"Y"}},
-            {"functions", {{"Y", "!A"}}},
-            {"vdd", 1.8},
-            {"leakage", {{{"row", 0}, {"when", "!A"}, {"power", 1e-12}}, {{"row", 1}, {"when", "A"}, {"power", 1e-12}}}},
-            {"reference_load", {{"Y", load}}},
-            {"load_index", {load}},
-            {"transition_index", {reference, 0.0230506e-9}},
-            {"reference_transition", reference},
-            {"events", events},
-            {"scaling", {{"training", json::array()}, {"unseen", json::array()}, {"reference_transition", reference},
-                         {"events", fits}}}};
-}
 
 // inv_8's macro library as lib writes it, with the kit's header
 std::string inv8_macro_library()
 {
-    Kit kit = kit_for_cell(inv8);
-    LibertyHeader header = read_header(parse_liberty_file_cells(kit.liberty("tt_025C_1v80"), {inv8}));
-    LibraryParts parts;
-    parts.header = macro_library_header(header, "repair_macro");
-    parts.cells[inv8] = macro_cell(header, inv8_database(), 10.0, reference).text;
-    return render_library(parts);
+    return unripple_test::macro_library(unripple_test::inv8_database());
 }
 
 std::string replaced(std::string text, const std::string& from, const std::string& to)

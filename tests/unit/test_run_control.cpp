@@ -52,57 +52,12 @@ std::set<pid_t> processes_under(const std::string& folder)
     return found;
 }
 
-// char on inv_8, started by fork and exec so that the test holds its process id
-struct CharProcess {
-    pid_t pid = -1;
-    std::string err;
-
-    CharProcess(const std::string& scratch, const std::string& build, const std::string& cells,
-                bool own_group)
+// char on inv_8, in a process group of its own or not
+struct CharProcess : unripple_test::UnrippleChild {
+    CharProcess(const std::string& scratch, const std::string& build, const std::string& cells, bool own_group)
+        : UnrippleChild({"char", "--cells", cells, "--build", build, "--cache", scratch + "/cache", "-j", "2"},
+                        scratch + "/char_stderr.txt", "/dev/null", {}, own_group)
     {
-        err = scratch + "/char_stderr.txt";
-        std::vector<std::string> words = {UNRIPPLE_BINARY, "char",    "--cells", cells,
-                                          "--build",       build,     "--cache", scratch + "/cache",
-                                          "-j",            "2"};
-        std::vector<char*> arguments;
-        for (std::string& word : words)
-            arguments.push_back(word.data());
-        arguments.push_back(nullptr);
-        pid = fork();
-        if (pid == 0) {
-            // a group of its own stands for a terminal's foreground job
-            if (own_group)
-                setpgid(0, 0);
-            if (!freopen(err.c_str(), "w", stderr) || !freopen("/dev/null", "w", stdout) ||
-                chdir(UNRIPPLE_SOURCE_DIR) != 0)
-                _exit(127);
-            execv(arguments[0], arguments.data());
-            _exit(127);
-        }
-        if (own_group)
-            setpgid(pid, pid);
-    }
-
-    // the wait status, or -1 when the process has not ended after the polls
-    int wait_status()
-    {
-        for (int poll = 0; poll < start_polls; ++poll) {
-            int status = 0;
-            if (waitpid(pid, &status, WNOHANG) == pid) {
-                pid = -1;
-                return status;
-            }
-            std::this_thread::sleep_for(poll_interval);
-        }
-        return -1;
-    }
-
-    ~CharProcess()
-    {
-        if (pid > 0) {
-            kill(pid, SIGKILL);
-            waitpid(pid, nullptr, 0);
-        }
     }
 };
 

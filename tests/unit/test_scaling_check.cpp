@@ -1,4 +1,5 @@
 #include "sim_test_support.h"
+#include "macro_test_support.h"
 
 #include "char/logic.h"
 #include "checks/scaling_check.h"
@@ -19,61 +20,13 @@ using unripple_test::TempFolder;
 
 namespace {
 
+using unripple_test::inv8_database;
+using unripple_test::macro_library;
+using unripple_test::reference;
+using unripple_test::load;
+using unripple_test::waves;
+
 const std::string inv8 = "sky130_fd_sc_hd__inv_8";
-constexpr double reference = 0.01e-9;
-constexpr double load = 0.0005e-12;
-
-// a pulse from the input's crossing, on every pg pin with a share of its own
-json waves(double height)
-{
-    json result;
-    for (const auto& [pin, share] : std::map<std::string, double>{{"VPWR", 1.0}, {"VGND", -0.9}, {"VPB", 0.01}, {"VNB", -0.01}})
-        result[pin] = {{"t", {-8e-12, 2e-12, 30e-12, 120e-12}}, {"i", {0.0, share * height, 0.3 * share * height, 0.0}}};
-    return result;
-}
-
-// inv_8's two events on a plain netlist at the reference transition and the smallest load, both
-// kept with a fit
-json inv8_database()
-{
-    json events = json::array(), fits = json::array();
-    for (const char* edge : {"rise", "fall"}) {
-        json point = {{"transition", reference}, {"loads", {{"Y", load}}}, {"probe", false}, {"grid", true},
-                      {"waves", waves(1e-3)}, {"side_waves", json::object()}};
-        events.push_back({{"pin", "A"}, {"edge", edge}, {"side", json::object()},
-                          {"switching", {{"Y", std::string(edge) == "rise" ? "fall" : "rise"}}}, {"points", {point}}});
-        json fit = {{"loads", {{"Y", load}}}, {"strongest", "VPWR"}, {"time_step", 1e-12}, {"widths", json::array()},
-                    {"project", {{"width_ref", 40e-12}, {"slope", 0.3}}}, {"paper", {{"width_ref", 30e-12}}},
-                    {"unseen", json::array()}};
-        fits.push_back({{"event", events.size() - 1}, {"name", std::string("A ") + edge}, {"kept", true},
-                        {"reason", ""}, {"loads", {fit}}});
-    }
-    return {{"cell", inv8},
-            {"netlist", "plain"},
-            {"inputs", {"A"}},
-            {"outputs", {"Y"}},
-            {"functions", {{"Y", "!A"}}},
-            {"vdd", 1.8},
-            {"leakage", {{{"row", 0}, {"when", "!A"}, {"power", 1e-12}}, {{"row", 1}, {"when", "A"}, {"power", 1e-12}}}},
-            {"reference_load", {{"Y", load}}},
-            {"load_index", {load}},
-            {"transition_index", {reference, 0.0230506e-9}},
-            {"reference_transition", reference},
-            {"events", events},
-            {"scaling", {{"training", json::array()}, {"unseen", json::array()}, {"reference_transition", reference},
-                         {"events", fits}}}};
-}
-
-// a macro library of inv_8 with the kit's header, written by the product's writer
-std::string macro_library(const json& db)
-{
-    Kit kit = kit_for_cell(inv8);
-    LibertyHeader header = read_header(parse_liberty_file_cells(kit.liberty("tt_025C_1v80"), {inv8}));
-    LibraryParts parts;
-    parts.header = macro_library_header(header, "check_macro");
-    parts.cells[inv8] = macro_cell(header, db, 10.0, reference).text;
-    return render_library(parts);
-}
 
 struct CheckRun {
     int status = -1;

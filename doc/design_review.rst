@@ -391,4 +391,4 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - CI took 3,194 s at 44ce226 and 2,458 s at e4e23a8 on two cores, and every fault build compiled the whole tree afresh in signoff's copy (faults check 295.3 s in the plain run and 267.0 s in the extracted run at e4e23a8), which left too little of the 60 minutes for the rings and the replay
      - serious
      - the build goes through Debian's ccache with its base folder at the source folder and its cache in build/ccache, which signoff copies with the project; fault trees lie in fault_build at the depth of build, and the source folder reaches its five users through the generated source_dir.h instead of the command line, so a fault build compiles only what its patch changes and those five files; both faults break code that the two netlist kinds share, so they are planted in signoff/unripple.toml only
-     - covered: the faults check of CI's plain signoff run catches both faults; CI's time by part is in the closing note of issue 25
+     - covered: the faults check of CI's plain signoff run catches both faults in 94.5 s, against 295.3 s and 267.0 s in the two runs before, and .ci/run on a clean clone of 77f7386 pinned to two cores passed in 2,044 s against 2,458 s at e4e23a8

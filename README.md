@@ -43,7 +43,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 | ro | a Liberty with its charge files beside it (lib/unripple_tt.lib by default), the kit's netlist or the extracted one and the corner's device models | build/ro/NAME/: ring.v, chain.v, ring.spef, ring_cells.lib and ring.json, and with `--emit` ring.sdf, ring_cells.v with ring_tb.v, and ring.sp; NAME is ro{N}_{cell} unless `--name` gives another |
 | check | build/ro/NAME/ (ring.json, chain.v, ring.v, ring.spef, ring.sdf, ring_cells.lib, ring_cells.v, ring_tb.v, ring.sp), OpenSTA with tcl/ring_sta.tcl, Icarus, ngspice | the period and average supply current of OpenSTA with the SDF, OpenSTA's own delay calculation and Icarus, each with its error against the transistor ring, a histogram of the SDF stage delay errors, and check.json beside ring.json; exit 1 when an error is above 10 percent |
 | report rings | the ring.json and check.json of each folder | a markdown table of pin, side state, Liberty and ring load, slew pair, SDF delays and periods, the predictions with their errors, and one ring's stage delay histogram (reports/tt_025C_1v80/rings.md) |
-| report change | two versions of a library of the same cells | the largest change per cell in delay, slew and energy at the index points that both hold (reports/tt_025C_1v80/gmin_change.md) |
+| report change | two versions of a library of the same cells | the largest change per cell in delay, slew and energy at the index points that both hold (reports/tt_025C_1v80/gmin_change.md); a library without cells, and two libraries that share no timing or internal_power table (a timing library against a macro library), are refused |
 | report states | a written Liberty | reports/tt_025C_1v80/states.md: per cell, the conditional timing groups and the largest spread of a state's delay from the slowest state's at the index points, with its arc, state and point |
 | report netlists | the plain and extracted libraries, the corner's kit Liberty, both kinds of database in BUILD/char/CORNER | a markdown report of delay, slew, energy and C_cir per cell, plain against extracted and each against the kit, and each cell's kit median, with its command and commit; exit 1 when a cell of the release list is above `--kit-limit` or the list leaves out a cell within it |
 | extract | a cell list, the kit's GDS and magicrc | build/netlists/extracted/CELL.spice for each cell, from one Magic run |

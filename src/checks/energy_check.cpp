@@ -118,15 +118,6 @@ std::vector<TableSpan> table_spans(const LibGroup& cell, const std::string& name
     return spans;
 }
 
-std::vector<std::string> output_pins(const LibGroup& cell)
-{
-    std::vector<std::string> outputs;
-    for (const LibGroup* pin : cell.children("pin"))
-        if (pin->has("direction") && pin->value("direction") == "output" && !pin->args.empty())
-            outputs.push_back(pin->args.front());
-    return outputs;
-}
-
 std::string joined(const std::vector<std::string>& names)
 {
     std::string text;
@@ -141,7 +132,7 @@ std::vector<UnseenPoint> read_unseen_points(const std::string& path, const LibGr
 {
     const std::string name = cell.args.empty() ? std::string() : cell.args.front();
     std::vector<TableSpan> spans = table_spans(cell, name);
-    std::vector<std::string> outputs = output_pins(cell);
+    std::vector<std::string> outputs = cell_pins(cell, "output");
 
     std::vector<UnseenPoint> points;
     for (const auto& [line_number, line] : content_lines(path)) {

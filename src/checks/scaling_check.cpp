@@ -127,16 +127,6 @@ std::string loads_text(const std::map<std::string, double>& loads)
     return text;
 }
 
-std::vector<std::string> pins_of(const LibGroup& cell, const std::string& direction)
-{
-    std::vector<std::string> names;
-    for (const LibGroup* pin : cell.children("pin"))
-        if (!pin->args.empty() && pin->has("direction") && pin->value("direction") == direction)
-            names.push_back(pin->args.front());
-    std::sort(names.begin(), names.end());
-    return names;
-}
-
 std::string names_text(const std::vector<std::string>& names)
 {
     std::string text;
@@ -160,7 +150,7 @@ std::string switching_text(const std::map<std::string, Edge>& switching)
 void check_macro_against_timing(const MacroModel& model, const LibGroup& cell, const std::string& macro,
                                 const std::string& liberty)
 {
-    std::vector<std::string> inputs = pins_of(cell, "input"), outputs = pins_of(cell, "output");
+    std::vector<std::string> inputs = cell_pins(cell, "input"), outputs = cell_pins(cell, "output");
     std::vector<std::string> macro_inputs = model.inputs, macro_outputs = model.outputs;
     std::sort(macro_inputs.begin(), macro_inputs.end());
     std::sort(macro_outputs.begin(), macro_outputs.end());

@@ -77,6 +77,54 @@ void write_atomic(const std::string& path, const std::string& text)
     }
 }
 
+StagedFiles::~StagedFiles()
+{
+    for (const Staged& file : files_)
+        if (!file.renamed) {
+            std::error_code ignored;
+            fs::remove(file.temporary, ignored);
+        }
+}
+
+std::string StagedFiles::stage(const std::string& path)
+{
+    fs::path target(path);
+    std::error_code error;
+    if (target.has_parent_path()) {
+        fs::create_directories(target.parent_path(), error);
+        if (error)
+            throw Error("cannot write " + path + ": " + error.message());
+    }
+    std::string name = "." + target.stem().string() + ".unripple." + std::to_string(::getpid()) +
+                       target.extension().string();
+    files_.push_back({(target.parent_path() / name).string(), path});
+    return files_.back().temporary;
+}
+
+std::string StagedFiles::write(const std::string& path, const std::string& text)
+{
+    std::string temporary = stage(path);
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    if (!out)
+        throw Error("cannot write " + path + ": " + std::strerror(errno));
+    out << text;
+    out.close();
+    if (!out)
+        throw Error("cannot write " + path + ": " + std::strerror(errno));
+    return temporary;
+}
+
+void StagedFiles::rename_all()
+{
+    for (Staged& file : files_) {
+        std::error_code error;
+        fs::rename(file.temporary, file.target, error);
+        if (error)
+            throw Error("cannot write " + file.target + ": " + error.message());
+        file.renamed = true;
+    }
+}
+
 namespace {
 
 // the nearest folder of a path that exists must be a folder that can be written

@@ -11,6 +11,30 @@ bool file_exists(const std::string& path);
 // written to a temporary name beside the target and renamed, so a reader never sees half a file
 void write_atomic(const std::string& path, const std::string& text);
 
+// Every file of one run is written to a hidden name beside its target, keeping its extension,
+// and renamed only once all of them are made, so a failure leaves each earlier file as it was.
+// Files not renamed are removed with the object. Messages name the targets, never the
+// temporary names.
+class StagedFiles {
+public:
+    StagedFiles() = default;
+    StagedFiles(const StagedFiles&) = delete;
+    StagedFiles& operator=(const StagedFiles&) = delete;
+    ~StagedFiles();
+
+    // each returns the target's temporary name; stage alone is for a file that another program writes
+    std::string stage(const std::string& path);
+    std::string write(const std::string& path, const std::string& text);
+    void rename_all();
+
+private:
+    struct Staged {
+        std::string temporary, target;
+        bool renamed = false;
+    };
+    std::vector<Staged> files_;
+};
+
 struct PathRole {
     std::string path;
     std::string role;

@@ -342,4 +342,14 @@ LibertyHeader read_liberty_header(const LibGroup& library, const std::string& or
     }
 }
 
+std::vector<std::string> cell_pins(const LibGroup& cell, const std::string& direction)
+{
+    std::vector<std::string> names;
+    for (const LibGroup* pin : cell.children("pin"))
+        if (!pin->args.empty() && pin->has("direction") && pin->value("direction") == direction)
+            names.push_back(pin->args.front());
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
 }

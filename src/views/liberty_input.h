@@ -23,6 +23,9 @@ std::string liberty_groups(const std::vector<const LibGroup*>& path);
 // "FILE:LINE: GROUPS: fault"
 std::vector<double> read_liberty_index(const LibAttr& index, const std::string& origin, const std::string& groups);
 
+// the names of a cell's pins of one direction (input, output), sorted
+std::vector<std::string> cell_pins(const LibGroup& cell, const std::string& direction);
+
 // read_header with the file named in its errors
 LibertyHeader read_liberty_header(const LibGroup& library, const std::string& origin);
 

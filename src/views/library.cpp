@@ -15,14 +15,10 @@
 #include "source_dir.h"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstring>
 #include <filesystem>
-#include <fstream>
 #include <map>
 #include <set>
-#include <unistd.h>
 
 namespace fs = std::filesystem;
 
@@ -58,67 +54,6 @@ std::string cell_folder_name(const std::string& corner, const std::string& netli
 std::string library_name(const std::string& kit_library, const std::string& corner, const std::string& netlist_kind)
 {
     return "unripple_" + kit_library + "__" + cell_folder_name(corner, netlist_kind);
-}
-
-namespace {
-
-// Every file of one run is written to a hidden name beside its target and renamed only once all
-// of them are written, so a failed write leaves each earlier file as it was. Messages name the
-// targets, never the temporary names.
-class StagedFiles {
-public:
-    StagedFiles() = default;
-    StagedFiles(const StagedFiles&) = delete;
-    StagedFiles& operator=(const StagedFiles&) = delete;
-
-    ~StagedFiles()
-    {
-        for (const Staged& file : files_)
-            if (!file.renamed) {
-                std::error_code ignored;
-                fs::remove(file.temporary, ignored);
-            }
-    }
-
-    void write(const std::string& path, const std::string& text)
-    {
-        fs::path target(path);
-        std::error_code error;
-        if (target.has_parent_path()) {
-            fs::create_directories(target.parent_path(), error);
-            if (error)
-                throw Error("cannot write " + path + ": " + error.message());
-        }
-        std::string name = "." + target.filename().string() + ".unripple." + std::to_string(::getpid());
-        files_.push_back({(target.parent_path() / name).string(), path});
-        std::ofstream out(files_.back().temporary, std::ios::binary | std::ios::trunc);
-        if (!out)
-            throw Error("cannot write " + path + ": " + std::strerror(errno));
-        out << text;
-        out.close();
-        if (!out)
-            throw Error("cannot write " + path + ": " + std::strerror(errno));
-    }
-
-    void rename_all()
-    {
-        for (Staged& file : files_) {
-            std::error_code error;
-            fs::rename(file.temporary, file.target, error);
-            if (error)
-                throw Error("cannot write " + file.target + ": " + error.message());
-            file.renamed = true;
-        }
-    }
-
-private:
-    struct Staged {
-        std::string temporary, target;
-        bool renamed = false;
-    };
-    std::vector<Staged> files_;
-};
-
 }
 
 LibOutcome write_library(const LibOptions& options)

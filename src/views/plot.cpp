@@ -11,12 +11,9 @@
 #include "source_dir.h"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstring>
 #include <filesystem>
-#include <fstream>
 #include <sstream>
 
 #include <unistd.h>
@@ -54,49 +51,6 @@ void rows(std::ostringstream& out, const std::string& panel, const std::string& 
         out << panel << "," << event << "," << pin << "," << curve << "," << number(transition * 1e9) << ","
             << number(load * 1e12) << "," << number(wave.time[i] * 1e9) << "," << number(wave.current[i] * 1e3)
             << "\n";
-}
-
-// files removed when the plot ends, whether it was made or not
-class Temporaries {
-public:
-    Temporaries() = default;
-    Temporaries(const Temporaries&) = delete;
-    Temporaries& operator=(const Temporaries&) = delete;
-    ~Temporaries()
-    {
-        for (const std::string& path : paths_) {
-            std::error_code ignored;
-            fs::remove(path, ignored);
-        }
-    }
-
-    std::string add(const std::string& path)
-    {
-        paths_.push_back(path);
-        return path;
-    }
-
-private:
-    std::vector<std::string> paths_;
-};
-
-void write_file(const std::string& path, const std::string& text)
-{
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    if (!out)
-        throw Error("cannot write " + path + ": " + std::strerror(errno));
-    out << text;
-    out.flush();
-    if (!out)
-        throw Error("cannot write " + path);
-}
-
-void rename_into(const std::string& from, const std::string& to)
-{
-    std::error_code error;
-    fs::rename(from, to, error);
-    if (error)
-        throw Error("cannot write " + to + ": " + error.message());
 }
 
 double first_load(const json& loads)
@@ -191,27 +145,18 @@ std::string run_plot(const PlotOptions& options)
     std::string csv = plot_csv(db, options.pin);
 
     // outputs checked before anything is written
-    std::string folder = options.build + "/plots";
-    std::string stem = folder + "/" + options.cell + "_" + options.pin +
+    std::string stem = options.build + "/plots/" + options.cell + "_" + options.pin +
                        (options.netlist_kind == "plain" ? "" : "_" + options.netlist_kind);
     std::string table = stem + ".csv", picture = stem + ".png";
-    if (fs::exists(folder) && !fs::is_directory(folder))
-        throw Error("plot folder " + folder + " is a file");
-    for (const std::string& output : {table, picture})
-        if (fs::is_directory(fs::symlink_status(output)))
-            throw Error("plot output " + output + " is a folder");
+    check_outputs({{table, "plot table"}, {picture, "plot picture"}});
     if (!file_exists(options.python))
         throw Error("plot needs " + options.python + " with matplotlib (Debian's python3-matplotlib)");
 
-    // The pair is made under temporary names and renamed only once the picture exists. The
-    // temporary picture keeps its .png ending, because matplotlib takes the format from the name.
-    std::string tag = ".part." + std::to_string(::getpid());
-    Temporaries temporaries;
-    std::string new_table = temporaries.add(stem + tag + ".csv");
-    std::string new_picture = temporaries.add(stem + tag + ".png");
-    fs::create_directories(folder);
-    write_file(new_table, csv);
-
+    // The pair is staged and renamed only once the picture exists. The staged picture keeps its
+    // .png ending, because matplotlib takes the format from the name.
+    StagedFiles staged;
+    std::string new_table = staged.write(table, csv);
+    std::string new_picture = staged.stage(picture);
     std::string run = options.build + "/runs/plot." + std::to_string(::getpid());
     fs::remove_all(run);
     fs::create_directories(run);
@@ -239,8 +184,7 @@ std::string run_plot(const PlotOptions& options)
                     (last.empty() ? "" : ": " + last) + "; see " + log);
     }
 
-    rename_into(new_picture, picture);
-    rename_into(new_table, table);
+    staged.rename_all();
     fs::remove_all(run);
     return picture;
 }

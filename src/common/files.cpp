@@ -41,15 +41,25 @@ bool file_exists(const std::string& path)
     return fs::is_regular_file(path, error);
 }
 
-void write_atomic(const std::string& path, const std::string& text)
+namespace {
+
+void make_parent_folder(const fs::path& target)
 {
-    fs::path target(path);
     std::error_code error;
     if (target.has_parent_path()) {
         fs::create_directories(target.parent_path(), error);
         if (error)
-            throw Error("cannot write " + path + ": " + error.message());
+            throw Error("cannot write " + target.string() + ": " + error.message());
     }
+}
+
+}
+
+void write_atomic(const std::string& path, const std::string& text)
+{
+    fs::path target(path);
+    make_parent_folder(target);
+    std::error_code error;
     if (fs::is_directory(target, error))
         throw Error("cannot write " + path + ", because it is a folder");
 
@@ -89,12 +99,7 @@ StagedFiles::~StagedFiles()
 std::string StagedFiles::stage(const std::string& path)
 {
     fs::path target(path);
-    std::error_code error;
-    if (target.has_parent_path()) {
-        fs::create_directories(target.parent_path(), error);
-        if (error)
-            throw Error("cannot write " + path + ": " + error.message());
-    }
+    make_parent_folder(target);
     std::string name = "." + target.stem().string() + ".unripple." + std::to_string(::getpid()) +
                        target.extension().string();
     files_.push_back({(target.parent_path() / name).string(), path});

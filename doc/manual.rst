@@ -395,7 +395,7 @@ A structural ring has no start, because every Verilog net starts at x. The testb
 Ring check
 ~~~~~~~~~~
 
-``unripple check NAME`` reads build/ro/NAME/ (``--build`` names another build folder) and predicts the ring's period and average supply current three ways, each against the transistor ring:
+``unripple check NAME`` reads build/ro/NAME/ (``--build`` names another build folder) and predicts the ring's period and average supply current three ways, and the period a fourth way, each against the transistor ring:
 
 .. list-table::
    :header-rows: 1
@@ -412,17 +412,20 @@ Ring check
    * - Icarus with -gspecify
      - the mean time between rising edges of stage 0 over 5 cycles after 2 rising edges, with ring.sdf annotated
      - the rises and falls of every net in those cycles times the energies of ring_cells.lib at the slew pair and the net's load, plus C V\ :sup:`2` of the net's rise load on each rise, over VDD and the time, plus the leakage of each stage averaged over the two states of its ring pin
+   * - OpenSTA from the Liberty alone
+     - the same paths without ring.spef and ring.sdf, each net carrying the next pin's rise or fall capacitance, the wire and the open outputs' loads, as a design without parasitics is timed
+     - not predicted
    * - ngspice
      - the mean period over 5 cycles after 2 full-swing rising edges of stage 0
      - the mean of I(VPWR) plus I(VPB) over the same cycles
 
 OpenSTA cannot time the closed ring, because a ring has no start point and its levelizer cuts the loop where it likes, so the chain opened at stage 0's input is timed. OpenSTA takes a pin tied to a rail as an input of duty 0.5, and its activity propagation then halves the activity at every stage of a nand2_1 ring (a current 91.8 percent low), so the script sets each side input's duty to its level. A rising or falling edge in the transistor ring counts when it swings from beyond 10 percent of the supply on one side to beyond 90 percent on the other. A ring that gives fewer than 8 rising edges of stage 0, in Icarus or in ngspice, fails with one line that names the count, never with a period of zero.
 
-Each prediction's error against ngspice must lie within 10 percent, the specification's bound for whole timed paths, for the period and for the current. check prints a table of the four periods and currents with the errors, a histogram of the error of each stage's SDF rise and fall delay against the delay between the 50 percent crossings of the stage's input and output in ngspice, and the figures ``PREDICTION_period_error_pct``, ``PREDICTION_current_error_pct``, ``period_error_pct`` and ``current_error_pct`` (the largest magnitudes) as a signoff bench reads them. It writes check.json beside ring.json once every run has ended, and exits 1 when a figure misses the bound (0 with ``--report-only``). ``--header`` and ``--netlist-file`` run the transistor ring on another model header and netlist, as a signoff bench does, in place of ring.sp's, and ``--workdir`` names the run folder (build/runs/check.NAME.PID by default, removed after the check).
+Each prediction's error against ngspice must lie within 10 percent, the specification's bound for whole timed paths, for the period and for the current. check prints a table of the periods and currents with their errors, a histogram of the error of each stage's SDF rise and fall delay against the delay between the 50 percent crossings of the stage's input and output in ngspice, and the figures ``PREDICTION_period_error_pct``, ``PREDICTION_current_error_pct``, ``period_error_pct`` and ``current_error_pct`` (the largest magnitudes of the first three predictions) and ``liberty_period_error_pct`` (signed) as a signoff bench reads them. It writes check.json beside ring.json once every run has ended, and exits 1 when a figure misses the bound (0 with ``--report-only``). ``--header`` and ``--netlist-file`` run the transistor ring on another model header and netlist, as a signoff bench does, in place of ring.sp's, and ``--workdir`` names the run folder (build/runs/check.NAME.PID by default, removed after the check).
 
 A NAME without a folder, a folder without one of its views, a ring.json that does not read, a transistor ring that never starts, and an OpenSTA, iverilog or vvp run that fails, warns or errs stop check with one line and leave an earlier check.json as it was. vvp exits 0 after dropping an SDF that it cannot parse, so any ``SDF ERROR`` or ``SDF WARNING`` in its output fails the check.
 
-signoff/unripple.toml holds one command bench a ring of tests/cases/rings.txt (scripts/ring_bench.sh), which builds the ring in the bench's own folder on build/lib/unripple_tt.lib and checks it with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and two spec rows a ring, the period and the current, each at most 10 percent at tt_025C_1v80.
+signoff/unripple.toml holds one command bench a ring of tests/cases/rings.txt (scripts/ring_bench.sh), which builds the ring in the bench's own folder on build/lib/unripple_tt.lib and checks it with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and two spec rows a ring, the period and the current, each at most 10 percent at tt_025C_1v80. The nand3_2 and nand2_1 rings have a third row, the period from the Liberty alone within 10 percent either way, and signoff/unripple_extracted.toml holds the same two benches and rows on build/lib/unripple_tt_extracted.lib against the extracted netlists. The bench copies $SIGNOFF_NETLIST to BUILD/netlists/extracted in its own folder, where ``ro`` takes the cell of a library on extracted netlists.
 
 ``unripple report rings --ring FOLDER ... -o FILE`` writes a table of the rings from their ring.json, and of their predictions and errors where check.json is there, with the stage delay histogram of the first checked ring (``--histogram NAME`` for another). ``make rings`` writes reports/tt_025C_1v80/rings.md, the rings of tests/cases/rings.txt on the committed library, each checked.
 

@@ -14,6 +14,10 @@ row=$(awk -v name="$name" '$1 == name' "$list")
 [ -n "$row" ] || { echo "ring_bench: $list has no ring $name"; exit 1; }
 read -r _ cell _ options <<< "$row"
 
+# ro takes the cell of a library on extracted netlists from BUILD/netlists/extracted
+mkdir -p "$SIGNOFF_DIR/netlists/extracted"
+cp "$SIGNOFF_NETLIST" "$SIGNOFF_DIR/netlists/extracted/$cell.spice" || exit 1
+
 # shellcheck disable=SC2086
 build/unripple ro --cell "$cell" --stages 13 --name "$name" --lib "$lib" --emit sdf,specify,spice \
   --build "$SIGNOFF_DIR" $options || exit 1

@@ -5,6 +5,8 @@
 #   UNRIPPLE_RING   the ring folder
 #   UNRIPPLE_TOP    the chain's module
 #   UNRIPPLE_SDF    1 to annotate ring.sdf, 0 for OpenSTA's own delay calculation
+#   UNRIPPLE_SPEF   1 to read ring.spef, 0 to time from the Liberty alone with UNRIPPLE_NET_LOADS
+#   UNRIPPLE_NET_LOADS  pairs of a net and its wire capacitance, such as "n0 0.005 n1 0.005"
 #   UNRIPPLE_PIN_RISE, UNRIPPLE_PIN_FALL    stage 0's pin load on the output port
 #   UNRIPPLE_SLEW_RISE, UNRIPPLE_SLEW_FALL  the ring's steady slews on the input port
 #   UNRIPPLE_TIED   the side inputs and their levels, such as "B 1 C 1"
@@ -12,7 +14,13 @@ set ring $::env(UNRIPPLE_RING)
 read_liberty [file join $ring ring_cells.lib]
 read_verilog [file join $ring chain.v]
 link_design $::env(UNRIPPLE_TOP)
-read_spef [file join $ring ring.spef]
+if {$::env(UNRIPPLE_SPEF)} {
+  read_spef [file join $ring ring.spef]
+} else {
+  foreach {net cap} $::env(UNRIPPLE_NET_LOADS) {
+    set_load $cap [get_nets $net]
+  }
+}
 if {$::env(UNRIPPLE_SDF)} {
   read_sdf [file join $ring ring.sdf]
 }

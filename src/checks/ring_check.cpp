@@ -143,18 +143,36 @@ RingFile read_ring_file(const std::string& folder)
     return ring;
 }
 
-StaPrediction run_sta_prediction(const RingFile& ring, bool sdf, const std::string& run)
+StaPrediction run_sta_prediction(const RingFile& ring, StaSource source, const std::string& run)
 {
     std::string script = std::string(UNRIPPLE_SOURCE_DIR) + "/tcl/ring_sta.tcl";
-    std::string log = sdf ? "sta_sdf.log" : "sta_own.log";
-    std::string what = std::string("OpenSTA ") + (sdf ? "with ring.sdf" : "without the SDF") + " on " + ring.name;
+    std::string log = source == StaSource::sdf ? "sta_sdf.log" : source == StaSource::own ? "sta_own.log" : "sta_liberty.log";
+    std::string what = std::string("OpenSTA ") +
+                       (source == StaSource::sdf   ? "with ring.sdf"
+                        : source == StaSource::own ? "without the SDF"
+                                                   : "from the Liberty alone") +
+                       " on " + ring.name;
     auto library_number = [](double value) { return fixed_number(value, 9); };
     std::string tied;
     for (const auto& [pin, level] : ring.side)
         tied += (tied.empty() ? "" : " ") + pin + " " + std::to_string(level);
+
+    // without ring.spef, each chain net has the ring's wire and each open output its load
+    std::string net_loads;
+    if (source == StaSource::liberty) {
+        for (int k = 0; k < ring.stages; ++k) {
+            net_loads += (k + 1 < ring.stages ? ring_net(k) : std::string("out")) + " " +
+                         library_number(ring.wire / 1e-12) + " ";
+            for (const auto& [output, load] : ring.unused)
+                net_loads += open_net(k, output) + " " + library_number(load / 1e-12) + " ";
+        }
+    }
     std::string text = run_tool({"sta", "-no_init", "-no_splash", "-exit", script}, run, log,
                                 {"UNRIPPLE_RING=" + fs::absolute(ring.folder).string(),
-                                 "UNRIPPLE_TOP=" + ring.name + "_chain", std::string("UNRIPPLE_SDF=") + (sdf ? "1" : "0"),
+                                 "UNRIPPLE_TOP=" + ring.name + "_chain",
+                                 std::string("UNRIPPLE_SDF=") + (source == StaSource::sdf ? "1" : "0"),
+                                 std::string("UNRIPPLE_SPEF=") + (source == StaSource::liberty ? "0" : "1"),
+                                 "UNRIPPLE_NET_LOADS=" + trim(net_loads),
                                  "UNRIPPLE_PIN_RISE=" + library_number(ring.pin_rise_ff * 1e-3),
                                  "UNRIPPLE_PIN_FALL=" + library_number(ring.pin_fall_ff * 1e-3),
                                  "UNRIPPLE_SLEW_RISE=" + library_number(ring.slew_rise_ns),
@@ -448,8 +466,9 @@ int run_ring_check(const RingCheckOptions& options)
     write_atomic(run + "/ring.sp", spice_deck(ring, options));
 
     // the predictions first, as they take seconds and the transistor ring minutes
-    StaPrediction sdf = run_sta_prediction(ring, true, run);
-    StaPrediction own = run_sta_prediction(ring, false, run);
+    StaPrediction sdf = run_sta_prediction(ring, StaSource::sdf, run);
+    StaPrediction own = run_sta_prediction(ring, StaSource::own, run);
+    StaPrediction liberty = run_sta_prediction(ring, StaSource::liberty, run);
     IcarusPrediction icarus = run_icarus_prediction(ring, run);
     SpiceRing spice = run_spice_ring(run, ring.vdd, ring.stages);
 
@@ -464,7 +483,12 @@ int run_ring_check(const RingCheckOptions& options)
     const Prediction& worst_current = worst_prediction(predictions, false);
     double period_error = std::fabs(worst_period.period_error_pct);
     double current_error = std::fabs(worst_current.current_error_pct);
-    bool passed = period_error <= ring_bound_pct && current_error <= ring_bound_pct;
+
+    // the Liberty alone is how a design without parasitics is timed, so its period is held apart
+    // from the ring views' figures
+    double liberty_error = signed_error_pct(liberty.period, spice.window.period);
+    bool passed = period_error <= ring_bound_pct && current_error <= ring_bound_pct &&
+                  std::fabs(liberty_error) <= ring_bound_pct;
 
     std::vector<double> stage_errors;
     nlohmann::json stages = nlohmann::json::array();
@@ -508,6 +532,10 @@ int run_ring_check(const RingCheckOptions& options)
         {"sta_sdf", prediction_json(predictions[0])},
         {"sta_own", prediction_json(predictions[1])},
         {"icarus", prediction_json(predictions[2])},
+        {"sta_liberty",
+         {{"title", "OpenSTA from the Liberty alone"},
+          {"period_ns", liberty.period / 1e-9},
+          {"period_error_pct", liberty_error}}},
         {"sta_power_mw",
          {{"sdf", {{"internal", sdf.internal / 1e-3}, {"switching", sdf.switching / 1e-3}, {"leakage", sdf.leakage / 1e-3}}},
           {"own", {{"internal", own.internal / 1e-3}, {"switching", own.switching / 1e-3}, {"leakage", own.leakage / 1e-3}}}}},
@@ -534,6 +562,8 @@ int run_ring_check(const RingCheckOptions& options)
                   << signed_text(prediction.period_error_pct, 2) << std::setw(13)
                   << fixed_number(prediction.current / 1e-3, 5) << std::setw(10)
                   << signed_text(prediction.current_error_pct, 2) << "\n";
+    std::cout << "  " << std::setw(32) << std::left << "OpenSTA from the Liberty alone" << std::right << std::setw(10)
+              << fixed_number(liberty.period / 1e-9, 4) << std::setw(10) << signed_text(liberty_error, 2) << "\n";
     std::cout << "  " << std::setw(32) << std::left << "ngspice, transistor level" << std::right << std::setw(10)
               << fixed_number(spice.window.period / 1e-9, 4) << std::setw(10) << "" << std::setw(13)
               << fixed_number(spice.current / 1e-3, 5) << "\n";
@@ -542,11 +572,13 @@ int run_ring_check(const RingCheckOptions& options)
     for (const Prediction& prediction : predictions)
         std::cout << prediction.key << "_period_error_pct = " << prediction.period_error_pct << "\n"
                   << prediction.key << "_current_error_pct = " << prediction.current_error_pct << "\n";
-    std::cout << "period_error_pct = " << period_error << "\ncurrent_error_pct = " << current_error << std::endl;
+    std::cout << "period_error_pct = " << period_error << "\ncurrent_error_pct = " << current_error << "\n"
+              << "liberty_period_error_pct = " << liberty_error << std::endl;
     std::cout << "check " << ring.name << (passed ? " passed" : " failed") << ": worst period error "
               << fixed_number(worst_period.period_error_pct, 2) << " % (" << worst_period.title
               << "), worst current error " << fixed_number(worst_current.current_error_pct, 2) << " % ("
-              << worst_current.title << ") against the bound of " << format_number(ring_bound_pct) << " %" << std::endl;
+              << worst_current.title << "), period error from the Liberty alone " << fixed_number(liberty_error, 2)
+              << " % against the bound of " << format_number(ring_bound_pct) << " %" << std::endl;
 
     if (options.workdir.empty())
         fs::remove_all(run, error);

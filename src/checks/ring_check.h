@@ -37,9 +37,14 @@ struct StaPrediction {
     double current = 0;                                  // total over VDD
 };
 
-// OpenSTA on chain.v and ring_cells.lib by tcl/ring_sta.tcl, with ring.sdf or with its own delay
-// calculation. Throws one line on a failed run, any warning or error, or output it cannot read.
-StaPrediction run_sta_prediction(const RingFile& ring, bool sdf, const std::string& run);
+// What OpenSTA times chain.v with. With the Liberty alone a net carries what a design without
+// parasitics gives it: the next pin's rise or fall capacitance, the ring's wire and the open outputs'
+// loads, and no share of the charge file.
+enum class StaSource { sdf, own, liberty };
+
+// OpenSTA on chain.v and ring_cells.lib by tcl/ring_sta.tcl. Throws one line on a failed run, any
+// warning or error, or output it cannot read.
+StaPrediction run_sta_prediction(const RingFile& ring, StaSource source, const std::string& run);
 
 // the events of an Icarus net: rising and falling edges, never counting an edge from x or z
 struct DigitalEdges {

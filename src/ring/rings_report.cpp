@@ -67,6 +67,9 @@ std::string rings_report(const RingsReportOptions& options)
                     current_row += " | " + fixed_number(prediction.at("current_ma").get<double>(), 5) + " (" +
                                    signed_percent(prediction.at("current_error_pct").get<double>()) + ")";
                 }
+                const nlohmann::json& liberty = check.at("sta_liberty");
+                period_row += " | " + fixed_number(liberty.at("period_ns").get<double>(), 4) + " (" +
+                              signed_percent(liberty.at("period_error_pct").get<double>()) + ")";
                 std::string verdict = check.at("passed").get<bool>() ? "within" : "outside";
                 period_rows += period_row + " | " + verdict + " | " + check.at("commit").get<std::string>() + " |\n";
                 current_rows += current_row + " | " + verdict + " |\n";
@@ -106,9 +109,12 @@ std::string rings_report(const RingsReportOptions& options)
                 "gives the mean period over " + std::to_string(measured_cycles) + " cycles after " +
                 std::to_string(skipped_edges) + " rising edges of stage 0 and the mean of I(VPWR) plus I(VPB) over "
                 "them. Each error against ngspice is bounded by " + format_number(ring_bound_pct) +
-                " percent, the specification's bound for whole timed paths.\n\n";
+                " percent, the specification's bound for whole timed paths. A fourth period is OpenSTA's from the "
+                "Liberty alone, without ring.spef, as a design is timed without parasitics: each net carries the next "
+                "pin's rise or fall capacitance, the wire and the open outputs' loads.\n\n";
         text += "| ring | ngspice period, ns | OpenSTA with the SDF | OpenSTA's own delay calculation | Icarus with "
-                "-gspecify | the bound | checked at |\n| --- | --- | --- | --- | --- | --- | --- |\n" + period_rows;
+                "-gspecify | OpenSTA from the Liberty alone | the bound | checked at |\n"
+                "| --- | --- | --- | --- | --- | --- | --- | --- |\n" + period_rows;
         text += "\n| ring | ngspice current, mA | OpenSTA with the SDF | OpenSTA's own delay calculation | Icarus with "
                 "-gspecify | the bound |\n| --- | --- | --- | --- | --- | --- |\n" + current_rows;
         text += "\nEach prediction is given with its error against ngspice in percent.\n";

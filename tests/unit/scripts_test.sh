@@ -110,6 +110,8 @@ expect fail "ring_bench: a ring not in the list" bench scripts/ring_bench.sh nos
 expect fail "ring_bench: a missing library" bench scripts/ring_bench.sh ro13_inv "$work/absent.lib"
 expect fail "ring_bench: a netlist without the cell" bench scripts/ring_bench.sh ro13_inv lib/unripple_tt.lib
 expect fail "ring_bench: one argument" bench scripts/ring_bench.sh ro13_inv
+expect fail "ring_bench: a missing netlist" env SIGNOFF_DIR="$work/bench" SIGNOFF_HEADER="$work/header.spice" \
+  SIGNOFF_NETLIST="$work/absent.spice" scripts/ring_bench.sh ro13_inv lib/unripple_tt.lib
 
 # Yosys mapping on the committed library
 library=lib/unripple_tt.lib

@@ -484,7 +484,7 @@ TEST(RingCheck, IcarusAndStaCurrentsMatchTheStatesEnergiesByHand)
     HandCurrent other = hand_current(xnor.ring, "B");
 
     IcarusPrediction icarus = run_icarus_prediction(xnor.ring, xnor.run_folder("icarus"));
-    StaPrediction sta = run_sta_prediction(xnor.ring, true, xnor.run_folder("sta"));
+    StaPrediction sta = run_sta_prediction(xnor.ring, StaSource::sdf, xnor.run_folder("sta"));
     double icarus_hand = own.at(icarus.window.period), sta_hand = own.at(sta.period);
     std::printf("ro13_xnor2: Icarus %.6f mA (hand %.6f, with the B group %.6f), OpenSTA %.6f mA (hand %.6f, with "
                 "the B group %.6f)\n",
@@ -495,6 +495,56 @@ TEST(RingCheck, IcarusAndStaCurrentsMatchTheStatesEnergiesByHand)
     EXPECT_TRUE(unripple_test::agrees(sta.current, sta_hand, 0.02, 0));
     EXPECT_FALSE(unripple_test::agrees(icarus.current, other.at(icarus.window.period), 0.005, 0));
     EXPECT_FALSE(unripple_test::agrees(sta.current, other.at(sta.period), 0.02, 0));
+}
+
+TEST(RingCheck, LibertyAlonePeriodIsTheStageTablesAtThePinLoadsByHand)
+{
+    // nand2_1 with 5 fF of wire, so that a lost wire or pin load moves the period by far more than the bound
+    TempFolder folder;
+    CommandResult made = ro(folder, {"--cell", "sky130_fd_sc_hd__nand2_1", "--stages", "13", "--name", "ro13_nand2",
+                                     "--wire-cap", "0.005"});
+    ASSERT_EQ(made.status, 0) << made.err;
+    RingFile ring = read_ring_file(folder / "build/ro/ro13_nand2");
+    ASSERT_EQ(ring.pin, "A");
+
+    LibGroup full = parse_liberty_file_cells(library, {"sky130_fd_sc_hd__nand2_1"});
+    const LibGroup& cell = only_cell(full, "sky130_fd_sc_hd__nand2_1");
+    const LibGroup* pin = cell.child("pin", "A");
+    ASSERT_NE(pin, nullptr);
+    double pin_rise = pin->number("rise_capacitance"), pin_fall = pin->number("fall_capacitance");
+    const LibGroup* arc = nullptr;
+    for (const LibGroup* timing : cell.child("pin", "Y")->children("timing"))
+        if (timing->value("related_pin") == "A" && !timing->has("when"))
+            arc = timing;
+    ASSERT_NE(arc, nullptr);
+
+    // each stage inverts, and its output net carries the next pin of that edge and the wire
+    auto path = [&](bool input_rises, double slew, double wire) {
+        double arrival = 0;
+        for (int k = 0; k < ring.stages; ++k) {
+            bool output_rises = !input_rises;
+            double load = (output_rises ? pin_rise : pin_fall) + wire;
+            arrival += table_lookup(table_of(*arc, output_rises ? "cell_rise" : "cell_fall"), slew, load);
+            slew = table_lookup(table_of(*arc, output_rises ? "rise_transition" : "fall_transition"), slew, load);
+            input_rises = output_rises;
+        }
+        return arrival * 1e-9;
+    };
+    auto period = [&](double wire) {
+        return path(true, ring.slew_rise_ns, wire) + path(false, ring.slew_fall_ns, wire);
+    };
+    double hand = period(ring.wire / 1e-12), without_wire = period(0);
+
+    fs::create_directories(folder / "sta");
+    StaPrediction sta = run_sta_prediction(ring, StaSource::liberty, folder / "sta");
+    std::printf("ro13_nand2: OpenSTA from the Liberty alone %.6f ns, by hand %.6f ns, without the wire %.6f ns\n",
+                sta.period / 1e-9, hand / 1e-9, without_wire / 1e-9);
+    EXPECT_TRUE(unripple_test::agrees(sta.period, hand, 0.002, 0));
+    EXPECT_FALSE(unripple_test::agrees(sta.period, without_wire, 0.05, 0));
+
+    // the ring views carry the charge file's excess on every net, which the Liberty alone leaves out
+    StaPrediction own = run_sta_prediction(ring, StaSource::own, folder / "sta");
+    EXPECT_GE(own.period, sta.period);
 }
 
 TEST(RingCheck, MissingRingFolderIsRefused)
@@ -556,11 +606,11 @@ TEST(RingCheck, CleanRunWritesCheckFileAndFigures)
     std::string path = folder / "build/ro/ro3_inv/check.json";
     ASSERT_TRUE(file_exists(path));
     nlohmann::json check = nlohmann::json::parse(read_file(path));
-    for (const std::string key : {"ngspice", "sta_sdf", "sta_own", "icarus"})
+    for (const std::string key : {"ngspice", "sta_sdf", "sta_own", "icarus", "sta_liberty"})
         EXPECT_TRUE(check.contains(key)) << key;
     EXPECT_GT(check.at("ngspice").at("period_ns").get<double>(), 0);
     EXPECT_EQ(check.at("passed").get<bool>(), result.status == 0);
-    for (const std::string name : {"period_error_pct", "current_error_pct"}) {
+    for (const std::string name : {"period_error_pct", "current_error_pct", "liberty_period_error_pct"}) {
         std::smatch match;
         EXPECT_TRUE(std::regex_search(result.out, match, std::regex("(^|\n)" + name + " = [-+0-9.eE]+\n"))) << result.out;
     }

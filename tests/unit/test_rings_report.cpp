@@ -33,6 +33,7 @@ std::string checked_ring(const TempFolder& folder, const std::string& name, doub
                             {"sta_sdf", prediction(0.21, sdf_error, 0.48, -4.0)},
                             {"sta_own", prediction(0.19, -5.0, 0.52, 4.0)},
                             {"icarus", prediction(0.2002, 0.1, 0.4995, -0.1)},
+                            {"sta_liberty", {{"period_ns", 0.17}, {"period_error_pct", -15.0}}},
                             {"passed", passed},
                             {"commit", "abc123"},
                             {"stage_error_histogram", {histogram}}};
@@ -52,7 +53,8 @@ TEST(RingsReport, PredictionsWithTheirErrorsAndTheFirstRingsHistogram)
     options.commit = "abc123";
     std::string text = rings_report(options);
 
-    EXPECT_NE(text.find("| first | 0.2000 | 0.2100 (+5.00 %) | 0.1900 (-5.00 %) | 0.2002 (+0.10 %) | within | abc123 |"),
+    EXPECT_NE(text.find("| first | 0.2000 | 0.2100 (+5.00 %) | 0.1900 (-5.00 %) | 0.2002 (+0.10 %) | 0.1700 (-15.00 %) | within | "
+                        "abc123 |"),
               std::string::npos)
         << text;
     EXPECT_NE(text.find("| second | 0.2000 | 0.2100 (+12.50 %) |"), std::string::npos) << text;

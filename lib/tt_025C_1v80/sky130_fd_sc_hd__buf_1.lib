@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__buf_1") {
     area : 3.7536;
-    unripple_inputs_hash : "adc5912ebb35683694caebfae17f2f21e9557e7121e0050cc1689375cf54d41c";
+    unripple_inputs_hash : "e0d203835b26b3ffdd5c0c810eff2754577d8f9e44acab343b98ec7f02c40f81";
     cell_leakage_power : 0.0027908136;
     leakage_power () {
       value : 0.00279078732;

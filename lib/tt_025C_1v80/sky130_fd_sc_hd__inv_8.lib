@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608;
-    unripple_inputs_hash : "22037d0f0e905e1dda042811b4faf0893c8cdf6407296cfd20c8a8de32639a5a";
+    unripple_inputs_hash : "fa5811053c1b27ced0f2296eaaa116e3f7440f9c150496c16b4f4aaa260fc416";
     cell_leakage_power : 0.0118104782;
     leakage_power () {
       value : 0.00179908331;

@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    unripple_inputs_hash : "71d26efedd5266cb5392beafaa486bb64e629060f6c6f2cc644f9c892b185742";
+    unripple_inputs_hash : "70b604c7e3560abc329893edaf901d3c4f7e8f5fff2f0ce2d10ed4ce3b5b81fc";
     cell_leakage_power : 0.00148981336;
     leakage_power () {
       value : 6.198006e-05;
@@ -111,9 +111,9 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00174978201;
-      rise_capacitance : 0.00174313771;
-      fall_capacitance : 0.0017564263;
+      capacitance : 0.00205662963;
+      rise_capacitance : 0.00205673106;
+      fall_capacitance : 0.00205652821;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {
@@ -130,9 +130,9 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00190636958;
-      rise_capacitance : 0.00192763938;
-      fall_capacitance : 0.00188509978;
+      capacitance : 0.00201071785;
+      rise_capacitance : 0.00202959108;
+      fall_capacitance : 0.00199184462;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {

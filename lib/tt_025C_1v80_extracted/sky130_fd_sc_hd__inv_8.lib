@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608;
-    unripple_inputs_hash : "b2e58bf3fa3111c68578f548f1f127425b86539f19762636d4714514d113e02f";
+    unripple_inputs_hash : "22f5ba641f3d26e8b423e4158a7e12877d7a22ac556e7e1af27fd1803c9215a2";
     cell_leakage_power : 0.0116690915;
     leakage_power () {
       value : 0.00165814386;

@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    unripple_inputs_hash : "e3001c639567d40a398b109008c34f304fcd2cf55106ee0c46e2e8b05dec3c51";
+    unripple_inputs_hash : "7ec96bfee0edf61c1a097f403a196af08816c3949e97c9f7d5a8272f69a358c2";
     cell_leakage_power : 0.00145365715;
     leakage_power () {
       value : 2.09942e-05;
@@ -111,9 +111,9 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00213848001;
-      rise_capacitance : 0.00212895122;
-      fall_capacitance : 0.0021480088;
+      capacitance : 0.00248380734;
+      rise_capacitance : 0.00248427936;
+      fall_capacitance : 0.00248333532;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {
@@ -130,9 +130,9 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00229019698;
-      rise_capacitance : 0.00230976223;
-      fall_capacitance : 0.00227063172;
+      capacitance : 0.00241552278;
+      rise_capacitance : 0.00243466632;
+      fall_capacitance : 0.00239637924;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {

@@ -71,7 +71,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__nand3_2") {
     area : 10.0096;
-    unripple_inputs_hash : "04c36eccb788f08a8b3e250dc53a7dcdeadb62f575da8c1008a9d0e261d5a360";
+    unripple_inputs_hash : "c765f8b9df901f99daf87bcde9b6df3a437c2cfd131d1cfb1673b936c22bd374";
     cell_leakage_power : 0.00218788774;
     leakage_power () {
       value : 2.64615999e-05;
@@ -127,9 +127,9 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00374329723;
-      rise_capacitance : 0.00370153185;
-      fall_capacitance : 0.00378506261;
+      capacitance : 0.00472865588;
+      rise_capacitance : 0.00472916518;
+      fall_capacitance : 0.00472814657;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {
@@ -168,9 +168,9 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00409132831;
-      rise_capacitance : 0.0040827137;
-      fall_capacitance : 0.00409994293;
+      capacitance : 0.00480767715;
+      rise_capacitance : 0.00485021746;
+      fall_capacitance : 0.00476513685;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {
@@ -209,9 +209,9 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00432268818;
-      rise_capacitance : 0.00436227065;
-      fall_capacitance : 0.00428310571;
+      capacitance : 0.00471549322;
+      rise_capacitance : 0.00476221728;
+      fall_capacitance : 0.00466876916;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {

@@ -55,7 +55,7 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
   }
   cell ("sky130_fd_sc_hd__xnor2_1") {
     area : 8.7584;
-    unripple_inputs_hash : "56fcf6647957d52fc7c67397d22049e855be4cbf1f2ccd507f81075a6f349a31";
+    unripple_inputs_hash : "3b8f35c567bb6777417673c769668235e410641e0ee007bfd874dcbc5b3c01e6";
     cell_leakage_power : 0.00365092195;
     leakage_power () {
       value : 0.00033982358;
@@ -95,17 +95,17 @@ library ("unripple_sky130_fd_sc_hd__tt_025C_1v80_extracted") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00447099101;
-      rise_capacitance : 0.00448831754;
-      fall_capacitance : 0.00445366448;
+      capacitance : 0.00448688204;
+      rise_capacitance : 0.00449194558;
+      fall_capacitance : 0.00448181851;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00453244381;
-      rise_capacitance : 0.00453730598;
-      fall_capacitance : 0.00452758164;
+      capacitance : 0.00458971712;
+      rise_capacitance : 0.0045890653;
+      fall_capacitance : 0.00459036894;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -130,6 +130,18 @@ std::map<std::pair<Sense, Edge>, ArcWorst> slowest_by_sense(const std::vector<co
     return worst;
 }
 
+double pin_capacitance(const std::vector<double>& charges, double vdd)
+{
+    if (charges.empty())
+        throw Error("a pin has no event to take its capacitance from");
+    if (!(vdd > 0) || !std::isfinite(vdd))
+        throw Error("the supply for a pin capacitance is not a positive number");
+    for (double charge : charges)
+        if (!std::isfinite(charge))
+            throw Error("an input charge of a pin is not a number");
+    return *std::max_element(charges.begin(), charges.end()) / vdd;
+}
+
 double midpoint_error_estimate(const std::vector<double>& x, const std::vector<double>& y, size_t interval)
 {
     if (x.size() < 3 || interval + 1 >= x.size())
@@ -916,7 +928,7 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
         run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - cell_started).count();
     }
 
-    // pin capacitance from the fastest point of every event of the pin, per edge
+    // pin capacitance from the fastest point of the pin's events, per edge
     int exit_status = 0;
     std::vector<nlohmann::json> scaled;
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
@@ -951,8 +963,7 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
         nlohmann::json capacitance = nlohmann::json::object();
         for (const std::string& pin : run.setup.subckt.inputs) {
             for (Edge edge : {Edge::rise, Edge::fall}) {
-                double sum = 0;
-                int count = 0;
+                std::vector<double> charges;
                 for (size_t e = 0; e < run.events.size(); ++e) {
                     const Event& event = run.events[e];
                     if (event.pin != pin || event.edge != edge)
@@ -961,10 +972,9 @@ int run_char(const std::vector<std::string>& cells, const CharOptions& options)
                         event.hidden() ? run.reference_load.begin()->first : event.switching.begin()->first;
                     double load = run.reference_load.at(output);
                     std::string key = point_key(run.setup, make_point(run, e, run.kit_grids.transition.front(), output, load));
-                    sum += run.results.at(key).input_charge / corner.vdd;
-                    ++count;
+                    charges.push_back(run.results.at(key).input_charge);
                 }
-                capacitance[pin][edge_name(edge)] = sum / count;
+                capacitance[pin][edge_name(edge)] = pin_capacitance(charges, corner.vdd);
             }
         }
         db["capacitance"] = capacitance;

@@ -111,6 +111,12 @@ ArcJudgement judge_arc_tables(const std::vector<const Event*>& events, const std
                               const std::vector<double>& transition, const std::vector<double>& load,
                               const ArcPoint& result, double time_scale, double cap_scale);
 
+// An input's rise or fall capacitance from the input charge of each of its events of that edge, at
+// the smallest transition and the reference load. The largest is taken, because on a timed path the
+// input is in a side state that switches the output, and only that state's charge holds the
+// gate-to-drain charge of the output's swing. Throws on no charge or one that is not a number.
+double pin_capacitance(const std::vector<double>& charges, double vdd);
+
 // estimate of error in the middle of an interval from the second divided difference of
 // three neighbouring points
 double midpoint_error_estimate(const std::vector<double>& x, const std::vector<double>& y, size_t interval);

@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <unistd.h>
 
@@ -205,4 +206,21 @@ TEST(CharHelpers, SlowestBySenseRefusesMismatchedInputs)
     EXPECT_THROW(slowest_by_sense({&event}, {}, "Y"), Error);
     EXPECT_THROW(slowest_by_sense({&event}, {&untimed}, "Y"), std::out_of_range);
     EXPECT_TRUE(slowest_by_sense({&event}, {&result}, "X").empty());
+}
+
+TEST(CharHelpers, PinCapacitanceTakesTheLargestChargeInEitherOrder)
+{
+    // 3.2 fC and 4.1 fC over 1.8 V
+    EXPECT_DOUBLE_EQ(pin_capacitance({3.2e-15, 4.1e-15, 2.9e-15}, 1.8), 4.1e-15 / 1.8);
+    EXPECT_DOUBLE_EQ(pin_capacitance({4.1e-15, 3.2e-15, 2.9e-15}, 1.8), 4.1e-15 / 1.8);
+    EXPECT_DOUBLE_EQ(pin_capacitance({2.9e-15, 3.2e-15, 4.1e-15}, 1.8), 4.1e-15 / 1.8);
+    EXPECT_DOUBLE_EQ(pin_capacitance({3.2e-15}, 1.6), 2e-15);
+}
+
+TEST(CharHelpers, PinCapacitanceRefusesNoChargeAndOneThatIsNotANumber)
+{
+    EXPECT_THROW(pin_capacitance({}, 1.8), Error);
+    EXPECT_THROW(pin_capacitance({3.2e-15, std::nan("")}, 1.8), Error);
+    EXPECT_THROW(pin_capacitance({3.2e-15, HUGE_VAL}, 1.8), Error);
+    EXPECT_THROW(pin_capacitance({3.2e-15}, 0), Error);
 }

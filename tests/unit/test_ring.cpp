@@ -2,11 +2,13 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "char/measure.h"
 #include "kit/liberty_parse.h"
 #include "ring/ring.h"
 #include "ring/spice_ring.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
+#include "views/charge_file.h"
 #include "views/netlist_report.h"
 
 #include <gtest/gtest.h>
@@ -336,8 +338,37 @@ TEST(RingViews, SdfDelaysAreTheStateTablesAtTheSteadySlews)
     EXPECT_NEAR(table_value(group->tables.at("rise_transition"), fall_slew, rise_load, interpolated), rise_slew, 2e-4);
 }
 
-// nand3_2 A with B and C high: the ring load is the event's own input charge, well above the
-// Liberty pin capacitance that averages the hidden states
+namespace {
+
+// nand3_2 A's input charge over the supply with B and C high, rising at ramp_rise into load_fall
+// and falling at ramp_fall into load_rise, from tests/cases/nand3_ring_load.sp
+struct Nand3Charge {
+    double rise = 0, fall = 0;
+};
+
+Nand3Charge nand3_charge(const TempFolder& folder, const CellSetup& setup, double ramp_rise, double ramp_fall,
+                         double load_rise, double load_fall)
+{
+    std::map<std::string, std::string> fields = {
+        {"models", setup.models},
+        {"netlist", fs::absolute(setup.netlist_path).string()},
+        {"step", format_number(std::max(0.1e-12, std::min(ramp_rise, ramp_fall) / 10))},
+        {"ramp_rise", format_number(ramp_rise)},
+        {"ramp_fall", format_number(ramp_fall)},
+        {"load_rise", format_number(load_rise)},
+        {"load_fall", format_number(load_fall)}};
+    write_atomic(folder / "direct/load.sp",
+                 render_template(read_file("tests/cases/nand3_ring_load.sp"), fields, "tests/cases/nand3_ring_load.sp"));
+    run_ngspice(folder / "direct", "load.sp", {});
+    std::map<std::string, double> values = measurements(read_file(folder / "direct/load.log"));
+    if (!values.count("rise_q_a") || !values.count("fall_q_a"))
+        throw Error("the nand3_2 charge deck printed no rise_q_a or fall_q_a");
+    return {std::fabs(values.at("rise_q_a")) / setup.corner.vdd, std::fabs(values.at("fall_q_a")) / setup.corner.vdd};
+}
+
+}
+
+// nand3_2 A with B and C high: the ring load is the event's own input charge
 TEST(RingLoad, Nand3RingLoadMatchesASeparateDeck)
 {
     const std::string nand3 = "sky130_fd_sc_hd__nand3_2";
@@ -350,36 +381,50 @@ TEST(RingLoad, Nand3RingLoadMatchesASeparateDeck)
     const nlohmann::json& loads = ring.at("loads_ff");
     double ring_load = loads.at("ring").get<double>() * 1e-15;
     double liberty = loads.at("liberty_pin").get<double>() * 1e-15;
-    ASSERT_GT(ring_load, 1.2 * liberty);
 
     unripple_test::KitCell kit = unripple_test::kit_cell(nand3, "tt_025C_1v80", folder / "kit");
-    const CellSetup& setup = kit.setup;
-    double vdd = setup.corner.vdd;
-    double ramp_rise = ring.at("slew_ns").at("rise").get<double>() * 1e-9 / 0.6;
-    double ramp_fall = ring.at("slew_ns").at("fall").get<double>() * 1e-9 / 0.6;
-    std::map<std::string, std::string> fields = {
-        {"models", setup.models},
-        {"netlist", fs::absolute(setup.netlist_path).string()},
-        {"step", format_number(std::max(0.1e-12, std::min(ramp_rise, ramp_fall) / 10))},
-        {"ramp_rise", format_number(ramp_rise)},
-        {"ramp_fall", format_number(ramp_fall)},
-        {"load_rise", format_number(loads.at("output_rise").get<double>() * 1e-15)},
-        {"load_fall", format_number(loads.at("output_fall").get<double>() * 1e-15)}};
-    write_atomic(folder / "direct/load.sp",
-                 render_template(read_file("tests/cases/nand3_ring_load.sp"), fields, "tests/cases/nand3_ring_load.sp"));
-    run_ngspice(folder / "direct", "load.sp", {});
-    std::map<std::string, double> values = measurements(read_file(folder / "direct/load.log"));
-    ASSERT_TRUE(values.count("rise_q_a") && values.count("fall_q_a"));
-    double rise = std::fabs(values.at("rise_q_a")) / vdd, fall = std::fabs(values.at("fall_q_a")) / vdd;
-    double direct = 0.5 * (rise + fall);
+    Nand3Charge direct = nand3_charge(folder, kit.setup, ring.at("slew_ns").at("rise").get<double>() * 1e-9 / 0.6,
+                                      ring.at("slew_ns").at("fall").get<double>() * 1e-9 / 0.6,
+                                      loads.at("output_rise").get<double>() * 1e-15,
+                                      loads.at("output_fall").get<double>() * 1e-15);
+    double mean = 0.5 * (direct.rise + direct.fall);
     std::printf("nand3_2 A ring load: unripple %.4f fF (rise %.4f, fall %.4f), separate deck %.4f fF (rise %.4f, "
                 "fall %.4f), Liberty %.4f fF\n",
                 ring_load * 1e15, loads.at("ring_charge_rise").get<double>(), loads.at("ring_charge_fall").get<double>(),
-                direct * 1e15, rise * 1e15, fall * 1e15, liberty * 1e15);
-    EXPECT_TRUE(agrees(ring_load, direct, 0.01, 0));
-    EXPECT_FALSE(agrees(liberty, direct, 0.2, 0));
-    EXPECT_TRUE(agrees(loads.at("ring_charge_rise").get<double>() * 1e-15, rise, 0.01, 0));
-    EXPECT_TRUE(agrees(loads.at("ring_charge_fall").get<double>() * 1e-15, fall, 0.01, 0));
+                mean * 1e15, direct.rise * 1e15, direct.fall * 1e15, liberty * 1e15);
+    EXPECT_TRUE(agrees(ring_load, mean, 0.01, 0));
+    EXPECT_TRUE(agrees(loads.at("ring_charge_rise").get<double>() * 1e-15, direct.rise, 0.01, 0));
+    EXPECT_TRUE(agrees(loads.at("ring_charge_fall").get<double>() * 1e-15, direct.fall, 0.01, 0));
+}
+
+// The Liberty's rise and fall capacitance of nand3_2 A is the charge of the state that switches Y,
+// B and C high, at the smallest transition and the reference load. The mean over the four side
+// states, which the library once held, lies 23 percent below it.
+TEST(RingLoad, Nand3LibertyPinIsTheSwitchingStatesChargeInASeparateDeck)
+{
+    const std::string nand3 = "sky130_fd_sc_hd__nand3_2";
+    TempFolder folder;
+    LibGroup full = parse_liberty_file_cells(library, {nand3});
+    const LibGroup* cell = full.child("cell", nand3);
+    ASSERT_NE(cell, nullptr);
+    const LibGroup* pin = cell->child("pin", "A");
+    ASSERT_NE(pin, nullptr);
+    double rise = pin->number("rise_capacitance") * 1e-12, fall = pin->number("fall_capacitance") * 1e-12;
+
+    ChargeFile charge = read_charge_file(read_file("lib/tt_025C_1v80/" + nand3 + charge_file_suffix), nand3);
+    const Table2& sweep = find_event_charge(charge, "A", Edge::rise, {{"B", 1}, {"C", 1}}).sweeps.at(0).capacitance;
+    double transition = sweep.index_1.front(), load = sweep.index_2.front();
+
+    unripple_test::KitCell kit = unripple_test::kit_cell(nand3, "tt_025C_1v80", folder / "kit");
+    const Thresholds& thresholds = kit.setup.thresholds;
+    Nand3Charge direct = nand3_charge(folder, kit.setup, ramp_time(transition, thresholds, Edge::rise),
+                                      ramp_time(transition, thresholds, Edge::fall), load, load);
+    std::printf("nand3_2 A at %.4g ps and %.4g fF: Liberty rise %.4f fall %.4f fF, separate deck rise %.4f fall %.4f "
+                "fF\n",
+                transition * 1e12, load * 1e15, rise * 1e15, fall * 1e15, direct.rise * 1e15, direct.fall * 1e15);
+    EXPECT_TRUE(agrees(rise, direct.rise, 0.01, 0));
+    EXPECT_TRUE(agrees(fall, direct.fall, 0.01, 0));
+    EXPECT_FALSE(agrees(0.5 * rise, direct.rise, 0.01, 0));
 }
 
 TEST(RingSpice, ThreeStageInverterRingOscillates)

@@ -89,8 +89,8 @@ std::string rings_report(const RingsReportOptions& options)
     std::string text = "# Rings\n\nMade by `" + options.command + "` at commit " + commit + ".\n\n";
     text += "Every stage of a ring drives the next stage's pin, and the ring load is that pin's input charge over the "
             "supply in the ring's own rising and falling events, from the charge file beside the Liberty, taken at the "
-            "ring's steady slews and loads and averaged over the two edges. The Liberty pin capacitance averages every "
-            "side state. The slew pair is the rise and fall slew that repeat around the ring, and the SDF delays are "
+            "ring's steady slews and loads and averaged over the two edges. The Liberty pin capacitance is the largest "
+            "charge over the side states at the smallest transition and the reference load. The slew pair is the rise and fall slew that repeat around the ring, and the SDF delays are "
             "the state's cell_rise at the fall slew and cell_fall at the rise slew. The SDF period is the sum of every "
             "stage's rise and fall delay. Loads are in fF and times in ps unless a column says ns.\n\n";
     text += "| ring | cell | arc | side state | timing group | stages | Liberty pin | ring charge, rise / fall | ring load "

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off. Rows 50 to 59 came from runs of ``lib --release``, ``lib -o``, ``char``, ``check energy`` and scripts/map_design.py on a clone at commit 0af459f, as a new user would make them, and are numbered by their case in that report (row 50 is case 1). Row 60 was found while rows 50 and 58 were merged. Rows 61 to 63 were found while the state-dependent timing groups were built. Rows 64 to 69 are kept for the macro model and the replay. Rows 70 to 82 came from about 120 runs of every command on a clone at commit 44ce226, as a new user would make them, with a checksum of every build folder and output before and after, and are numbered by their case in that report (row 70 is case 1).
+The plan had one round of review, which hunted failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below names the fix in the design and the test or run that covers it. Rows 1 to 15 are that review. Rows 16 to 19 came from a second reading of the plan, and rows 20 to 23 were found while the first cells were characterised. Row 24 was added to the plan's review later, and it changes the plan's Measurements and Replay sections. Rows 25 to 32 came from runs of ``char`` and ``lib`` on inv_8 at tt_025C_1v80 at commit fc90e54, as a new user would make them, and are numbered by their case in that report. Rows 33 to 35 were found while a2bb2o_1, mux2i_1, xnor2_1, nand2_1 and buf_1 were characterised. Rows 36 to 46 are the plan's later findings on the ring and replay plans, on the scaling rule and on the compact parameters, numbered as the plan numbers them. Rows 47 to 49 were found when the extracted netlists were first characterised and signed off. Rows 50 to 59 came from runs of ``lib --release``, ``lib -o``, ``char``, ``check energy`` and scripts/map_design.py on a clone at commit 0af459f, as a new user would make them, and are numbered by their case in that report (row 50 is case 1). Row 60 was found while rows 50 and 58 were merged. Rows 61 to 63 were found while the state-dependent timing groups were built. Rows 64 to 69 are kept for the macro model and the replay. Rows 70 to 82 came from about 120 runs of every command on a clone at commit 44ce226, as a new user would make them, with a checksum of every build folder and output before and after, and are numbered by their case in that report (row 70 is case 1). Row 83 was found by timing the rings in OpenSTA from the Liberty alone.
 
 .. list-table::
    :header-rows: 1
@@ -392,3 +392,8 @@ The plan had one round of review, which hunted failures in ordinary operation, i
      - serious
      - the build goes through Debian's ccache with its base folder at the source folder and its cache in build/ccache, which signoff copies with the project; fault trees lie in fault_build at the depth of build, and the source folder reaches its five users through the generated source_dir.h instead of the command line, so a fault build compiles only what its patch changes and those five files; both faults break code that the two netlist kinds share, so they are planted in signoff/unripple.toml only
      - covered: the faults check of CI's plain signoff run catches both faults in 94.5 s, against 295.3 s and 267.0 s in the two runs before, and .ci/run on a clean clone of 77f7386 pinned to two cores passed in 2,044 s against 2,458 s at e4e23a8
+   * - 83
+     - the nand3_2 ring timed 15.2 percent fast from the Liberty alone, because pin capacitances averaged side states that leave the output still
+     - serious
+     - each pin takes its largest side state's charge
+     - covered: the liberty_period spec rows of both configurations, RingLoad.Nand3LibertyPinIsTheSwitchingStatesChargeInASeparateDeck

@@ -114,7 +114,7 @@ Measurements
    * - internal energy
      - event energy less C_load times VDD squared for each output that rises
    * - pin capacitance
-     - charge delivered by the input source over the event window, divided by VDD, at the smallest transition and load, per edge, averaged over side states
+     - charge delivered by the input source over the event window, divided by VDD, at the smallest transition and the reference load, per edge, the largest over side states
    * - leakage
      - power of every source at the operating point of each state
    * - side-input charge
@@ -341,9 +341,9 @@ The timing group of the ring is the pin's negative_unate group whose when holds 
 Stage load
 ~~~~~~~~~~
 
-Each stage drives the next stage's pin, and that pin's input charge in the ring's own event is larger than the Liberty pin capacitance, which averages every side state at the smallest transition and the reference load (nand3_2 A: 4.113 fF in the ring against 3.196 fF). ``lib`` therefore writes beside every per-cell Liberty a charge file, CELL.charge.json, with the input charge over the supply of each switching event at every grid point of its arc, and copies a committed cell's file with its Liberty in a release. The charge file must carry the inputs hash of the cell in the Liberty that ``ro`` reads.
+Each stage drives the next stage's pin. The Liberty pin capacitance is the largest input charge over the pin's side states at the smallest transition and the reference load, which is the charge of a state that switches the output, because only such a state adds the gate-to-drain charge of the output's swing (nand3_2 A: 4.115 fF rising, with B and C high, where the mean over its four side states is 3.173 fF). The ring's own event runs at the ring's slews and loads, and in a cell whose largest charge belongs to another state it takes less. ``lib`` therefore writes beside every per-cell Liberty a charge file, CELL.charge.json, with the input charge over the supply of each switching event at every grid point of its arc, and copies a committed cell's file with its Liberty in a release. The charge file must carry the inputs hash of the cell in the Liberty that ``ro`` reads.
 
-The ring load is the mean over both edges of the next pin's charge, each read bilinearly at the ring's steady slew of that edge and at the load that its own stage drives, never extrapolated. The part above the Liberty pin capacitance, with the wire, goes into ring.spef as a lumped capacitance on each net, so that OpenSTA, the SDF lookup and the Icarus current all see the same load. A rising output therefore drives rise_capacitance plus that part, and a falling one fall_capacitance plus it. Where the charge lies below the Liberty value (inv_8 and xnor2_1, by less than 0.01 fF, because neither has a hidden state to average in) the net carries the wire alone and every view takes the Liberty value. ring.json records both figures.
+The ring load is the mean over both edges of the next pin's charge, each read bilinearly at the ring's steady slew of that edge and at the load that its own stage drives, never extrapolated. The part above the Liberty pin capacitance, with the wire, goes into ring.spef as a lumped capacitance on each net, so that OpenSTA, the SDF lookup and the Icarus current all see the same load. A rising output therefore drives rise_capacitance plus that part, and a falling one fall_capacitance plus it. Where the charge lies below the Liberty value the net carries the wire alone and every view takes the Liberty value. Every ring of tests/cases/rings.txt is such a ring, by at most 0.021 fF (xnor2_1, 0.6 percent), so OpenSTA times each ring from the Liberty alone as it does with ring.spef (reports/tt_025C_1v80/rings.md). ring.json records both figures.
 
 Steady slews
 ~~~~~~~~~~~~
@@ -459,7 +459,7 @@ Sign-off
 
 signoff/unripple.toml includes the locked signoff/unripple.limits.toml and adds the tt library, the eight cells of the first release, one energy bench a characterised cell and one scaling bench a cell of the CI sample, each with its spec row, two faults and the rebuilt pairs. Own spec rows carry ``corners = ["tt_025C_1v80"]`` until ss and ff are characterised. A scaling row holds ``failures`` at zero. The rebuilt pairs hold the committed per-cell files and charge files of the CI sample to the fresh ones, and every committed Verilog model to the one that ``lib`` writes in CI, from a fresh database or from a committed per-cell file. ``verilog = "verilog/{cell}.v"`` has signoff's logic check simulate the committed models and its liberty check hold their delays within the tables' range.
 
-signoff/unripple_extracted.toml includes the locked signoff/unripple_extracted.limits.toml and signs off the extracted library in the same way, with the same benches, spec rows and rebuilt pairs and the models in verilog/extracted/ on lib/unripple_tt_extracted.lib, its macro library and the per-cell files in lib/tt_025C_1v80_extracted/. Its ``netlist`` key names build/netlists/extracted/CELL.spice, so signoff simulates the very netlists that ``char`` used, and its reference check holds the kit median to 10 percent. Each cell's own kit median on extracted netlists is held to the same 10 percent by ``report netlists --kit-limit 10`` in ``make lib`` and in CI. Events left out of the extracted macro library stand on the pending list as ``macro_extracted:CELL/EVENT/present``.
+signoff/unripple_extracted.toml includes the locked signoff/unripple_extracted.limits.toml and signs off the extracted library in the same way, with the energy and scaling benches, spec rows and rebuilt pairs of its cells, the nand3_2 and nand2_1 ring benches with their rows of the period from the Liberty alone, and the models in verilog/extracted/ on lib/unripple_tt_extracted.lib, its macro library and the per-cell files in lib/tt_025C_1v80_extracted/. Its ``netlist`` key names build/netlists/extracted/CELL.spice, so signoff simulates the very netlists that ``char`` used, and its reference check holds the kit median to 10 percent. Each cell's own kit median on extracted netlists is held to the same 10 percent by ``report netlists --kit-limit 10`` in ``make lib`` and in CI. Events left out of the extracted macro library stand on the pending list as ``macro_extracted:CELL/EVENT/present``.
 
 It lists no fault, because the code that both faults break is shared by the two netlist kinds, and signoff reports its faults check as not applicable.
 

@@ -13,8 +13,9 @@ namespace unripple {
 
 // The input charge of each switching event over its arc's grid, divided by the supply, in a small
 // file beside each per-cell Liberty (CELL.charge.json). A ring's stage load is the next stage's
-// input charge in the ring's own event, which the Liberty pin capacitance averages away, and a
-// committed library has no database beside it, so the file goes wherever the Liberty goes.
+// input charge in the ring's own event at the ring's slews and loads, where the Liberty holds one
+// figure a pin and edge, and a committed library has no database beside it, so the file goes
+// wherever the Liberty goes.
 struct ChargeSweep {
     std::string output;                        // the output whose load the grid varies
     std::map<std::string, double> others;      // every other output at its reference load, farads

@@ -399,7 +399,7 @@ TEST(RingLoad, Nand3RingLoadMatchesASeparateDeck)
 
 // The Liberty's rise and fall capacitance of nand3_2 A is the charge of the state that switches Y,
 // B and C high, at the smallest transition and the reference load. The mean over the four side
-// states, which the library once held, lies 23 percent below it.
+// states lies 23 percent below it.
 TEST(RingLoad, Nand3LibertyPinIsTheSwitchingStatesChargeInASeparateDeck)
 {
     const std::string nand3 = "sky130_fd_sc_hd__nand3_2";

@@ -12,6 +12,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <future>
@@ -259,18 +260,17 @@ TEST(SecondSimulation, Nand3PinBCapacitanceMatchesASeparateDeck)
     run_ngspice(folder / "direct", "pin_b.sp", {});
     std::map<std::string, double> values = measurements(read_file(folder / "direct/pin_b.log"));
 
-    // charge over the swing, averaged over the four side states, per edge
+    // charge over the swing, the largest of the four side states, per edge
     std::map<std::string, double> direct;
     for (const std::string edge : {"rise", "fall"}) {
-        double sum = 0;
+        double largest = 0;
         for (const std::string state : {"a0c0", "a0c1", "a1c0", "a1c1"}) {
             std::string name = edge + "_" + state + "_q_b";
             ASSERT_TRUE(values.count(name)) << name;
-            sum += std::fabs(values.at(name)) / vdd;
+            largest = std::max(largest, std::fabs(values.at(name)) / vdd);
         }
-        direct[edge] = sum / 4;
+        direct[edge] = largest;
     }
-    ASSERT_GT(std::fabs(direct["rise"] - direct["fall"]), 0.02 * direct["rise"]);
 
     LibGroup library = parse_liberty_file("lib/tt_025C_1v80/" + nand3 + ".lib");
     const LibGroup* cell_group = library.child("cell", nand3);

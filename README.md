@@ -1,6 +1,6 @@
 # unripple
 
-unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. It also writes the supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 and 4): each event's pg current waveforms with a fitted amplitude-time scaling rule, and the capacitances between the supply pins of each state, in a macro library in Liberty's composite current source power syntax. `unripple ro` writes the views of a ring oscillator of one cell (structural Verilog, an opened chain for OpenSTA, SDF, SPEF, the cell's Verilog model with specify, an Icarus testbench and the transistor ring for ngspice), with each stage loaded by the next stage's own input charge in the ring's event and the slews that repeat around the ring. `unripple check NAME` predicts a ring's period and average supply current with OpenSTA (with the SDF, and with its own delay calculation) and with Icarus, and holds each to the transistor ring in ngspice within the specification's 10 percent for whole timed paths. The eight rings of tests/cases/rings.txt are within 6.3 percent (reports/tt_025C_1v80/rings.md).
+unripple characterises sky130_fd_sc_hd standard cells from their transistor netlists with ngspice and writes Liberty timing and power views that OpenSTA and Yosys read. Every figure in a written library comes from the project's own ngspice runs. Only header values (units, thresholds, slew derate, operating conditions, voltage map) and the index grids are taken from the corner's kit Liberty, and no table value is ever copied. It also writes the supply-current macro models of the reference paper (High-Level Simulation of Substrate Noise Generation from Large Digital Circuits with Multiple Supplies, sections 2 and 4): each event's pg current waveforms with a fitted amplitude-time scaling rule, and the capacitances between the supply pins of each state, in a macro library in Liberty's composite current source power syntax. `unripple ro` writes the views of a ring oscillator of one cell (structural Verilog, an opened chain for OpenSTA, SDF, SPEF, the cell's Verilog model with specify, an Icarus testbench and the transistor ring for ngspice), with each stage loaded by the next stage's own input charge in the ring's event and the slews that repeat around the ring. `unripple check NAME` predicts a ring's period and average supply current with OpenSTA (with the SDF, and with its own delay calculation) and with Icarus, times the ring's period in OpenSTA from the Liberty alone as a design without parasitics is timed, and holds each to the transistor ring in ngspice within the specification's 10 percent for whole timed paths. The eight rings of tests/cases/rings.txt are within 6.2 percent (reports/tt_025C_1v80/rings.md, made by `make rings` at 1fb554d).
 
 This release characterises the eight sky130_fd_sc_hd cells of the first release at tt_025C_1v80: inv_8, nand3_2, a2bb2o_1, mux2i_1, xnor2_1, fa_1, nand2_1 and buf_1 (lib/cells.txt). Each is characterised twice, on the kit's plain netlist (lib/unripple_tt.lib) and on the netlist that Magic extracts from the kit's layout with its junction areas and capacitors. The library of extracted netlists (lib/unripple_tt_extracted.lib) holds the six cells of lib/cells_extracted.txt, whose kit median meets the specification's 10 percent for extracted netlists. a2bb2o_1 (10.68 percent) and buf_1 (10.15 percent) are left out of it and stand on signoff/pending. reports/tt_025C_1v80/netlists.md compares the two kinds, and each with the kit's tables. An arc that more than one side state sensitises has a timing group per state, with `when` and `sdf_cond`, beside the group without a condition that holds the slowest state, so that OpenSTA times a circuit with tied side inputs from that state's tables (reports/tt_025C_1v80/states.md gives each cell's groups and its largest spread from the slowest state). fa_1 has two outputs, and the energy of an event that switches both is split between their internal_power groups so that the groups add up to the event. Yosys maps a small design with the plain library. What is not built yet is listed row by row in signoff/pending.
 
@@ -41,7 +41,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 | check energy | a written Liberty, the unseen points, the kit's or signoff's netlist and models | worst energy error over every event and point, an optional markdown table; one line naming the event when a point leaves an output unloaded or an event's groups are missing or doubled |
 | check scaling | a macro library and its timing library, the unseen transitions, signoff/pending, the kit's or signoff's netlist and models | per cell, the unseen points at which the scaled waveform is not closer to the direct run than the unscaled one and the events left out without a pending row, an optional markdown table |
 | ro | a Liberty with its charge files beside it (lib/unripple_tt.lib by default), the kit's netlist or the extracted one and the corner's device models | build/ro/NAME/: ring.v, chain.v, ring.spef, ring_cells.lib and ring.json, and with `--emit` ring.sdf, ring_cells.v with ring_tb.v, and ring.sp; NAME is ro{N}_{cell} unless `--name` gives another |
-| check | build/ro/NAME/ (ring.json, chain.v, ring.v, ring.spef, ring.sdf, ring_cells.lib, ring_cells.v, ring_tb.v, ring.sp), OpenSTA with tcl/ring_sta.tcl, Icarus, ngspice | the period and average supply current of OpenSTA with the SDF, OpenSTA's own delay calculation and Icarus, each with its error against the transistor ring, a histogram of the SDF stage delay errors, and check.json beside ring.json; exit 1 when an error is above 10 percent |
+| check | build/ro/NAME/ (ring.json, chain.v, ring.v, ring.spef, ring.sdf, ring_cells.lib, ring_cells.v, ring_tb.v, ring.sp), OpenSTA with tcl/ring_sta.tcl, Icarus, ngspice | the period and average supply current of OpenSTA with the SDF, OpenSTA's own delay calculation and Icarus, and the period of OpenSTA from the Liberty alone, each with its error against the transistor ring, a histogram of the SDF stage delay errors, and check.json beside ring.json; exit 1 when an error is above 10 percent |
 | report rings | the ring.json and check.json of each folder | a markdown table of pin, side state, Liberty and ring load, slew pair, SDF delays and periods, the predictions with their errors, and one ring's stage delay histogram (reports/tt_025C_1v80/rings.md) |
 | report change | two versions of a library of the same cells | the largest change per cell in delay, slew and energy at the index points that both hold (reports/tt_025C_1v80/gmin_change.md); a library without cells, and two libraries that share no timing or internal_power table (a timing library against a macro library), are refused |
 | report states | a written Liberty | reports/tt_025C_1v80/states.md: per cell, the conditional timing groups and the largest spread of a state's delay from the slowest state's at the index points, with its arc, state and point |

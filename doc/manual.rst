@@ -452,7 +452,7 @@ ABC's default script maps with no library that lacks an inverter, a buffer or a 
    * - two-input gate
      - A&B or A|B with any of the inputs or the output inverted (nand2_1's !(A&B), a NOR, A&!B)
 
-A cell marked dont_use or with more than one output does not count, because ABC does not take it as any of these. A library that lacks one fails with one line that names the library and every kind it lacks, and a function that does not parse fails with the file, line, cell and pin. inv_8, buf_1 and nand2_1 are the release's cells of these kinds, which is why nand2_1 and buf_1 are part of it. The extracted release leaves buf_1 out, so it holds no buffer and maps no design (``map_design: lib/unripple_tt_extracted.lib: ABC cannot map with this library, which has no buffer (a one-input cell of function A)``).
+A cell marked dont_use or with more than one output does not count, because ABC does not take it as any of these. A library that lacks one fails with one line that names the library and every kind it lacks, and a function that does not parse fails with the file, line, cell and pin. inv_8, buf_1 and nand2_1 are the release's cells of these kinds, which is why nand2_1 and buf_1 are part of it. The extracted release leaves buf_1 out, so it holds no buffer and maps no design (``map_design: lib/unripple_tt_extracted.lib: ABC cannot map with this library, which has no buffer (a one-input cell of function A)``), and it stands on signoff/pending as ``plan:map_extracted``.
 
 Sign-off
 --------
